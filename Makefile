@@ -1,0 +1,51 @@
+# ALEPS: pump5v netlist and layout, tests and sign-off
+
+PYTHON ?= python3
+VENV ?= .venv
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+ALEPS = $(VENV)/bin/aleps
+CONFIG = signoff/pump5v.toml
+
+.PHONY: all install netlist layout test signoff check lock clean
+
+all: netlist layout
+
+install: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+netlist: install
+	$(ALEPS) netlist
+
+# Magic reads the kit's generators from the rc file; the log is kept under build/
+layout: install
+	rm -rf build/layout
+	$(ALEPS) layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) pump5v_stage.tcl > magic.log 2>&1 \
+		|| { tail -20 magic.log; exit 1; }
+	test -s build/layout/pump5v_stage.gds
+
+test: install
+	$(VENV)/bin/python -m pytest -q
+
+signoff: all
+	signoff run $(CONFIG)
+
+# Tests and sign-off both run; either failing fails the target
+check: all
+	@status=0; \
+	$(MAKE) --no-print-directory test || status=1; \
+	signoff run $(CONFIG) || status=1; \
+	echo "--- signoff/pending"; cat signoff/pending; \
+	exit $$status
+
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""ALEPS: charge-pump sizer and stage compiler for SKY130."""

@@ -1,0 +1,51 @@
+"""Command line: aleps netlist, aleps layout."""
+
+import argparse
+import sys
+from pathlib import Path
+
+from aleps.design import DesignError, load_point
+from aleps.netlist import stage_netlist
+
+DEFAULT_POINT = "specs/pump5v_point.toml"
+
+
+def _netlist(args):
+    point = load_point(args.point)
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    path = out / "pump5v_stage.spice"
+    path.write_text(stage_netlist(point.stage))
+    print(f"wrote {path}")
+
+
+def _layout(args):
+    from aleps.layout.stage import write_stage_script
+
+    point = load_point(args.point)
+    path = write_stage_script(point.stage, Path(args.out))
+    print(f"wrote {path}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="aleps")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    for name, handler, default_out in (("netlist", _netlist, "build/netlist"),
+                                       ("layout", _layout, "build/layout")):
+        command = commands.add_parser(name)
+        command.add_argument("--point", default=DEFAULT_POINT)
+        command.add_argument("--out", default=default_out)
+        command.set_defaults(handler=handler)
+
+    args = parser.parse_args(argv)
+    try:
+        args.handler(args)
+    except DesignError as error:
+        print(f"aleps: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,1 @@
+"""Magic Tcl emitters for the pump cells."""

@@ -1,0 +1,48 @@
+# ALEPS
+
+ALEPS sizes a charge pump for SKY130 from a load, a supply and a clock, writes the pump's SPICE
+netlist, and builds its layout in Magic by tiling one stage cell. Its first block is pump5v, a
+regulated rail that makes 5 V for thick-oxide gate drive from a 1.8 V supply.
+
+So far the project holds the classic multiplier equations (`aleps.classic`) and the pump5v stage
+cell, `pump5v_stage`, whose schematic and layout are written from the design point in
+`specs/pump5v_point.toml`. The stage is described in `doc/stage.rst`.
+
+## Set-up on a fresh machine
+
+```sh
+make            # writes the stage netlist and layout under build/
+make check      # installs, builds, runs the unit tests and the sign-off, prints signoff/pending
+```
+
+`make check` fails when a unit test fails or when sign-off ends in SIGNOFF FAIL.
+
+## Tools
+
+| tool | version seen | used for |
+|---|---|---|
+| signoff | 1.6c | sign-off: DRC, LVS, extraction and the specification's benches |
+| Magic | 8.3.629 | layout from the generated Tcl, with the kit's device generators |
+| netgen | 1.5.321 | LVS, run by signoff |
+| ngspice | 45 | characterisation runs and benches |
+| KLayout | 0.30.8 | DRC deck, run by signoff; GDS reading |
+| Python | 3.11 | the aleps package; pytest is installed into `.venv` by `make install` |
+
+The process kit is sky130A under `$PDK_ROOT` (default `/opt/pdk`).
+
+signoff is a tool the project needs and does not contain. Only a run whose last line is
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in
+`signoff/pending`, which lists what is not met yet.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| src/aleps/ | the package: classic equations, design point, netlist writer, layout writers |
+| specs/ | design inputs and the hand-picked design point |
+| benches/ | ngspice decks and characterisation runs |
+| signoff/ | pump5v.toml, the locked pump5v.limits.toml, pending |
+| tests/ | unit tests, with tests/cases/ for our own inputs and tests/fixtures/ for files from elsewhere |
+| doc/ | the stage description and the design review table |
+
+`signoff/pump5v.limits.toml` is a locked copy of the specification; `make lock` refreshes it.
