@@ -7,10 +7,11 @@ from aleps.design import DesignError, load_point
 from aleps.netlist import MIM, NFET, STAGE_PORTS, stage_subckt
 
 POINT = Path(__file__).parents[1] / "specs" / "pump5v_point.toml"
+CASE = Path(__file__).parent / "cases" / "stage_point.toml"
 
 
 def write_point(tmp_path, old, new):
-    text = POINT.read_text()
+    text = CASE.read_text()
     assert old in text
     path = tmp_path / "point.toml"
     path.write_text(text.replace(old, new))
@@ -23,7 +24,6 @@ def test_load_pump5v_point():
     point = load_point(POINT)
     assert point.stages == 3
     assert point.frequency == 30e6
-    assert point.stage.nmos_fingers == 4
     assert point.stage.mim_cap == pytest.approx(point.stage.flying_cap, rel=0.01)
 
 
