@@ -8,7 +8,7 @@ regulation loop, the benches, the fault runs and the tank), and those rows say s
 
 What exists now is small. The classic unit tests run with pytest. Every signoff run includes the
 locked corners, ss_low_cold among them, but the stage cell pump5v_stage gets only DRC, LVS and
-extraction there, so no bench has exercised any corner yet. The stage notes in doc/stage.rst work
+extraction there, so no bench has exercised any corner yet. The stage notes in Pump stage work
 out the switch widths against the gate-drive bound at ss_low_cold from an ngspice threshold run.
 
 First review of the plan
@@ -32,9 +32,14 @@ First review of the plan
        threshold there and the current limit 2 f C (g VDD - \|Vth\|) at least 1.25 times the
        load at every corner.
      - ss_low_cold is in every signoff run, but only for DRC, LVS and extraction of the stage
-       cell. The switch widths in doc/stage.rst are calculated against the bound at ss_low_cold
-       from an ngspice threshold run, which is a hand calculation and not a check. Not built
-       yet: the sizer unit test that rejects a point under either bound.
+       cell. The switch widths of the design point (nmos 10/0.5, pmos 25/0.5) come from the
+       gate-drive calculation in Pump stage, Gate drive and switch widths
+       (``benches/char/stage_gain.py``). With the MIM
+       at its low corner they hold D 0.107 V above the pfet threshold, but the current limit
+       is only 1.07 times load and divider, under the 1.25 the fix asks for. The provisional
+       1.5 pF is too small for that, and the shortfall is listed under vout_load in
+       signoff/pending. Not built yet: the sizer and its unit test that rejects a point under
+       either bound.
    * - R2
      - A bench started at the predicted level settles so slowly at ss_low_hot that it reads
        close to the prediction, so an output 0.1 V low or a halved flying capacitor passes.
@@ -85,9 +90,14 @@ First review of the plan
      - major
      - Bulk-selection devices tie each n-well to the higher and each isolated p-well to the
        lower of its two pump nodes, and the benches print the largest forward bias.
-     - The bulk-selection devices MB1 to MB4 are in the stage netlist written by aleps
-       netlist. Not built yet: the well_forward rows and the crossing run at ff, 1.98 V and
-       125 C, which measure the forward bias.
+     - The fix does not hold at start-up. The first-edge study in Pump stage, First edges from idle
+       (``benches/study/first_edges.py``, one stage from idle, schematic with estimated well
+       junctions) finds p+ in NW forward-biased by 0.90 to 1.14 V at the first PH1 rise at
+       every corner, because the selectors conduct only once X1 - X2 passes their threshold.
+       With 2 ns phase edges the later edges stay under 0.5 V after a few half periods, but
+       the first edge does not. The case is still open and listed under the well_forward rows
+       in signoff/pending. Not built yet: the well_forward rows of the benches and the
+       crossing run at ff, 1.98 V and 125 C.
    * - R8
      - Three benches at three corners with 20 mismatch samples and the fault runs came to
        about 55 minutes of simulation on 2 cores before DRC, LVS and extraction.
@@ -125,4 +135,40 @@ First review of the plan
 Second review of the plan
 -------------------------
 
-The cases of the second review are entered here as they are worked.
+A second reading of the plan and the specification gave two cases. We ran the shortest
+simulation for each on one stage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A branch refills only while the other phase is high, so when phase 2 is skipped and
+       phase 1 fires again, phase 1 delivers little. A skipped slot with both phases low is
+       worse, because both PMOS switches then conduct from OUT back into the pump nodes.
+       ``benches/study/double_fire.py`` (ff_high_cold, OUT held 1 V above IN) gives
+       1.40 pC a packet in normal running, -0.86 pC in the skipped slot and 0.41 pC from the
+       repeated phase 1.
+     - serious
+     - The skip loop must let the branches fire only in turn, from one toggle fed by both
+       comparators, and a skipped slot must hold the phase that fired last high instead of
+       taking both phases low. The load bench must also run with unequal comparator offsets.
+       These rules are in Regulation, Skipping in turn.
+     - Not built yet: the regulation loop and the load bench. The case is listed under the
+       ripple row in signoff/pending.
+   * - S2
+     - The bulk selectors conduct only once the pump nodes differ by about their threshold
+       (1.1 V cold), so at the first phase edges from idle the wells are charged through the
+       drain junctions, which forward-bias by 0.90 to 1.14 V.
+     - serious
+     - None yet. Wider selectors and slower phase edges remove the repeated overshoot but not
+       the first edge. Holding the wells higher at idle, thin-oxide low-threshold selectors
+       or a soft start of the phase amplitude are candidates, each a change of the stage or
+       the drivers that needs its own design review.
+     - ``benches/study/first_edges.py`` on the schematic, figures in Pump stage, First edges from idle. Still
+       open, listed under the well_forward rows in signoff/pending.

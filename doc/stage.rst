@@ -1,0 +1,511 @@
+Pump stage
+==========
+
+A pump5v stage is a cross-coupled voltage doubler. Each branch has a flying
+capacitor whose bottom plate is driven by its phase (PH1 or PH2) and whose top
+plate is the pump node (X1 or X2). While a node is low, its NMOS switch charges
+it from the stage input. While it is high, its PMOS switch hands the charge on
+to the stage output. The two switches of a branch are gated by the other pump
+node, so the gate drive of every switch is the difference between X1 and X2.
+The NMOS pair sits in an isolated p-well (PW) inside a deep n-well. The PMOS
+pair sits in the n-well (NW), which also forms the ring of the deep n-well.
+Four small selectors tie PW to the lower and NW to the higher pump node.
+
+The netlist is written by ``aleps netlist`` from ``specs/pump5v_point.toml``
+into ``build/netlist/pump5v_stage.spice``. Its ports are IN, OUT, PH1, PH2 and
+VSS.
+
+.. list-table:: Devices of one stage (design point as committed)
+   :header-rows: 1
+
+   * - device
+     - kind
+     - size (W/L, um)
+     - body
+     - role
+   * - MN1, MN2
+     - nfet_g5v0d10v5
+     - 10/0.5, 2 fingers of 5
+     - PW
+     - input switches, IN to X1 and X2
+   * - MP1, MP2
+     - pfet_g5v0d10v5
+     - 25/0.5, 5 fingers of 5
+     - NW
+     - output switches, X1 and X2 to OUT
+   * - MB1, MB2
+     - nfet_g5v0d10v5
+     - 2/0.5
+     - PW
+     - tie PW to the lower pump node
+   * - MB3, MB4
+     - pfet_g5v0d10v5
+     - 2/0.5
+     - NW
+     - tie NW to the higher pump node
+   * - CF1, CF2
+     - cap_mim_m3_1
+     - 27.24 x 27.24 (1.5 pF)
+     - none
+     - flying capacitors, top plate on X1 and X2
+
+Switch thresholds
+-----------------
+
+We sweep the drain current against gate voltage for a 10/0.5 device of each
+kind at every locked corner, with the source and body at ground. The NMOS is
+also swept with its body 3 V below the source, which is roughly what a
+substrate body would give at the second stage. Two definitions are given. The
+constant-current threshold is the gate voltage at 2 uA (0.1 uA x W/L). The
+extrapolated threshold is the tangent at peak gm, less Vds/2, at 0.1 V, and
+the tangent of the square root of Id at 1.6 V. They agree to about 50 mV, so
+we use the constant-current value at 0.1 V, which is the region the switches
+work in at the end of a transfer.
+
+Run: ``python3 benches/char/switch_vth.py`` (deck
+``benches/char/switch_vth.sp``), which writes ``benches/char/switch_vth.csv``.
+
+.. list-table:: Threshold magnitude in volts, constant current / extrapolated
+   :header-rows: 1
+
+   * - corner
+     - nfet, 0.1 V
+     - nfet, 1.6 V
+     - nfet, 0.1 V, Vsb 3 V
+     - pfet, 0.1 V
+     - pfet, 1.6 V
+   * - tt (27 C)
+     - 0.783 / 0.824
+     - 0.716 / 0.743
+     - 1.259 / 1.280
+     - 0.977 / 0.952
+     - 0.929 / 0.899
+   * - ss_low_cold (-40 C)
+     - 0.926 / 0.952
+     - 0.870 / 0.885
+     - 1.403 / 1.414
+     - 1.151 / 1.126
+     - 1.108 / 1.077
+   * - ss_low_hot (125 C)
+     - 0.700 / 0.753
+     - 0.625 / 0.662
+     - 1.222 / 1.249
+     - 0.859 / 0.830
+     - 0.806 / 0.778
+   * - ff_high_cold (-40 C)
+     - 0.823 / 0.853
+     - 0.761 / 0.781
+     - 1.261 / 1.274
+     - 1.042 / 1.024
+     - 0.994 / 0.968
+
+The pfet at ss and -40 C carries 63.4 nA at 1.0 V and 4.62 uA at 1.2 V
+(\|Vds\| = 0.1 V), which matches the figures in ALEPS architecture, Pump core.
+The PMOS is the weak switch at every corner, so it sets the bound below.
+
+Gate drive and switch widths
+----------------------------
+
+At the end of a transfer the gate drive of both switches is
+D = g VDD - Iout / (2 f C), with g = C / (C + Ctop). We need D at least 0.1 V
+above the pfet threshold at ss_low_cold, and the current limit
+2 f C (g VDD - \|Vth\|) at least 1.25 x 22 uA = 27.5 uA. Iout in D is 21 uA (load
+and divider). The limit counts the divider once more to stay on the safe side. The transfer time is the half period less the
+non-overlap and one edge, 16.67 - 1.5 - 0.3 = 14.9 ns.
+
+Ctop is found in two parts. An AC run drives PH1 and PH2 in antiphase at
+10 MHz with every stage terminal at 2.4 V and the wells reverse-biased by
+0.5 V, so every switch and selector is off and no drain-source path conducts.
+The amplitude of X1 is then g for the off state, and it includes the Miller
+doubling of the X1 to X2 coupling. An operating point of 10/0.5 devices then
+gives the gate capacitance that a switch adds when it turns on (Cgg rises from
+5.2 to 10.4 fF for the nfet and from 3.7 to 8.9 fF for the pfet at
+ss_low_cold). One gate turns on at each edge, so we add half of the NMOS and
+PMOS increments to Ctop.
+
+The netlist writer gives no drain and source areas, which leaves the junction
+capacitance and the junction diodes out of any schematic run. Our bench copy
+adds them as the kit's schematic symbols do (0.29 um of diffusion a finger
+end). Without them Ctop is about 20 fF lower for the earlier 20/40 um point.
+
+The locked ss corners take the MIM low (1.33 pF for the drawn 1.5 pF) and
+ff_high_cold takes it high (1.69 pF), so we give the figures at the corner's
+passives and at nominal MIM.
+
+Run: ``python3 benches/char/stage_gain.py`` (deck
+``benches/char/stage_gain.sp``, after ``switch_vth.py``), which writes
+``benches/char/stage_gain.csv``, and the same with ``--nominal-passives
+--out benches/char/stage_gain_nominal.csv``. The time constant is C times the
+switch resistance at 0.1 V drain-source voltage, scaled from the 10/0.5 sweep.
+
+.. list-table:: Gate drive of the chosen point (nmos 10/2, pmos 25/5)
+   :header-rows: 1
+
+   * - corner
+     - C (pF)
+     - Ctop (fF)
+     - g
+     - D (V)
+     - D - \|Vth,p\| (V)
+     - limit (uA)
+     - limit / 27.5 uA
+     - PMOS tau at D (ns)
+   * - tt
+     - 1.500
+     - 87
+     - 0.946
+     - 1.469
+     - 0.492
+     - 65.3
+     - 2.37
+     - 1.47
+   * - ss_low_cold
+     - 1.326
+     - 86
+     - 0.939
+     - 1.258
+     - 0.107
+     - 29.5
+     - 1.07
+     - 5.54
+   * - ss_low_cold, nominal MIM
+     - 1.500
+     - 86
+     - 0.946
+     - 1.299
+     - 0.148
+     - 34.3
+     - 1.25
+     - 4.32
+   * - ss_low_hot
+     - 1.326
+     - 86
+     - 0.939
+     - 1.257
+     - 0.398
+     - 52.7
+     - 1.92
+     - 2.21
+   * - ff_high_cold
+     - 1.685
+     - 87
+     - 0.951
+     - 1.675
+     - 0.633
+     - 85.0
+     - 3.09
+     - 0.97
+
+The switches load their own pump node, so wider switches lower g and with it
+D. The first design point (nmos 20/4, pmos 40/8) gave Ctop = 142 fF and
+D - \|Vth\| = 0.048 V at ss_low_cold, 0.096 V with nominal MIM, and a current
+limit of 24.8 uA, under the 27.5 uA needed. We ran the same script on copies
+of the design point with other widths. At ss_low_cold with the corner's MIM
+they gave the following.
+
+.. list-table:: Width choice at ss_low_cold, MIM low
+   :header-rows: 1
+
+   * - nmos / pmos (um)
+     - Ctop (fF)
+     - D - \|Vth,p\| (V)
+     - limit (uA)
+     - transfer / tau
+   * - 20 / 40 (first point)
+     - 142
+     - 0.048
+     - 24.8
+     - 2.05
+   * - 10 / 50
+     - 138
+     - 0.053
+     - 25.2
+     - 2.74
+   * - 10 / 40
+     - 117
+     - 0.074
+     - 26.9
+     - 2.94
+   * - 10 / 30
+     - 96
+     - 0.096
+     - 28.6
+     - 2.86
+   * - 10 / 25 (chosen)
+     - 86
+     - 0.107
+     - 29.5
+     - 2.68
+
+We chose nmos 10 um in 2 fingers and pmos 25 um in 5 fingers, both at
+L = 0.5 um. It is the only width pair we tried that holds the 0.1 V bound with
+the MIM at its low corner, and the current limit is 7 % above the 27.5 uA.
+With nominal MIM the margins are 0.148 V and 25 %. The NMOS time constant at
+D is 1.3 ns, a quarter of the PMOS one, so it stays at two fingers.
+
+Note that the PMOS time constant at the end-of-transfer drive is 5.5 ns, so
+the 14.9 ns transfer is only 2.7 time constants if the drive stayed at D. It
+does not. The drive starts near g VDD + Iout / (2 f C) = 1.79 V, where the time
+constant is 0.8 ns, and falls to D only as the packet is delivered. We have
+not checked the residual charge of a transfer in a transient run. The margin
+is thin, and it comes from the narrow switches, not from the capacitor. A
+copy of the design point with 1.8 pF drawn (1.59 pF at the low corner) gives
+D - \|Vth\| = 0.166 V, a limit of 36.9 uA (1.34 x 27.5 uA) and 3.7 time
+constants at ss_low_cold with the same switches, for 1.2 x the MIM area.
+
+The switches and selectors take little area. The cell's size is set by the
+two flying capacitors and the deep n-well spacing, as the next section shows.
+
+Layout
+------
+
+``aleps layout`` writes ``build/layout/pump5v_stage.tcl``, and Magic turns it
+into the .mag tree and ``pump5v_stage.gds`` in the same folder. Transistors
+and MIMs come from the kit's device generators (``magic::gencell``), with
+5 um fingers and gate contacts on top. Everything else is painted by the
+script.
+
+From the bottom up, the cell holds a p+ substrate tie on a metal1 rail (VSS),
+the deep n-well pocket with the device row, the two MIMs side by side, and the
+two phase rails on metal2. The device row runs, left to right, a p-well tap,
+MN1, MN2, MB1, MB2 inside the isolated p-well, then an n-well tap, MB3, MB4,
+MP1, MP2 and a second n-well tap in the n-well. The n-well also forms the ring
+of the deep n-well, so NW and the deep n-well are one net. Two n-well taps are
+needed because every p+ diffusion must lie within 15 um of an n tap.
+
+Four metal2 tracks cross the row: IO (IN on the left half, OUT on the right),
+X1, the well track (PW on the left, NW on the right) and X2. Each
+source and drain strip drops a via onto its own track, and each gate row comes
+down on metal1 in the gap to the right of its device to the track of its gate
+net. A MIM's top plate leaves on metal4, steps down to metal3 1.34 um clear
+of the capacitor and lands on its track. The bottom plates go up on metal3 to
+their phase rails.
+
+The deep n-well keeps 3.2 um from both side edges, so two cells abut with
+6.4 um between their deep n-wells, over the 6.3 um the rules ask for. IN and
+OUT sit at the same height on the side edges, and the metal1 and metal2 rails
+run the full width, so copies abut into a row with joined rails.
+
+.. list-table:: Pins and probe labels
+   :header-rows: 1
+
+   * - net
+     - layer
+     - where
+     - port
+   * - IN
+     - metal2
+     - left edge, IO track
+     - 1
+   * - OUT
+     - metal2
+     - right edge, IO track
+     - 2
+   * - PH1
+     - metal2
+     - lower phase rail, full width
+     - 3
+   * - PH2
+     - metal2
+     - upper phase rail, full width
+     - 4
+   * - VSS
+     - metal1
+     - bottom rail, full width
+     - 5
+   * - X1, X2
+     - metal2
+     - their tracks
+     - probe
+   * - PW, NW
+     - metal2
+     - the well track
+     - probe
+
+For the design point as committed the cell is 61.0 x 45.4 um, and the signoff
+run of this change reports ``pump5v_stage.area_um2 = 2773``, with drc, lvs
+and pex passing. The two MIMs set the width. A later version can put them over
+the device row, which would bring the cell near 61 x 31 um.
+
+First edges from idle
+---------------------
+
+The selectors need a gate drive near their threshold (about 1.1 V for the pfet
+when cold) before they conduct, so at the first edges the wells are held only
+by capacitance and by the junctions themselves. We simulate one stage from its
+DC operating point with both phases low (no initial conditions) through the
+first 21 phase edges (350 ns). IN is tied to the VDD source, OUT has 20 pF and
+250 kOhm to ground (20 uA at 5 V, which unlike a current source has a DC
+solution at idle), and the phases are ideal, 0 to VDD at 30 MHz with 0.3 ns
+edges and 1.5 ns non-overlap between the 50 % points. The MIMs follow the
+corner's passives.
+
+The schematic has no p-well to deep n-well or deep n-well to substrate
+junction, so the bench adds them as diodes. PW to NW uses the kit's
+parasitic_diode_pw2dn card on 15 x 12 um (180 um2, 54 um), and VSS to NW uses
+the parasitic_diode_ps2dn card on 30 x 25 um (750 um2, 110 um) for the deep
+n-well with its ring. We copied both cards into the deck without their series
+resistance and breakdown terms. With the kit's subcircuits the PW to NW diode
+reports about 10 uA of rounding noise and the run stalls its time step near
+175 ns. The copied cards give the same current and capacitance as the kit's
+at 0.6 V forward and 1 V reverse (ss, -40 C). Their reported current includes
+the charging current of the junction capacitance.
+
+We print the largest forward bias of each junction. For p+ in NW it is
+max(X1, X2, OUT) - NW, for n+ in PW it is PW - min(X1, X2, IN), then PW - NW
+and VSS - NW. The junction current of the switches and selectors comes from the
+BSIM4 drain and source diodes of the bench copy.
+
+Run: ``python3 benches/study/first_edges.py`` (deck
+``benches/study/first_edges.sp``, results in ``build/study/first_edges/``).
+Each corner takes about 5 s.
+
+.. list-table:: Largest forward bias in volts, selectors 2/0.5 um
+   :header-rows: 1
+
+   * - corner
+     - p+ in NW
+     - n+ in PW
+     - PW to NW
+     - VSS to NW
+     - p+ junction peak (mA)
+     - after 20 edges
+     - OUT at 350 ns (V)
+   * - tt
+     - 1.048
+     - 0.555
+     - 0.230
+     - -0.765
+     - 0.99
+     - 0.71
+     - 1.27
+   * - ss_low_cold
+     - 1.135
+     - 0.637
+     - 0.439
+     - -0.332
+     - 1.00
+     - 0.38
+     - 0.64
+   * - ss_low_hot
+     - 0.897
+     - 0.515
+     - 0.071
+     - -0.004
+     - 1.06
+     - 0.65
+     - 0.99
+   * - ff_high_cold
+     - 1.134
+     - 0.694
+     - 0.446
+     - -0.481
+     - 0.93
+     - 0.76
+     - 1.58
+
+At every corner the worst junction is p+ in NW, at the first PH1 rise
+(1.23 to 1.30 ns, edge 1). Nothing holds the pump nodes or the wells at idle,
+so the DC operating point leaves them where leakage puts them. X1 and X2 sit
+at 0.13 to 1.02 V, well below IN, OUT is at 0 V, NW is at 0.004 to 0.77 V, and
+PW is up to 0.42 V above NW at the cold corners. The first edge lifts X1 by
+about g VDD in 0.3 ns. MB3 only conducts once X1 - X2 passes its threshold, so
+NW is charged through the drain junctions of MP1 and MB3 instead, about 1 mA
+for a fraction of a nanosecond. The n+ junctions in PW also pass 0.5 V at the
+first or second edge (0.52 to 0.69 V), and PW to NW comes within about 60 mV
+of the limit at the cold corners, mostly at idle. The well diodes stay below
+0.5 V forward, and their reported peaks (25 to 32 uA into PW to NW, 138 to
+177 uA into VSS to NW) are charging current.
+
+The largest bias after 20 edges is also above 0.5 V at tt, ss_low_hot and
+ff_high_cold. This is the per-edge overshoot of R7 in the design review of
+the pump5v plan, while OUT is still far below its working level. At
+ss_low_cold it falls under 0.5 V only from the eleventh half period (about
+170 ns).
+
+We tried the cheap fix in the bench copy (``--selector-width``). The selector
+length is already the minimum for these devices.
+
+.. list-table:: Largest forward bias in volts against selector width
+   :header-rows: 1
+
+   * - selectors (um)
+     - tt
+     - ss_low_cold
+     - ss_low_hot
+     - ff_high_cold
+   * - 2 (first edge / after 20 edges)
+     - 1.048 / 0.71
+     - 1.135 / 0.38
+     - 0.897 / 0.65
+     - 1.134 / 0.76
+   * - 10
+     - 1.034 / 0.62
+     - 1.127 / 0.36
+     - 0.884 / 0.65
+     - 1.124 / 0.55
+   * - 20
+     - 1.029 / 0.48
+     - 1.122 / 0.29
+     - 0.877 / 0.54
+     - 1.114 / 0.39
+
+Wider selectors bring the repeated overshoot down to 0.29 to 0.54 V from the
+third half period on, but leave the first edge at 0.88 to 1.13 V. They also cost gate
+drive. With 10 um selectors Ctop rises to 119 fF and D - \|Vth\| at ss_low_cold
+falls to 0.071 V, and with 20 um it is 161 fF and 0.029 V (stage_gain.py on
+copies of the design point). Widening cannot meet both R1 and the well_forward
+row with 1.5 pF.
+
+The drivers are not built yet, and ideal 0.3 ns edges are steeper than an
+inverter chain will give into 1.5 pF. We ran the study again with 2 ns edges
+(``python3 benches/study/first_edges.py --edge 2e-9``), selectors still 2 um.
+
+.. list-table:: Largest forward bias in volts with 2 ns phase edges
+   :header-rows: 1
+
+   * - corner
+     - first edge
+     - from the 10th half period
+   * - tt
+     - 0.961
+     - 0.35
+   * - ss_low_cold
+     - 1.066
+     - 0.25 to 0.37
+   * - ss_low_hot
+     - 0.789
+     - 0.37 to 0.38
+   * - ff_high_cold
+     - 1.064
+     - 0.31 to 0.32
+
+Slower edges give the selectors time to follow, so the repeated overshoot
+falls under 0.5 V after two to seven half periods. The first edge is still
+near 1 V, because at idle the wells sit well below where the first lift puts
+the pump node. This is case S2 of the design review table.
+
+The first-edge bias is set by the threshold of the selectors and by the idle
+level of the wells, so we think it needs a change of topology. We have not
+made or simulated any of these.
+
+* Hold NW at idle at or above VDD, for instance with a second selector pair
+  that ties NW also to the higher of IN and OUT, so that the first lift of X1
+  to about g VDD (1.53 V at 1.62 V) stays below the well. PW would be held at
+  or below the lower of IN and X in the same way.
+* Use thin-oxide low-threshold selectors, which conduct at a few hundred
+  millivolts of X1 - X2. Their gate and drain see at most g VDD (about 1.9 V at
+  ff_high_cold), which is at the limit of the 1.8 V devices.
+* Precharge the pump nodes to IN while EN is low, so that the first edge
+  starts from the working levels.
+
+Not run
+-------
+
+* A transient of the transfer with the chosen widths in steady state, so the
+  residual charge of a transfer at ss_low_cold is estimated, not measured.
+* Mismatch, the crossing corners and the extracted netlist. Every figure here
+  is from the schematic plus estimated junction areas.
+* Any of the topology changes above, and the first-edge study on a chain of
+  three stages.
+* Threshold and capacitance of thin-oxide selector devices.

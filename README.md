@@ -6,7 +6,7 @@ regulated rail that makes 5 V for thick-oxide gate drive from a 1.8 V supply.
 
 So far the project holds the classic multiplier equations (`aleps.classic`) and the pump5v stage
 cell, `pump5v_stage`, whose schematic and layout are written from the design point in
-`specs/pump5v_point.toml`. The stage is described in `doc/stage.rst`.
+`specs/pump5v_point.toml`. The stage is described in the document Pump stage, under doc/.
 
 ## Set-up on a fresh machine
 
