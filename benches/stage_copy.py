@@ -16,11 +16,15 @@ def junction_terms(width):
 
 
 def stage_copy(text, junctions=True, selector_width=None, selector_length=None):
+    if not re.search(rf"(?m)^\.subckt {SUBCKT} ", text):
+        raise ValueError(f"no .subckt {SUBCKT} in the netlist")
     lines = []
     for line in text.splitlines():
         if line.startswith(f".subckt {SUBCKT} "):
             line = line + " " + " ".join(PROBE_PORTS)
         device = re.match(r"^(XM\S+) .* w=(\S+) l=(\S+)$", line)
+        if line.startswith("XM") and not device:
+            raise ValueError(f"transistor line without trailing w= l=: {line}")
         if device and device.group(1).startswith("XMB"):
             if selector_width is not None:
                 line = re.sub(r" w=\S+", f" w={selector_width:g}", line)

@@ -59,6 +59,9 @@ def run_corner(folder, stage_text, process, temperature, passives):
     values = {}
     for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M):
         values[name] = float(value)
+    missing = {"gain", "cflying", "cgg_n_on", "cgg_n_off", "cgg_p_on", "cgg_p_off"} - values.keys()
+    if missing:
+        raise RuntimeError(f"{folder}: ngspice printed no {', '.join(sorted(missing))}")
     return values
 
 
@@ -66,11 +69,17 @@ def switch_sweep(build, corner):
     lines = (build / corner / "switch_vth.dat").read_text().split("\n")
     names = lines[0].split()
     rows = [[float(value) for value in line.split()] for line in lines[1:] if line.strip()]
+    if not names or not rows:
+        raise ValueError(f"{corner} switch_vth.dat: no data")
+    if any(len(row) != len(names) for row in rows):
+        raise ValueError(f"{corner} switch_vth.dat: a row does not match the {len(names)} columns")
     return {name: [row[index] for row in rows] for index, name in enumerate(names)}
 
 
 def current_at(sweep, column, gate):
     voltages = sweep["v-sweep"]
+    if not voltages[0] <= gate <= voltages[-1]:
+        raise ValueError(f"{gate:g} V is outside the gate sweep")
     step = voltages[1] - voltages[0]
     k = min(int(gate / step), len(voltages) - 2)
     fraction = (gate - voltages[k]) / step
@@ -85,6 +94,8 @@ def thresholds(path):
         fields = line.split(",")
         if float(fields[4]) == 0.1 and float(fields[5]) == 0.0:
             table[(fields[0], fields[3])] = float(fields[6])
+    if not table:
+        raise ValueError(f"{path}: no thresholds at Vds 0.1 V, Vsb 0")
     return table
 
 

@@ -57,6 +57,10 @@ def read_sweep(path):
     lines = path.read_text().split("\n")
     names = lines[0].split()
     rows = [[float(value) for value in line.split()] for line in lines[1:] if line.strip()]
+    if not names or not rows:
+        raise ValueError(f"{path}: no data")
+    if any(len(row) != len(names) for row in rows):
+        raise ValueError(f"{path}: a row does not match the {len(names)} columns")
     return {name: [row[index] for row in rows] for index, name in enumerate(names)}
 
 
@@ -65,12 +69,15 @@ def crossing(gate, current, level):
         if current[k - 1] < level <= current[k]:
             fraction = (level - current[k - 1]) / (current[k] - current[k - 1])
             return gate[k - 1] + fraction * (gate[k] - gate[k - 1])
-    return float("nan")
+    raise ValueError(f"current never rises through {level:g} A")
 
 
 def at_gate(gate, current, voltage):
     step = gate[1] - gate[0]
-    return current[round((voltage - gate[0]) / step)]
+    k = round((voltage - gate[0]) / step)
+    if not 0 <= k < len(current):
+        raise ValueError(f"{voltage:g} V is outside the gate sweep")
+    return current[k]
 
 
 def extrapolated(gate, current, drain):

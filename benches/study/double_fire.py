@@ -45,6 +45,10 @@ def packets(path, schedule):
         for line in data:
             rows.append([float(value) for value in line.split()])
     column = names.index("i(VOUT)")
+    if len(rows) < 2:
+        raise ValueError(f"{path}: fewer than two samples")
+    if any(len(row) != len(names) for row in rows):
+        raise ValueError(f"{path}: a row does not match the {len(names)} columns")
     charge = [0.0] * len(schedule)
     for previous, row in zip(rows, rows[1:]):
         slot = int(previous[0] // HALF)

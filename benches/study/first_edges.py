@@ -62,6 +62,10 @@ def read_waves(path):
     lines = path.read_text().split("\n")
     names = [name.lower() for name in lines[0].split()]
     rows = [[float(value) for value in line.split()] for line in lines[1:] if line.strip()]
+    if not names or not rows:
+        raise ValueError(f"{path}: no data")
+    if any(len(row) != len(names) for row in rows):
+        raise ValueError(f"{path}: a row does not match the {len(names)} columns")
     return names, rows
 
 
