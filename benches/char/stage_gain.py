@@ -13,11 +13,12 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 REPOSITORY = HERE.parent.parent
 sys.path.insert(0, str(HERE.parent))
+from kit import COMBINED, deck_text  # noqa: E402
 from stage_copy import stage_copy  # noqa: E402
 
 DECK = HERE / "stage_gain.sp"
 ALEPS = os.environ.get("ALEPS", str(REPOSITORY / ".venv" / "bin" / "aleps"))
-MODELS = "/opt/pdk/sky130A/libs.tech/combined/continuous"
+MODELS = f"{COMBINED}/continuous"
 
 # name, process, temperature, VDD, passives
 CORNERS = (
@@ -38,7 +39,7 @@ SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 
 def corner_deck(process, temperature, passives, side):
-    text = DECK.read_text()
+    text = deck_text(DECK)
     text = re.sub(r"(?m)^(XC .*) w=\S+ l=\S+$", rf"\1 w={side} l={side}", text)
     lines = rf".lib \1 {process}"
     if passives != "nom":

@@ -1,5 +1,5 @@
 * stage_gain: pump node gain with every switch off and no drain-source bias
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
+.lib $COMBINED/sky130.lib.spice ss
 .temp -40
 .include stage.spice
 .param vmid=2.4 split=0.5

@@ -8,6 +8,9 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent))
+from kit import deck_text  # noqa: E402
+
 DECK = HERE / "switch_vth.sp"
 REPOSITORY = HERE.parent.parent
 
@@ -37,7 +40,7 @@ SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 
 def corner_deck(process, temperature):
-    text = DECK.read_text()
+    text = deck_text(DECK)
     text = re.sub(r"(?m)^\.lib (\S+) \w+$", rf".lib \1 {process}", text)
     return re.sub(r"(?m)^\.temp .*$", f".temp {temperature}", text)
 

@@ -9,6 +9,7 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 REPOSITORY = HERE.parent.parent
 sys.path.insert(0, str(HERE.parent))
+from kit import deck_text  # noqa: E402
 from stage_copy import stage_copy  # noqa: E402
 
 ALEPS = os.environ.get("ALEPS", str(REPOSITORY / ".venv" / "bin" / "aleps"))
@@ -72,7 +73,7 @@ def main(argv=None):
     stage = stage_copy((build / "pump5v_stage.spice").read_text())
     (build / "stage.spice").write_text(stage)
     (build / "phases.spice").write_text(phase_sources(SCHEDULE))
-    (build / "double_fire.sp").write_text(DECK.read_text())
+    (build / "double_fire.sp").write_text(deck_text(DECK))
     (build / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     with open(build / "ngspice.log", "w") as log:
         subprocess.run(["ngspice", "-b", "double_fire.sp"], cwd=build, stdout=log,

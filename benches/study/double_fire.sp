@@ -1,6 +1,6 @@
 * double_fire: one pump stage whose phase 1 fires again after phase 2 was skipped
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ff
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_cap_high.spice
+.lib $COMBINED/sky130.lib.spice ff
+.include $COMBINED/continuous/parameters_cap_high.spice
 .temp -40
 .include stage.spice
 .include phases.spice

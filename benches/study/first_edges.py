@@ -12,11 +12,12 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 REPOSITORY = HERE.parent.parent
 sys.path.insert(0, str(HERE.parent))
+from kit import COMBINED, deck_text  # noqa: E402
 from stage_copy import stage_copy  # noqa: E402
 
 DECK = HERE / "first_edges.sp"
 ALEPS = os.environ.get("ALEPS", str(REPOSITORY / ".venv" / "bin" / "aleps"))
-MODELS = "/opt/pdk/sky130A/libs.tech/combined/continuous"
+MODELS = f"{COMBINED}/continuous"
 
 # name, process, temperature, VDD, passives
 CORNERS = (
@@ -37,7 +38,7 @@ JUNCTIONS = ("p_in_nw", "n_in_pw", "pw_nw", "sub_nw")
 
 
 def corner_deck(process, temperature, vdd, passives, edge):
-    text = DECK.read_text()
+    text = deck_text(DECK)
     text = re.sub(r"edge=\S+", f"edge={edge:g}", text)
     lines = rf".lib \1 {process}"
     if passives != "nom":

@@ -1,5 +1,5 @@
 * first_edges: one pump stage from idle through its first phase edges
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
+.lib $COMBINED/sky130.lib.spice ss
 .temp -40
 .include stage.spice
 .param vdd=1.62 period={1/30e6} nonoverlap=1.5n edge=0.3n start=1n
