@@ -37,9 +37,25 @@ SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 JUNCTIONS = ("p_in_nw", "n_in_pw", "pw_nw", "sub_nw")
 
 
-def corner_deck(process, temperature, vdd, passives, edge):
+# Phase amplitude ramped from 0 to VDD, for a soft start
+RAMPED_PHASES = """VU1 U1 0 pulse(0 1 {start} {edge} {edge} {high} {period})
+VU2 U2 0 pulse(0 1 {start+period/2} {edge} {edge} {high} {period})
+VAMP AMP 0 pwl(0 0 {start} 0 {start+RAMP} {vdd})
+BPH1 PH1 0 V = v(U1)*v(AMP)
+BPH2 PH2 0 V = v(U2)*v(AMP)
+"""
+
+
+def corner_deck(process, temperature, vdd, passives, edge, ramp=0.0, stop=None):
     text = deck_text(DECK)
     text = re.sub(r"edge=\S+", f"edge={edge:g}", text)
+    if ramp > 0:
+        phases = RAMPED_PHASES.replace("RAMP", f"{ramp:g}")
+        text = re.sub(r"(?m)^VPH1 .*\nVPH2 .*\n", lambda match: phases, text)
+        if "BPH1" not in text:
+            raise ValueError("the deck's phase sources were not found")
+    if stop is not None:
+        text = re.sub(r"(?m)^tran (\S+) \S+ ", lambda match: f"tran {match.group(1)} {stop:g} ", text)
     lines = rf".lib \1 {process}"
     if passives != "nom":
         lines += f"\n.include {MODELS}/parameters_cap_{passives}.spice"
@@ -48,11 +64,11 @@ def corner_deck(process, temperature, vdd, passives, edge):
     return re.sub(r"(?m)^\.param vdd=\S+", f".param vdd={vdd:g}", text)
 
 
-def run_corner(folder, stage_text, process, temperature, vdd, passives, edge):
+def run_corner(folder, stage_text, process, temperature, vdd, passives, edge, ramp=0.0, stop=None):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "stage.spice").write_text(stage_text)
-    (folder / "first_edges.sp").write_text(corner_deck(process, temperature, vdd, passives, edge))
+    (folder / "first_edges.sp").write_text(corner_deck(process, temperature, vdd, passives, edge, ramp, stop))
     with open(folder / "ngspice.log", "w") as log:
         subprocess.run(["ngspice", "-b", "first_edges.sp"], cwd=folder, stdout=log,
                        stderr=subprocess.STDOUT, check=True)
@@ -127,6 +143,8 @@ def main(argv=None):
     parser.add_argument("--build", default=str(REPOSITORY / "build" / "study" / "first_edges"))
     parser.add_argument("--selector-width", type=float)
     parser.add_argument("--edge", type=float, default=EDGE, help="phase rise and fall time, s")
+    parser.add_argument("--ramp", type=float, default=0.0, help="soft-start time of the phase amplitude, s")
+    parser.add_argument("--stop", type=float, help="simulated time, s")
     parser.add_argument("--selector-length", type=float)
     parser.add_argument("--corners", default=",".join(corner[0] for corner in CORNERS))
     args = parser.parse_args(argv)
@@ -142,7 +160,7 @@ def main(argv=None):
 
     with ThreadPoolExecutor(max_workers=3) as pool:
         jobs = {name: pool.submit(run_corner, build / name, stage_text, process,
-                                  temperature, vdd, passives, args.edge)
+                                  temperature, vdd, passives, args.edge, args.ramp, args.stop)
                 for name, process, temperature, vdd, passives in selected}
     stage = tomllib.loads(Path(args.point).read_text())["stage"]
     results = {name: forward_bias(*job.result(), stage["pmos_fingers"], stage["nmos_fingers"])

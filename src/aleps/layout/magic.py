@@ -28,6 +28,9 @@ class Rect:
         dy = dx if dy is None else dy
         return Rect(self.x0 - dx, self.y0 - dy, self.x1 + dx, self.y1 + dy)
 
+    def moved(self, dx, dy=0.0):
+        return Rect(self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
+
     def tcl(self):
         return f"box {um(self.x0)} {um(self.y0)} {um(self.x1)} {um(self.y1)}"
 

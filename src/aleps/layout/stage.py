@@ -149,9 +149,7 @@ def stage_script(stage, cell="pump5v_stage"):
     shift = snap((width - row_width) / 2)
     for fet in pocket + well:
         fet.x = snap(fet.x + shift)
-    pw_tap = Rect(pw_tap.x0 + shift, pw_tap.y0, pw_tap.x1 + shift, pw_tap.y1)
-    nw_tap = Rect(nw_tap.x0 + shift, nw_tap.y0, nw_tap.x1 + shift, nw_tap.y1)
-    nw_tap_left = Rect(nw_tap_left.x0 + shift, nw_tap_left.y0, nw_tap_left.x1 + shift, nw_tap_left.y1)
+    pw_tap, nw_tap_left, nw_tap = (tap.moved(shift) for tap in (pw_tap, nw_tap_left, nw_tap))
     pocket_right += shift
 
     mim_bottom = dnw_top + RING_OUT + 2.6
