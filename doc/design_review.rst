@@ -167,8 +167,9 @@ simulation for each on one stage.
        drain junctions, which forward-bias by 0.90 to 1.14 V.
      - serious
      - None yet. Wider selectors and slower phase edges remove the repeated overshoot but not
-       the first edge. Holding the wells higher at idle, thin-oxide low-threshold selectors
-       or a soft start of the phase amplitude are candidates, each a change of the stage or
-       the drivers that needs its own design review.
+       the first edge, and a 3 us soft start of the phase amplitude still leaves 0.655 V at
+       tt. Thin-oxide low-threshold selectors or wells held above the pump nodes from the
+       start are the candidates left, each a change of the stage that needs its own design
+       review.
      - ``benches/study/first_edges.py`` on the schematic, figures in Pump stage, First edges from idle. Still
        open, listed under the well_forward rows in signoff/pending.

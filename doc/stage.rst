@@ -485,6 +485,22 @@ falls under 0.5 V after two to seven half periods. The first edge is still
 near 1 V, because at idle the wells sit well below where the first lift puts
 the pump node. This is case S2 of the design review table.
 
+A soft start does not cure it either. We ramped the phase amplitude from 0 to
+VDD over 3 us, with 2 ns edges and 2 um selectors
+(``python3 benches/study/first_edges.py --edge 2e-9 --ramp 3e-6 --stop 4e-6
+--corners tt,ss_low_hot``). While the swing of X1 - X2 is below the selector
+threshold, the wells follow the pump nodes only through the drain junctions,
+and the forward bias grows with the amplitude until those small junctions
+conduct. It peaked at 0.655 V at tt and 0.461 V at ss_low_hot, about 1.1 us
+into the ramp, and fell to about 0.36 V once the selectors took over. We did
+not run the cold corners with the ramp, because a first try of the same deck
+stalled its time step at 1.53 us at both of them.
+
+So the three cheap attempts (wider selectors, slower edges, a soft start) all
+leave a junction above 0.5 V at start-up. Selectors that conduct at a few
+hundred millivolts, or wells held above the pump nodes from the start, are
+what is left, and both change the stage.
+
 The first-edge bias is set by the threshold of the selectors and by the idle
 level of the wells, so we think it needs a change of topology. We have not
 made or simulated any of these.
