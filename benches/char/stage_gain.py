@@ -1,8 +1,6 @@
 """Pump node gain and the gate-drive bound of the stage over the locked corners."""
 
 import argparse
-import os
-import math
 import re
 import subprocess
 import sys
@@ -13,20 +11,11 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 REPOSITORY = HERE.parent.parent
 sys.path.insert(0, str(HERE.parent))
-from kit import COMBINED, deck_text  # noqa: E402
+from kit import ALEPS, CORNERS, SPICEINIT, corner_text, deck_text, read_table  # noqa: E402
 from stage_copy import stage_copy  # noqa: E402
 
 DECK = HERE / "stage_gain.sp"
-ALEPS = os.environ.get("ALEPS", str(REPOSITORY / ".venv" / "bin" / "aleps"))
-MODELS = f"{COMBINED}/continuous"
 
-# name, process, temperature, VDD, passives
-CORNERS = (
-    ("tt", "tt", 27, 1.80, "nom"),
-    ("ss_low_cold", "ss", -40, 1.62, "low"),
-    ("ss_low_hot", "ss", 125, 1.62, "low"),
-    ("ff_high_cold", "ff", -40, 1.98, "high"),
-)
 
 LOAD_CURRENT = 20e-6
 DIVIDER_CURRENT = 1e-6
@@ -35,17 +24,12 @@ NON_OVERLAP = 1.5e-9
 EDGE = 0.3e-9
 CHAR_WIDTH = 10.0
 
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 
 def corner_deck(process, temperature, passives, side):
     text = deck_text(DECK)
     text = re.sub(r"(?m)^(XC .*) w=\S+ l=\S+$", rf"\1 w={side} l={side}", text)
-    lines = rf".lib \1 {process}"
-    if passives != "nom":
-        lines += f"\n.include {MODELS}/parameters_cap_{passives}.spice"
-    text = re.sub(r"(?m)^\.lib (\S+) \w+$", lines, text)
-    return re.sub(r"(?m)^\.temp .*$", f".temp {temperature}", text)
+    return corner_text(text, process, temperature, passives)
 
 
 def run_corner(folder, stage_text, process, temperature, passives):
@@ -67,13 +51,7 @@ def run_corner(folder, stage_text, process, temperature, passives):
 
 
 def switch_sweep(build, corner):
-    lines = (build / corner / "switch_vth.dat").read_text().split("\n")
-    names = lines[0].split()
-    rows = [[float(value) for value in line.split()] for line in lines[1:] if line.strip()]
-    if not names or not rows:
-        raise ValueError(f"{corner} switch_vth.dat: no data")
-    if any(len(row) != len(names) for row in rows):
-        raise ValueError(f"{corner} switch_vth.dat: a row does not match the {len(names)} columns")
+    names, rows = read_table(build / corner / "switch_vth.dat")
     return {name: [row[index] for row in rows] for index, name in enumerate(names)}
 
 

@@ -1,7 +1,6 @@
 """Threshold extraction for the 5 V switch devices over the locked corners."""
 
 import argparse
-import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -9,17 +8,11 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
-from kit import deck_text  # noqa: E402
+from kit import CORNERS, SPICEINIT, corner_text, deck_text, read_table  # noqa: E402
 
 DECK = HERE / "switch_vth.sp"
 REPOSITORY = HERE.parent.parent
 
-CORNERS = (
-    ("tt", "tt", 27),
-    ("ss_low_cold", "ss", -40),
-    ("ss_low_hot", "ss", 125),
-    ("ff_high_cold", "ff", -40),
-)
 
 WIDTH = 10.0
 LENGTH = 0.5
@@ -36,13 +29,8 @@ CURVES = (
     ("pfet", "ip_high", VDS_HIGH, 0.0),
 )
 
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-
-
 def corner_deck(process, temperature):
-    text = deck_text(DECK)
-    text = re.sub(r"(?m)^\.lib (\S+) \w+$", rf".lib \1 {process}", text)
-    return re.sub(r"(?m)^\.temp .*$", f".temp {temperature}", text)
+    return corner_text(deck_text(DECK), process, temperature)
 
 
 def run_corner(name, process, temperature, build):
@@ -57,13 +45,7 @@ def run_corner(name, process, temperature, build):
 
 
 def read_sweep(path):
-    lines = path.read_text().split("\n")
-    names = lines[0].split()
-    rows = [[float(value) for value in line.split()] for line in lines[1:] if line.strip()]
-    if not names or not rows:
-        raise ValueError(f"{path}: no data")
-    if any(len(row) != len(names) for row in rows):
-        raise ValueError(f"{path}: a row does not match the {len(names)} columns")
+    names, rows = read_table(path)
     return {name: [row[index] for row in rows] for index, name in enumerate(names)}
 
 
@@ -120,7 +102,7 @@ def main(argv=None):
 
     with ThreadPoolExecutor(max_workers=3) as pool:
         jobs = {name: pool.submit(run_corner, name, process, temperature, build)
-                for name, process, temperature in CORNERS}
+                for name, process, temperature, _, _ in CORNERS}
     results = {name: extract(job.result()) for name, job in jobs.items()}
 
     lines = [
@@ -129,7 +111,7 @@ def main(argv=None):
         "vth_gm by peak-gm extrapolation (sqrt(Id) above 0.5 V); magnitudes",
         "corner,process,temp_c,device,vds_v,vsb_v,vth_cc_v,vth_gm_v,id_at_1v0_a,id_at_1v2_a",
     ]
-    for name, process, temperature in CORNERS:
+    for name, process, temperature, _, _ in CORNERS:
         for row in results[name]:
             lines.append(
                 f"{name},{process},{temperature},{row['device']},{row['vds']:g},{row['vsb']:g},"

@@ -1,7 +1,6 @@
 """Charge a stage delivers in each half period when phase 2 is skipped once."""
 
 import argparse
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -9,10 +8,9 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 REPOSITORY = HERE.parent.parent
 sys.path.insert(0, str(HERE.parent))
-from kit import deck_text  # noqa: E402
+from kit import ALEPS, SPICEINIT, deck_text, read_table  # noqa: E402
 from stage_copy import stage_copy  # noqa: E402
 
-ALEPS = os.environ.get("ALEPS", str(REPOSITORY / ".venv" / "bin" / "aleps"))
 DECK = HERE / "double_fire.sp"
 
 HALF = 1 / 30e6 / 2
@@ -40,22 +38,16 @@ def phase_sources(schedule):
 
 
 def packets(path, schedule):
-    rows = []
-    with open(path) as data:
-        names = data.readline().split()
-        for line in data:
-            rows.append([float(value) for value in line.split()])
+    names, rows = read_table(path)
     column = names.index("i(VOUT)")
     if len(rows) < 2:
         raise ValueError(f"{path}: fewer than two samples")
-    if any(len(row) != len(names) for row in rows):
-        raise ValueError(f"{path}: a row does not match the {len(names)} columns")
     charge = [0.0] * len(schedule)
     for previous, row in zip(rows, rows[1:]):
         slot = int(previous[0] // HALF)
         if slot < len(schedule):
-            # current into the output source flows out of its + node, so the
-            # charge delivered by the stage is the integral of i(VOUT)
+            # ngspice counts a source's current positive into its + node,
+            # which is where the stage delivers its charge
             charge[slot] += 0.5 * (previous[column] + row[column]) * (row[0] - previous[0])
     return charge
 
@@ -74,7 +66,7 @@ def main(argv=None):
     (build / "stage.spice").write_text(stage)
     (build / "phases.spice").write_text(phase_sources(SCHEDULE))
     (build / "double_fire.sp").write_text(deck_text(DECK))
-    (build / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    (build / ".spiceinit").write_text(SPICEINIT)
     with open(build / "ngspice.log", "w") as log:
         subprocess.run(["ngspice", "-b", "double_fire.sp"], cwd=build, stdout=log,
                        stderr=subprocess.STDOUT, check=True)

@@ -1,7 +1,6 @@
 """Largest well and junction forward bias over the first phase edges from idle."""
 
 import argparse
-import os
 import re
 import subprocess
 import sys
@@ -12,27 +11,17 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 REPOSITORY = HERE.parent.parent
 sys.path.insert(0, str(HERE.parent))
-from kit import COMBINED, deck_text  # noqa: E402
+from kit import ALEPS, CORNERS, SPICEINIT, corner_text, deck_text, read_table  # noqa: E402
 from stage_copy import stage_copy  # noqa: E402
 
 DECK = HERE / "first_edges.sp"
-ALEPS = os.environ.get("ALEPS", str(REPOSITORY / ".venv" / "bin" / "aleps"))
-MODELS = f"{COMBINED}/continuous"
 
-# name, process, temperature, VDD, passives
-CORNERS = (
-    ("tt", "tt", 27, 1.80, "nom"),
-    ("ss_low_cold", "ss", -40, 1.62, "low"),
-    ("ss_low_hot", "ss", 125, 1.62, "low"),
-    ("ff_high_cold", "ff", -40, 1.98, "high"),
-)
 
 PERIOD = 1 / 30e6
 NON_OVERLAP = 1.5e-9
 EDGE = 0.3e-9
 START = 1e-9
 
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 JUNCTIONS = ("p_in_nw", "n_in_pw", "pw_nw", "sub_nw")
 
@@ -56,11 +45,7 @@ def corner_deck(process, temperature, vdd, passives, edge, ramp=0.0, stop=None):
             raise ValueError("the deck's phase sources were not found")
     if stop is not None:
         text = re.sub(r"(?m)^tran (\S+) \S+ ", lambda match: f"tran {match.group(1)} {stop:g} ", text)
-    lines = rf".lib \1 {process}"
-    if passives != "nom":
-        lines += f"\n.include {MODELS}/parameters_cap_{passives}.spice"
-    text = re.sub(r"(?m)^\.lib (\S+) \w+$", lines, text)
-    text = re.sub(r"(?m)^\.temp .*$", f".temp {temperature}", text)
+    text = corner_text(text, process, temperature, passives)
     return re.sub(r"(?m)^\.param vdd=\S+", f".param vdd={vdd:g}", text)
 
 
@@ -76,14 +61,8 @@ def run_corner(folder, stage_text, process, temperature, vdd, passives, edge, ra
 
 
 def read_waves(path):
-    lines = path.read_text().split("\n")
-    names = [name.lower() for name in lines[0].split()]
-    rows = [[float(value) for value in line.split()] for line in lines[1:] if line.strip()]
-    if not names or not rows:
-        raise ValueError(f"{path}: no data")
-    if any(len(row) != len(names) for row in rows):
-        raise ValueError(f"{path}: a row does not match the {len(names)} columns")
-    return names, rows
+    names, rows = read_table(path)
+    return [name.lower() for name in names], rows
 
 
 def edge_name(time, edge):
