@@ -1,6 +1,7 @@
 """Kit paths, corners and ngspice helpers for the characterisation and study scripts."""
 
 import os
+import subprocess
 import re
 from pathlib import Path
 
@@ -48,3 +49,14 @@ def read_table(path):
     if any(len(row) != len(names) for row in rows):
         raise ValueError(f"{path}: a row does not match the {len(names)} columns")
     return names, rows
+
+
+def run_deck(folder, name, text):
+    """Write a deck and the single-thread .spiceinit into folder and run ngspice there."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / name).write_text(text)
+    with open(folder / "ngspice.log", "w") as log:
+        subprocess.run(["ngspice", "-b", name], cwd=folder, stdout=log,
+                       stderr=subprocess.STDOUT, check=True)

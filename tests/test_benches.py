@@ -17,6 +17,7 @@ def load(relative):
     return module
 
 
+kit = load("kit.py")
 stage_copy = load("stage_copy.py")
 switch_vth = load("char/switch_vth.py")
 stage_gain = load("char/stage_gain.py")
@@ -708,3 +709,52 @@ def test_phase_sources_skip_a_slot():
     # slot 2 starts at 33.33 ns
     assert lines[1] == ("VPH2 PH2 0 pwl(0.0000e+00 0 3.4083e-08 0 3.4383e-08 1.98"
                         " 4.8950e-08 1.98 4.9250e-08 0)")
+
+
+# kit
+
+def test_corner_text_nominal_passives():
+    text = ".lib $COMBINED/sky130.lib.spice tt\n.temp 27\n"
+    deck = kit.corner_text(text, "ss", -40)
+    assert ".lib $COMBINED/sky130.lib.spice ss\n" in deck
+    assert ".temp -40" in deck
+    assert "parameters_cap" not in deck
+
+
+@pytest.mark.parametrize("passives", ["low", "high"])
+def test_corner_text_corner_passives(passives):
+    deck = kit.corner_text(".lib x.spice tt\n.temp 27\n", "ff", 125, passives)
+    assert f"{kit.MODELS}/parameters_cap_{passives}.spice" in deck
+    assert deck.index(".lib x.spice ff") < deck.index("parameters_cap")
+
+
+def test_deck_text_expands_the_kit_folder(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text(".lib $COMBINED/sky130.lib.spice tt\n")
+    assert kit.deck_text(deck) == f".lib {kit.COMBINED}/sky130.lib.spice tt\n"
+
+
+def test_read_table_allows_trailing_blank_lines(tmp_path):
+    path = tmp_path / "wave.dat"
+    path.write_text(" time v(x)\n 0 1\n 1e-9 2\n\n\n")
+    names, rows = kit.read_table(path)
+    assert names == ["time", "v(x)"] and rows == [[0.0, 1.0], [1e-9, 2.0]]
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    " time v(x)\n",
+    " time v(x)\n 0 1\n\n 1e-9 2\n",
+    " time v(x)\n 0 1 5\n",
+    " time v(x)\n 0 one\n",
+])
+def test_read_table_refuses_garbled_output(tmp_path, text):
+    path = tmp_path / "wave.dat"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        kit.read_table(path)
+
+
+def test_read_table_missing_file(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        kit.read_table(tmp_path / "none.dat")

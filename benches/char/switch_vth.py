@@ -1,14 +1,13 @@
 """Threshold extraction for the 5 V switch devices over the locked corners."""
 
 import argparse
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
-from kit import CORNERS, SPICEINIT, corner_text, deck_text, read_table  # noqa: E402
+from kit import CORNERS, corner_text, deck_text, read_table, run_deck  # noqa: E402
 
 DECK = HERE / "switch_vth.sp"
 REPOSITORY = HERE.parent.parent
@@ -35,12 +34,7 @@ def corner_deck(process, temperature):
 
 def run_corner(name, process, temperature, build):
     folder = build / name
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "switch_vth.sp").write_text(corner_deck(process, temperature))
-    with open(folder / "ngspice.log", "w") as log:
-        subprocess.run(["ngspice", "-b", "switch_vth.sp"], cwd=folder, stdout=log,
-                       stderr=subprocess.STDOUT, check=True)
+    run_deck(folder, "switch_vth.sp", corner_deck(process, temperature))
     return read_sweep(folder / "switch_vth.dat")
 
 

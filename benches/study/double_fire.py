@@ -8,7 +8,7 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 REPOSITORY = HERE.parent.parent
 sys.path.insert(0, str(HERE.parent))
-from kit import ALEPS, SPICEINIT, deck_text, read_table  # noqa: E402
+from kit import ALEPS, deck_text, read_table, run_deck  # noqa: E402
 from stage_copy import stage_copy  # noqa: E402
 
 DECK = HERE / "double_fire.sp"
@@ -65,11 +65,7 @@ def main(argv=None):
     stage = stage_copy((build / "pump5v_stage.spice").read_text())
     (build / "stage.spice").write_text(stage)
     (build / "phases.spice").write_text(phase_sources(SCHEDULE))
-    (build / "double_fire.sp").write_text(deck_text(DECK))
-    (build / ".spiceinit").write_text(SPICEINIT)
-    with open(build / "ngspice.log", "w") as log:
-        subprocess.run(["ngspice", "-b", "double_fire.sp"], cwd=build, stdout=log,
-                       stderr=subprocess.STDOUT, check=True)
+    run_deck(build, "double_fire.sp", deck_text(DECK))
 
     charge = packets(build / "double_fire.dat", SCHEDULE)
     for slot, (phase, value) in enumerate(zip(SCHEDULE, charge)):

@@ -11,7 +11,7 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 REPOSITORY = HERE.parent.parent
 sys.path.insert(0, str(HERE.parent))
-from kit import ALEPS, CORNERS, SPICEINIT, corner_text, deck_text, read_table  # noqa: E402
+from kit import ALEPS, CORNERS, corner_text, deck_text, read_table, run_deck  # noqa: E402
 from stage_copy import stage_copy  # noqa: E402
 
 DECK = HERE / "first_edges.sp"
@@ -51,12 +51,9 @@ def corner_deck(process, temperature, vdd, passives, edge, ramp=0.0, stop=None):
 
 def run_corner(folder, stage_text, process, temperature, vdd, passives, edge, ramp=0.0, stop=None):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "stage.spice").write_text(stage_text)
-    (folder / "first_edges.sp").write_text(corner_deck(process, temperature, vdd, passives, edge, ramp, stop))
-    with open(folder / "ngspice.log", "w") as log:
-        subprocess.run(["ngspice", "-b", "first_edges.sp"], cwd=folder, stdout=log,
-                       stderr=subprocess.STDOUT, check=True)
+    run_deck(folder, "first_edges.sp",
+             corner_deck(process, temperature, vdd, passives, edge, ramp, stop))
     return read_waves(folder / "first_edges.dat")
 
 
