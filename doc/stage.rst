@@ -322,9 +322,9 @@ run the full width, so copies abut into a row with joined rails.
      - the well track
      - probe
 
-For the design point as committed the cell is 61.0 x 45.4 um, and the signoff
-run of this change reports ``pump5v_stage.area_um2 = 2773``, with drc, lvs
-and pex passing. The two MIMs set the width. A later version can put them over
+For the design point as committed the cell is 61.0 x 45.4 um.
+``make check`` (``signoff run signoff/pump5v.toml``) reports
+``pump5v_stage.area_um2 = 2773.4``, with drc, lvs and pex passing. The two MIMs set the width. A later version can put them over
 the device row, which would bring the cell near 61 x 31 um.
 
 First edges from idle
