@@ -127,25 +127,6 @@ def test_read_sweep(tmp_path):
     assert sweep["ip_high"] == [5.0, 10.0]
 
 
-@pytest.mark.parametrize("text", [
-    "",
-    " v-sweep in_low\n",
-    " v-sweep in_low\n 0.0 1.0\n 0.005 abc\n",
-    " v-sweep in_low\n 0.0 1.0\n 0.005\n",
-    " v-sweep in_low\n 0.0 1.0 2.0\n",
-])
-def test_read_sweep_garbled(tmp_path, text):
-    path = tmp_path / "switch_vth.dat"
-    path.write_text(text)
-    with pytest.raises(ValueError):
-        switch_vth.read_sweep(path)
-
-
-def test_read_sweep_missing_file(tmp_path):
-    with pytest.raises(FileNotFoundError):
-        switch_vth.read_sweep(tmp_path / "switch_vth.dat")
-
-
 @pytest.mark.parametrize("sample, expected", [
     (2.0e-6, 0.2),
     (2.01e-6, 0.1 + 0.1 * 1.0 / 1.01),
@@ -274,24 +255,6 @@ def test_switch_sweep(tmp_path):
     (tmp_path / "tt").mkdir()
     write_table(tmp_path / "tt" / "switch_vth.dat", ["v-sweep", "ip_low"], [[0.0, 1.0], [0.5, 2.0]])
     assert stage_gain.switch_sweep(tmp_path, "tt") == {"v-sweep": [0.0, 0.5], "ip_low": [1.0, 2.0]}
-
-
-@pytest.mark.parametrize("text", [
-    "",
-    " v-sweep ip_low\n",
-    " v-sweep ip_low\n 0.0 1.0\n 0.5 1,0\n",
-    " v-sweep ip_low\n 0.0\n",
-])
-def test_switch_sweep_garbled(tmp_path, text):
-    (tmp_path / "tt").mkdir()
-    (tmp_path / "tt" / "switch_vth.dat").write_text(text)
-    with pytest.raises(ValueError):
-        stage_gain.switch_sweep(tmp_path, "tt")
-
-
-def test_switch_sweep_missing_file(tmp_path):
-    with pytest.raises(FileNotFoundError):
-        stage_gain.switch_sweep(tmp_path, "tt")
 
 
 STEP_SWEEP = {"v-sweep": [0.0, 0.25, 0.5, 0.75, 1.0], "ip_low": [0.0, 1.0, 3.0, 6.0, 10.0]}
@@ -506,24 +469,6 @@ def test_read_waves(tmp_path):
     names, rows = first_edges.read_waves(path)
     assert names == NAMES
     assert rows[1][NAMES.index("v(out)")] == 2.0
-
-
-@pytest.mark.parametrize("text", [
-    "",
-    " time v(NW)\n",
-    " time v(NW)\n 0.0 2.5\n 1e-9 2.5V\n",
-    " time v(NW)\n 0.0 2.5\n 1e-9\n",
-])
-def test_read_waves_garbled(tmp_path, text):
-    path = tmp_path / "first_edges.dat"
-    path.write_text(text)
-    with pytest.raises(ValueError):
-        first_edges.read_waves(path)
-
-
-def test_read_waves_missing_file(tmp_path):
-    with pytest.raises(FileNotFoundError):
-        first_edges.read_waves(tmp_path / "first_edges.dat")
 
 
 @pytest.mark.parametrize("time, expected", [
@@ -758,3 +703,39 @@ def test_read_table_refuses_garbled_output(tmp_path, text):
 def test_read_table_missing_file(tmp_path):
     with pytest.raises(FileNotFoundError):
         kit.read_table(tmp_path / "none.dat")
+
+
+# wrdata readers of the scripts
+
+READERS = {
+    "read_sweep": lambda path: switch_vth.read_sweep(path),
+    "switch_sweep": lambda path: stage_gain.switch_sweep(path.parent.parent, path.parent.name),
+    "read_waves": lambda path: first_edges.read_waves(path),
+}
+
+GARBLED = [
+    "",
+    " a b\n",
+    " a b\n 0.0 1.0\n 0.005 abc\n",
+    " a b\n 0.0 1.0\n 0.5 1,0\n",
+    " a b\n 0.0 2.5\n 1e-9 2.5V\n",
+    " a b\n 0.0 1.0\n 0.005\n",
+    " a b\n 0.0\n",
+    " a b\n 0.0 1.0 2.0\n",
+]
+
+
+@pytest.mark.parametrize("reader", READERS)
+@pytest.mark.parametrize("text", GARBLED)
+def test_reader_refuses_garbled_output(tmp_path, reader, text):
+    path = tmp_path / "tt" / "switch_vth.dat"
+    path.parent.mkdir()
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        READERS[reader](path)
+
+
+@pytest.mark.parametrize("reader", READERS)
+def test_reader_missing_file(tmp_path, reader):
+    with pytest.raises(FileNotFoundError):
+        READERS[reader](tmp_path / "tt" / "switch_vth.dat")
