@@ -1,5 +1,6 @@
 """Kit paths, corners and ngspice helpers for the characterisation and study scripts."""
 
+import math
 import os
 import subprocess
 import re
@@ -38,7 +39,7 @@ def corner_text(text, process, temperature, passives="nom"):
 
 
 def read_table(path):
-    """Column names and numeric rows of an ngspice wrdata file; refuses a short or ragged one."""
+    """Column names and finite numeric rows of an ngspice wrdata file; refuses a short or ragged one."""
     lines = Path(path).read_text().splitlines()
     while lines and not lines[-1].strip():
         lines.pop()
@@ -48,6 +49,10 @@ def read_table(path):
         raise ValueError(f"{path}: no data")
     if any(len(row) != len(names) for row in rows):
         raise ValueError(f"{path}: a row does not match the {len(names)} columns")
+
+    # float() reads nan and inf without complaint
+    if not all(math.isfinite(value) for row in rows for value in row):
+        raise ValueError(f"{path}: a value is nan or inf")
     return names, rows
 
 

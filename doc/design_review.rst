@@ -6,10 +6,10 @@ plan". For every finding we keep the case that failed, the fix we took and what 
 covers it today. Most of that coverage belongs to parts we have not built yet (the sizer, the
 regulation loop, the benches, the fault runs and the tank), and those rows say so.
 
-What exists now is small. The classic unit tests run with pytest. Every signoff run includes the
-locked corners, ss_low_cold among them, but the stage cell pump5v_stage gets only DRC, LVS and
-extraction there, so no bench has exercised any corner yet. The stage notes in Pump stage work
-out the switch widths against the gate-drive bound at ss_low_cold from an ngspice threshold run.
+What exists now is small. The unit tests run with pytest. Every signoff run includes the locked
+corners, ss_low_cold among them, but the stage cell pump5v_stage gets only DRC, LVS and extraction
+there. The chain study of Pump stage topology runs three stages of each candidate on the schematic
+at every locked corner, outside CI, and it is what most rows below cite.
 
 First review of the plan
 ------------------------
@@ -36,10 +36,11 @@ First review of the plan
        gate-drive calculation in Pump stage, Gate drive and switch widths
        (``benches/char/stage_gain.py``). With the MIM
        at its low corner they hold D 0.107 V above the pfet threshold, but the current limit
-       is only 1.07 times load and divider, under the 1.25 the fix asks for. The provisional
-       1.5 pF is too small for that, and the shortfall is listed under vout_load in
-       signoff/pending. Not built yet: the sizer and its unit test that rejects a point under
-       either bound.
+       is only 1.07 times load and divider. The chosen four-phase point of Pump stage topology
+       holds both bounds in the chain study at ss_low_cold: its least switch drive is 0.27 V
+       above the pfet threshold plus 0.1 V, and the chain gives 56 uA at 5.0 V, 2.0 times
+       27.5 uA. Not built yet: the sizer and its unit test that rejects a point under either
+       bound.
    * - R2
      - A bench started at the predicted level settles so slowly at ss_low_hot that it reads
        close to the prediction, so an output 0.1 V low or a halved flying capacitor passes.
@@ -90,14 +91,17 @@ First review of the plan
      - major
      - Bulk-selection devices tie each n-well to the higher and each isolated p-well to the
        lower of its two pump nodes, and the benches print the largest forward bias.
-     - The fix does not hold at start-up. The first-edge study in Pump stage, First edges from idle
+     - The selectors are gone with the four-phase stage, whose wells sit on its terminals
+       (S2 and Pump stage topology). For the cross-coupled stage the fix did not hold at
+       start-up. The first-edge study in Pump stage, First edges from idle
        (``benches/study/first_edges.py``, one stage from idle, schematic with estimated well
        junctions) finds p+ in NW forward-biased by 0.90 to 1.14 V at the first PH1 rise at
        every corner, because the selectors conduct only once X1 - X2 passes their threshold.
        With 2 ns phase edges the later edges stay under 0.5 V after a few half periods, but
-       the first edge does not. The case is still open and listed under the well_forward rows
-       in signoff/pending. Not built yet: the well_forward rows of the benches and the
-       crossing run at ff, 1.98 V and 125 C.
+       the first edge does not. The chain study of the four-phase stage stays at or under
+       0.397 V at every locked corner, and the well_forward rows stay listed in
+       signoff/pending until the block's benches measure them. Not built yet: the crossing
+       run at ff, 1.98 V and 125 C.
    * - R8
      - Three benches at three corners with 20 mismatch samples and the fault runs came to
        about 55 minutes of simulation on 2 cores before DRC, LVS and extraction.
@@ -166,10 +170,122 @@ simulation for each on one stage.
        (1.1 V cold), so at the first phase edges from idle the wells are charged through the
        drain junctions, which forward-bias by 0.90 to 1.14 V.
      - serious
-     - None yet. Wider selectors and slower phase edges remove the repeated overshoot but not
-       the first edge, and a 3 us soft start of the phase amplitude still leaves 0.655 V at
-       tt. Thin-oxide low-threshold selectors or wells held above the pump nodes from the
-       start are the candidates left, each a change of the stage that needs its own design
-       review.
-     - ``benches/study/first_edges.py`` on the schematic, figures in Pump stage, First edges from idle. Still
-       open, listed under the well_forward rows in signoff/pending.
+     - The stage is now the four-phase stage of Pump stage topology. Its wells sit on the
+       stage terminals, the idle state is 0 V on every node, and the pump amplitude and the
+       stage 1 input ramp up together from 0 V on a soft-start rail.
+     - ``benches/study/chain.py`` (three stages, schematic with junctions and well diodes,
+       every locked corner): at most 0.397 V forward in any part of the sequence for the
+       chosen point, ``benches/study/results/four_phase_40mhz.txt``. The cross-coupled stage
+       under the same soft start still reaches 0.751 V
+       (``benches/study/results/cross_coupled.txt``). The stage cell is not redrawn yet, and
+       the well_forward rows stay listed until the block's benches run.
+
+Review of the idle-state change
+-------------------------------
+
+The plan's first fix for S2 held the pump nodes at VSS and the n-well at VDD while EN is low.
+"Review of the idle-state change" in the plan's review gave five findings, and the stage was
+chosen again by the chain study in Pump stage topology.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - With the pump nodes held at VSS and the n-well at VDD, each n-well selector sees
+       VDD on its gate and conducts, so a diode hold of the n-well sits 0.50 to 0.93 V
+       forward for as long as EN is low.
+     - serious
+     - The holds and the selectors are gone. The four-phase stage ties its wells to its
+       terminals, and at idle every node is at 0 V (the header pulls the stage 1 input to
+       VSS, the pump and NMOS gate phases idle low, the PMOS gate phases high).
+     - The idle part of every chain-study run: no junction forward at any corner
+       (``benches/study/results/four_phase_40mhz.txt``).
+   * - R13
+     - Hold transistors in the substrate put an n+ drain on every pump node, and the pump
+       nodes of stages 2 and 3 fall 0.61 to 0.93 V below VSS at the first falling edge.
+     - serious
+     - No stage device sits in the substrate. Every pump-node diffusion is in the stage's
+       own p-well or n-well, and the chain study reports the substrate junctions.
+     - The chain study's n+ in substrate kind, which only the drivers and the header have:
+       at most 0.11 V, on a gate phase driver output. Substrate to deep n-well stays under
+       0.04 V forward.
+   * - R14
+     - While both phases are low both PMOS switches of the cross-coupled stage conduct from
+       OUT back into the pump nodes, which costs 1.1 V of open-loop level at ff_high_cold
+       with 2 ns edges and stops regulation at ss_low_hot with 5 ns edges.
+     - serious
+     - The four-phase stage gates each switch with a phase of its own, so every switch is
+       off across a pump edge and between windows.
+     - The chain study's charge in a gap: +0.026 to +0.034 pC at stage 3 for the chosen
+       point at 20 uA, against -0.46 to -1.71 pC for the cross-coupled stage.
+   * - R15
+     - A packet is C (V0 - VOUT) / N. At ff_high_cold V0 is 7.1 to 7.4 V, so three to four
+       packets land 51 to 83 mV on the planned tank, over the 40 mV row.
+     - major
+     - The tank is sized from the model's V0 at ff_high_cold. For the four-phase stage a
+       full packet also forward-biases p+ in the n-well by about 0.9 V at ff_high_cold, so
+       its regulation must set the amplitude through the soft-start rail instead of
+       skipping at full amplitude (Pump stage topology, What regulation needs).
+     - Not built yet: the regulation loop, the tank and the sizer. The chain study gives
+       the open-loop level of the chosen point at ff_high_cold, 7.80 V.
+   * - R16
+     - Releasing the pump nodes one gate delay after EN falls lets both stage-3 pump nodes
+       fall together, which puts 0.51 V on p+ at VOUT and holds a flying MIM at 4.74 V.
+     - minor
+     - When EN falls the soft-start rail ramps down at the soft-start slope with the phases
+       running, and they stop at the period boundary after the rail reaches 0 V. A rise of
+       EN on the way down ramps the rail up from where it is.
+     - The chain study's EN off, restart and wind-down parts: at most 0.27 V forward at
+       every corner for the chosen point.
+
+Chain study
+-----------
+
+The chain study found these cases in its own first decks. Each was fixed before the runs
+that Pump stage topology reports.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S3
+     - With the rail restarted from 0 V 1 us after EN fell, the four-phase chain runs
+       backwards: VOUT falls from about 6.4 V to 0.99 V, and the stage 1 PMOS clamps lag
+       their terminal by 0.54 to 0.72 V.
+     - serious
+     - The rail ramps down and up from where it is (the R16 fix).
+     - The restart part of the chain study, 0.27 V at worst.
+   * - S4
+     - Pump drivers of regular-threshold devices on the rail leave the bottom plates
+       floating below their threshold. The amplitude lags between 0.8 and 1.0 V of rail at
+       ss_low_cold and catches up with 0.43 V forward, and ngspice stops near 0.6 V of rail.
+     - major
+     - Low-threshold pull-ups (pfet_01v8_lvt and an nfet_01v8_lvt follower) in the pump
+       drivers. The driver block must keep such a driver.
+     - The start-up part of the chain study, 0.25 V at worst.
+   * - S5
+     - A header of regular-threshold devices is weak in the middle of the ramp at
+       ss_low_cold, and stage 1 puts 0.58 V (40 MHz) on n+ in its p-well in the loaded
+       start-up.
+     - serious
+     - A header of low-threshold devices.
+     - The loaded start-up part of the chain study, 0.397 V at worst.
+   * - S6
+     - The gate capacitors kick the gate phase driver outputs about 0.13 V past their rail,
+       which puts 2.12 V across the 1.8 V gate oxide of a driver at ff_high_cold.
+     - major
+     - Open. Larger drivers (6/0.15 and 3/0.15) took it from 2.23 V to 2.12 V. The driver
+       block must hold its outputs within the rail, with a stronger last stage or 5 V
+       devices for the gate phases.
+     - The chain study's 1.8 V oxide figure. Listed in Pump stage topology, Open items.

@@ -515,6 +515,9 @@ made or simulated any of these.
 * Precharge the pump nodes to IN while EN is low, so that the first edge
   starts from the working levels.
 
+The stage has since been chosen again. Pump stage topology describes the
+four-phase stage that replaces this one and the chain study behind the choice.
+
 Not run
 -------
 

@@ -34,12 +34,22 @@ XCF1 X1 PH1 sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
 .ends pump5v_stage
 """
 
+FOUR_PHASE_NETLIST = """\
+* pump5v_stage, written by aleps netlist
+.subckt pump5v_stage IN OUT PH1 PH2 PN1 PN2 PP1 PP2 VSS
+XMN1_1 X1 GN1 IN IN sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5
+XMCN1_1 GN1 GN2 IN IN sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
+XCN1 GN1 PN1 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+.ends pump5v_stage
+"""
+
 POINT = """\
 [pump]
 stages = 3
 frequency = 25e6
 
 [stage]
+topology = "cross_coupled"
 flying_cap = 1e-12
 nmos_width = 10.0
 nmos_fingers = 2
@@ -111,6 +121,58 @@ def test_stage_copy_rejects_unreadable_transistor():
     # A trailing parameter hides the line from the junction pattern.
     with pytest.raises(ValueError):
         stage_copy.stage_copy(NETLIST.replace("w=2 l=0.5", "w=2 l=0.5 mult=1"))
+
+
+WELL_DIODES = ["DPW PW NW well_pw2dn area=180 pj=54", "DNW VSS NW well_ps2dn area=750 pj=110"]
+
+
+def test_stage_copy_adds_well_diodes_before_ends():
+    original = NETLIST.splitlines()
+    copied = stage_copy.stage_copy(NETLIST, junctions=False, wells=("PW", "NW")).splitlines()
+    assert copied[2:] == original[2:-1] + WELL_DIODES + [".ends pump5v_stage"]
+    assert not [line for line in stage_copy.stage_copy(NETLIST).splitlines()
+                if line.startswith("D")]
+
+
+def test_stage_copy_without_probes_keeps_the_subckt_line():
+    original = FOUR_PHASE_NETLIST.splitlines()
+    copied = stage_copy.stage_copy(FOUR_PHASE_NETLIST, probes=False,
+                                   wells=("IN", "OUT")).splitlines()
+    assert copied[:2] == original[:2]
+    assert copied[-3:] == ["DPW IN OUT well_pw2dn area=180 pj=54",
+                           "DNW VSS OUT well_ps2dn area=750 pj=110", ".ends pump5v_stage"]
+    assert copied[3] == ("XMCN1_1 GN1 GN2 IN IN sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5"
+                         " ad=0.29 as=0.29 pd=2.58 ps=2.58")
+    assert copied[4] == original[4]
+
+
+def test_with_junctions_on_a_driver_line():
+    line = "XDP_ph1 ph1 a_ph1 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15"
+    assert stage_copy.with_junctions(line) == line + " ad=3.48 as=3.48 pd=24.58 ps=24.58"
+
+
+@pytest.mark.parametrize("line", [
+    "XDP_ph1 ph1 a_ph1 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 m=2",
+    "XDP_ph1 ph1 a_ph1 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=12",
+    "XDP_ph1 ph1 a_ph1 vdd vdd sky130_fd_pr__pfet_01v8 w=12",
+    "MDP_ph1 ph1 a_ph1 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15",
+])
+def test_with_junctions_refuses_malformed_line(line):
+    with pytest.raises(ValueError, match="without trailing w= l="):
+        stage_copy.with_junctions(line)
+
+
+def test_junction_copy_changes_only_transistors():
+    text = ("* pump5v_header, written by aleps netlist\n"
+            ".subckt pump5v_header VP VIN EN VDD VSS\n"
+            "XMT1_1 VIN EN VP VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15\n"
+            "XCF1 X1 PH1 sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24\n"
+            ".ends pump5v_header\n")
+    expected = text.replace("w=8 l=0.15", "w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58")
+    assert stage_copy.junction_copy(text) == expected
+
+    with pytest.raises(ValueError):
+        stage_copy.junction_copy(text.replace("w=8 l=0.15", "w=8 l=0.15 m=2"))
 
 
 # switch thresholds
@@ -533,6 +595,21 @@ def test_forward_bias_peak_currents(order):
     assert peaks["i_n_junctions"] == pytest.approx(9e-6)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_forward_bias_peak_currents_all_negative(order):
+    first = wave(2e-9, i_pw_nw=-3e-6, i_sub_nw=-7e-6, i_mp1=-1e-6, i_mp2=-2e-6, i_mb34=-0.5e-6,
+                 i_mn1=-3e-6, i_mn2=-1e-6, i_mb12=-1e-6)
+    second = wave(4e-9, i_pw_nw=-5e-6, i_sub_nw=-6e-6, i_mp1=-0.5e-6, i_mp2=-0.5e-6,
+                  i_mb34=-10e-6, i_mn1=-1e-6, i_mn2=-1e-6, i_mb12=-7e-6)
+    _, peaks, _, _ = bias([first, second][::order], pmos_fingers=5, nmos_fingers=2)
+    assert peaks["i_pw_nw"] == pytest.approx(-3e-6)
+    assert peaks["i_sub_nw"] == pytest.approx(-6e-6)
+    # 5 x (-1 - 2) - 0.5 uA against 5 x (-0.5 - 0.5) - 10 uA,
+    # 2 x (-3 - 1) - 1 uA against 2 x (-1 - 1) - 7 uA
+    assert peaks["i_p_junctions"] == pytest.approx(-15e-6)
+    assert peaks["i_n_junctions"] == pytest.approx(-9e-6)
+
+
 def test_forward_bias_final_output():
     _, _, final_out, _ = bias([wave(0.0, out=1.0), wave(1e-9, out=2.0), wave(2e-9, out=1.5)])
     assert final_out == 1.5
@@ -692,11 +769,22 @@ def test_read_table_allows_trailing_blank_lines(tmp_path):
     " time v(x)\n 0 1\n\n 1e-9 2\n",
     " time v(x)\n 0 1 5\n",
     " time v(x)\n 0 one\n",
+    " time v(x)\n 0 nan\n",
+    " time v(x)\n 0 1\n 1e-9 inf\n",
+    " time v(x)\n 0 -inf\n 1e-9 2\n",
 ])
 def test_read_table_refuses_garbled_output(tmp_path, text):
     path = tmp_path / "wave.dat"
     path.write_text(text)
     with pytest.raises(ValueError):
+        kit.read_table(path)
+
+
+@pytest.mark.parametrize("value", ["nan", "NaN", "-nan", "inf", "-inf", "Infinity", "-INFINITY"])
+def test_read_table_names_the_file_with_nan_or_inf(tmp_path, value):
+    path = tmp_path / "wave.dat"
+    path.write_text(f" time v(x)\n 0 1\n 1e-9 {value}\n")
+    with pytest.raises(ValueError, match="wave.dat: a value is nan or inf"):
         kit.read_table(path)
 
 
@@ -722,6 +810,10 @@ GARBLED = [
     " a b\n 0.0 1.0\n 0.005\n",
     " a b\n 0.0\n",
     " a b\n 0.0 1.0 2.0\n",
+    " a b\n 0.0 nan\n",
+    " a b\n 0.0 1.0\n 1e-9 inf\n",
+    " a b\n 0.0 -inf\n 1e-9 1.0\n",
+    " a b\n NaN 1.0\n 1e-9 infinity\n",
 ]
 
 

@@ -72,8 +72,8 @@ def test_one_generator_call_per_device():
 
 
 def _stage(**change):
-    values = dict(flying_cap=1.5e-12, nmos_width=20.0, nmos_fingers=4, nmos_length=0.5,
-                  pmos_width=40.0, pmos_fingers=8, pmos_length=0.5,
+    values = dict(topology="cross_coupled", flying_cap=1.5e-12, nmos_width=20.0, nmos_fingers=4,
+                  nmos_length=0.5, pmos_width=40.0, pmos_fingers=8, pmos_length=0.5,
                   selector_width=2.0, selector_length=0.5)
     values.update(change)
     return Stage(**values)

@@ -1,6 +1,7 @@
 """Largest well and junction forward bias over the first phase edges from idle."""
 
 import argparse
+import math
 import re
 import subprocess
 import sys
@@ -86,7 +87,7 @@ def forward_bias(names, rows, pmos_fingers, nmos_fingers):
 
     worst = {name: (-1e9, 0.0) for name in JUNCTIONS}
     by_half_period = {}
-    peaks = {"i_pw_nw": 0.0, "i_sub_nw": 0.0, "i_p_junctions": 0.0, "i_n_junctions": 0.0}
+    peaks = dict.fromkeys(("i_pw_nw", "i_sub_nw", "i_p_junctions", "i_n_junctions"), -math.inf)
     for row in rows:
         time = row[0]
         bias = {

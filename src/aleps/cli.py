@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from aleps.design import DesignError, load_point
-from aleps.netlist import stage_netlist
+from aleps.netlist import header_netlist, stage_netlist
 
 DEFAULT_POINT = "specs/pump5v_point.toml"
 
@@ -14,15 +14,21 @@ def _netlist(args):
     point = load_point(args.point)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    path = out / "pump5v_stage.spice"
-    path.write_text(stage_netlist(point.stage))
-    print(f"wrote {path}")
+    written = [(out / "pump5v_stage.spice", stage_netlist(point.stage))]
+    if point.header is not None:
+        written.append((out / "pump5v_header.spice", header_netlist(point.header)))
+    for path, text in written:
+        path.write_text(text)
+        print(f"wrote {path}")
 
 
 def _layout(args):
     from aleps.layout.stage import write_stage_script
 
     point = load_point(args.point)
+    if point.stage.topology != "cross_coupled":
+        raise DesignError(f"{args.point}: the layout writer draws only the cross_coupled stage, "
+                          f"not {point.stage.topology}")
     path = write_stage_script(point.stage, Path(args.out))
     print(f"wrote {path}")
 

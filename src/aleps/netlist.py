@@ -2,9 +2,26 @@
 
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
+NFET_LV = "sky130_fd_pr__nfet_01v8"
+PFET_LV = "sky130_fd_pr__pfet_01v8"
+NFET_LVT = "sky130_fd_pr__nfet_01v8_lvt"
+PFET_LVT = "sky130_fd_pr__pfet_01v8_lvt"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 
 STAGE_PORTS = ("IN", "OUT", "PH1", "PH2", "VSS")
+FOUR_PHASE_PORTS = ("IN", "OUT", "PH1", "PH2", "PN1", "PN2", "PP1", "PP2", "VSS")
+HEADER_PORTS = ("VP", "VIN", "EN", "VDD", "VSS")
+
+
+def stage_ports(stage):
+    return FOUR_PHASE_PORTS if stage.topology == "four_phase" else STAGE_PORTS
+
+
+def well_nets(stage):
+    """Nets of the isolated p-well and the n-well (with the deep n-well) of a stage."""
+    if stage.topology == "four_phase" and not stage.has_selectors:
+        return "IN", "OUT"
+    return "PW", "NW"
 
 
 def _fet(name, model, drain, gate, source, body, finger, length, fingers):
@@ -15,16 +32,25 @@ def _fet(name, model, drain, gate, source, body, finger, length, fingers):
     ]
 
 
-def stage_subckt(stage, name="pump5v_stage"):
-    """The stage as a .subckt: two cross-coupled branches, bulk selection and two MIMs."""
+def _mim(name, top, bottom, side):
+    return f"X{name} {top} {bottom} {MIM} w={side:g} l={side:g}"
+
+
+def _selectors(stage, pwell, nwell):
+    sw, sl = stage.selector_width, stage.selector_length
+    lines = ["* bulk selection: p-well to the lower, n-well to the higher pump node"]
+    lines += _fet("MB1", NFET, pwell, "X2", "X1", pwell, sw, sl, 1)
+    lines += _fet("MB2", NFET, pwell, "X1", "X2", pwell, sw, sl, 1)
+    lines += _fet("MB3", PFET, nwell, "X2", "X1", nwell, sw, sl, 1)
+    lines += _fet("MB4", PFET, nwell, "X1", "X2", nwell, sw, sl, 1)
+    return lines
+
+
+def _cross_coupled(stage):
     nf, pf = stage.nmos_fingers, stage.pmos_fingers
     nw, pw = stage.finger_width("nmos"), stage.finger_width("pmos")
-    sw, sl = stage.selector_width, stage.selector_length
-    side = f"{stage.mim_side_um:g}"
 
-    lines = [f".subckt {name} {' '.join(STAGE_PORTS)}"]
-
-    lines.append("* input pair in the isolated p-well")
+    lines = ["* input pair in the isolated p-well"]
     lines += _fet("MN1", NFET, "X1", "X2", "IN", "PW", nw, stage.nmos_length, nf)
     lines += _fet("MN2", NFET, "X2", "X1", "IN", "PW", nw, stage.nmos_length, nf)
 
@@ -32,19 +58,79 @@ def stage_subckt(stage, name="pump5v_stage"):
     lines += _fet("MP1", PFET, "X1", "X2", "OUT", "NW", pw, stage.pmos_length, pf)
     lines += _fet("MP2", PFET, "X2", "X1", "OUT", "NW", pw, stage.pmos_length, pf)
 
-    lines.append("* bulk selection: p-well to the lower, n-well to the higher pump node")
-    lines += _fet("MB1", NFET, "PW", "X2", "X1", "PW", sw, sl, 1)
-    lines += _fet("MB2", NFET, "PW", "X1", "X2", "PW", sw, sl, 1)
-    lines += _fet("MB3", PFET, "NW", "X2", "X1", "NW", sw, sl, 1)
-    lines += _fet("MB4", PFET, "NW", "X1", "X2", "NW", sw, sl, 1)
+    lines += _selectors(stage, "PW", "NW")
 
     lines.append("* flying capacitors, top plate on the pump node")
-    lines.append(f"XCF1 X1 PH1 {MIM} w={side} l={side}")
-    lines.append(f"XCF2 X2 PH2 {MIM} w={side} l={side}")
+    lines.append(_mim("CF1", "X1", "PH1", stage.mim_side_um))
+    lines.append(_mim("CF2", "X2", "PH2", stage.mim_side_um))
+    return lines
 
-    lines.append(f".ends {name}")
+
+def _four_phase(stage):
+    nf, pf = stage.nmos_fingers, stage.pmos_fingers
+    nw, pw = stage.finger_width("nmos"), stage.finger_width("pmos")
+    cw, cl = stage.clamp_width, stage.clamp_length
+    pwell, nwell = well_nets(stage)
+
+    lines = ["* input switches, gated by their own boosted nodes"]
+    lines += _fet("MN1", NFET, "X1", "GN1", "IN", pwell, nw, stage.nmos_length, nf)
+    lines += _fet("MN2", NFET, "X2", "GN2", "IN", pwell, nw, stage.nmos_length, nf)
+
+    lines.append("* output switches")
+    lines += _fet("MP1", PFET, "X1", "GP1", "OUT", nwell, pw, stage.pmos_length, pf)
+    lines += _fet("MP2", PFET, "X2", "GP2", "OUT", nwell, pw, stage.pmos_length, pf)
+
+    lines.append("* gate clamps: each gate node rests at its terminal while the other branch is on")
+    lines += _fet("MCN1", NFET, "GN1", "GN2", "IN", pwell, cw, cl, 1)
+    lines += _fet("MCN2", NFET, "GN2", "GN1", "IN", pwell, cw, cl, 1)
+    lines += _fet("MCP1", PFET, "GP1", "GP2", "OUT", nwell, cw, cl, 1)
+    lines += _fet("MCP2", PFET, "GP2", "GP1", "OUT", nwell, cw, cl, 1)
+
+    if stage.has_selectors:
+        lines += _selectors(stage, pwell, nwell)
+
+    lines.append("* flying capacitors, top plate on the pump node")
+    lines.append(_mim("CF1", "X1", "PH1", stage.mim_side_um))
+    lines.append(_mim("CF2", "X2", "PH2", stage.mim_side_um))
+
+    lines.append("* gate capacitors, top plate on the gate node")
+    lines.append(_mim("CN1", "GN1", "PN1", stage.gate_mim_side_um("n")))
+    lines.append(_mim("CN2", "GN2", "PN2", stage.gate_mim_side_um("n")))
+    lines.append(_mim("CP1", "GP1", "PP1", stage.gate_mim_side_um("p")))
+    lines.append(_mim("CP2", "GP2", "PP2", stage.gate_mim_side_um("p")))
+    return lines
+
+
+def stage_subckt(stage, name="pump5v_stage"):
+    """The stage as a .subckt in its topology."""
+    body = _four_phase(stage) if stage.topology == "four_phase" else _cross_coupled(stage)
+    lines = [f".subckt {name} {' '.join(stage_ports(stage))}"] + body + [f".ends {name}"]
     return "\n".join(lines) + "\n"
 
 
 def stage_netlist(stage, name="pump5v_stage"):
     return f"* {name}, written by aleps netlist\n" + stage_subckt(stage, name)
+
+
+def header_subckt(header, name="pump5v_header"):
+    """EN-gated transmission gate from the soft-start rail VP to the stage 1 input."""
+    length = header.length
+    lines = [f".subckt {name} {' '.join(HEADER_PORTS)}"]
+
+    lines.append("* enable inverter")
+    lines += _fet("MI1", PFET_LV, "ENB", "EN", "VDD", "VDD", header.inverter_width, length, 1)
+    lines += _fet("MI2", NFET_LV, "ENB", "EN", "VSS", "VSS", header.inverter_width / 2, length, 1)
+
+    lines.append("* transmission gate, low threshold so that it conducts over the whole ramp")
+    lines += _fet("MT1", NFET_LVT, "VIN", "EN", "VP", "VSS", header.switch_nmos_width, length, 1)
+    lines += _fet("MT2", PFET_LVT, "VIN", "ENB", "VP", "VDD", header.switch_pmos_width, length, 1)
+
+    lines.append("* idle pull-down")
+    lines += _fet("MD1", NFET_LV, "VIN", "ENB", "VSS", "VSS", header.pulldown_width, length, 1)
+
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"
+
+
+def header_netlist(header, name="pump5v_header"):
+    return f"* {name}, written by aleps netlist\n" + header_subckt(header, name)

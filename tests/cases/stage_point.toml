@@ -5,6 +5,7 @@ stages = 3
 frequency = 30e6
 
 [stage]
+topology = "cross_coupled"
 flying_cap = 1.5e-12
 nmos_width = 20.0
 nmos_fingers = 4

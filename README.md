@@ -7,6 +7,16 @@ regulated rail that makes 5 V for thick-oxide gate drive from a 1.8 V supply.
 So far the project holds the classic multiplier equations (`aleps.classic`) and the pump5v stage
 cell, `pump5v_stage`, whose schematic and layout are written from the design point in
 `specs/pump5v_point.toml`. The stage is described in the document Pump stage, under doc/.
+That cross-coupled stage is being replaced by the four-phase stage chosen in Pump stage
+topology, whose point is `specs/candidates/four_phase_40mhz.toml`. `aleps netlist` writes either
+topology, and `aleps layout` so far draws only the cross-coupled one.
+
+The chain study runs three stages of a candidate point through idle, start-up, load, EN off and
+on at every locked corner. It is not part of CI, and takes about 7 minutes on four cores:
+
+```sh
+python3 benches/study/chain.py --point specs/candidates/four_phase_40mhz.toml
+```
 
 ## Set-up on a fresh machine
 
@@ -39,8 +49,8 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in
 | folder | contents |
 |---|---|
 | src/aleps/ | the package: classic equations, design point, netlist writer, layout writers |
-| specs/ | design inputs and the hand-picked design point |
-| benches/ | ngspice decks and characterisation runs |
+| specs/ | design inputs, the hand-picked design point and the candidate points of the stage study |
+| benches/ | ngspice decks, characterisation runs and studies, with their reports in benches/study/results/ |
 | signoff/ | pump5v.toml, the locked pump5v.limits.toml, pending |
 | tests/ | unit tests, with tests/cases/ for our own inputs and tests/fixtures/ for files from elsewhere |
 | doc/ | the stage description and the design review table |
