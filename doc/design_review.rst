@@ -176,7 +176,7 @@ simulation for each on one stage.
      - ``benches/study/chain.py`` (three stages, schematic with junctions and well diodes,
        every locked corner): at most 0.397 V forward in any part of the sequence for the
        chosen point, ``benches/study/results/four_phase_40mhz.txt``. The cross-coupled stage
-       under the same soft start still reaches 0.751 V
+       under the same soft start still reaches 0.755 V
        (``benches/study/results/cross_coupled.txt``). The stage cell is not redrawn yet, and
        the well_forward rows stay listed until the block's benches run.
 
@@ -289,3 +289,61 @@ that Pump stage topology reports.
        block must hold its outputs within the rail, with a stronger last stage or 5 V
        devices for the gate phases.
      - The chain study's 1.8 V oxide figure. Listed in Pump stage topology, Open items.
+
+Review of the four-phase stage
+------------------------------
+
+One reviewer with no part in the study read the specification, the plan and Pump stage
+topology, and worked the commonest cases first. Every finding came with a worked case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The study's input current counts only the last driver stages, fed by ideal inputs that
+       take their gate charge back on every falling edge, from an ideal rail. With the last
+       stages' gate charge, pre-drivers and comparators added, the 150 uA row at
+       ff_high_cold keeps only about 20 uA for the rail regulator. Counted in the study,
+       the gate charge is 22 uA there, and about 5 uA are left.
+     - major
+     - The study now counts the charge its ideal inputs give, as a pre-driver draws it, and
+       Pump stage topology keeps an input current budget. What is left for the rail
+       regulator is written into the input_current row of signoff/pending.
+     - The chain study's input current (126 to 141 uA open loop at 20 uA for the chosen point). Not built yet:
+       the drivers, the rail regulator and the load bench.
+   * - F2
+     - In the wind-down the 20 uA sink discharges the output about as fast as the rail
+       ramps down, so the chain never carried charge back and the rail never sank any. After
+       unloaded regulation the chain must return about 21 uA and the rail sink about 85 uA.
+     - major
+     - The study ends with an unloaded part and an unloaded wind-down, and prints the
+       current the rail sinks.
+     - The chain study's unloaded wind-down part: at most 0.22 V forward, the rail sinks
+       82 to 102 uA at most (1 us means).
+   * - F3
+     - The loaded start-up margin scales with the output capacitance. With the 83 pF that the
+       ripple budget may need, a 20 us ramp puts 47 uA through the chain, about 18 % more per
+       packet, and about half of the margin goes.
+     - major
+     - The soft start is a slope at VOUT: the ramp lasts at least 20 us x (C_out / 60 pF).
+     - Nothing yet. The chain study must run again with the tank that the regulation study
+       fixes.
+   * - F4
+     - Pump stage topology called the 40 MHz point the only candidate under 0.5 V, where the
+       30 MHz point also stays under it (0.485 V).
+     - minor
+     - Reworded: the four-phase stage is the only topology that passes, and 40 MHz has the
+       wider margin.
+     - Pump stage topology, Choice.
+   * - F5
+     - The loaded start-up of the cross-coupled stage at ss_low_cold stalls at 2.55 V, yet its
+       t90 is given, which reads as a contradiction.
+     - minor
+     - A t90 refers to the level at the end of that start-up, and the document says so.
+     - Pump stage topology, Results.

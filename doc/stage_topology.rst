@@ -5,7 +5,7 @@ The pump5v stage is now a four-phase stage. Its switches are gated by boosted
 nodes of their own instead of by the other pump node, its wells sit on the
 stage terminals, and it starts and stops under a soft start of the pump
 phases' amplitude and of the stage 1 input. We chose it over the cross-coupled
-stage of the first cell because it is the only candidate that keeps every
+stage of the first cell because it is the only topology that keeps every
 junction under 0.5 V forward at every locked corner through the whole
 sequence of the chain study below, and because no charge flows back through
 its switches between transfers. The chosen point is
@@ -129,9 +129,10 @@ diodes on the estimated pocket of the first cell (180 um2 and 750 um2). The
 phases come from ideal inverter inputs with 0.1 ns edges through drivers of
 kit devices, so the edges are what those drivers give into the real load at
 each corner. The gate phase drivers are inverters of pfet_01v8 and nfet_01v8
-(6/0.15 and 3/0.15 for the chosen point, 2/0.15 and 1/0.15 for the others). The load at VOUT is the block's own: 20 pF to VSS, the
-40 pF tank to VDD, 5 MOhm of divider, and a 20 uA sink that is switched on at
-the load step and stays on to the end. The sink tapers to zero below 0.2 V,
+(6/0.15 and 3/0.15 for the 40 MHz four-phase points, 2/0.15 and 1/0.15 for
+the others). The load at VOUT is the block's own: 20 pF to VSS, the 40 pF
+tank to VDD, 5 MOhm of divider, and a 20 uA sink that is switched on at the
+load step and off again for the last two parts. The sink tapers to zero below 0.2 V,
 so the idle state has a DC solution.
 
 Every run starts from the DC operating point with EN low. The sequence is
@@ -165,8 +166,15 @@ fixed in periods of the pump clock, and the times below are those of the
    * - loaded start-up
      - 70.18
      - EN rises with the 20 uA sink on, as the load bench will start
-   * - end
+   * - unloaded
      - 100.18
+     - the sink turns off
+   * - unloaded wind-down
+     - 110.18
+     - EN falls with no load but the divider, so the chain hands its charge back
+       and the rail sinks it; the phases stop, 2 us idle
+   * - end
+     - 132.20
      -
 
 The study prints, for each part, the largest forward bias of every junction
@@ -177,11 +185,14 @@ n-well, substrate to deep n-well, n+ in the substrate and p+ in the n-wells of
 the 1.8 V devices of the drivers and the header. It also prints the
 open-loop level (mean VOUT over the last 2 us before the load step), the
 loaded output (the last 2 us before EN falls) and the level at the end of the
-loaded start-up, each with its drift from the 2 us before, the charge through
-each stage output in every gap between windows, the mean current from VDD and
-from the rail at 20 uA, the time to 90 % of the open-loop level, the least
+loaded start-up, each with its drift from the 2 us before, the time from EN
+rising to 90 % of the level at the end of each start-up, the current the rail
+delivers while it ramps down in the unloaded wind-down (negative when it
+sinks), the charge through
+each stage output in every gap between windows, the mean current from VDD, from
+the rail and into the gates of the last driver stages at 20 uA, the least
 gate drive of the switches while they conduct and the edge times of the
-drivers. A run of one point at four corners takes about 4 minutes of ngspice
+drivers. A run of one point at four corners takes about 8 minutes of ngspice
 and 3 minutes of measurement on four cores.
 
 The study runs open loop. With no regulation the output climbs to the
@@ -199,9 +210,13 @@ Runs::
         --build build/study/chain_four_phase_selectors --out benches/study/results/four_phase_selectors.txt
     python3 benches/study/chain.py --point specs/candidates/cross_coupled.toml \
         --build build/study/chain_cross_coupled --out benches/study/results/cross_coupled.txt
+    python3 benches/study/chain.py --point specs/candidates/four_phase_40mhz_small.toml \
+        --build build/study/chain_four_phase_40mhz_small --out benches/study/results/four_phase_40mhz_small.txt
 
-Each writes its full report into ``benches/study/results/``. The tables below
-are taken from those reports.
+Each writes its full report into ``benches/study/results/``. Some reports were
+measured with ``--reuse`` from the waveforms that a run of the same deck had
+left, and their first line says so. The tables below are taken from those
+reports.
 
 Candidates
 ----------
@@ -242,31 +257,34 @@ four corners, and where it is:
      - charge in a gap, stage 3, 20 uA (pC)
      - input current at 20 uA (uA)
    * - (a) cross-coupled
-     - 0.751
-     - p+ in n-well, stage 2 X2, start-up, ff_high_cold
+     - 0.755
+     - p+ in n-well, stage 2 X1, unloaded, ff_high_cold
      - -0.46 to -1.71
-     - 124 to 222
+     - 136 to 231
    * - (b) four-phase, 40 MHz
      - 0.397
      - p+ in n-well, stage 3 X1, loaded start-up, ss_low_cold
      - +0.026 to +0.034
-     - 109 to 118
+     - 126 to 141
    * - (b) four-phase, 30 MHz
      - 0.485
      - n+ in p-well, stage 2 X1, loaded start-up, ss_low_cold
      - +0.026 to +0.036
-     - 101 to 109
+     - 109 to 121
    * - (c) four-phase with bulk selection
      - 0.900
      - p+ in n-well, stage 3 X2, start-up, ss_low_cold
      - +0.015 to +0.025
-     - 111 to 122
+     - 122 to 136
 
 The tables below give every figure a corner. A forward bias is the largest
 of all junction kinds in that part. Negative gap charge flows from OUT back
 into the stage. The input current is the mean over the last 2 us before EN
-falls, with the pump open loop at the loaded output, so it is higher than the
-regulated pump will draw. The 1.8 V gate-oxide figure of (b) at 40 MHz comes
+falls, with the pump open loop at the loaded output, and it counts only the
+last driver stages, fed by ideal inputs from an ideal rail (see Input current
+budget). A t90 is the time from EN rising to 90 % of the level at the end of
+that start-up, so for a start-up that stalls it refers to the stalled
+level. The 1.8 V gate-oxide figure of (b) at 40 MHz comes
 from 6/0.15 and 3/0.15 gate phase drivers, and that of the others from
 2/0.15 and 1/0.15.
 
@@ -314,6 +332,16 @@ from 6/0.15 and 3/0.15 gate phase drivers, and that of the others from
      - 0.373
      - 0.470
      - 0.285
+   * - largest forward bias, unloaded (V)
+     - 0.467
+     - 0.208
+     - 0.256
+     - 0.370
+   * - largest forward bias, unloaded wind-down (V)
+     - 0.407
+     - 0.180
+     - 0.238
+     - 0.344
    * - worst junction
      - p+ in n-well at xs3.x1, loaded start-up
      - n+ in p-well at xs2.x2, loaded start-up
@@ -334,11 +362,11 @@ from 6/0.15 and 3/0.15 gate phase drivers, and that of the others from
      - +0.030
      - +0.031
      - +0.022
-   * - input current, 20 uA (uA): VDD + rail
-     - 166.5: 0.1 + 166.6
-     - 114.5: 18.8 + 96.0
-     - 105.4: 13.0 + 92.6
-     - 117.7: 17.0 + 100.9
+   * - input current, 20 uA (uA): total = VDD + rail + phase inputs
+     - 176.6 = 0.1 + 166.6 + 9.9
+     - 131.2 = 18.8 + 96.0 + 16.4
+     - 113.3 = 13.0 + 92.6 + 7.7
+     - 128.3 = 17.0 + 100.9 + 10.3
    * - largest across a MIM (V)
      - 5.50
      - 5.40
@@ -352,8 +380,8 @@ from 6/0.15 and 3/0.15 gate phase drivers, and that of the others from
    * - largest across a 1.8 V gate oxide (V)
      - 1.98
      - 1.92
-     - 2.00
-     - 2.02
+     - 2.01
+     - 2.04
    * - t90, start-up / loaded start-up (us)
      - 21.503 / 24.121
      - 19.429 / 19.556
@@ -364,6 +392,11 @@ from 6/0.15 and 3/0.15 gate phase drivers, and that of the others from
      - 1.685 / 1.682
      - 1.683 / 1.682
      - 1.687 / 1.682
+   * - rail current in the unloaded wind-down, mean / least 1 us mean (uA)
+     - 7.7 / -44.3
+     - -77.3 / -91.8
+     - -76.5 / -91.6
+     - -74.0 / -90.8
    * - pump phase edge, rise / fall (ns)
      - 1.62 / 0.16
      - 0.10 / 0.05
@@ -414,6 +447,16 @@ from 6/0.15 and 3/0.15 gate phase drivers, and that of the others from
      - 0.397
      - 0.485
      - 0.364
+   * - largest forward bias, unloaded (V)
+     - 0.269
+     - 0.210
+     - 0.263
+     - 0.289
+   * - largest forward bias, unloaded wind-down (V)
+     - 0.261
+     - 0.163
+     - 0.206
+     - 0.264
    * - worst junction
      - p+ in n-well at xs3.x2, start-up
      - p+ in n-well at xs3.x1, loaded start-up
@@ -434,13 +477,13 @@ from 6/0.15 and 3/0.15 gate phase drivers, and that of the others from
      - +0.026
      - +0.026
      - +0.015
-   * - input current, 20 uA (uA): VDD + rail
-     - 123.7: 0.1 + 123.7
-     - 109.2: 15.5 + 93.9
-     - 101.1: 10.7 + 90.5
-     - 111.4: 13.8 + 97.7
+   * - input current, 20 uA (uA): total = VDD + rail + phase inputs
+     - 135.6 = 0.1 + 123.7 + 11.8
+     - 125.8 = 15.5 + 93.9 + 16.4
+     - 109.0 = 10.7 + 90.5 + 7.8
+     - 122.3 = 13.8 + 97.7 + 10.8
    * - largest across a MIM (V)
-     - 4.71
+     - 4.78
      - 4.85
      - 4.84
      - 4.81
@@ -451,9 +494,9 @@ from 6/0.15 and 3/0.15 gate phase drivers, and that of the others from
      - 2.46
    * - largest across a 1.8 V gate oxide (V)
      - 1.75
-     - 1.72
-     - 1.78
-     - 1.80
+     - 1.73
+     - 1.79
+     - 1.82
    * - t90, start-up / loaded start-up (us)
      - 26.824 / 27.803
      - 19.618 / 19.792
@@ -464,6 +507,11 @@ from 6/0.15 and 3/0.15 gate phase drivers, and that of the others from
      - 1.522 / 1.507
      - 1.515 / 1.507
      - 1.523 / 1.506
+   * - rail current in the unloaded wind-down, mean / least 1 us mean (uA)
+     - 8.7 / -33.2
+     - -67.9 / -84.2
+     - -67.1 / -81.5
+     - -65.0 / -81.6
    * - pump phase edge, rise / fall (ns)
      - 1.19 / 0.14
      - 0.11 / 0.06
@@ -514,8 +562,18 @@ from 6/0.15 and 3/0.15 gate phase drivers, and that of the others from
      - 0.388
      - 0.475
      - 0.319
+   * - largest forward bias, unloaded (V)
+     - 0.363
+     - 0.215
+     - 0.265
+     - 0.292
+   * - largest forward bias, unloaded wind-down (V)
+     - 0.440
+     - 0.156
+     - 0.209
+     - 0.268
    * - worst junction
-     - p+ in n-well at xs3.x2, loaded start-up
+     - p+ in n-well at xs3.x2, unloaded wind-down
      - p+ in n-well at xs3.x2, loaded start-up
      - p+ in n-well at xs1.x1, loaded start-up
      - p+ in n-well at xs3.x2, start-up
@@ -534,25 +592,25 @@ from 6/0.15 and 3/0.15 gate phase drivers, and that of the others from
      - +0.028
      - +0.028
      - +0.020
-   * - input current, 20 uA (uA): VDD + rail
-     - 137.7: 0.1 + 137.7
-     - 111.4: 16.9 + 94.8
-     - 102.7: 11.6 + 91.3
-     - 113.8: 15.1 + 98.9
+   * - input current, 20 uA (uA): total = VDD + rail + phase inputs
+     - 145.5 = 0.1 + 137.7 + 7.7
+     - 127.0 = 16.9 + 94.8 + 15.3
+     - 110.1 = 11.6 + 91.3 + 7.2
+     - 123.0 = 15.1 + 98.9 + 8.9
    * - largest across a MIM (V)
      - 4.81
      - 4.85
      - 4.84
      - 4.82
    * - largest across a 5 V gate oxide (V)
-     - 2.02
+     - 2.25
      - 1.69
      - 1.73
      - 2.06
    * - largest across a 1.8 V gate oxide (V)
      - 1.79
-     - 1.73
-     - 1.80
+     - 1.74
+     - 1.81
      - 1.83
    * - t90, start-up / loaded start-up (us)
      - 22.187 / 25.708
@@ -564,6 +622,11 @@ from 6/0.15 and 3/0.15 gate phase drivers, and that of the others from
      - 1.514 / 1.505
      - 1.505 / 1.502
      - 1.516 / 1.502
+   * - rail current in the unloaded wind-down, mean / least 1 us mean (uA)
+     - 4.3 / -34.6
+     - -67.1 / -82.0
+     - -66.4 / -81.5
+     - -64.2 / -81.1
    * - pump phase edge, rise / fall (ns)
      - 2.01 / 0.21
      - 0.13 / 0.07
@@ -614,8 +677,18 @@ from 6/0.15 and 3/0.15 gate phase drivers, and that of the others from
      - 0.378
      - 0.479
      - 0.307
+   * - largest forward bias, unloaded (V)
+     - 0.755
+     - 0.245
+     - 0.286
+     - 0.457
+   * - largest forward bias, unloaded wind-down (V)
+     - 0.733
+     - 0.223
+     - 0.276
+     - 0.419
    * - worst junction
-     - p+ in n-well at xs2.x2, start-up
+     - p+ in n-well at xs2.x1, unloaded
      - n+ in p-well at xs2.x1, loaded start-up
      - n+ in p-well at xs2.x1, loaded start-up
      - p+ in n-well at xs3.x2, start-up
@@ -634,26 +707,26 @@ from 6/0.15 and 3/0.15 gate phase drivers, and that of the others from
      - +0.034
      - +0.036
      - +0.025
-   * - input current, 20 uA (uA): VDD + rail
-     - 222.0: 0.0 + 222.1
-     - 118.5: 21.0 + 97.6
-     - 108.7: 14.7 + 94.2
-     - 122.5: 19.2 + 103.5
+   * - input current, 20 uA (uA): total = VDD + rail + phase inputs
+     - 231.1 = 0.0 + 222.1 + 9.0
+     - 140.8 = 21.0 + 97.6 + 22.2
+     - 121.2 = 14.7 + 94.2 + 12.3
+     - 135.8 = 19.2 + 103.5 + 13.1
    * - largest across a MIM (V)
      - 7.03
      - 5.95
      - 5.94
      - 5.90
    * - largest across a 5 V gate oxide (V)
-     - 4.20
+     - 5.39
      - 2.06
      - 2.08
      - 2.66
    * - largest across a 1.8 V gate oxide (V)
      - 2.19
      - 2.12
-     - 2.19
-     - 2.22
+     - 2.23
+     - 2.25
    * - t90, start-up / loaded start-up (us)
      - 20.254 / 22.253
      - 19.242 / 19.341
@@ -664,6 +737,11 @@ from 6/0.15 and 3/0.15 gate phase drivers, and that of the others from
      - 1.861 / 1.861
      - 1.860 / 1.862
      - 1.861 / 1.860
+   * - rail current in the unloaded wind-down, mean / least 1 us mean (uA)
+     - 48.1 / 0.7
+     - -87.0 / -102.2
+     - -86.2 / -101.8
+     - -83.4 / -101.5
    * - pump phase edge, rise / fall (ns)
      - 1.68 / 0.11
      - 0.08 / 0.05
@@ -675,10 +753,11 @@ Choice
 
 We take the four-phase stage at 40 MHz, for these reasons.
 
-* It is the only candidate under 0.5 V forward on every junction at every
-  locked corner in every part of the sequence, 0.397 V at worst. The idle
-  state is 0 V on every node, so the first edge starts from a defined level,
-  which was case S2 of the first stage.
+* The four-phase stage is the only topology under 0.5 V forward on every
+  junction at every locked corner in every part of the sequence, and at
+  40 MHz it has the widest margin, 0.397 V at worst. The idle state is 0 V
+  on every node, so the first edge starts from a defined level, which was case
+  S2 of the first stage.
 * Nothing flows back in a gap. The charge through a stage output between
   windows is 0.03 pC forward, the tail of the transfer under the returning
   gate phase, where the cross-coupled stage loses 0.46 to 1.71 pC a gap at
@@ -687,22 +766,27 @@ We take the four-phase stage at 40 MHz, for these reasons.
   Keeping the selectors, candidate (c), lets the wells lag the pump nodes
   while the amplitude is small and fails the start-up at three corners.
 * The cross-coupled stage under the same soft start fails the junction rule
-  at start-up at tt, ss_low_cold and ff_high_cold, draws 124 to 222 uA, and at
+  at start-up at tt, ss_low_cold and ff_high_cold, draws 136 to 231 uA, and at
   ss_low_cold it does not even reach its level: the loaded start-up stalls at
   2.55 V, because its switches lose their gate drive at the low amplitude of
   the ramp. That is R1 again.
 
 40 MHz instead of 30 MHz lowers the packet a half period by a quarter, and the
 per-edge forward bias with it. At 30 MHz the loaded start-up leaves only 15 to
-30 mV of margin (0.470 to 0.485 V). The price is about 9 uA more input current
-(gate drive and top-plate charge), 109 to 118 uA open loop at 20 uA against
-the 150 uA row.
+30 mV of margin (0.470 to 0.485 V). The price is 17 to 20 uA more input
+current (gate drive, top-plate charge and the larger gate phase drivers),
+126 to 141 uA open loop at 20 uA against the 150 uA row, which leaves little
+for the rest of the block (see Input current budget).
 
 The margin that is left is set by the loaded start-up: the 20 uA load and the
 20 us ramp into 60 pF add up to about 40 uA through the chain, and the
 forward bias at a pump edge grows with the packet. A slower ramp or larger
 flying capacitors would widen it, against the settle row (t90 is 19.2 to
-19.9 us now, of 50 us) and the area row.
+19.9 us now, of 50 us) and the area row. The soft start is therefore a slope
+at VOUT, not a time: the ramp must last at least 20 us x (C_out / 60 pF). With
+the 68 to 83 pF that the ripple budget may ask for (R15), a 20 us ramp would
+put 47 uA through the chain, about 18 % more per packet, and by the 30 and
+40 MHz runs above that would cost about half of the margin.
 
 Gate drive and current limit at ss_low_cold
 -------------------------------------------
@@ -770,11 +854,57 @@ stage must therefore hold the amplitude near what one stage step needs. The
 soft-start rail VP is already the actuator for that: a loop that sets the rail
 (the linear loop of the plan, or the hybrid with skipping for the fine
 control) keeps every packet small, as the chain study does at every level of
-the ramp. The gate phases then switch every cycle, which the 109 to 118 uA
+the ramp. The gate phases then switch every cycle, which the 126 to 141 uA
 above already contains. The rail must also sink current while it ramps down.
 
 Candidate (c) needs the same as the four-phase stage and fails at start-up
 anyway.
+
+Input current budget
+--------------------
+
+The study counts the current of the rail, of VDD for the gate phase drivers
+and the charge its ideal inputs give to the gates of the last driver stages,
+the way a pre-driver will draw it. It leaves out everything that is not built.
+At ff_high_cold, the worst corner, the budget against the 150 uA row is this.
+
+.. list-table:: Input current at 20 uA, ff_high_cold
+   :header-rows: 1
+
+   * - part
+     - current (uA)
+     - from
+   * - rail, VDD of the gate phase drivers and the last driver stages' gates
+     - 141 (21 + 98 + 22)
+     - chain study, open loop at 7.43 V
+   * - less: top plates and divider at the regulated level
+     - -6
+     - hand estimate: the rail settles near (5.0 V + 21 uA x 18.7 kOhm) / 3.94 =
+       1.37 V, so the 13 uA of top-plate charge scales by 1.37 / 1.98, and
+       the divider draws 1.0 instead of 1.5 uA, (N + 1) times
+   * - pre-drivers and the phase generator
+     - 5
+     - estimate, not designed
+   * - two comparators
+     - 5
+     - the plan's budget
+   * - left for the rail regulator and its loop
+     - 5
+     -
+
+So the row holds only if the rail regulator and its loop stay within about
+5 uA at ff_high_cold, which is a thin margin. It is a requirement on the
+regulation and driver blocks, and it is written into the input_current row of
+signoff/pending. The largest item that is not the pump itself is the 22 uA of
+gate charge of the last driver stages. We tried pump drivers of a third the
+size (pfet_01v8_lvt 4/0.35 and nfet_01v8_lvt 2/0.15, each in two fingers,
+``specs/candidates/four_phase_40mhz_small.toml``, report
+``four_phase_40mhz_small.txt``). They save 7 to 10 uA (119 to 131 uA), but
+their slower pull-up lets the amplitude lag the rail again and the loaded
+start-up reaches 0.616 V at ss_low_cold and 0.585 V at ss_low_hot, so the
+chosen point keeps the larger drivers. Smaller gate phase drivers and a lower
+clock are the other levers, and each costs junction margin or 1.8 V oxide
+margin, as the tables above show. The driver block has to find the balance.
 
 How we got here
 ---------------
@@ -810,6 +940,9 @@ Open items
   phases).
 * The rail VP and the phase inputs are ideal sources. The rail's regulator,
   its soft start and its ability to sink current belong to the driver block.
+  In the unloaded wind-down the rail sinks 82 to 102 uA at most (1 us means).
+* The soft start is sized for 60 pF at VOUT. A larger tank needs a longer
+  ramp in proportion, or the loaded start-up margin shrinks.
 * Everything here is the schematic with estimated junctions and well diodes.
   The extracted core is the next step.
 * The MIM figures of the open-loop runs exceed 5.0 V (5.4 to 5.95 V) because

@@ -1,20 +1,11 @@
 import csv
-import importlib.util
 import math
 import subprocess
 from pathlib import Path
 
 import pytest
 
-BENCHES = Path(__file__).resolve().parent.parent / "benches"
-
-
-def load(relative):
-    path = BENCHES / relative
-    spec = importlib.util.spec_from_file_location(path.stem, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+from bench_modules import load
 
 
 kit = load("kit.py")

@@ -1,19 +1,9 @@
-import importlib.util
 from array import array
 from dataclasses import replace
-from pathlib import Path
 
 import pytest
 
-BENCHES = Path(__file__).resolve().parent.parent / "benches"
-
-
-def load(relative):
-    path = BENCHES / relative
-    spec = importlib.util.spec_from_file_location(path.stem, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+from bench_modules import load
 
 
 chain = load("study/chain.py")
@@ -192,7 +182,7 @@ def figures(forward):
               "gap_charge": {1: [1e-15, 2e-15]}, "supplies": {"vdd": 1e-4}}
     return {"parts": {"load": part}, "unloaded": window, "loaded": window,
             "loaded start-up": window, "t90": {"start-up": 2e-6, "loaded start-up": None},
-            "restart_least": 4.5, "drive": {"p": (2.5, "xs1.xmp1_1", 1e-6)},
+            "restart_least": 4.5, "rail_down": (20e-6, -5e-6), "drive": {"p": (2.5, "xs1.xmp1_1", 1e-6)},
             "edges": {"ph1": (1e-9, 2e-9)}}
 
 
@@ -417,3 +407,60 @@ def test_stress_pairs_split_by_oxide():
     assert thick == {("s1", "xs1.gp1"): "xs1.xmp1_1", ("xs1.gp1", "xs1.x1"): "xs1.xmp1_1"}
     assert thin == {("0", "a_ph1"): "xdn_ph1", ("a_ph1", "ph1"): "xdn_ph1"}
     assert mim == {("xs1.x1", "ph1"): "XCF1"}
+
+
+# phase inputs
+
+def test_input_current_counts_only_the_charge_given():
+    # 2 uA out of the source for 1 s, then 2 uA back for 1 s, on each of two inputs
+    time = [0.0, 1.0, 1.0 + 1e-9, 2.0]
+    table = chain.Waves({"time": array("d", time),
+                         "i(va_ph1)": array("d", [-2e-6, -2e-6, 2e-6, 2e-6]),
+                         "i(vb_ph1)": array("d", [-1e-6, -1e-6, 1e-6, 1e-6]),
+                         "i(vdd)": array("d", [-5e-6] * 4)})
+    assert chain.input_current(table, 0.0, 2.0) == pytest.approx(1.5e-6, abs=1e-12)
+
+
+# switch drive
+
+DRIVE_DEVICES = [
+    Mos("xs1.xmp1_1", "sky130_fd_pr__pfet_g5v0d10v5", "x1", "gp1", "out", "out"),
+    Mos("xs1.xmn1_1", "sky130_fd_pr__nfet_g5v0d10v5", "x1", "gn1", "in", "in"),
+    Mos("xs1.xmcp1_1", "sky130_fd_pr__pfet_g5v0d10v5", "gp1", "gp2", "out", "out"),
+]
+
+
+def drive_waves(pmos_dip_at, nmos_dip_at):
+    time = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0]
+    gp1 = [0.0] * 6
+    gn1 = [6.0] * 6
+    gp1[pmos_dip_at] = 0.8
+    gn1[nmos_dip_at] = 5.2
+    return voltages(time, x1=[4.0] * 6, out=[4.5] * 6, gp1=gp1, gp2=[4.5] * 6,
+                    gn1=gn1, **{"in": [3.0] * 6})
+
+
+@pytest.mark.parametrize("first, second", [(1, 3), (3, 1)])
+def test_least_drive_takes_the_lower_side_of_each_switch(first, second):
+    windows = {("p", 1): [(0.0, 5.0)], ("n", 1): [(0.0, 5.0)],
+               ("p", 2): [], ("n", 2): []}
+    least = chain.least_drive(drive_waves(first, second), DRIVE_DEVICES, windows, (0.0, 5.0),
+                              settle=0.5)
+    # PMOS: the higher of drain and source, 4.5 V, less 0.8 V; NMOS: 5.2 V less 3.0 V
+    assert least["p"] == (pytest.approx(3.7), "xs1.xmp1_1", float(first))
+    assert least["n"] == (pytest.approx(2.2), "xs1.xmn1_1", float(second))
+
+
+def test_least_drive_without_a_window_fails():
+    windows = {("p", 1): [(0.0, 5.0)], ("n", 1): [(6.0, 7.0)], ("p", 2): [], ("n", 2): []}
+    with pytest.raises(ValueError):
+        chain.least_drive(drive_waves(1, 3), DRIVE_DEVICES, windows, (0.0, 5.0), settle=0.5)
+
+
+def test_switch_windows_by_topology():
+    intervals = {name: [(float(index), index + 0.5)]
+                 for index, name in enumerate(["ph1", "ph2", "pn1", "pn2", "pp1", "pp2"])}
+    four = chain.switch_windows("four_phase", intervals)
+    cross = chain.switch_windows("cross_coupled", intervals)
+    assert four[("p", 1)] == intervals["pp1"] and four[("n", 2)] == intervals["pn2"]
+    assert cross[("p", 1)] == intervals["ph1"] and cross[("n", 1)] == intervals["ph2"]

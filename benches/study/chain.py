@@ -62,6 +62,9 @@ class Timing:
     wind_down: float
     run_end: float
     loaded_start: float
+    unload: float
+    last_wind_down: float
+    last_run_end: float
     stop: float
 
     @property
@@ -71,14 +74,16 @@ class Timing:
     def runs(self):
         """Intervals in which the phases run, each from one period after the soft start begins."""
         return [(self.enable + self.period, self.run_end),
-                (self.loaded_start + self.period, self.stop)]
+                (self.loaded_start + self.period, self.last_run_end)]
 
     def parts(self):
         return [("idle", 0.0, self.enable), ("start-up", self.enable, self.load),
                 ("load", self.load, self.off), ("EN off", self.off, self.restart),
                 ("restart", self.restart, self.wind_down),
                 ("wind-down", self.wind_down, self.loaded_start),
-                ("loaded start-up", self.loaded_start, self.stop)]
+                ("loaded start-up", self.loaded_start, self.unload),
+                ("unloaded", self.unload, self.last_wind_down),
+                ("unloaded wind-down", self.last_wind_down, self.stop)]
 
 
 def timing(frequency, soft_start):
@@ -95,9 +100,12 @@ def timing(frequency, soft_start):
     wind_down = restart + periods(IDLE + TAIL)
     run_end = wind_down + periods(soft_start) + period
     loaded_start = run_end + periods(QUIET)
-    stop = loaded_start + periods(soft_start + SETTLE)
+    unload = loaded_start + periods(soft_start + SETTLE)
+    last_wind_down = unload + periods(SETTLE)
+    last_run_end = last_wind_down + periods(soft_start) + period
+    stop = last_run_end + periods(QUIET)
     return Timing(period, soft_start, enable, load, off, restart, wind_down, run_end,
-                  loaded_start, stop)
+                  loaded_start, unload, last_wind_down, last_run_end, stop)
 
 
 # phase schedule
@@ -195,11 +203,14 @@ def control_sources(times, vdd):
           (times.off, vdd), (times.restart, vdd - slope * (times.restart - times.off)),
           (2 * times.restart - times.off, vdd), (times.wind_down, vdd),
           (times.wind_down + times.soft_start, 0.0), (times.loaded_start, 0.0),
-          (times.loaded_start + times.soft_start, vdd)]
+          (times.loaded_start + times.soft_start, vdd), (times.last_wind_down, vdd),
+          (times.last_wind_down + times.soft_start, 0.0)]
     run = [(0.0, 0.0), (times.enable, 0.0), (times.enable + CONTROL_EDGE, vdd),
            (times.run_end, vdd), (times.run_end + CONTROL_EDGE, 0.0),
-           (times.loaded_start, 0.0), (times.loaded_start + CONTROL_EDGE, vdd)]
-    load = [(0.0, 0.0), (times.load, 0.0), (times.load + CONTROL_EDGE, 1.0)]
+           (times.loaded_start, 0.0), (times.loaded_start + CONTROL_EDGE, vdd),
+           (times.last_run_end, vdd), (times.last_run_end + CONTROL_EDGE, 0.0)]
+    load = [(0.0, 0.0), (times.load, 0.0), (times.load + CONTROL_EDGE, 1.0),
+            (times.unload, 1.0), (times.unload + CONTROL_EDGE, 0.0)]
     return [f"VDD vdd 0 {vdd:g}", f"VRUN run 0 {pwl(run)}", f"VVP vp 0 {pwl(vp)}",
             f"VLON lon 0 {pwl(load)}"]
 
@@ -572,6 +583,20 @@ def least_drive(waves, devices, windows, within, settle=SETTLE_EDGE):
     return least
 
 
+def input_current(waves, begin, end):
+    """Mean current the ideal phase inputs give, as a CMOS pre-driver would draw it.
+
+    An ideal input takes back on the falling edge what it gave on the rising one, where a
+    pre-driver draws it from its supply, so only the charge it gives is counted.
+    """
+    total = 0.0
+    for column in waves.columns:
+        if column.startswith("i(va_") or column.startswith("i(vb_"):
+            given = array("d", (max(0.0, -value) for value in waves.columns[column]))
+            total += waves.integral(given, begin, end) / (end - begin)
+    return total
+
+
 SUPPLIES = ("vdd", "vvp", "vrun")
 
 
@@ -599,7 +624,7 @@ def analyse(waves, devices, times, intervals, gap_spans, vdd, topology):
     # unloaded and loaded windows, each ending where the next part starts
     unloaded = (times.load - WINDOW, times.load)
     loaded = (times.off - WINDOW, times.off)
-    started = (times.stop - WINDOW, times.stop)
+    started = (times.unload - WINDOW, times.unload)
     output = waves.v("vout")
     for name, (begin, end) in (("unloaded", unloaded), ("loaded", loaded),
                                ("loaded start-up", started)):
@@ -612,9 +637,7 @@ def analyse(waves, devices, times, intervals, gap_spans, vdd, topology):
         figures[name]["gap_charge"] = {
             stage: gap_charge(waves, f"i(vs{stage})", inside) for stage in range(1, STAGES + 1)}
         supplies = {supply: -waves.mean(f"i({supply})", begin, end) for supply in SUPPLIES}
-        supplies["phase inputs"] = -sum(
-            waves.mean(name, begin, end) for name in waves.columns
-            if name.startswith("i(va_") or name.startswith("i(vb_"))
+        supplies["phase inputs"] = input_current(waves, begin, end)
         figures[name]["supplies"] = supplies
 
     windows = switch_windows(topology, intervals)
@@ -623,12 +646,18 @@ def analyse(waves, devices, times, intervals, gap_spans, vdd, topology):
     figures["t90"] = {}
     for name, begin, end, level in (
             ("start-up", times.enable, times.load, figures["unloaded"]["mean"]),
-            ("loaded start-up", times.loaded_start, times.stop,
+            ("loaded start-up", times.loaded_start, times.unload,
              figures["loaded start-up"]["mean"])):
         reached = first_reach(waves, "vout", 0.9 * level, begin, end)
         figures["t90"][name] = None if reached is None else reached - begin
     figures["restart_least"] = min(output[index]
                                    for index in waves.span(times.restart, times.wind_down))
+
+    # current the rail delivers while it ramps down with no load; negative is sunk
+    begin = times.last_wind_down
+    steps = [-waves.mean("i(vvp)", begin + step * 1e-6, begin + (step + 1) * 1e-6)
+             for step in range(round(times.soft_start / 1e-6))]
+    figures["rail_down"] = (sum(steps) / len(steps), min(steps))
 
     for name in ("ph1", "pp1", "pn1"):
         if name in intervals:
@@ -667,6 +696,9 @@ def report(corner, figures):
         shown = "not reached" if value is None else f"{value * 1e6:.3f}"
         lines.append(f"  t90_us {name} = {shown}")
     lines.append(f"  restart_least_v = {figures['restart_least']:.4f}")
+    mean, least = figures["rail_down"]
+    lines.append(f"  rail_unloaded_wind_down_ua = mean {mean * 1e6:.2f}, "
+                 f"least 1 us mean {least * 1e6:.2f}")
     for kind, (value, name, time) in figures["drive"].items():
         lines.append(f"  drive_{kind}_least_v = {value:.3f} ({name}, {time * 1e6:.4f} us)")
     for name, (rise, fall) in figures["edges"].items():

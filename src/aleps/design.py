@@ -117,23 +117,29 @@ class Stage:
         return round(width / fingers, 2)
 
 
+class _AllPositive:
+    owner = ""
+
+    def __post_init__(self):
+        for field in fields(self):
+            _number(self.owner, field.name, getattr(self, field.name))
+
+
 @dataclass(frozen=True)
-class Header:
+class Header(_AllPositive):
     """EN-gated header from the drivers' soft-start rail to the stage 1 input."""
+    owner = "header"
     switch_nmos_width: float
     switch_pmos_width: float
     pulldown_width: float
     inverter_width: float
     length: float
 
-    def __post_init__(self):
-        for field in fields(self):
-            _number("header", field.name, getattr(self, field.name))
-
 
 @dataclass(frozen=True)
-class Drive:
+class Drive(_AllPositive):
     """Phase timing, drivers and soft start, as the benches apply them."""
+    owner = "drive"
     soft_start: float
     edge_delay: float
     nonoverlap: float
@@ -141,10 +147,6 @@ class Drive:
     pump_driver_pmos: float
     gate_driver_nmos: float
     gate_driver_pmos: float
-
-    def __post_init__(self):
-        for field in fields(self):
-            _number("drive", field.name, getattr(self, field.name))
 
 
 @dataclass(frozen=True)

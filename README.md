@@ -12,7 +12,7 @@ topology, whose point is `specs/candidates/four_phase_40mhz.toml`. `aleps netlis
 topology, and `aleps layout` so far draws only the cross-coupled one.
 
 The chain study runs three stages of a candidate point through idle, start-up, load, EN off and
-on at every locked corner. It is not part of CI, and takes about 7 minutes on four cores:
+on at every locked corner. It is not part of CI, and takes about 11 minutes on four cores:
 
 ```sh
 python3 benches/study/chain.py --point specs/candidates/four_phase_40mhz.toml
