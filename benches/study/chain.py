@@ -2,6 +2,7 @@
 
 import argparse
 import math
+from bisect import bisect_left
 import re
 import subprocess
 import sys
@@ -30,7 +31,7 @@ TAIL = 6e-6
 QUIET = 2e-6
 WINDOW = 2e-6
 
-# ideal driver inputs and the EN, load and VP edges
+# edges of the ideal driver inputs, of the run signal and of the load switch
 INPUT_EDGE = 0.1e-9
 CONTROL_EDGE = 1e-9
 
@@ -423,8 +424,8 @@ class Waves:
     def span(self, begin, end):
         """Sample indices with begin <= t < end."""
         time = self.time
-        low = _bisect(time, begin)
-        high = _bisect(time, end)
+        low = bisect_left(time, begin)
+        high = bisect_left(time, end)
         return range(low, high)
 
     def mean(self, name, begin, end):
@@ -445,19 +446,8 @@ class Waves:
         return total
 
 
-def _bisect(values, target):
-    low, high = 0, len(values)
-    while low < high:
-        middle = (low + high) // 2
-        if values[middle] < target:
-            low = middle + 1
-        else:
-            high = middle
-    return low
-
-
 def _interpolate(time, column, at):
-    index = _bisect(time, at)
+    index = bisect_left(time, at)
     if index == 0:
         return column[0]
     if index >= len(time):
@@ -708,7 +698,7 @@ def report(corner, figures):
 
 # runs
 
-def corner_deck(text, process, temperature, passives, vdd, circuit_lines, saves, stop):
+def corner_deck(text, process, temperature, passives, circuit_lines, saves, stop):
     text = text.replace("* @circuit", "\n".join(circuit_lines))
     text = text.replace("@stop", f"{stop:.6e}")
     save_line = "save " + " ".join(saves)
@@ -730,7 +720,7 @@ def build_corner(point, stage_text, header_text, corner):
     saves += [f"i({source})" for source in SUPPLIES + tuple(f"vs{index}" for index in range(1, STAGES + 1))]
     saves += [f"i(va_{phase})" for phase in intervals]
     saves += [f"i(vb_{phase})" for phase in intervals if phase in PUMP_PHASES]
-    deck = corner_deck(deck_text(DECK), process, temperature, passives, vdd, lines, saves, times.stop)
+    deck = corner_deck(deck_text(DECK), process, temperature, passives, lines, saves, times.stop)
     return deck, devices, times, intervals
 
 
