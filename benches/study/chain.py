@@ -128,19 +128,7 @@ def phase_intervals(topology, times, edge_delay, nonoverlap):
                 intervals[f"pn{other}"].append(window)
             else:
                 intervals[f"ph{active}"].append((begin, begin + half - nonoverlap))
-    for name, spans in intervals.items():
-        intervals[name] = _merged(spans)
     return intervals
-
-
-def _merged(spans):
-    merged = []
-    for begin, end in sorted(spans):
-        if merged and abs(merged[-1][1] - begin) < 1e-15:
-            merged[-1] = (merged[-1][0], end)
-        else:
-            merged.append((begin, end))
-    return merged
 
 
 def gaps(topology, times, edge_delay, nonoverlap):
@@ -382,6 +370,8 @@ def nodes_of(devices):
 
 def read_columns(path):
     """Columns of a wrdata file by lower-case name; refuses a short, ragged or non-finite one."""
+    # A run holds about half a million samples of sixty nets, too many for the rows of
+    # kit.read_table, so the values go straight into columns of doubles.
     path = Path(path)
     with open(path) as handle:
         names = handle.readline().split()

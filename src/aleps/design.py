@@ -89,9 +89,9 @@ class Stage:
         if (self.selector_width is None) != (self.selector_length is None):
             raise DesignError("stage selectors need both selector_width and selector_length")
         self.mim_side_um
-        for kind in ("n", "p"):
-            if self.topology == "four_phase":
-                self.gate_mim_side_um(kind)
+        if self.topology == "four_phase":
+            self.gate_mim_side_um("n")
+            self.gate_mim_side_um("p")
 
     @property
     def has_selectors(self):
@@ -195,9 +195,9 @@ def load_point(path):
         raise DesignError(f"{path}: missing pump")
     if not isinstance(pump, dict):
         raise DesignError(f"{path}: pump must be a table")
-    if set(pump) - {"stages", "frequency"}:
-        raise DesignError(f"{path}: unknown key {sorted(set(pump) - {'stages', 'frequency'})[0]} "
-                          f"in [pump]")
+    unknown = set(pump) - {"stages", "frequency"}
+    if unknown:
+        raise DesignError(f"{path}: unknown key {sorted(unknown)[0]} in [pump]")
     stage = _table(path, data, "stage", Stage)
     header = _table(path, data, "header", Header, required=False)
     drive = _table(path, data, "drive", Drive, required=False)
