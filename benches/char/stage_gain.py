@@ -80,7 +80,7 @@ def thresholds(path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("--point", default=str(REPOSITORY / "specs" / "pump5v_point.toml"))
+    parser.add_argument("--point", default=str(REPOSITORY / "specs" / "candidates" / "cross_coupled.toml"))
     parser.add_argument("--build", default=str(REPOSITORY / "build" / "char"))
     parser.add_argument("--out", default=str(HERE / "stage_gain.csv"))
     parser.add_argument("--no-junctions", action="store_true",

@@ -54,7 +54,7 @@ def packets(path, schedule):
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("--point", default=str(REPOSITORY / "specs" / "pump5v_point.toml"))
+    parser.add_argument("--point", default=str(REPOSITORY / "specs" / "candidates" / "cross_coupled.toml"))
     parser.add_argument("--build", default=str(REPOSITORY / "build" / "study" / "double_fire"))
     args = parser.parse_args(argv)
     build = Path(args.build)

@@ -116,7 +116,7 @@ def forward_bias(names, rows, pmos_fingers, nmos_fingers):
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("--point", default=str(REPOSITORY / "specs" / "pump5v_point.toml"))
+    parser.add_argument("--point", default=str(REPOSITORY / "specs" / "candidates" / "cross_coupled.toml"))
     parser.add_argument("--build", default=str(REPOSITORY / "build" / "study" / "first_edges"))
     parser.add_argument("--selector-width", type=float)
     parser.add_argument("--edge", type=float, default=EDGE, help="phase rise and fall time, s")

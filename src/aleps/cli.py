@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from aleps.design import DesignError, load_point
-from aleps.netlist import header_netlist, stage_netlist
+from aleps.netlist import core_netlist, header_netlist, stage_netlist
 
 DEFAULT_POINT = "specs/pump5v_point.toml"
 
@@ -14,7 +14,8 @@ def _netlist(args):
     point = load_point(args.point)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    written = [(out / "pump5v_stage.spice", stage_netlist(point.stage))]
+    written = [(out / "pump5v_stage.spice", stage_netlist(point.stage)),
+               (out / "pump5v_core.spice", core_netlist(point))]
     if point.header is not None:
         written.append((out / "pump5v_header.spice", header_netlist(point.header)))
     for path, text in written:

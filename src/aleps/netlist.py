@@ -11,6 +11,7 @@ MIM = "sky130_fd_pr__cap_mim_m3_1"
 STAGE_PORTS = ("IN", "OUT", "PH1", "PH2", "VSS")
 FOUR_PHASE_PORTS = ("IN", "OUT", "PH1", "PH2", "PN1", "PN2", "PP1", "PP2", "VSS")
 HEADER_PORTS = ("VP", "VIN", "EN", "VDD", "VSS")
+CORE_TERMINALS = ("VIN", "VOUT")
 
 
 def stage_ports(stage):
@@ -134,3 +135,29 @@ def header_subckt(header, name="pump5v_header"):
 
 def header_netlist(header, name="pump5v_header"):
     return f"* {name}, written by aleps netlist\n" + header_subckt(header, name)
+
+
+def core_ports(stage):
+    return CORE_TERMINALS + stage_ports(stage)[2:]
+
+
+def stage_output(index, stages):
+    """Net between stage index and the next, counted from 1; the last stage drives VOUT."""
+    return "VOUT" if index == stages else f"V{index}"
+
+
+def core_subckt(point, name="pump5v_core", stage_name="pump5v_stage"):
+    """N stages in series, every stage on the same phases, one instance each."""
+    phases = " ".join(stage_ports(point.stage)[2:])
+    lines = [f".subckt {name} {' '.join(core_ports(point.stage))}"]
+    node_in = "VIN"
+    for index in range(1, point.stages + 1):
+        node_out = stage_output(index, point.stages)
+        lines.append(f"XS{index} {node_in} {node_out} {phases} {stage_name}")
+        node_in = node_out
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"
+
+
+def core_netlist(point, name="pump5v_core"):
+    return f"* {name}, written by aleps netlist\n" + core_subckt(point, name)

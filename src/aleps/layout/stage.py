@@ -272,3 +272,8 @@ def write_stage_script(stage, folder, cell="pump5v_stage"):
     path = folder / f"{cell}.tcl"
     path.write_text(script.text())
     return path
+
+
+def well_junctions(stage):
+    """Area (um2) and perimeter (um) of the p-well and of the deep n-well of one stage."""
+    return {"pwell": (180.0, 54.0), "dnwell": (750.0, 110.0)}
