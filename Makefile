@@ -26,9 +26,11 @@ netlist: install
 layout: install
 	rm -rf build/layout
 	$(ALEPS) layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) pump5v_stage.tcl > magic.log 2>&1 \
-		|| { tail -20 magic.log; exit 1; }
-	test -s build/layout/pump5v_stage.gds
+	cd build/layout && for cell in pump5v_stage pump5v_core; do \
+		magic -dnull -noconsole -rcfile $(MAGICRC) $$cell.tcl > $$cell.log 2>&1 \
+			|| { tail -20 $$cell.log; exit 1; }; \
+		test -s $$cell.gds || exit 1; \
+	done
 
 test: install
 	$(VENV)/bin/python -m pytest -q

@@ -6,13 +6,16 @@ import pytest
 from aleps.cli import main
 from aleps.design import DesignError, Stage, load_point, mim_side_um
 from aleps.netlist import (FOUR_PHASE_PORTS, MIM, NFET, NFET_LV, NFET_LVT, PFET, PFET_LV,
-                           PFET_LVT, STAGE_PORTS, header_netlist, header_subckt, stage_netlist,
-                           stage_ports, stage_subckt, well_nets)
+                           PFET_LVT, STAGE_PORTS, core_netlist, core_ports, core_subckt,
+                           header_netlist, header_subckt, stage_netlist, stage_ports,
+                           stage_subckt, well_nets)
 
 SPECS = Path(__file__).parents[1] / "specs"
 POINT = SPECS / "pump5v_point.toml"
 CASE = Path(__file__).parent / "cases" / "stage_point.toml"
 FOUR_PHASE = Path(__file__).parent / "cases" / "four_phase_point.toml"
+CROSS_COUPLED = Path(__file__).parent / "cases" / "cross_coupled_point.toml"
+DRAWN = Path(__file__).parent / "cases" / "layout_point.toml"
 
 
 def write_point(tmp_path, old, new, case=CASE):
@@ -28,7 +31,8 @@ def write_point(tmp_path, old, new, case=CASE):
 def test_load_pump5v_point():
     point = load_point(POINT)
     assert point.stages == 3
-    assert point.frequency == 30e6
+    assert point.frequency == 40e6
+    assert point.stage.topology == "four_phase"
     assert point.stage.mim_cap == pytest.approx(point.stage.flying_cap, rel=0.01)
 
 
@@ -87,7 +91,7 @@ def test_flying_cap_over_one_mim(tmp_path):
 
 @pytest.fixture
 def stage():
-    return load_point(POINT).stage
+    return load_point(CROSS_COUPLED).stage
 
 
 def instances(text, prefix):
@@ -433,27 +437,73 @@ def test_header_sizes():
 def test_cli_netlist_writes_header(tmp_path, capsys):
     assert main(["netlist", "--point", str(FOUR_PHASE), "--out", str(tmp_path)]) == 0
     point = load_point(FOUR_PHASE)
-    assert sorted(path.name for path in tmp_path.iterdir()) == ["pump5v_header.spice",
-                                                                "pump5v_stage.spice"]
+    assert sorted(path.name for path in tmp_path.iterdir()) == [
+        "pump5v_core.spice", "pump5v_header.spice", "pump5v_stage.spice"]
     assert (tmp_path / "pump5v_stage.spice").read_text() == stage_netlist(point.stage)
     assert (tmp_path / "pump5v_header.spice").read_text() == header_netlist(point.header)
-    assert capsys.readouterr().out.count("wrote ") == 2
+    assert (tmp_path / "pump5v_core.spice").read_text() == core_netlist(point)
+    assert capsys.readouterr().out.count("wrote ") == 3
 
 
 def test_cli_netlist_without_header(tmp_path):
     assert main(["netlist", "--point", str(CASE), "--out", str(tmp_path)]) == 0
-    assert [path.name for path in tmp_path.iterdir()] == ["pump5v_stage.spice"]
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["pump5v_core.spice",
+                                                                "pump5v_stage.spice"]
     assert (tmp_path / "pump5v_stage.spice").read_text() == stage_netlist(load_point(CASE).stage)
 
 
-def test_cli_layout_refuses_four_phase(tmp_path, capsys):
+def test_cli_layout_writes_stage_and_core(tmp_path, capsys):
+    assert main(["layout", "--point", str(DRAWN), "--out", str(tmp_path)]) == 0
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["pump5v_core.tcl",
+                                                                "pump5v_stage.tcl"]
+    assert capsys.readouterr().out.count("wrote ") == 2
+
+
+def test_cli_layout_refuses_short_fingers(tmp_path, capsys):
     out = tmp_path / "layout"
     assert main(["layout", "--point", str(FOUR_PHASE), "--out", str(out)]) == 1
+    assert capsys.readouterr().err == (f"aleps: {FOUR_PHASE}: switch fingers of 4.0 um are too "
+                                       "short for five tracks\n")
+
+
+def test_cli_layout_refuses_cross_coupled(tmp_path, capsys):
+    out = tmp_path / "layout"
+    assert main(["layout", "--point", str(CASE), "--out", str(out)]) == 1
     captured = capsys.readouterr()
-    assert captured.err == (f"aleps: {FOUR_PHASE}: the layout writer draws only the "
-                            "cross_coupled stage, not four_phase\n")
+    assert captured.err == (f"aleps: {CASE}: the layout writer draws the four_phase stage "
+                            "without selectors, not cross_coupled\n")
     assert captured.out == ""
     assert not out.exists()
+
+
+# core netlist
+
+def test_core_repeats_the_stage_in_series():
+    point = load_point(FOUR_PHASE)
+    lines = core_subckt(point).splitlines()
+    assert lines[0] == ".subckt pump5v_core VIN VOUT PH1 PH2 PN1 PN2 PP1 PP2 VSS"
+    assert lines[-1] == ".ends pump5v_core"
+    phases = "PH1 PH2 PN1 PN2 PP1 PP2 VSS"
+    assert lines[1:-1] == [f"XS1 VIN V1 {phases} pump5v_stage",
+                           f"XS2 V1 V2 {phases} pump5v_stage",
+                           f"XS3 V2 VOUT {phases} pump5v_stage"]
+    assert core_netlist(point).startswith("* pump5v_core, written by aleps netlist\n.subckt")
+    assert " m=" not in core_netlist(point)
+
+
+def test_core_ports_follow_the_stage():
+    assert core_ports(load_point(FOUR_PHASE).stage) == ("VIN", "VOUT") + FOUR_PHASE_PORTS[2:]
+    assert core_ports(load_point(CASE).stage) == ("VIN", "VOUT") + STAGE_PORTS[2:]
+
+
+@pytest.mark.parametrize("stages", [1, 2, 5])
+def test_core_stage_count(tmp_path, stages):
+    point = load_point(write_point(tmp_path, "stages = 3", f"stages = {stages}", FOUR_PHASE))
+    lines = core_subckt(point).splitlines()[1:-1]
+    assert len(lines) == stages
+    assert lines[0].split()[1] == "VIN" and lines[-1].split()[2] == "VOUT"
+    for first, second in zip(lines, lines[1:]):
+        assert first.split()[2] == second.split()[1]
 
 
 # points in specs

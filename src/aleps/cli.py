@@ -24,14 +24,17 @@ def _netlist(args):
 
 
 def _layout(args):
+    from aleps.layout.core import write_core_script
     from aleps.layout.stage import write_stage_script
 
     point = load_point(args.point)
-    if point.stage.topology != "cross_coupled":
-        raise DesignError(f"{args.point}: the layout writer draws only the cross_coupled stage, "
-                          f"not {point.stage.topology}")
-    path = write_stage_script(point.stage, Path(args.out))
-    print(f"wrote {path}")
+    try:
+        paths = [write_stage_script(point.stage, Path(args.out)),
+                 write_core_script(point, Path(args.out))]
+    except ValueError as error:
+        raise DesignError(f"{args.point}: {error}") from None
+    for path in paths:
+        print(f"wrote {path}")
 
 
 def main(argv=None):

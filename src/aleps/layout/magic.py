@@ -45,14 +45,11 @@ VIAS = {
 
 
 class Script:
-    def __init__(self, cell):
+    def __init__(self, cell, fresh=True):
         self.cell = cell
         # A .mag left from an earlier run would be loaded and drawn over
-        self.lines = [
-            "foreach stale [glob -nocomplain *.mag] { file delete $stale }",
-            f"load {cell} -force",
-            "drc off",
-        ]
+        self.lines = ["foreach stale [glob -nocomplain *.mag] { file delete $stale }"] if fresh else []
+        self.lines += [f"load {cell} -force", "drc off"]
 
     def paint(self, layer, rect):
         self.lines.append(f"{rect.tcl()}; paint {layer}")
@@ -81,8 +78,17 @@ class Script:
         self.lines.append(f"box {um(x)} {um(y)} {um(x)} {um(y)}")
         self.lines.append(f"magic::gencell sky130::{generator} {name} {values}")
 
-    def finish(self, gds):
-        self.lines += ["writeall force", f"gds write {gds}"]
+    def instance(self, cell, name, x, y):
+        """Place a subcell with its lower-left corner at (x, y)."""
+        self.lines.append(f"box {um(x)} {um(y)} {um(x)} {um(y)}")
+        self.lines.append(f"getcell {cell} child ll")
+        self.lines.append(f"identify {name}")
+
+    def finish(self, gds, only_top=False):
+        # Subcells read back from disk are written again at the grid in force, which can round
+        # a generator's half-grid contacts away, so a cell that only places others saves itself
+        save = f"save {self.cell}" if only_top else "writeall force"
+        self.lines += [save, f"gds write {gds}"]
 
     def text(self):
         # Magic exits 0 after a failed command, so any error ends the run with 1

@@ -1,0 +1,65 @@
+"""Layout of the pump core: the stage cell tiled N times in a row."""
+
+from pathlib import Path
+
+from aleps.layout.magic import Rect, Script
+from aleps.layout.stage import plan_stage
+from aleps.netlist import core_ports, stage_output
+
+PROBE = 0.3
+
+
+def core_script(point, cell="pump5v_core", stage_cell="pump5v_stage"):
+    """Magic Tcl that tiles the stage; returns the script and its outline.
+
+    The stage cell must already be on Magic's search path, so this runs after the stage script.
+    """
+    plan = plan_stage(point.stage)
+    script = Script(cell, fresh=False)
+    width = plan.width
+    for index in range(point.stages):
+        script.instance(stage_cell, f"S{index + 1}", index * width, 0)
+    total = point.stages * width
+
+    def mark(name, layer, rect, port=None):
+        # A label on paint of the core's own, so that it names the stage's net in the top cell
+        script.paint(layer, rect)
+        script.label(name, layer, rect, port)
+
+    tracks = plan.tracks
+    io = (tracks["IO"] - 0.16, tracks["IO"] + 0.16)
+    ports = core_ports(point.stage)
+    mark("VIN", "metal2", Rect(0, io[0], PROBE, io[1]), port=ports.index("VIN") + 1)
+    mark("VOUT", "metal2", Rect(total - PROBE, io[0], total, io[1]), port=ports.index("VOUT") + 1)
+    for name in ("PH1", "PH2", "PN1", "PN2", "PP1", "PP2"):
+        rail = plan.rails[name]
+        mark(name, "metal2", Rect(0, rail.y0, PROBE, rail.y1), port=ports.index(name) + 1)
+    mark("VSS", "metal1", Rect(0, 0.1, PROBE, 0.6), port=ports.index("VSS") + 1)
+
+    # Every stage output, pump node and gate node as a probe net of the top cell
+    for index in range(1, point.stages):
+        x = index * width
+        mark(stage_output(index, point.stages), "metal2",
+             Rect(x - PROBE / 2, io[0], x + PROBE / 2, io[1]))
+    row_left = plan.pw_tap.x0 - 0.2
+    row_right = plan.nw_taps[1].x1 + 0.2
+    starts = {"X1": row_left, "X2": row_left, "GN1": row_left, "GN2": row_left,
+              "GP1": row_right - PROBE, "GP2": row_right - PROBE}
+    rows = {"X1": "X1", "X2": "X2", "GN1": "G1", "GN2": "G2", "GP1": "G1", "GP2": "G2"}
+    for index in range(point.stages):
+        for net, start in starts.items():
+            x = index * width + start
+            y = tracks[rows[net]]
+            mark(f"S{index + 1}_{net}", "metal2", Rect(x, y - 0.16, x + PROBE, y + 0.16))
+
+    return script, Rect(0, 0, total, plan.height)
+
+
+def write_core_script(point, folder, cell="pump5v_core"):
+    script, outline = core_script(point, cell)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    script.finish(f"{cell}.gds", only_top=True)
+    path = folder / f"{cell}.tcl"
+    path.write_text(script.text())
+    return path
