@@ -73,18 +73,28 @@ class Timing:
         return self.period / 2
 
     def runs(self):
-        """Intervals in which the phases run, each from one period after the soft start begins."""
-        return [(self.enable + self.period, self.run_end),
-                (self.loaded_start + self.period, self.last_run_end)]
+        """Intervals in which the phases run, each from one period after the soft start begins.
+
+        A sequence stopped early keeps only what starts before its stop, cut at the stop.
+        """
+        spans = [(self.enable + self.period, self.run_end),
+                 (self.loaded_start + self.period, self.last_run_end)]
+        return _before_stop(spans, self.stop)
 
     def parts(self):
-        return [("idle", 0.0, self.enable), ("start-up", self.enable, self.load),
-                ("load", self.load, self.off), ("EN off", self.off, self.restart),
-                ("restart", self.restart, self.wind_down),
-                ("wind-down", self.wind_down, self.loaded_start),
-                ("loaded start-up", self.loaded_start, self.unload),
-                ("unloaded", self.unload, self.last_wind_down),
-                ("unloaded wind-down", self.last_wind_down, self.stop)]
+        parts = [("idle", 0.0, self.enable), ("start-up", self.enable, self.load),
+                 ("load", self.load, self.off), ("EN off", self.off, self.restart),
+                 ("restart", self.restart, self.wind_down),
+                 ("wind-down", self.wind_down, self.loaded_start),
+                 ("loaded start-up", self.loaded_start, self.unload),
+                 ("unloaded", self.unload, self.last_wind_down),
+                 ("unloaded wind-down", self.last_wind_down, self.stop)]
+        kept = _before_stop([(begin, end) for _, begin, end in parts], self.stop)
+        return [(name, begin, end) for (name, _, _), (begin, end) in zip(parts, kept)]
+
+
+def _before_stop(spans, stop):
+    return [(begin, min(end, stop)) for begin, end in spans if begin < stop - EPSILON]
 
 
 def timing(frequency, soft_start):
@@ -532,20 +542,27 @@ def switch_windows(topology, intervals):
             ("n", 1): intervals["ph2"], ("n", 2): intervals["ph1"]}
 
 
-def least_drive(waves, devices, windows, within, settle=SETTLE_EDGE):
+def switch_by_name(device):
+    """("n" or "p", branch) of the first finger of a pump switch of the schematic, else None."""
+    match = re.search(r"\.xm([np])([12])_1$", device.name)
+    return (match.group(1), int(match.group(2))) if match else None
+
+
+def least_drive(waves, devices, windows, within, settle=SETTLE_EDGE, switch=switch_by_name):
     """Least gate drive of the pump switches while they should conduct: {kind: (value, name, time)}.
 
     The drive of a PMOS is the higher of its drain and source less its gate, and of an NMOS its
-    gate less the lower of the two, so it holds whichever way the charge flows.
+    gate less the lower of the two, so it holds whichever way the charge flows. switch tells
+    which devices are pump switches.
     """
     least = {}
     for device in devices:
         if not isinstance(device, Mos):
             continue
-        match = re.search(r"\.xm([np])([12])_1$", device.name)
-        if not match:
+        found = switch(device)
+        if found is None:
             continue
-        kind, branch = match.group(1), int(match.group(2))
+        kind, branch = found
         drain, gate, source = waves.v(device.drain), waves.v(device.gate), waves.v(device.source)
         for begin, end in windows[(kind, branch)]:
             if begin < within[0] or end > within[1]:

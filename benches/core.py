@@ -1,0 +1,654 @@
+"""Signoff bench of pump5v_core: idle, start-up, steady state at 20 uA, EN off and restart."""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from dataclasses import replace
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+REPOSITORY = HERE.parent
+sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(HERE / "study"))
+sys.path.insert(0, str(REPOSITORY / "src"))
+import chain  # noqa: E402
+from chain import Mos  # noqa: E402
+from kit import run_deck  # noqa: E402
+from stage_copy import junction_copy, junction_terms  # noqa: E402
+from aleps.design import load_point  # noqa: E402
+from aleps.layout.stage import well_junctions  # noqa: E402
+from aleps.netlist import (MIM, NFET, NFET_LV, NFET_LVT, PFET, PFET_LV, PFET_LVT,  # noqa: E402
+                           core_ports, header_netlist, stage_output)
+
+DECK = HERE / "core.sp"
+CELLS = "core_cells.spice"
+CELL = "pump5v_core"
+HEADER_CELL = "pump5v_header"
+POINT = REPOSITORY / "specs" / "pump5v_point.toml"
+HEADER = REPOSITORY / "build" / "netlist" / "pump5v_header.spice"
+WAVES = "core.dat"
+REPORT = "core_report.txt"
+
+FETS = {NFET, PFET, NFET_LV, PFET_LV, NFET_LVT, PFET_LVT}
+MIMS = {MIM}
+
+# deck nets of the core's ports
+PORT_NETS = {"vin": "vin", "vout": "vout", "vss": "0"}
+SENSES = ("vsin", "vsout")
+
+# parts behind each forward-bias figure
+GROUPS = (("fwd_startup_v", ("idle", "start-up")), ("fwd_load_v", ("load",)),
+          ("fwd_restart_v", ("EN off", "restart")))
+
+
+def sequence(frequency, soft_start):
+    """The chain study's timing, stopped where its restart part ends."""
+    times = chain.timing(frequency, soft_start)
+    return replace(times, stop=times.wind_down)
+
+
+# netlists
+
+def logical_lines(text):
+    """Lines of a SPICE text with continuations joined and comments left out."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise ValueError(f"continuation before any line: {line}")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def subckts(text):
+    """Ports and body lines (as words) of each .subckt, by lower-case name."""
+    found = {}
+    current = None
+    for line in logical_lines(text):
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            if current is not None:
+                raise ValueError(f".subckt inside a .subckt: {line}")
+            if len(words) < 3 or any("=" in word for word in words[2:]):
+                raise ValueError(f"unreadable .subckt line: {line}")
+            name = words[1].lower()
+            if name in found:
+                raise ValueError(f"two .subckt {name}")
+            current = found[name] = {"ports": [word.lower() for word in words[2:]], "lines": []}
+        elif head == ".ends":
+            if current is None:
+                raise ValueError(f".ends outside a .subckt: {line}")
+            current = None
+        elif head == ".end" and current is None:
+            continue
+        elif current is None:
+            raise ValueError(f"line outside any .subckt: {line}")
+        else:
+            current["lines"].append(words)
+    if current is not None:
+        raise ValueError("a .subckt without .ends")
+    return found
+
+
+def instance_words(words):
+    """Nets and model of an X line: the last word before the parameters is the model."""
+    line = " ".join(words)
+    plain = list(words[1:])
+    while plain and "=" in plain[-1]:
+        plain.pop()
+    if len(plain) < 2 or any("=" in word for word in plain):
+        raise ValueError(f"unreadable instance line: {line}")
+    return [net.lower() for net in plain[:-1]], plain[-1].lower()
+
+
+def device_records(lines, cells, net, prefix="", top=False, within=()):
+    """Devices of body lines with deck node names; instances of cells are expanded.
+
+    net maps a net of these lines to its deck node. Kit transistors and MIMs become records,
+    diodes become ("diode", model, anode, cathode), and C lines inside a cell are wiring.
+    At the top level the sources, resistors and capacitors of the deck are passed over.
+    """
+    devices = []
+    for words in lines:
+        line = " ".join(words)
+        name = prefix + words[0].lower()
+        letter = words[0][0].upper()
+        if letter == "X":
+            nets, model = instance_words(words)
+            if model in cells:
+                devices += expand(cells, model, [net(node) for node in nets], name, within, line)
+            elif model in FETS:
+                if len(nets) != 4:
+                    raise ValueError(f"a transistor needs four nets: {line}")
+                devices.append(Mos(name, model, *(net(node) for node in nets)))
+            elif model in MIMS:
+                if len(nets) != 2:
+                    raise ValueError(f"a MIM needs two nets: {line}")
+                devices.append(("mim", name, net(nets[0]), net(nets[1])))
+            else:
+                raise ValueError(f"no .subckt and no kit model {model}: {line}")
+        elif letter == "D":
+            if len(words) < 4 or "=" in "".join(words[1:4]):
+                raise ValueError(f"unreadable diode line: {line}")
+            devices.append(("diode", words[3].lower(), net(words[1].lower()),
+                            net(words[2].lower())))
+        elif letter == "C" and len(words) == 4 and not top:
+            _value(words[3], line)
+        elif top and letter in "VBRC":
+            continue
+        else:
+            raise ValueError(f"unknown line: {line}")
+    return devices
+
+
+def _value(word, line):
+    try:
+        value = float(word)
+    except ValueError:
+        raise ValueError(f"unreadable value in: {line}") from None
+    if not math.isfinite(value):
+        raise ValueError(f"unreadable value in: {line}")
+
+
+def expand(cells, model, nodes, name, within=(), line=""):
+    """Devices of an instance name of a cell with its ports on nodes, nets named as in ngspice."""
+    if model not in cells:
+        raise ValueError(f"no .subckt {model}")
+    if model in within:
+        raise ValueError(f"{model} instantiates itself: {line or name}")
+    cell = cells[model]
+    if len(nodes) != len(cell["ports"]):
+        raise ValueError(f"{len(nodes)} nets for the {len(cell['ports'])} ports of {model}: "
+                         f"{line or name}")
+    ports = dict(zip(cell["ports"], nodes))
+
+    def net(node):
+        if node in ports:
+            return ports[node]
+        return "0" if node == "0" else f"{name}.{node}"
+    return device_records(cell["lines"], cells, net, name + ".", within=within + (model,))
+
+
+def estimated_junctions(text):
+    """The netlist with estimated drain and source junctions on each kit transistor without
+    its own, and how many got them; the text as it is when every transistor has them.
+
+    The schematic has none, and without them ngspice stopped at 3.9 us of the ss_low_cold
+    run with a time step too small, so the schematic gets the chain study's estimate.
+    """
+    lines = []
+    count = 0
+    for line in logical_lines(text) if text.strip() else []:
+        words = line.split()
+        if words[0][0].upper() == "X":
+            _, model = instance_words(words)
+            keys = {word.split("=", 1)[0].lower(): word.split("=", 1)[1]
+                    for word in words if "=" in word}
+            if model in FETS and not {"ad", "as", "pd", "ps"} & set(keys):
+                if "w" not in keys:
+                    raise ValueError(f"a transistor without w=: {line}")
+                try:
+                    width = float(keys["w"])
+                except ValueError:
+                    raise ValueError(f"unreadable w= in: {line}") from None
+                line += junction_terms(width)
+                count += 1
+        lines.append(line)
+    if not count:
+        return text, 0
+    return "\n".join(lines) + "\n", count
+
+
+def deck_devices(deck_lines, cells):
+    """Devices of the whole deck, through every cell it instantiates."""
+    words = [line.split() for line in logical_lines("\n".join(deck_lines))]
+    return device_records(words, cells, str.lower, top=True)
+
+
+# deck
+
+def core_nets(ports, phases):
+    """Deck net of each port of the core."""
+    nets = []
+    for port in ports:
+        if port in PORT_NETS:
+            nets.append(PORT_NETS[port])
+        elif port in phases:
+            nets.append(port)
+        else:
+            raise ValueError(f"port {port} of {CELL} has no net in the bench")
+    return nets
+
+
+def stage_nets(stages):
+    """(input, output) net of each stage, as the core names them."""
+    nets = []
+    for index in range(1, stages + 1):
+        node_in = "VIN" if index == 1 else stage_output(index - 1, stages)
+        nets.append((node_in, stage_output(index, stages)))
+    return nets
+
+
+def deck_net(net):
+    net = net.lower()
+    return PORT_NETS.get(net, f"xcore.{net}")
+
+
+def well_lines(stages, junctions, nodes):
+    """The p-well to deep n-well and substrate to deep n-well diode of each stage.
+
+    nodes are the deck nodes of the core's devices; a stage net outside them is not in the
+    netlist, so the diode would float.
+    """
+    sizes = {}
+    for well in ("pwell", "dnwell"):
+        area, perimeter = junctions[well]
+        for value in (area, perimeter):
+            if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                    or not math.isfinite(value) or value <= 0:
+                raise ValueError(f"{well} junction needs positive area and perimeter, "
+                                 f"got {junctions[well]!r}")
+        sizes[well] = f"area={area:g} pj={perimeter:g}"
+
+    lines = []
+    for index, (node_in, node_out) in enumerate(stage_nets(stages), 1):
+        anode, cathode = deck_net(node_in), deck_net(node_out)
+        for node in (anode, cathode):
+            if node not in nodes:
+                raise ValueError(f"stage {index} net {node} is on no device of {CELL}")
+        lines.append(f"DPW{index} {anode} {cathode} well_pw2dn {sizes['pwell']}")
+        lines.append(f"DNW{index} 0 {cathode} well_ps2dn {sizes['dnwell']}")
+    return lines
+
+
+def circuit(point, intervals, times, vdd, ports, wells):
+    drive = point.drive
+    lines = ["* supplies, soft-start rail, run and load switch"]
+    lines += chain.control_sources(times, vdd)
+
+    lines.append("* ideal phase inputs and the phase drivers")
+    for name, spans in intervals.items():
+        lines.append(chain.input_source(name, spans, vdd))
+        if name in chain.PUMP_PHASES:
+            lines.append(chain.input_source(name, spans, vdd, inverted=False))
+            lines += chain.driver_lines(name, "vp", drive.pump_driver_nmos,
+                                        drive.pump_driver_pmos, soft=True)
+        else:
+            lines += chain.driver_lines(name, "vdd", drive.gate_driver_nmos,
+                                        drive.gate_driver_pmos)
+
+    lines.append("* header and core, with a current sense at the core's input and output")
+    lines.append(f"XH vp vhead run vdd 0 {HEADER_CELL}")
+    lines.append("VSIN vhead vin 0")
+    lines.append(f"XCORE {' '.join(core_nets(ports, intervals))} {CELL}")
+    lines.append("VSOUT vout vload 0")
+
+    lines.append("* well diodes of the stages")
+    lines += wells
+    return lines
+
+
+def save_names(devices, intervals):
+    nodes = set(chain.nodes_of(devices)) | {"vin", "vout", "vload", "vp", "vhead"}
+    names = [f"v({node})" for node in sorted(nodes)]
+    names += [f"i({source})" for source in chain.SUPPLIES + SENSES]
+    names += [f"i(va_{phase})" for phase in intervals]
+    names += [f"i(vb_{phase})" for phase in intervals if phase in chain.PUMP_PHASES]
+    return names
+
+
+def deck_text(template, header, netlist, circuit_lines, saves, stop):
+    text = template.replace("@header", str(header)).replace("@netlist", str(netlist))
+    text = text.replace("* @circuit", "\n".join(circuit_lines))
+    text = text.replace("@stop", f"{stop:.6e}")
+    text = text.replace("* @save", "save " + " ".join(saves))
+    return text.replace("* @wrdata", f"wrdata {WAVES} " + " ".join(saves))
+
+
+def build(point, netlist_text, header_text, vdd, header_path, netlist_path):
+    """The deck of one corner, with its devices, timing and phase intervals."""
+    times = sequence(point.frequency, point.drive.soft_start)
+    drive = point.drive
+    intervals = chain.phase_intervals(point.stage.topology, times, drive.edge_delay,
+                                      drive.nonoverlap)
+    cells = subckts(netlist_text)
+    if CELL not in cells:
+        raise ValueError(f"{netlist_path}: no .subckt {CELL}")
+    expected = [port.lower() for port in core_ports(point.stage)]
+    if cells[CELL]["ports"] != expected:
+        raise ValueError(f"{netlist_path}: {CELL} has ports {' '.join(cells[CELL]['ports'])}, "
+                         f"not {' '.join(expected)}")
+    header_cells = subckts(header_text)
+    if HEADER_CELL not in header_cells or set(header_cells) & set(cells):
+        raise ValueError(f"the header netlist must hold {HEADER_CELL} and no cell of the core")
+    cells.update(header_cells)
+
+    ports = cells[CELL]["ports"]
+    core = chain.nodes_of(expand(cells, CELL, core_nets(ports, intervals), "xcore"))
+    wells = well_lines(point.stages, well_junctions(point.stage), set(core))
+    lines = circuit(point, intervals, times, vdd, ports, wells)
+    devices = deck_devices(lines, cells)
+    saves = save_names(devices, intervals)
+    deck = deck_text(DECK.read_text(), header_path, netlist_path, lines, saves, times.stop)
+    return deck, devices, times, intervals
+
+
+# figures
+
+def forward_figure(value):
+    """A forward bias as the rows read it: 0 when the junction stays reverse-biased."""
+    return max(0.0, value)
+
+
+def worst_in(forward, parts):
+    """Largest forward bias over some parts and every kind: (value, kind, node, time, part)."""
+    found = None
+    for (part, kind), (value, node, at) in forward.items():
+        if part in parts and (found is None or value > found[0]):
+            found = (value, kind, node, at, part)
+    if found is None:
+        raise ValueError(f"no junction term in {', '.join(parts)}")
+    return found
+
+
+def largest_of(across, parts):
+    """Largest of per-part (value, name, time) entries over some parts, with the part."""
+    found = None
+    for part in parts:
+        if part not in across:
+            raise ValueError(f"no figure for part {part}")
+        value, name, at = across[part]
+        if found is None or value > found[0]:
+            found = (value, name, at, part)
+    if found is None:
+        raise ValueError("no part to take the largest of")
+    return found
+
+
+def window_figures(waves, node, begin, end):
+    """Mean, least, ripple and drift from the window before, of a node over [begin, end)."""
+    column = waves.v(node)
+    values = [column[index] for index in waves.span(begin, end)]
+    if not values:
+        raise ValueError(f"no samples of {node} from {begin * 1e6:.3f} us to {end * 1e6:.3f} us")
+    mean = waves.mean(f"v({node})", begin, end)
+    earlier = waves.mean(f"v({node})", begin - (end - begin), begin)
+    return {"mean": mean, "least": min(values), "ripple": max(values) - min(values),
+            "drift": mean - earlier}
+
+
+def least_over(waves, node, begin, end):
+    column = waves.v(node)
+    values = [column[index] for index in waves.span(begin, end)]
+    if not values:
+        raise ValueError(f"no samples of {node} from {begin * 1e6:.3f} us to {end * 1e6:.3f} us")
+    return min(values)
+
+
+def check_end(waves, stop):
+    """A run that ends short of its stop time aborted in ngspice."""
+    end = waves.time[-1]
+    if end < stop - chain.EPSILON:
+        raise ValueError(f"the waveforms end at {end * 1e6:.4f} us, before the stop at "
+                         f"{stop * 1e6:.4f} us; see ngspice.log")
+
+
+def switch_by_nets(device):
+    """("n" or "p", branch) of a pump switch, by its gate node and pump node, else None.
+
+    Extracted devices are renumbered, so their names say nothing.
+    """
+    match = re.fullmatch(r"g([np])([12])", _local(device.gate))
+    if not match:
+        return None
+    kind, branch = match.group(1), match.group(2)
+    if ("nfet" in device.model) != (kind == "n"):
+        return None
+    if f"x{branch}" not in (_local(device.drain), _local(device.source)):
+        return None
+    return kind, int(branch)
+
+
+def _local(net):
+    return re.split(r"[._]", net)[-1]
+
+
+def pump_switches(devices):
+    """One transistor for each distinct switch: fingers on the same nets drive alike."""
+    found = {}
+    for device in devices:
+        if isinstance(device, Mos) and switch_by_nets(device):
+            diffusions = tuple(sorted((device.drain, device.source)))
+            found.setdefault((device.model, device.gate, diffusions, device.body), device)
+    return list(found.values())
+
+
+def measure(waves, devices, times, intervals, gap_spans, vdd, topology):
+    """Printed figures in their units, and the figures behind the report."""
+    check_end(waves, times.stop)
+    parts = times.parts()
+    names = [part for part, _, _ in parts]
+    schedule = chain.edges(intervals)
+
+    forward = chain.worst_forward(waves, chain.junctions(devices), parts)
+    thick, thin, mim = chain.stress_pairs(devices)
+    oxide = chain.largest_across(waves, thick, parts)
+    oxide_lv = chain.largest_across(waves, thin, parts)
+    across_mim = chain.largest_across(waves, mim, parts)
+
+    unloaded = window_figures(waves, "vout", times.load - chain.WINDOW, times.load)
+    loaded_span = (times.off - chain.WINDOW, times.off)
+    loaded = window_figures(waves, "vout", *loaded_span)
+    reached = chain.first_reach(waves, "vout", 0.9 * unloaded["mean"], times.enable, times.load)
+    restart_least = least_over(waves, "vout", times.restart, times.stop)
+
+    supplies = {supply: -waves.mean(f"i({supply})", *loaded_span) for supply in chain.SUPPLIES}
+    supplies["phase inputs"] = chain.input_current(waves, *loaded_span)
+    inside = [span for span in gap_spans
+              if loaded_span[0] <= span[0] and span[1] <= loaded_span[1]]
+    gap = chain.gap_charge(waves, "i(vsout)", inside)
+    if not gap:
+        raise ValueError("no gap between windows in the load window")
+
+    windows = chain.switch_windows(topology, intervals)
+    drive = chain.least_drive(waves, pump_switches(devices), windows, loaded_span,
+                              switch=switch_by_nets)
+    edges = {}
+    for name in ("ph1", "pp1", "pn1"):
+        if name in intervals:
+            spans = [span for span in intervals[name]
+                     if loaded_span[0] <= span[0] and span[1] <= loaded_span[1]]
+            edges[name] = chain.edge_times(waves, name, spans, vdd)
+
+    worst = {name: worst_in(forward, group) for name, group in GROUPS}
+    worst["fwd_max_v"] = worst_in(forward, names)
+    figures = {name: forward_figure(entry[0]) for name, entry in worst.items()}
+    figures["mim_max_v"] = largest_of(across_mim, names)[0]
+    figures["mim_load_v"] = largest_of(across_mim, ["load"])[0]
+    figures["oxide_max_v"] = largest_of(oxide, names)[0]
+    figures["oxide_lv_max_v"] = largest_of(oxide_lv, names)[0]
+    figures["unloaded_v"] = unloaded["mean"]
+    figures["vout_load_min_v"] = loaded["least"]
+    figures["vout_load_avg_v"] = loaded["mean"]
+    figures["ripple_mv"] = loaded["ripple"] * 1e3
+    figures["drift_mv"] = abs(loaded["drift"]) * 1e3
+    figures["t90_us"] = None if reached is None else (reached - times.enable) * 1e6
+    figures["restart_least_v"] = restart_least
+    figures["iin_ua"] = sum(supplies.values()) * 1e6
+    figures["iin_vdd_ua"] = supplies["vdd"] * 1e6
+    figures["iin_rail_ua"] = supplies["vvp"] * 1e6
+    figures["iin_en_ua"] = supplies["vrun"] * 1e6
+    figures["iin_phase_ua"] = supplies["phase inputs"] * 1e6
+    figures["iout_ua"] = waves.mean("i(vsout)", *loaded_span) * 1e6
+    figures["gap_charge_vout_pc"] = sum(gap) / len(gap) * 1e12
+    figures["gap_charge_vout_least_pc"] = min(gap) * 1e12
+    figures["drive_p_least_v"] = drive["p"][0]
+    figures["drive_n_least_v"] = drive["n"][0]
+    for name, (rise, fall) in edges.items():
+        figures[f"edge_{name}_rise_ns"] = rise * 1e9
+        figures[f"edge_{name}_fall_ns"] = fall * 1e9
+    figures["sim_us"] = waves.time[-1] * 1e6
+
+    details = {"forward": forward, "worst": worst, "schedule": schedule, "oxide": oxide,
+               "oxide_lv": oxide_lv, "mim": across_mim, "unloaded": unloaded,
+               "loaded": loaded, "supplies": supplies, "gap": gap, "drive": drive,
+               "edges": edges}
+    return figures, details
+
+
+def figure_lines(figures):
+    """name = number lines, one a figure; a figure that was not measured is left out."""
+    lines = []
+    for name, value in figures.items():
+        if not re.fullmatch(r"[a-z][a-z0-9_]*", name):
+            raise ValueError(f"figure name {name!r}")
+        if value is None:
+            continue
+        if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                or not math.isfinite(value):
+            raise ValueError(f"figure {name} is {value!r}")
+        lines.append(f"{name} = {value:.4f}")
+    return lines
+
+
+def report(corner, netlist, times, figures, details):
+    lines = [f"corner {corner}, netlist {netlist}"]
+    if details["estimated"]:
+        lines.append(f"estimated drain and source junctions on {details['estimated']} "
+                     f"transistor lines without them, as in the chain study")
+    lines += [f"well diode: {line}" for line in details["wells"]]
+    events = ", ".join(f"{name} {begin * 1e6:.3f}" for name, begin, _ in times.parts())
+    lines.append(f"sequence (us): {events}, stop {times.stop * 1e6:.3f}")
+    for part, _, _ in times.parts():
+        lines.append(f"  part {part}")
+        for kind in chain.KINDS:
+            if (part, kind) in details["forward"]:
+                value, node, at = details["forward"][(part, kind)]
+                edge = chain.edge_before(details["schedule"], at)
+                edge = edge if edge.startswith("before") else f"after {edge}"
+                lines.append(f"    forward, {kind:24s} {value:7.3f} V at {node}, "
+                             f"{at * 1e6:.4f} us, {edge}")
+        for label, key in (("5 V oxide", "oxide"), ("1.8 V oxide", "oxide_lv"), ("MIM", "mim")):
+            value, name, at = details[key][part]
+            lines.append(f"    across a {label:11s} {value:7.3f} V at {name}, {at * 1e6:.4f} us")
+    for name, (value, kind, node, at, part) in details["worst"].items():
+        lines.append(f"  {name}: {value:.3f} V, {kind} at {node}, {part}, {at * 1e6:.4f} us")
+    for name, entry in (("unloaded", details["unloaded"]), ("loaded", details["loaded"])):
+        lines.append(f"  {name}: mean {entry['mean']:.4f} V, least {entry['least']:.4f} V, "
+                     f"ripple {entry['ripple'] * 1e3:.2f} mV, drift {entry['drift'] * 1e3:.2f} mV")
+    supplies = ", ".join(f"{name} {value * 1e6:.2f}" for name, value in details["supplies"].items())
+    lines.append(f"  input current at 20 uA (uA): {figures['iin_ua']:.2f} ({supplies})")
+    gap = details["gap"]
+    lines.append(f"  charge through VOUT in a gap (pC): mean {sum(gap) / len(gap) * 1e12:.4f}, "
+                 f"least {min(gap) * 1e12:.4f} over {len(gap)} gaps")
+    t90 = figures["t90_us"]
+    lines.append("  t90: not reached" if t90 is None else f"  t90: {t90:.3f} us")
+    lines.append(f"  least VOUT in the restart: {figures['restart_least_v']:.4f} V")
+    for kind, (value, name, at) in details["drive"].items():
+        lines.append(f"  least {kind}-channel switch drive: {value:.3f} V at {name}, "
+                     f"{at * 1e6:.4f} us")
+    for name, (rise, fall) in details["edges"].items():
+        lines.append(f"  {name.upper()} edges: rise {rise * 1e9:.3f} ns, fall {fall * 1e9:.3f} ns")
+    lines.append(f"  ngspice: {figures['sim_us']:.3f} us in {figures['wall_s']:.1f} s")
+    return "\n".join(lines) + "\n"
+
+
+# run
+
+def setting(environ, name):
+    value = environ.get(name, "")
+    if not value:
+        raise ValueError(f"{name} is not set; signoff runs this bench")
+    return value
+
+
+def supply_voltage(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise ValueError(f"SIGNOFF_VDD is {text!r}") from None
+    if not math.isfinite(value) or value <= 0:
+        raise ValueError(f"SIGNOFF_VDD is {text!r}")
+    return value
+
+
+def run(point_path, header_netlist_path, environ, keep_waves=False):
+    folder = Path(setting(environ, "SIGNOFF_DIR"))
+    header = Path(setting(environ, "SIGNOFF_HEADER"))
+    netlist = Path(setting(environ, "SIGNOFF_NETLIST"))
+    corner = setting(environ, "SIGNOFF_CORNER")
+    vdd = supply_voltage(setting(environ, "SIGNOFF_VDD"))
+    for path in (header, netlist, Path(header_netlist_path)):
+        if not path.is_file():
+            raise FileNotFoundError(f"{path} does not exist")
+
+    point = load_point(point_path)
+    if point.header is None or point.drive is None:
+        raise ValueError(f"{point_path}: the core bench needs [header] and [drive]")
+    header_text = Path(header_netlist_path).read_text()
+    if header_text != header_netlist(point.header):
+        raise ValueError(f"{header_netlist_path} is not the header of {point_path}; "
+                         f"run make netlist")
+    header_copy = junction_copy(header_text)
+
+    cells_text, estimated = estimated_junctions(netlist.read_text())
+    included = folder / CELLS if estimated else netlist
+    deck, devices, times, intervals = build(point, cells_text, header_copy, vdd, header,
+                                            included)
+    wells = [line for line in deck.splitlines() if line.startswith(("DPW", "DNW"))]
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "pump5v_header.spice").write_text(header_copy)
+    if estimated:
+        (folder / CELLS).write_text(cells_text)
+    (folder / WAVES).unlink(missing_ok=True)
+    start = time.monotonic()
+    run_deck(folder, "core.sp", deck)
+    wall = time.monotonic() - start
+
+    waves = chain.Waves(chain.read_columns(folder / WAVES))
+    drive = point.drive
+    spans = chain.gaps(point.stage.topology, times, drive.edge_delay, drive.nonoverlap)
+    figures, details = measure(waves, devices, times, intervals, spans, vdd,
+                               point.stage.topology)
+    figures["wall_s"] = wall
+    details["wells"] = wells
+    details["estimated"] = estimated
+    (folder / REPORT).write_text(report(corner, netlist, times, figures, details))
+    if not keep_waves:
+        (folder / WAVES).unlink()
+    return figures
+
+
+def main(argv=None, environ=None):
+    parser = argparse.ArgumentParser(description="pump5v_core bench; signoff runs it once a corner")
+    parser.add_argument("--point", default=str(POINT))
+    parser.add_argument("--header", default=str(HEADER), help="pump5v_header from aleps netlist")
+    parser.add_argument("--keep-waves", action="store_true",
+                        help=f"keep {WAVES}, about 180 MB a corner, after a run that measured")
+    args = parser.parse_args(argv)
+
+    # Every line of this command's output that reads "name = number" is a figure to signoff,
+    # so errors go out as one plain line and the report only into its file.
+    try:
+        figures = run(args.point, args.header, os.environ if environ is None else environ,
+                      args.keep_waves)
+        lines = figure_lines(figures)
+    except (OSError, ValueError, KeyError, subprocess.CalledProcessError) as error:
+        print(f"core: {type(error).__name__}: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
