@@ -395,6 +395,12 @@ def least_over(waves, node, begin, end):
     return min(values)
 
 
+def mean_and_least(values):
+    if not values:
+        raise ValueError("no value to take the mean and least of")
+    return sum(values) / len(values), min(values)
+
+
 def check_end(waves, stop):
     """A run that ends short of its stop time aborted in ngspice."""
     end = waves.time[-1]
@@ -457,8 +463,6 @@ def measure(waves, devices, times, intervals, gap_spans, vdd, topology):
     inside = [span for span in gap_spans
               if loaded_span[0] <= span[0] and span[1] <= loaded_span[1]]
     gap = chain.gap_charge(waves, "i(vsout)", inside)
-    if not gap:
-        raise ValueError("no gap between windows in the load window")
 
     windows = chain.switch_windows(topology, intervals)
     drive = chain.least_drive(waves, pump_switches(devices), windows, loaded_span,
@@ -490,8 +494,9 @@ def measure(waves, devices, times, intervals, gap_spans, vdd, topology):
     figures["iin_en_ua"] = supplies["vrun"] * 1e6
     figures["iin_phase_ua"] = supplies["phase inputs"] * 1e6
     figures["iout_ua"] = waves.mean("i(vsout)", *loaded_span) * 1e6
-    figures["gap_charge_vout_pc"] = sum(gap) / len(gap) * 1e12
-    figures["gap_charge_vout_least_pc"] = min(gap) * 1e12
+    gap_mean, gap_least = mean_and_least(gap)
+    figures["gap_charge_vout_pc"] = gap_mean * 1e12
+    figures["gap_charge_vout_least_pc"] = gap_least * 1e12
     figures["drive_p_least_v"] = drive["p"][0]
     figures["drive_n_least_v"] = drive["n"][0]
     for name, (rise, fall) in edges.items():
@@ -549,8 +554,8 @@ def report(corner, netlist, times, figures, details):
     supplies = ", ".join(f"{name} {value * 1e6:.2f}" for name, value in details["supplies"].items())
     lines.append(f"  input current at 20 uA (uA): {figures['iin_ua']:.2f} ({supplies})")
     gap = details["gap"]
-    lines.append(f"  charge through VOUT in a gap (pC): mean {sum(gap) / len(gap) * 1e12:.4f}, "
-                 f"least {min(gap) * 1e12:.4f} over {len(gap)} gaps")
+    lines.append(f"  charge through VOUT in a gap (pC): mean {figures['gap_charge_vout_pc']:.4f}, "
+                 f"least {figures['gap_charge_vout_least_pc']:.4f} over {len(gap)} gaps")
     t90 = figures["t90_us"]
     lines.append("  t90: not reached" if t90 is None else f"  t90: {t90:.3f} us")
     lines.append(f"  least VOUT in the restart: {figures['restart_least_v']:.4f} V")

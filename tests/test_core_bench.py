@@ -318,6 +318,18 @@ def test_least_over(values):
         core.least_over(waves(TIME, vout=values), "vout", 3.5, 3.9)
 
 
+@pytest.mark.parametrize("values", [[3e-14, -1e-15, 2e-14], [2e-14, -1e-15, 3e-14]])
+def test_mean_and_least(values):
+    mean, least = core.mean_and_least(values)
+    assert mean == pytest.approx(49e-15 / 3)
+    assert least == -1e-15
+
+
+def test_mean_and_least_of_nothing_fails():
+    with pytest.raises(ValueError):
+        core.mean_and_least([])
+
+
 @pytest.mark.parametrize("end, fails", [(10e-6, False), (10e-6 - 0.5 * chain.EPSILON, False),
                                         (10e-6 - 2 * chain.EPSILON, True)])
 def test_check_end(end, fails):
@@ -514,7 +526,7 @@ def test_report(t90, shown):
     times = chain.Timing(1e-6, 0.0, 1e-6, 2e-6, 3e-6, 4e-6, 5e-6, 6e-6, 7e-6, 8e-6, 9e-6,
                          10e-6, 3e-6)
     figures = {"iin_ua": 111.1, "t90_us": t90, "restart_least_v": 6.518, "sim_us": 48.15,
-               "wall_s": 110.6}
+               "wall_s": 110.6, "gap_charge_vout_pc": 0.029, "gap_charge_vout_least_pc": 0.028}
     text = core.report("tt", "cells.spice", times, figures, report_details())
     lines = text.splitlines()
     assert "well diode: DPW1 vin xcore.v1 well_pw2dn area=89.06 pj=39" in lines
