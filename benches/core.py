@@ -183,12 +183,12 @@ def estimated_junctions(text):
     """The netlist with estimated drain and source junctions on each kit transistor without
     its own, and how many got them; the text as it is when every transistor has them.
 
-    The schematic has none, and without them ngspice stopped at 3.9 us of the ss_low_cold
-    run with a time step too small, so the schematic gets the chain study's estimate.
+    The schematic has none, and without them the schematic run at ss_low_cold stopped at
+    3.93 us with a time step too small, so the schematic gets the chain study's estimate.
     """
     lines = []
     count = 0
-    for line in logical_lines(text) if text.strip() else []:
+    for line in logical_lines(text):
         words = line.split()
         if words[0][0].upper() == "X":
             _, model = instance_words(words)
