@@ -1,21 +1,21 @@
 Pump stage
 ==========
 
-A pump5v stage is a cross-coupled voltage doubler. Each branch has a flying
-capacitor whose bottom plate is driven by its phase (PH1 or PH2) and whose top
-plate is the pump node (X1 or X2). While a node is low, its NMOS switch charges
-it from the stage input. While it is high, its PMOS switch hands the charge on
-to the stage output. The two switches of a branch are gated by the other pump
-node, so the gate drive of every switch is the difference between X1 and X2.
-The NMOS pair sits in an isolated p-well (PW) inside a deep n-well. The PMOS
-pair sits in the n-well (NW), which also forms the ring of the deep n-well.
-Four small selectors tie PW to the lower and NW to the higher pump node.
+A pump5v stage is a four-phase voltage doubler, chosen in Pump stage topology.
+Each branch has a flying capacitor whose bottom plate is driven by its pump
+phase (PH1 or PH2) and whose top plate is the pump node (X1 or X2). While a
+node is low, its input switch MN1 or MN2 charges it from IN. While it is high,
+its output switch MP1 or MP2 hands the charge on to OUT. Every switch gate is
+the top plate of a small capacitor driven by a gate phase of its own (PN1,
+PN2, PP1, PP2), and a clamp ties each gate node to its terminal while the
+other branch's gate node is active. The isolated p-well sits on IN and the
+n-well, with the deep n-well, on OUT.
 
-The netlist is written by ``aleps netlist`` from ``specs/pump5v_point.toml``
-into ``build/netlist/pump5v_stage.spice``. Its ports are IN, OUT, PH1, PH2 and
-VSS.
+``aleps netlist`` writes ``build/netlist/pump5v_stage.spice`` from
+``specs/pump5v_point.toml``, one instance per finger. Its ports are IN, OUT,
+PH1, PH2, PN1, PN2, PP1, PP2 and VSS. VSS only ties the substrate.
 
-.. list-table:: Devices of one stage (design point as committed)
+.. list-table:: Devices of one stage (``specs/pump5v_point.toml``)
    :header-rows: 1
 
    * - device
@@ -26,28 +26,127 @@ VSS.
    * - MN1, MN2
      - nfet_g5v0d10v5
      - 10/0.5, 2 fingers of 5
-     - PW
-     - input switches, IN to X1 and X2
+     - IN
+     - input switches, IN to X1 and X2, gates GN1 and GN2
    * - MP1, MP2
      - pfet_g5v0d10v5
-     - 25/0.5, 5 fingers of 5
-     - NW
-     - output switches, X1 and X2 to OUT
-   * - MB1, MB2
+     - 20/0.5, 4 fingers of 5
+     - OUT
+     - output switches, X1 and X2 to OUT, gates GP1 and GP2
+   * - MCN1, MCN2
      - nfet_g5v0d10v5
-     - 2/0.5
-     - PW
-     - tie PW to the lower pump node
-   * - MB3, MB4
+     - 1/0.5
+     - IN
+     - clamp GN1 and GN2 to IN
+   * - MCP1, MCP2
      - pfet_g5v0d10v5
-     - 2/0.5
-     - NW
-     - tie NW to the higher pump node
+     - 1/0.5
+     - OUT
+     - clamp GP1 and GP2 to OUT
    * - CF1, CF2
      - cap_mim_m3_1
-     - 27.24 x 27.24 (1.5 pF)
+     - 29.85 x 29.85 (1.8 pF)
      - none
      - flying capacitors, top plate on X1 and X2
+   * - CN1, CN2
+     - cap_mim_m3_1
+     - 12.1 x 12.1 (0.3 pF)
+     - none
+     - gate capacitors of MN1 and MN2, top plate on GN1 and GN2
+   * - CP1, CP2
+     - cap_mim_m3_1
+     - 13.99 x 13.99 (0.4 pF)
+     - none
+     - gate capacitors of MP1 and MP2, top plate on GP1 and GP2
+
+Layout
+------
+
+``aleps layout`` writes ``build/layout/pump5v_stage.tcl`` and
+``pump5v_core.tcl``, and ``make layout`` runs Magic on both, which writes the
+.mag tree and a GDS of each cell into the same folder. Transistors and MIMs
+come from the kit's device generators (``magic::gencell``), with 5 um fingers
+and gate contacts on top. Wells, taps, wiring and labels are painted by the
+script.
+
+The flying capacitors lie over the device row. From the bottom up the cell
+holds a p+ substrate tie on a metal1 rail (VSS), the deep n-well pocket with
+the device row under CF1 and CF2, the PH1 and PH2 rails, the four gate
+capacitors in one row (CN1, CN2 on the left, CP2, CP1 on the right), and the
+PN1, PN2, PP1 and PP2 rails. All seven rails run the full width, and IN and
+OUT sit on the same metal2 track at the two side edges, so copies abut into a
+row with joined rails.
+
+The device row runs, left to right, a p-well tap, MCN1, MCN2, MN1 and MN2 in
+the isolated p-well, then an n-well tap, MCP1, MCP2, MP1, MP2 and a second
+n-well tap in the n-well. The n-well also forms the ring of the deep n-well.
+Five metal2 tracks cross the row: IO (IN over the p-well, OUT over the
+n-well), X1, X2, G1 (GN1, then GP1) and G2 (GN2, then GP2). Each source and
+drain strip drops a via onto its track, and each gate row comes down on metal1
+in the gap to the right of its device. The clamps are only 1 um wide, so the
+strip on their terminal reaches the IO track on li below the device.
+
+A 6.6 um channel between CF1 and CF2 carries every top plate down to the
+device row. Each top plate leaves on a metal4 tab, runs on metal4 to its
+column in the channel (X1 and X2 along the bottom of the cell, the gate nodes
+through the band between the PH rails and the gate capacitors), and lands on
+its track with a stacked via3 and via2. The p-well ends under the channel,
+where the G1 and G2 tracks split between their GN and GP columns. The bottom
+plates go up on metal3 to their phase rails. The channel and the gap above the
+PH rails are sized by two MIM rules: a bottom plate keeps 1.2 um from other
+metal3 (capm.2b_a), and a capacitor keeps 1.34 um from unrelated metal3
+(capm.11).
+
+.. list-table:: Pins and probe labels
+   :header-rows: 1
+
+   * - net
+     - layer
+     - where
+     - port
+   * - IN
+     - metal2
+     - left edge, IO track
+     - 1
+   * - OUT
+     - metal2
+     - right edge, IO track
+     - 2
+   * - PH1, PH2
+     - metal2
+     - rails above the flying capacitors
+     - 3, 4
+   * - PN1, PN2, PP1, PP2
+     - metal2
+     - rails at the top, in that order upwards
+     - 5 to 8
+   * - VSS
+     - metal1
+     - bottom rail
+     - 9
+   * - X1, X2, GN1, GN2, GP1, GP2
+     - metal2
+     - their tracks
+     - probe
+
+The wells need no labels of their own, because the p-well is IN and the
+n-well is OUT.
+
+For ``specs/pump5v_point.toml`` the cell is 71.42 um wide and 56.34 um high.
+The signoff run ``signoff run signoff/pump5v.toml --only drc,lvs,pex`` of
+this change reports ``pump5v_stage.area_um2 = 4004.2`` and passes drc, lvs and
+pex for the cell. The MIMs take 2,720 um2 of it with their bottom plates, and
+the device row with its deep n-well pocket lies under them.
+
+Two traps were found on the way. A finger's middle strip is drawn 0.16 um wide
+about the device's centre, and if Magic writes a generated device again after
+reading it back (``writeall`` in the core script did), it rounds that contact
+away and the strip floats in LVS, so the core script saves only its own cell.
+And the generator's bottom-plate strip sits on the right edge of every MIM,
+which is why the top-plate tabs of CF1 and the CN capacitors leave from the
+right part of their plates and keep clear of it.
+
+The stage as a whole, in series, is described in Pump core.
 
 Switch thresholds
 -----------------
@@ -103,8 +202,21 @@ The pfet at ss and -40 C carries 63.4 nA at 1.0 V and 4.62 uA at 1.2 V
 (\|Vds\| = 0.1 V), which matches the figures in ALEPS architecture, Pump core.
 The PMOS is the weak switch at every corner, so it sets the bound below.
 
-Gate drive and switch widths
-----------------------------
+The first, cross-coupled cell
+-----------------------------
+
+The first stage cell was a cross-coupled doubler: each switch was gated by the
+other pump node, and four selectors tied the p-well to the lower and the
+n-well to the higher pump node. Its point is
+``specs/candidates/cross_coupled.toml`` (``tests/cases/cross_coupled_point.toml``
+for the unit tests). Its layout had the two MIMs beside the device row and
+measured 61.0 x 45.4 um (``pump5v_stage.area_um2 = 2773.4`` in the last
+signoff run of that cell). The layout writer no longer draws it. The sections
+below are its characterisation, which the chain study and the review rows
+still cite.
+
+Gate drive and switch widths of the first cell
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 At the end of a transfer the gate drive of both switches is
 D = g VDD - Iout / (2 f C), with g = C / (C + Ctop). We need D at least 0.1 V
@@ -253,82 +365,8 @@ copy of the design point with 1.8 pF drawn (1.59 pF at the low corner) gives
 D - \|Vth\| = 0.166 V, a limit of 36.9 uA (1.34 x 27.5 uA) and 3.7 time
 constants at ss_low_cold with the same switches, for 1.2 x the MIM area.
 
-The switches and selectors take little area. The cell's size is set by the
-two flying capacitors and the deep n-well spacing, as the next section shows.
-
-Layout
-------
-
-``aleps layout`` writes ``build/layout/pump5v_stage.tcl``, and Magic turns it
-into the .mag tree and ``pump5v_stage.gds`` in the same folder. Transistors
-and MIMs come from the kit's device generators (``magic::gencell``), with
-5 um fingers and gate contacts on top. Everything else is painted by the
-script.
-
-From the bottom up, the cell holds a p+ substrate tie on a metal1 rail (VSS),
-the deep n-well pocket with the device row, the two MIMs side by side, and the
-two phase rails on metal2. The device row runs, left to right, a p-well tap,
-MN1, MN2, MB1, MB2 inside the isolated p-well, then an n-well tap, MB3, MB4,
-MP1, MP2 and a second n-well tap in the n-well. The n-well also forms the ring
-of the deep n-well, so NW and the deep n-well are one net. Two n-well taps are
-needed because every p+ diffusion must lie within 15 um of an n tap.
-
-Four metal2 tracks cross the row: IO (IN on the left half, OUT on the right),
-X1, the well track (PW on the left, NW on the right) and X2. Each
-source and drain strip drops a via onto its own track, and each gate row comes
-down on metal1 in the gap to the right of its device to the track of its gate
-net. A MIM's top plate leaves on metal4, steps down to metal3 1.34 um clear
-of the capacitor and lands on its track. The bottom plates go up on metal3 to
-their phase rails.
-
-The deep n-well keeps 3.2 um from both side edges, so two cells abut with
-6.4 um between their deep n-wells, over the 6.3 um the rules ask for. IN and
-OUT sit at the same height on the side edges, and the metal1 and metal2 rails
-run the full width, so copies abut into a row with joined rails.
-
-.. list-table:: Pins and probe labels
-   :header-rows: 1
-
-   * - net
-     - layer
-     - where
-     - port
-   * - IN
-     - metal2
-     - left edge, IO track
-     - 1
-   * - OUT
-     - metal2
-     - right edge, IO track
-     - 2
-   * - PH1
-     - metal2
-     - lower phase rail, full width
-     - 3
-   * - PH2
-     - metal2
-     - upper phase rail, full width
-     - 4
-   * - VSS
-     - metal1
-     - bottom rail, full width
-     - 5
-   * - X1, X2
-     - metal2
-     - their tracks
-     - probe
-   * - PW, NW
-     - metal2
-     - the well track
-     - probe
-
-For the design point as committed the cell is 61.0 x 45.4 um.
-``make check`` (``signoff run signoff/pump5v.toml``) reports
-``pump5v_stage.area_um2 = 2773.4``, with drc, lvs and pex passing. The two MIMs set the width. A later version can put them over
-the device row, which would bring the cell near 61 x 31 um.
-
 First edges from idle
----------------------
+~~~~~~~~~~~~~~~~~~~~~
 
 The selectors need a gate drive near their threshold (about 1.1 V for the pfet
 when cold) before they conduct, so at the first edges the wells are held only
@@ -521,10 +559,8 @@ four-phase stage that replaces this one and the chain study behind the choice.
 Not run
 -------
 
-* A transient of the transfer with the chosen widths in steady state, so the
-  residual charge of a transfer at ss_low_cold is estimated, not measured.
-* Mismatch, the crossing corners and the extracted netlist. Every figure here
-  is from the schematic plus estimated junction areas.
-* Any of the topology changes above, and the first-edge study on a chain of
-  three stages.
-* Threshold and capacitance of thin-oxide selector devices.
+* A transient of one transfer at ss_low_cold with the first cell's widths, so
+  its residual charge is estimated, not measured.
+* Mismatch and the crossing corners, on either cell.
+* The first-edge study on a chain of the first cell, which the chain study of
+  Pump stage topology replaced.

@@ -4,15 +4,22 @@ ALEPS sizes a charge pump for SKY130 from a load, a supply and a clock, writes t
 netlist, and builds its layout in Magic by tiling one stage cell. Its first block is pump5v, a
 regulated rail that makes 5 V for thick-oxide gate drive from a 1.8 V supply.
 
-So far the project holds the classic multiplier equations (`aleps.classic`) and the pump5v stage
-cell, `pump5v_stage`, whose schematic and layout are written from the design point in
-`specs/pump5v_point.toml`. The stage is described in the document Pump stage, under doc/.
-That cross-coupled stage is being replaced by the four-phase stage chosen in Pump stage
-topology, whose point is `specs/candidates/four_phase_40mhz.toml`. `aleps netlist` writes either
-topology, and `aleps layout` so far draws only the cross-coupled one.
+So far the project holds the classic multiplier equations (`aleps.classic`), the pump5v stage
+cell `pump5v_stage` and the pump core `pump5v_core`, three stages in a row. Their schematics and
+layouts are written from the design point in `specs/pump5v_point.toml`, the four-phase stage
+chosen in the document Pump stage topology. The stage is described in Pump stage and the core in
+Pump core, under doc/.
 
-The chain study runs three stages of a candidate point through idle, start-up, load, EN off and
-on at every locked corner. It is not part of CI, and takes about 11 minutes on four cores:
+The signoff bench `core` runs the extracted core with its header, phase drivers and the block's
+load from idle through start-up, 20 uA, EN off and EN on again, at every locked corner. It is part
+of `make check`. One corner on its own:
+
+```sh
+signoff sim signoff/pump5v.toml core --corner tt
+```
+
+The chain study runs three schematic stages of a candidate point through a longer sequence at
+every locked corner. It is not part of CI, and takes about 11 minutes on four cores:
 
 ```sh
 python3 benches/study/chain.py --point specs/candidates/four_phase_40mhz.toml
@@ -21,7 +28,7 @@ python3 benches/study/chain.py --point specs/candidates/four_phase_40mhz.toml
 ## Set-up on a fresh machine
 
 ```sh
-make            # writes the stage netlist and layout under build/
+make            # writes the netlists and layouts of the stage and the core under build/
 make check      # installs, builds, runs the unit tests and the sign-off, prints signoff/pending
 ```
 
@@ -48,11 +55,11 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in
 
 | folder | contents |
 |---|---|
-| src/aleps/ | the package: classic equations, design point, netlist writer, layout writers |
+| src/aleps/ | the package: classic equations, design point, netlist writer, stage and core layout writers |
 | specs/ | design inputs, the hand-picked design point and the candidate points of the stage study |
 | benches/ | ngspice decks, characterisation runs and studies, with their reports in benches/study/results/ |
 | signoff/ | pump5v.toml, the locked pump5v.limits.toml, pending |
 | tests/ | unit tests, with tests/cases/ for our own inputs and tests/fixtures/ for files from elsewhere |
-| doc/ | the stage description and the design review table |
+| doc/ | the stage, the stage topology study, the core, regulation notes and the design review table |
 
 `signoff/pump5v.limits.toml` is a locked copy of the specification; `make lock` refreshes it.
