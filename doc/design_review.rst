@@ -7,9 +7,12 @@ covers it today. Most of that coverage belongs to parts we have not built yet (t
 regulation loop, the benches, the fault runs and the tank), and those rows say so.
 
 What exists now is small. The unit tests run with pytest. Every signoff run includes the locked
-corners, ss_low_cold among them, but the stage cell pump5v_stage gets only DRC, LVS and extraction
-there. The chain study of Pump stage topology runs three stages of each candidate on the schematic
-at every locked corner, outside CI, and it is what most rows below cite.
+corners, ss_low_cold among them. The stage cell pump5v_stage and the core pump5v_core pass DRC, LVS
+and extraction there, and the core bench runs the extracted core open loop from idle through
+start-up, 20 uA, EN off and restart at every locked corner (Pump core). The chain study of Pump
+stage topology runs three stages of each candidate on the schematic through a longer sequence,
+outside CI. Most rows below cite one of the two. The core bench figures are from the signoff
+run (``signoff run signoff/pump5v.toml -j 4``) that Pump core reports.
 
 First review of the plan
 ------------------------
@@ -39,8 +42,9 @@ First review of the plan
        is only 1.07 times load and divider. The chosen four-phase point of Pump stage topology
        holds both bounds in the chain study at ss_low_cold: its least switch drive is 0.27 V
        above the pfet threshold plus 0.1 V, and the chain gives 56 uA at 5.0 V, 2.0 times
-       27.5 uA. Not built yet: the sizer and its unit test that rejects a point under either
-       bound.
+       27.5 uA. In the core bench (Pump core, Results) the least drive at
+       ss_low_cold is 1.458 V (PMOS) and 1.391 V (NMOS), 0.21 and 0.36 V above the bounds.
+       Not built yet: the sizer and its unit test that rejects a point under either bound.
    * - R2
      - A bench started at the predicted level settles so slowly at ss_low_hot that it reads
        close to the prediction, so an output 0.1 V low or a halved flying capacitor passes.
@@ -99,16 +103,18 @@ First review of the plan
        every corner, because the selectors conduct only once X1 - X2 passes their threshold.
        With 2 ns phase edges the later edges stay under 0.5 V after a few half periods, but
        the first edge does not. The chain study of the four-phase stage stays at or under
-       0.397 V at every locked corner, and the well_forward rows stay listed in
-       signoff/pending until the block's benches measure them. Not built yet: the crossing
-       run at ff, 1.98 V and 125 C.
+       0.397 V at every locked corner, the core bench (Pump core, Results) at or under 0.25 V from idle
+       through restart. The well_forward rows stay listed in signoff/pending until the
+       block's benches measure them. Not built yet: the crossing run at ff, 1.98 V and 125 C.
    * - R8
      - Three benches at three corners with 20 mismatch samples and the fault runs came to
        about 55 minutes of simulation on 2 cores before DRC, LVS and extraction.
      - major
      - Two benches, 10 mismatch samples and no fixed 10 ps step. Bench lengths are fixed only
        after the cost per simulated microsecond is measured on the extracted netlist.
-     - Not built yet: the benches with their time logs, and the measured cost.
+     - Measured by the core bench (Pump core, Cost of the bench): 3.4 to 3.6 s of one ngspice thread a simulated
+       microsecond, about 40 % more than the schematic, and 193 s for the four corners on four
+       cores. Not built yet: the startup and load benches, whose lengths follow from it.
    * - R9
      - Under pulse skipping the pump fires in 36 % of half periods at ff_high_cold and the
        current limit caps start-up, so input current and t90 were predicted 10 to 25 % off,
@@ -177,8 +183,9 @@ simulation for each on one stage.
        every locked corner): at most 0.397 V forward in any part of the sequence for the
        chosen point, ``benches/study/results/four_phase_40mhz.txt``. The cross-coupled stage
        under the same soft start still reaches 0.755 V
-       (``benches/study/results/cross_coupled.txt``). The stage cell is not redrawn yet, and
-       the well_forward rows stay listed until the block's benches run.
+       (``benches/study/results/cross_coupled.txt``). The redrawn core stays at or under
+       0.25 V in the core bench (Pump core, Results), and the well_forward rows stay listed
+       until the block's benches run.
 
 Review of the idle-state change
 -------------------------------
@@ -204,8 +211,8 @@ chosen again by the chain study in Pump stage topology.
      - The holds and the selectors are gone. The four-phase stage ties its wells to its
        terminals, and at idle every node is at 0 V (the header pulls the stage 1 input to
        VSS, the pump and NMOS gate phases idle low, the PMOS gate phases high).
-     - The idle part of every chain-study run: no junction forward at any corner
-       (``benches/study/results/four_phase_40mhz.txt``).
+     - The idle part of every chain-study run (``benches/study/results/four_phase_40mhz.txt``)
+       and of the core bench (Pump core, Results): no junction forward at any corner.
    * - R13
      - Hold transistors in the substrate put an n+ drain on every pump node, and the pump
        nodes of stages 2 and 3 fall 0.61 to 0.93 V below VSS at the first falling edge.
@@ -223,7 +230,8 @@ chosen again by the chain study in Pump stage topology.
      - The four-phase stage gates each switch with a phase of its own, so every switch is
        off across a pump edge and between windows.
      - The chain study's charge in a gap: +0.026 to +0.034 pC at stage 3 for the chosen
-       point at 20 uA, against -0.46 to -1.71 pC for the cross-coupled stage.
+       point at 20 uA, against -0.46 to -1.71 pC for the cross-coupled stage. Through VOUT of
+       the extracted core at least +0.021 pC in any gap (the core bench, Pump core, Results).
    * - R15
      - A packet is C (V0 - VOUT) / N. At ff_high_cold V0 is 7.1 to 7.4 V, so three to four
        packets land 51 to 83 mV on the planned tank, over the 40 mV row.
@@ -242,7 +250,8 @@ chosen again by the chain study in Pump stage topology.
        running, and they stop at the period boundary after the rail reaches 0 V. A rise of
        EN on the way down ramps the rail up from where it is.
      - The chain study's EN off, restart and wind-down parts: at most 0.27 V forward at
-       every corner for the chosen point.
+       every corner for the chosen point. The EN off and restart parts of the core bench (Pump core, Results):
+       at most 0.25 V.
 
 Chain study
 -----------
@@ -288,7 +297,8 @@ that Pump stage topology reports.
      - Open. Larger drivers (6/0.15 and 3/0.15) took it from 2.23 V to 2.12 V. The driver
        block must hold its outputs within the rail, with a stronger last stage or 5 V
        devices for the gate phases.
-     - The chain study's 1.8 V oxide figure. Listed in Pump stage topology, Open items.
+     - The chain study's 1.8 V oxide figure, and 2.06 V in the core bench (Pump core, Results). Listed in Pump
+       stage topology, Open items.
 
 Review of the four-phase stage
 ------------------------------
@@ -315,8 +325,10 @@ topology, and worked the commonest cases first. Every finding came with a worked
      - The study now counts the charge its ideal inputs give, as a pre-driver draws it, and
        Pump stage topology keeps an input current budget. What is left for the rail
        regulator is written into the input_current row of signoff/pending.
-     - The chain study's input current (126 to 141 uA open loop at 20 uA for the chosen point). Not built yet:
-       the drivers, the rail regulator and the load bench.
+     - The chain study's input current (126 to 141 uA open loop at 20 uA for the chosen point).
+       The core bench (Pump core, Input current) draws 172 to 199 uA, over the row before any
+       regulator, because of the layout's wiring capacitance (Pump core, Input current); listed
+       in signoff/pending. Not built yet: the drivers, the rail regulator and the load bench.
    * - F2
      - In the wind-down the 20 uA sink discharges the output about as fast as the rail
        ramps down, so the chain never carried charge back and the rail never sank any. After

@@ -9,9 +9,9 @@ stage of the first cell because it is the only topology that keeps every
 junction under 0.5 V forward at every locked corner through the whole
 sequence of the chain study below, and because no charge flows back through
 its switches between transfers. The chosen point is
-``specs/candidates/four_phase_40mhz.toml``. The stage cell is redrawn in this
-topology in the next step, so ``specs/pump5v_point.toml`` still describes the
-signed-off cross-coupled cell.
+``specs/candidates/four_phase_40mhz.toml``, which ``specs/pump5v_point.toml``
+now repeats. The stage cell is drawn in this topology (Pump stage, Layout),
+and the core of three stages is run on its extracted netlist in Pump core.
 
 The four-phase stage
 --------------------

@@ -1,0 +1,273 @@
+Pump core
+=========
+
+The pump core is N copies of the four-phase stage (Pump stage) in series, three
+for ``specs/pump5v_point.toml``. Every stage runs on the same six phases, so
+stage k hands its charge to stage k + 1 in the same half period in which its
+own input switch refills from stage k - 1. The first stage's input, VIN, comes
+from the soft-start rail through the enable-gated header, and the last stage
+drives VOUT.
+
+``aleps netlist`` writes the core's schematic, ``build/netlist/pump5v_core.spice``,
+as one instance per stage (XS1 to XS3, no multiplier). The nets between the
+stages are V1 and V2.
+
+.. list-table:: Ports of pump5v_core
+   :header-rows: 1
+
+   * - port
+     - role
+   * - VIN
+     - input of stage 1, from the header
+   * - VOUT
+     - output of the last stage
+   * - PH1, PH2
+     - pump phases, bottom plates of the flying capacitors
+   * - PN1, PN2
+     - gate phases of the input switches
+   * - PP1, PP2
+     - gate phases of the output switches
+   * - VSS
+     - substrate
+
+Layout
+------
+
+``aleps layout`` writes ``build/layout/pump5v_core.tcl`` with the stage count
+taken from the design point. The script places the stage cell N times with no
+gap, so the stages' IO tracks join stage k's OUT to stage k + 1's IN and the
+seven rails run the length of the row on metal2 (the phases) and metal1
+(VSS). Each stage keeps its own deep n-well pocket and n-well ring, about
+38 um from the next one. The core labels its ports on metal at the row
+ends, and as probe nets every stage output (V1, V2) and every pump and gate
+node (S1_X1 to S3_GP2) on a short piece of metal2 of its own over the stage's
+track, so that the labels name nets of the top cell. After LVS signoff uses
+the schematic's names, so the bench sees xs1_x1 to xs3_gp2, v1 and v2. The
+wells need no labels, because each p-well is its stage's input and each
+n-well its stage's output.
+
+For the design point the row is 214.26 x 56.34 um. The signoff run of this
+change (``signoff run signoff/pump5v.toml -j 4``) reports
+``pump5v_core.area_um2 = 12034`` and passes drc, lvs and pex for the core as
+well as for the stage.
+
+The core bench
+--------------
+
+``benches/core.py`` is a signoff command bench (``core`` in
+``signoff/pump5v.toml``). signoff runs it once per corner on the extracted
+core, and with ``--schematic`` on the schematic. It builds the chain study's
+circuit around the netlist signoff gives it: the header, the phase drivers of
+kit devices fed by ideal inputs, the ideal soft-start rail and the block's own
+load at VOUT (20 pF, the 40 pF tank to VDD, the 5 MOhm divider and the 20 uA
+sink in the loaded part). The two well diodes of each stage are added with
+the drawn geometry from ``aleps.layout.stage.well_junctions`` (p-well
+89.06 um2 and 39 um, deep n-well with its ring 342.99 um2 and 87.2 um),
+because extraction gives no well junctions. Current senses sit only at VIN
+and VOUT, since an extracted core has no place for the chain study's senses
+between stages.
+
+The sequence is the chain study's up to the end of its restart part: idle
+from the DC operating point with EN low, EN rising at 0.15 us with a 20 us
+soft start, the 20 uA load from 30.15 us, EN falling at 40.15 us, EN rising
+again at 41.15 us, and the stop at 48.15 us. The figures are those of the
+chain study, printed as name = value: the largest forward bias of any
+junction (fwd_startup_v, fwd_load_v, fwd_restart_v, fwd_max_v), the largest
+voltage across a MIM and across a 5 V and a 1.8 V gate oxide, the unloaded and
+loaded levels with ripple and drift, t90, the input current by supply, the
+charge through VOUT in a gap, the least switch drive, the driver edges, and
+the simulated and wall time. The readable report goes to ``core_report.txt``
+in the run folder.
+
+The core's own rows in ``signoff/pump5v.toml`` hold the figures that have a
+limit in the specification: core_well_forward (0.5 V), core_mim_stress (5 V),
+core_vout_load (4.5 V), core_ripple (40 mV), core_input_current (150 uA),
+core_settle (50 us) and core_load_settled (5 mV). The core runs open loop,
+so the level, MIM and input current rows judge a pump that is not yet
+regulated.
+
+Results
+-------
+
+Extracted: the signoff run of this change (``signoff run signoff/pump5v.toml
+-j 4``, four corners at once, one ngspice thread each). Schematic: ``signoff
+sim signoff/pump5v.toml core --schematic -j 4`` of the same bench. The
+schematic has no drain and source areas, so the bench adds the chain study's
+estimate (0.29 um of diffusion a finger end) there. Without it the schematic
+run at ss_low_cold stops at 3.93 us with "timestep too small".
+
+.. list-table:: pump5v_core, extracted / schematic
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_low_cold
+     - ss_low_hot
+     - ff_high_cold
+   * - largest forward bias (V)
+     - 0.242 / 0.267
+     - 0.239 / 0.258
+     - 0.243 / 0.261
+     - 0.250 / 0.288
+   * - of which at 20 uA (V)
+     - 0.201 / 0.225
+     - 0.205 / 0.222
+     - 0.211 / 0.227
+     - 0.202 / 0.238
+   * - largest across a MIM (V)
+     - 5.43 / 5.40
+     - 4.89 / 4.85
+     - 4.89 / 4.85
+     - 5.98 / 5.95
+   * - 1.8 V oxide of a driver (V)
+     - 1.87 / 1.89
+     - 1.69 / 1.70
+     - 1.69 / 1.71
+     - 2.06 / 2.09
+   * - unloaded VOUT (V)
+     - 7.046 / 7.077
+     - 6.327 / 6.357
+     - 6.318 / 6.347
+     - 7.770 / 7.803
+   * - VOUT at 20 uA, mean (V)
+     - 6.630 / 6.648
+     - 5.851 / 5.870
+     - 5.812 / 5.832
+     - 7.411 / 7.430
+   * - ripple at 20 uA (mV)
+     - 2.66 / 2.90
+     - 3.60 / 3.93
+     - 4.23 / 4.55
+     - 2.43 / 2.56
+   * - drift at 20 uA (mV)
+     - 2.07 / 2.42
+     - 3.99 / 4.46
+     - 5.45 / 5.86
+     - 0.91 / 1.12
+   * - t90 (us)
+     - 19.39 / 19.43
+     - 19.59 / 19.62
+     - 19.70 / 19.72
+     - 19.20 / 19.24
+   * - input current at 20 uA (uA)
+     - 186.0 / 131.2
+     - 172.4 / 125.6
+     - 174.3 / 126.9
+     - 199.3 / 141.1
+   * - from VDD, rail, phase inputs (uA)
+     - 50.2, 123.2, 12.6 / 18.8, 96.0, 16.5
+     - 43.6, 118.1, 10.6 / 15.5, 93.9, 16.2
+     - 45.0, 118.8, 10.5 / 16.9, 94.8, 15.3
+     - 55.9, 128.0, 15.4 / 21.0, 97.6, 22.5
+   * - least PMOS / NMOS switch drive (V)
+     - 1.623, 1.567 / 1.685, 1.682
+     - 1.458, 1.391 / 1.520, 1.507
+     - 1.450, 1.390 / 1.514, 1.505
+     - 1.796, 1.746 / 1.861, 1.861
+   * - PH1 edge, rise and fall (ns)
+     - 0.25, 0.15 / 0.10, 0.05
+     - 0.30, 0.16 / 0.11, 0.06
+     - 0.35, 0.21 / 0.13, 0.07
+     - 0.19, 0.10 / 0.08, 0.05
+
+The schematic figures agree with the chain study of Pump stage topology to
+within its rounding, except the forward bias, which is about 0.02 V higher
+here because the well diodes now have the drawn pocket instead of the first
+cell's estimate.
+
+Extraction costs the pump little. The levels fall by 18 to 33 mV and the
+switch drive by 0.06 to 0.12 V. The largest forward bias falls by 0.02 to
+0.04 V, while the driver edges into the extracted rails are two to three
+times slower. We did not separate the two. At ss_low_cold the least PMOS drive is 1.458 V, 0.21 V
+above the 1.151 V threshold plus 0.1 V of R1, and the least NMOS drive
+1.391 V, 0.36 V above its bound. The output at 20 uA stays 1.31 V or more
+above the 4.5 V row open loop.
+
+Hand check of the loaded output
+-------------------------------
+
+At tt the extracted core gives 7.046 V with only the divider (1.41 uA) and
+6.630 V at 21.28 uA, so its output resistance is 0.416 V / 19.87 uA =
+20.9 kOhm and its open-loop level V0 = 7.075 V. By hand, each pump node has
+the 1.80 pF MIM plus 80 fF of extracted wiring to its own phase in parallel,
+so C = 1.88 pF, and 47 fF to everything else (31 fF of switch junctions and
+overlaps found in Pump stage topology, plus 16 fF of extracted wiring), so
+g = 1.88 / 1.927 = 0.976. Then V0 = VDD (1 + N g) = 1.8 x 3.927 = 7.068 V and
+Rout = N / (2 C f) = 3 / (2 x 1.88 pF x 40 MHz) = 19.9 kOhm, which give
+7.040 V at 1.41 uA and 6.643 V at 21.28 uA, 6 and 13 mV from the simulation.
+A factor of 2 in Rout would move the loaded level to 6.22 or 6.86 V, and a
+stage with its phases swapped stops transferring, which takes at least its
+own gain, g VDD = 1.76 V, off V0.
+
+The 80 fF of wiring between a flying capacitor's plates is what Magic finds
+between the top plate's metal4 and the bottom plate's metal3 over the MIM
+(0.09 fF/um2), and the gate capacitors get 14 and 18 fF in the same way. The
+capm plate lies between those two metals, so part of it may be counted twice.
+If all of it is, the extracted loaded level is about 25 mV high at tt. We did
+not check this against another extractor.
+
+Input current
+-------------
+
+The extracted core draws 47 to 58 uA more than the schematic, which puts it
+22 to 49 uA over the 150 uA row before any regulator, comparator or clock
+buffer is added. The rail gives 24 to 30 uA of it and VDD 28 to 35 uA, while
+the phase inputs give 4 to 7 uA less. The
+wiring capacitance of the extracted netlist (``build/extracted/pump5v_core.spice``)
+accounts for both by hand, at 1.8 V and 40 MHz:
+
+* Each pump phase net has 55 fF to VSS (its three bottom plates and the
+  rail), 24 fF to the other pump phase and about 20 fF to the stage
+  terminals. With the two phases in antiphase that is about 18 uA from the
+  rail. Each pump node has 16 fF of wiring beyond its MIM, about 7 uA more
+  for the six.
+* Each gate phase net has 55 to 63 fF of rail and bottom plate, to VSS and to
+  the neighbouring gate phase rails, about 16 uA from VDD for the four, and
+  each gate node 16 fF of wiring, about 13 uA for the twelve.
+
+The row-long rails are the largest single part. Their spacing and width can
+take perhaps 10 uA off, which does not close the gap, so the input current
+budget of the block needs another look before the drivers are designed.
+Listed in signoff/pending.
+
+Other misses
+------------
+
+core_mim_stress fails at tt and ff_high_cold with 5.43 and 5.98 V across
+stage 3's PMOS gate capacitor (CP2). That capacitor sees VOUT less about
+1.6 V, so it fails only because the open-loop output runs at 7.0 to 7.8 V. In
+regulation at 5 V it would see about 3.4 V.
+
+core_load_settled fails at ss_low_hot with 5.45 mV between the last two 2 us
+windows of the 10 us load part (5.86 mV on the schematic). The chain study
+shows 5.87 mV there and still 6.28 mV after 30 us of its loaded start-up,
+so the slow part is not only the 10 us window. We have not found it.
+
+Both are in signoff/pending with their values.
+
+Cost of the bench
+-----------------
+
+Each run simulates 48.15 us with one ngspice thread. In the extracted signoff
+run the four corners took 162.4 s (tt), 174.6 s (ss_low_cold), 162.1 s
+(ss_low_hot) and 171.1 s (ff_high_cold) of ngspice wall time, four at once on
+this machine, so the extracted core costs 3.4 to 3.6 s a simulated
+microsecond. The schematic of the same bench took 114 to 123 s (2.4 to 2.5 s
+a microsecond), so extraction costs about 40 % more. The whole spec check
+with four corners took 193 s of wall time on four cores. On the two cores of
+CI we expect the four corners to take about 6 minutes, which leaves room in the
+60-minute budget for the block's two benches at about this length.
+
+Not run
+-------
+
+* Mismatch and the crossing corners.
+* Wire resistance (pex extracts capacitance only). By hand a metal2 phase rail
+  of 0.8 um at 0.125 Ohm a square is 28 Ohm from the row's left end to the
+  middle of stage 3, an Elmore delay of about 0.1 ns with 1.88 pF a stage,
+  against driver edges of 0.15 to 0.35 ns.
+* The real drivers, rail regulator and comparators: the rail and the phase
+  inputs are still ideal sources.
+* The loaded start-up, unloaded and wind-down parts of the chain study, which
+  the bench leaves out to fit CI. The chain study's largest figure, 0.397 V in
+  its loaded start-up, has no extracted counterpart yet.
