@@ -504,7 +504,10 @@ def measure(waves, devices, times, intervals, gap_spans, vdd, topology):
         figures[f"edge_{name}_fall_ns"] = fall * 1e9
     figures["sim_us"] = waves.time[-1] * 1e6
 
-    details = {"forward": forward, "worst": worst, "schedule": schedule, "oxide": oxide,
+    # extracted devices are renumbered, so the report names a MIM by its plates too
+    plates = {name: pair for pair, name in mim.items()}
+    details = {"plates": plates, "forward": forward, "worst": worst, "schedule": schedule,
+               "oxide": oxide,
                "oxide_lv": oxide_lv, "mim": across_mim, "unloaded": unloaded,
                "loaded": loaded, "supplies": supplies, "gap": gap, "drive": drive,
                "edges": edges}
@@ -545,6 +548,8 @@ def report(corner, netlist, times, figures, details):
                              f"{at * 1e6:.4f} us, {edge}")
         for label, key in (("5 V oxide", "oxide"), ("1.8 V oxide", "oxide_lv"), ("MIM", "mim")):
             value, name, at = details[key][part]
+            if key == "mim":
+                name = f"{name} ({' to '.join(details['plates'][name])})"
             lines.append(f"    across a {label:11s} {value:7.3f} V at {name}, {at * 1e6:.4f} us")
     for name, (value, kind, node, at, part) in details["worst"].items():
         lines.append(f"  {name}: {value:.3f} V, {kind} at {node}, {part}, {at * 1e6:.4f} us")

@@ -516,7 +516,8 @@ def report_details():
     return {"estimated": 0, "wells": ["DPW1 vin xcore.v1 well_pw2dn area=89.06 pj=39"], "forward": forward,
             "worst": {"fwd_load_v": (0.237, "n+ in p-well", "xcore.xs2_x1", 40.139e-6, "load")},
             "schedule": [(40.1375e-6, "PH2 rise 1599")], "oxide": across, "oxide_lv": across,
-            "mim": across, "unloaded": window, "loaded": window,
+            "mim": across, "plates": {"xcore.x12": ("xcore.xs3_x1", "ph1")},
+            "unloaded": window, "loaded": window,
             "supplies": {"vdd": 18.5e-6, "vvp": 92.6e-6}, "gap": [2.8e-14, 3.0e-14],
             "drive": {"n": (1.684, "xcore.x0", 38.16e-6)}, "edges": {"ph1": (8e-11, 5e-11)}}
 
@@ -533,6 +534,8 @@ def test_report(t90, shown):
     assert any("0.237 V at xcore.xs2_x1, 40.1390 us, after PH2 rise 1599" in line
                for line in lines)
     assert "  " + shown in lines
+    assert "    across a MIM           5.420 V at xcore.x12 (xcore.xs3_x1 to ph1), 30.1600 us" \
+        in lines
 
 
 # junction estimate
