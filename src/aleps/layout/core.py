@@ -3,7 +3,7 @@
 from pathlib import Path
 
 from aleps.layout.magic import Rect, Script
-from aleps.layout.stage import plan_stage
+from aleps.layout.stage import TRACK, plan_stage
 from aleps.netlist import core_ports, stage_output
 
 PROBE = 0.3
@@ -27,7 +27,7 @@ def core_script(point, cell="pump5v_core", stage_cell="pump5v_stage"):
         script.label(name, layer, rect, port)
 
     tracks = plan.tracks
-    io = (tracks["IO"] - 0.16, tracks["IO"] + 0.16)
+    io = (tracks["IO"] - TRACK / 2, tracks["IO"] + TRACK / 2)
     ports = core_ports(point.stage)
     mark("VIN", "metal2", Rect(0, io[0], PROBE, io[1]), port=ports.index("VIN") + 1)
     mark("VOUT", "metal2", Rect(total - PROBE, io[0], total, io[1]), port=ports.index("VOUT") + 1)
@@ -41,8 +41,7 @@ def core_script(point, cell="pump5v_core", stage_cell="pump5v_stage"):
         x = index * width
         mark(stage_output(index, point.stages), "metal2",
              Rect(x - PROBE / 2, io[0], x + PROBE / 2, io[1]))
-    row_left = plan.pw_tap.x0 - 0.2
-    row_right = plan.nw_taps[1].x1 + 0.2
+    row_left, row_right = plan.row
     starts = {"X1": row_left, "X2": row_left, "GN1": row_left, "GN2": row_left,
               "GP1": row_right - PROBE, "GP2": row_right - PROBE}
     rows = {"X1": "X1", "X2": "X2", "GN1": "G1", "GN2": "G2", "GP1": "G1", "GP2": "G2"}
@@ -50,7 +49,7 @@ def core_script(point, cell="pump5v_core", stage_cell="pump5v_stage"):
         for net, start in starts.items():
             x = index * width + start
             y = tracks[rows[net]]
-            mark(f"S{index + 1}_{net}", "metal2", Rect(x, y - 0.16, x + PROBE, y + 0.16))
+            mark(f"S{index + 1}_{net}", "metal2", Rect(x, y - TRACK / 2, x + PROBE, y + TRACK / 2))
 
     return script, Rect(0, 0, total, plan.height)
 

@@ -127,6 +127,7 @@ class Plan:
     nw_taps: tuple
     dnw: Rect
     pocket_area: Rect
+    row: tuple          # left and right end of the X and gate tracks
     flying: tuple       # lower-left corners of CF1 and CF2
     gate_mims: dict     # name: lower-left corner
     columns: dict       # drop name: x
@@ -231,7 +232,8 @@ def plan_stage(stage):
 
     return Plan(width=width, height=height, strip_bottom=strip_bottom, tracks=tracks,
                 pocket=pocket, well=well, pw_tap=pw_tap, nw_taps=(nw_left, nw_right), dnw=dnw,
-                pocket_area=pocket_area, flying=flying, gate_mims=gate_mims, columns=columns,
+                pocket_area=pocket_area, row=(pw_tap.x0 - 0.2, nw_right.x1 + 0.2),
+                flying=flying, gate_mims=gate_mims, columns=columns,
                 low_wire=0.5, band=band, rails=rails)
 
 
@@ -284,10 +286,9 @@ def stage_script(stage, cell="pump5v_stage"):
                       guard=0, topc=1, botc=0, full_metal=1)
 
     # Metal2 tracks; IO, G1 and G2 split where the p-well ends
-    nw_left, nw_right = plan.nw_taps
     split = plan.pocket_area.x1 + 0.4
     columns = plan.columns
-    row_left, row_right = plan.pw_tap.x0 - 0.2, nw_right.x1 + 0.2
+    row_left, row_right = plan.row
 
     def track(name, x0, x1):
         y = tracks[name]
