@@ -225,10 +225,16 @@ accounts for both by hand, at 1.8 V and 40 MHz:
   the neighbouring gate phase rails, about 16 uA from VDD for the four, and
   each gate node 16 fF of wiring, about 13 uA for the twelve.
 
-The row-long rails are the largest single part. Their spacing and width can
-take perhaps 10 uA off, which does not close the gap, so the input current
-budget of the block needs another look before the drivers are designed.
-Listed in signoff/pending.
+We tried the rails once. With 1.4 um between all six rails instead of 0.6 um
+and the gate phase rails 0.5 um wide instead of 0.8 um, the coupling between
+neighbouring phases fell by a third, but their capacitance to VSS, which is
+mostly the gate capacitors' bottom plates, did not move. The core then drew
+181.1 uA at tt and 195.4 uA at ff_high_cold (``signoff sim signoff/pump5v.toml
+core --corner tt,ff_high_cold``), 4.9 and 3.9 uA less, for 143 um2 more a
+stage. We kept the denser rails, because the area row is as tight as this one
+once the tank is added. The gap is a matter of the block's input current
+budget, which needs another look before the drivers are designed. Listed in
+signoff/pending.
 
 Other misses
 ------------
