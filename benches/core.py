@@ -25,6 +25,10 @@ from aleps.netlist import (MIM, NFET, NFET_LV, NFET_LVT, PFET, PFET_LV, PFET_LVT
                            core_ports, header_netlist, stage_output)
 
 DECK = HERE / "core.sp"
+
+# The open-loop output settles with a time constant near 1.7 us at ss_low_hot, so 10 us of
+# load leaves about 5 mV between the last two windows; 14 us leaves well under 1 mV.
+LOADED = 14e-6
 CELLS = "core_cells.spice"
 CELL = "pump5v_core"
 HEADER_CELL = "pump5v_header"
@@ -46,8 +50,8 @@ GROUPS = (("fwd_startup_v", ("idle", "start-up")), ("fwd_load_v", ("load",)),
 
 
 def sequence(frequency, soft_start):
-    """The chain study's timing, stopped where its restart part ends."""
-    times = chain.timing(frequency, soft_start)
+    """The chain study's timing with a longer load part, stopped where its restart part ends."""
+    times = chain.timing(frequency, soft_start, LOADED)
     return replace(times, stop=times.wind_down)
 
 

@@ -67,10 +67,14 @@ because extraction gives no well junctions. Current senses sit only at VIN
 and VOUT, since an extracted core has no place for the chain study's senses
 between stages.
 
-The sequence is the chain study's up to the end of its restart part: idle
-from the DC operating point with EN low, EN rising at 0.15 us with a 20 us
-soft start, the 20 uA load from 30.15 us, EN falling at 40.15 us, EN rising
-again at 41.15 us, and the stop at 48.15 us. The figures are those of the
+The sequence is the chain study's up to the end of its restart part, with a
+longer load part: idle from the DC operating point with EN low, EN rising at
+0.15 us with a 20 us soft start, the 20 uA load from 30.15 us, EN falling at
+44.15 us, EN rising again at 45.15 us, and the stop at 52.15 us. The open-loop
+output settles with a time constant of about 1.7 us at ss_low_hot (Rout near
+25 kOhm on 60 pF and more). The chain study's 10 us of load left 5.45 mV
+between the last two windows there on the extracted core (5.86 mV on the
+schematic), over the 5 mV of the settled row. With 14 us it leaves 0.48 mV. The figures are those of the
 chain study, printed as name = value: the largest forward bias of any
 junction (fwd_startup_v, fwd_load_v, fwd_restart_v, fwd_max_v), the largest
 voltage across a MIM and across a 5 V and a 1.8 V gate oxide, the unloaded and
@@ -91,7 +95,8 @@ Results
 
 Extracted: the signoff run of this change (``signoff run signoff/pump5v.toml
 -j 4``, four corners at once, one ngspice thread each). Schematic: ``signoff
-sim signoff/pump5v.toml core --schematic -j 4`` of the same bench. The
+sim signoff/pump5v.toml core --schematic -j 4`` of the same bench, run at the
+same time. The
 schematic has no drain and source areas, so the bench adds the chain study's
 estimate (0.29 um of diffusion a finger end) there. Without it the schematic
 run at ss_low_cold stops at 3.93 us with "timestep too small".
@@ -107,12 +112,12 @@ run at ss_low_cold stops at 3.93 us with "timestep too small".
    * - largest forward bias (V)
      - 0.242 / 0.267
      - 0.239 / 0.258
-     - 0.243 / 0.261
+     - 0.244 / 0.261
      - 0.250 / 0.288
    * - of which at 20 uA (V)
-     - 0.201 / 0.225
-     - 0.205 / 0.222
-     - 0.211 / 0.227
+     - 0.202 / 0.225
+     - 0.206 / 0.222
+     - 0.212 / 0.227
      - 0.202 / 0.238
    * - largest across a MIM (V)
      - 5.43 / 5.40
@@ -130,35 +135,35 @@ run at ss_low_cold stops at 3.93 us with "timestep too small".
      - 6.318 / 6.347
      - 7.770 / 7.803
    * - VOUT at 20 uA, mean (V)
-     - 6.630 / 6.648
-     - 5.851 / 5.870
-     - 5.812 / 5.832
-     - 7.411 / 7.430
+     - 6.629 / 6.647
+     - 5.850 / 5.868
+     - 5.810 / 5.830
+     - 7.410 / 7.430
    * - ripple at 20 uA (mV)
-     - 2.66 / 2.90
-     - 3.60 / 3.93
-     - 4.23 / 4.55
-     - 2.43 / 2.56
+     - 1.82 / 1.88
+     - 1.84 / 1.91
+     - 1.75 / 1.83
+     - 2.10 / 2.14
    * - drift at 20 uA (mV)
-     - 2.07 / 2.42
-     - 3.99 / 4.46
-     - 5.45 / 5.86
-     - 0.91 / 1.12
+     - 0.11 / 0.14
+     - 0.30 / 0.35
+     - 0.48 / 0.54
+     - 0.03 / 0.04
    * - t90 (us)
      - 19.39 / 19.43
      - 19.59 / 19.62
      - 19.70 / 19.72
      - 19.20 / 19.24
    * - input current at 20 uA (uA)
-     - 186.0 / 131.2
-     - 172.4 / 125.6
-     - 174.3 / 126.9
-     - 199.3 / 141.1
+     - 186.1 / 131.3
+     - 172.5 / 125.8
+     - 174.6 / 127.2
+     - 199.4 / 141.2
    * - from VDD, rail, phase inputs (uA)
-     - 50.2, 123.2, 12.6 / 18.8, 96.0, 16.5
-     - 43.6, 118.1, 10.6 / 15.5, 93.9, 16.2
-     - 45.0, 118.8, 10.5 / 16.9, 94.8, 15.3
-     - 55.9, 128.0, 15.4 / 21.0, 97.6, 22.5
+     - 50.2, 123.3, 12.6 / 18.8, 96.1, 16.5
+     - 43.6, 118.3, 10.6 / 15.5, 94.1, 16.2
+     - 44.9, 119.1, 10.5 / 16.8, 95.2, 15.3
+     - 55.8, 128.1, 15.4 / 21.0, 97.6, 22.5
    * - least PMOS / NMOS switch drive (V)
      - 1.623, 1.567 / 1.685, 1.682
      - 1.458, 1.391 / 1.520, 1.507
@@ -171,9 +176,10 @@ run at ss_low_cold stops at 3.93 us with "timestep too small".
      - 0.19, 0.10 / 0.08, 0.05
 
 The schematic figures agree with the chain study of Pump stage topology to
-within its rounding, except the forward bias, which is about 0.02 V higher
-here because the well diodes now have the drawn pocket instead of the first
-cell's estimate.
+within its rounding, except three. The forward bias is about 0.02 V higher
+here, because the well diodes now have the drawn pocket instead of the first
+cell's estimate, and the ripple and drift at 20 uA are lower, because the
+longer load part lets the output settle.
 
 Extraction costs the pump little. The levels fall by 18 to 33 mV and the
 switch drive by 0.06 to 0.12 V. The largest forward bias falls by 0.02 to
@@ -187,14 +193,14 @@ Hand check of the loaded output
 -------------------------------
 
 At tt the extracted core gives 7.046 V with only the divider (1.41 uA) and
-6.630 V at 21.28 uA, so its output resistance is 0.416 V / 19.87 uA =
+6.629 V at 21.31 uA, so its output resistance is 0.417 V / 19.90 uA =
 20.9 kOhm and its open-loop level V0 = 7.075 V. By hand, each pump node has
 the 1.80 pF MIM plus 80 fF of extracted wiring to its own phase in parallel,
 so C = 1.88 pF, and 47 fF to everything else (31 fF of switch junctions and
 overlaps found in Pump stage topology, plus 16 fF of extracted wiring), so
 g = 1.88 / 1.927 = 0.976. Then V0 = VDD (1 + N g) = 1.8 x 3.927 = 7.068 V and
 Rout = N / (2 C f) = 3 / (2 x 1.88 pF x 40 MHz) = 19.9 kOhm, which give
-7.040 V at 1.41 uA and 6.643 V at 21.28 uA, 6 and 13 mV from the simulation.
+7.040 V at 1.41 uA and 6.643 V at 21.31 uA, 6 and 14 mV from the simulation.
 A factor of 2 in Rout would move the loaded level to 6.22 or 6.86 V, and a
 stage with its phases swapped stops transferring, which takes at least its
 own gain, g VDD = 1.76 V, off V0.
@@ -228,41 +234,41 @@ accounts for both by hand, at 1.8 V and 40 MHz:
 We tried the rails once. With 1.4 um between all six rails instead of 0.6 um
 and the gate phase rails 0.5 um wide instead of 0.8 um, the coupling between
 neighbouring phases fell by a third, but their capacitance to VSS, which is
-mostly the gate capacitors' bottom plates, did not move. The core then drew
-181.1 uA at tt and 195.4 uA at ff_high_cold (``signoff sim signoff/pump5v.toml
-core --corner tt,ff_high_cold``), 4.9 and 3.9 uA less, for 143 um2 more a
-stage. We kept the denser rails, because the area row is as tight as this one
+mostly the gate capacitors' bottom plates, did not move. With the 10 us load
+part of the bench's first version, the core then drew 181.1 uA at tt and
+195.4 uA at ff_high_cold (``signoff sim signoff/pump5v.toml core --corner
+tt,ff_high_cold``), against 186.0 and 199.3 uA with the rails as drawn, so
+4.9 and 3.9 uA less, for 143 um2 more a stage. We kept the denser rails, because the area row is as tight as this one
 once the tank is added. The gap is a matter of the block's input current
 budget, which needs another look before the drivers are designed. Listed in
 signoff/pending.
 
-Other misses
-------------
+MIM stress
+----------
 
 core_mim_stress fails at tt and ff_high_cold with 5.43 and 5.98 V across
 stage 3's PMOS gate capacitor (CP2). That capacitor sees VOUT less about
-1.6 V, so it fails only because the open-loop output runs at 7.0 to 7.8 V. In
-regulation at 5 V it would see about 3.4 V.
+0.9 VDD (1.6 V at tt, 1.8 V at ff_high_cold), so it fails only because the
+open-loop output runs at 7.0 to 7.8 V. In regulation at 5 V it would see 3.2
+to 3.4 V.
 
-core_load_settled fails at ss_low_hot with 5.45 mV between the last two 2 us
-windows of the 10 us load part (5.86 mV on the schematic). The chain study
-shows 5.87 mV there and still 6.28 mV after 30 us of its loaded start-up,
-so the slow part is not only the 10 us window. We have not found it.
-
-Both are in signoff/pending with their values.
+It is in signoff/pending with its values.
 
 Cost of the bench
 -----------------
 
-Each run simulates 48.15 us with one ngspice thread. In the extracted signoff
-run the four corners took 162.4 s (tt), 174.6 s (ss_low_cold), 162.1 s
-(ss_low_hot) and 171.1 s (ff_high_cold) of ngspice wall time, four at once on
-this machine, so the extracted core costs 3.4 to 3.6 s a simulated
-microsecond. The schematic of the same bench took 114 to 123 s (2.4 to 2.5 s
-a microsecond), so extraction costs about 40 % more. The whole spec check
-with four corners took 193 s of wall time on four cores. On the two cores of
-CI we expect the four corners to take about 6 minutes, which leaves room in the
-60-minute budget for the block's two benches at about this length.
+Each run simulates 52.15 us with one ngspice thread. In the extracted signoff
+run the four corners took 188.3 s (tt), 215.4 s (ss_low_cold), 178.9 s
+(ss_low_hot) and 192.2 s (ff_high_cold) of ngspice wall time, so the
+extracted core costs 3.4 to 4.1 s a simulated microsecond. The schematic runs
+took 156.6 to 165.4 s, 3.0 to 3.2 s a microsecond. Both ran at once, eight
+ngspice threads on the eight cores of this machine. An earlier pair of runs
+of the 48.15 us sequence, each on four cores alone, gave 3.4 to 3.6 s a
+microsecond extracted and 2.4 to 2.5 s on the schematic, so extraction costs
+20 to 40 % more. The whole spec check took 229 s of wall time on four cores.
+On the two cores of CI we expect the four corners to take about 7 minutes,
+which leaves room in the 60-minute budget for the block's two benches at
+about this length.
 
 Not run
 -------

@@ -112,9 +112,9 @@ First review of the plan
      - major
      - Two benches, 10 mismatch samples and no fixed 10 ps step. Bench lengths are fixed only
        after the cost per simulated microsecond is measured on the extracted netlist.
-     - Measured by the core bench (Pump core, Cost of the bench): 3.4 to 3.6 s of one ngspice thread a simulated
-       microsecond, about 40 % more than the schematic, and 193 s for the four corners on four
-       cores. Not built yet: the startup and load benches, whose lengths follow from it.
+     - Measured by the core bench (Pump core, Cost of the bench): 3.4 to 4.1 s
+       of one ngspice thread a simulated microsecond on the extracted core, 20 to 40 % more
+       than on the schematic, and 229 s for the four corners on four cores. Not built yet: the startup and load benches, whose lengths follow from it.
    * - R9
      - Under pulse skipping the pump fires in 36 % of half periods at ff_high_cold and the
        current limit caps start-up, so input current and t90 were predicted 10 to 25 % off,

@@ -210,9 +210,11 @@ SOFT_START = 20e-6
 
 
 def test_sequence_stops_after_the_restart():
-    full = chain.timing(FREQUENCY, SOFT_START)
+    full = chain.timing(FREQUENCY, SOFT_START, core.LOADED)
     times = core.sequence(FREQUENCY, SOFT_START)
     assert times.stop == full.wind_down
+    assert times.off - times.load == pytest.approx(core.LOADED)
+    assert chain.timing(FREQUENCY, SOFT_START).off - times.load == pytest.approx(chain.LOADED)
     assert [name for name, _, _ in times.parts()] == ["idle", "start-up", "load", "EN off",
                                                       "restart"]
     assert times.parts()[-1] == ("restart", full.restart, times.stop)

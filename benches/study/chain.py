@@ -97,7 +97,7 @@ def _before_stop(spans, stop):
     return [(begin, min(end, stop)) for begin, end in spans if begin < stop - EPSILON]
 
 
-def timing(frequency, soft_start):
+def timing(frequency, soft_start, loaded=LOADED):
     period = 1 / frequency
 
     def periods(time):
@@ -106,7 +106,7 @@ def timing(frequency, soft_start):
 
     enable = 6 * period
     load = enable + periods(soft_start + SETTLE)
-    off = load + periods(LOADED)
+    off = load + periods(loaded)
     restart = off + periods(IDLE)
     wind_down = restart + periods(IDLE + TAIL)
     run_end = wind_down + periods(soft_start) + period
