@@ -142,9 +142,10 @@ Two traps were found on the way. A finger's middle strip is drawn 0.16 um wide
 about the device's centre, and if Magic writes a generated device again after
 reading it back (``writeall`` in the core script did), it rounds that contact
 away and the strip floats in LVS, so the core script saves only its own cell.
-And the generator's bottom-plate strip sits on the right edge of every MIM,
-which is why the top-plate tabs of CF1 and the CN capacitors leave from the
-right part of their plates and keep clear of it.
+And the generator draws a metal4 strip of the bottom plate up the right edge
+of every MIM, so the top-plate tabs of CF1 and the CN capacitors, which leave
+from the right part of their plates towards the channel, stay 1.78 um clear
+of it.
 
 The stage as a whole, in series, is described in Pump core.
 
