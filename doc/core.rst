@@ -206,11 +206,16 @@ stage with its phases swapped stops transferring, which takes at least its
 own gain, g VDD = 1.76 V, off V0.
 
 The 80 fF of wiring between a flying capacitor's plates is what Magic finds
-between the top plate's metal4 and the bottom plate's metal3 over the MIM
-(0.09 fF/um2), and the gate capacitors get 14 and 18 fF in the same way. The
-capm plate lies between those two metals, so part of it may be counted twice.
-If all of it is, the extracted loaded level is about 25 mV high at tt. We did
-not check this against another extractor.
+between the top plate's metal4 and the bottom plate's metal3 over the MIM,
+and the gate capacitors get 14 and 18 fF in the same way. The kit's Magic
+technology file counts metal4 over metal3 at 84 aF/um2, and it keeps the capm
+on a plane of its own outside the stack between metal3 and metal4, so nothing
+shields the two there. The capm plate, tied to the metal4 by its via3, does
+shield them in silicon, and the kit's MIM model already holds the capm to
+metal3 capacitance. So we take the 80 fF to be counted twice. Without it
+C = 1.80 pF and the hand calculation gives 6.619 V at 21.31 uA, so the
+extracted loaded level reads about 25 mV high at tt. No row is near enough to
+its limit for that to matter, so it is noted here and not listed.
 
 Input current
 -------------
