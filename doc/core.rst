@@ -213,7 +213,7 @@ on a plane of its own outside the stack between metal3 and metal4, so nothing
 shields the two there. The capm plate, tied to the metal4 by its via3, does
 shield them in silicon, and the kit's MIM model already holds the capm to
 metal3 capacitance. So we take the 80 fF to be counted twice. Without it
-C = 1.80 pF and the hand calculation gives 6.619 V at 21.31 uA, so the
+C = 1.80 pF and the hand calculation gives 6.620 V at 21.31 uA, so the
 extracted loaded level reads about 25 mV high at tt. No row is near enough to
 its limit for that to matter, so it is noted here and not listed.
 
