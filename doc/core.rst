@@ -8,9 +8,9 @@ own input switch refills from stage k - 1. The first stage's input, VIN, comes
 from the soft-start rail through the enable-gated header, and the last stage
 drives VOUT.
 
-``aleps netlist`` writes the core's schematic, ``build/netlist/pump5v_core.spice``,
-as one instance per stage (XS1 to XS3, no multiplier). The nets between the
-stages are V1 and V2.
+``aleps netlist`` writes the core's schematic,
+``build/netlist/pump5v_core.spice``, as one instance per stage (XS1 to XS3, no
+multiplier). The nets between the stages are V1 and V2.
 
 .. list-table:: Ports of pump5v_core
    :header-rows: 1
@@ -74,14 +74,14 @@ longer load part: idle from the DC operating point with EN low, EN rising at
 output settles with a time constant of about 1.7 us at ss_low_hot (Rout near
 25 kOhm on 60 pF and more). The chain study's 10 us of load left 5.45 mV
 between the last two windows there on the extracted core (5.86 mV on the
-schematic), over the 5 mV of the settled row. With 14 us it leaves 0.48 mV. The figures are those of the
-chain study, printed as name = value: the largest forward bias of any
-junction (fwd_startup_v, fwd_load_v, fwd_restart_v, fwd_max_v), the largest
-voltage across a MIM and across a 5 V and a 1.8 V gate oxide, the unloaded and
-loaded levels with ripple and drift, t90, the input current by supply, the
-charge through VOUT in a gap, the least switch drive, the driver edges, and
-the simulated and wall time. The readable report goes to ``core_report.txt``
-in the run folder.
+schematic), over the 5 mV of the settled row. With 14 us it leaves 0.48 mV.
+The figures are those of the chain study, printed as name = value: the largest
+forward bias of any junction (fwd_startup_v, fwd_load_v, fwd_restart_v,
+fwd_max_v), the largest voltage across a MIM and across a 5 V and a 1.8 V gate
+oxide, the unloaded and loaded levels with ripple and drift, t90, the input
+current by supply, the charge through VOUT in a gap, the least switch drive,
+the driver edges, and the simulated and wall time. The readable report goes to
+``core_report.txt`` in the run folder.
 
 The core's own rows in ``signoff/pump5v.toml`` hold the figures that have a
 limit in the specification: core_well_forward (0.5 V), core_mim_stress (5 V),
@@ -182,12 +182,12 @@ cell's estimate, and the ripple and drift at 20 uA are lower, because the
 longer load part lets the output settle.
 
 Extraction costs the pump little. The levels fall by 18 to 33 mV and the
-switch drive by 0.06 to 0.12 V. The largest forward bias falls by 0.02 to
-0.04 V, while the driver edges into the extracted rails are two to three
-times slower. We did not separate the two. At ss_low_cold the least PMOS drive is 1.458 V, 0.21 V
-above the 1.151 V threshold plus 0.1 V of R1, and the least NMOS drive
-1.391 V, 0.36 V above its bound. The output at 20 uA stays 1.31 V or more
-above the 4.5 V row open loop.
+switch drive by 0.06 to 0.12 V. The largest forward bias falls by 0.02 to 0.04
+V, while the driver edges into the extracted rails are two to three times
+slower. We did not separate the two. At ss_low_cold the least PMOS drive is
+1.458 V, 0.21 V above the 1.151 V threshold plus 0.1 V of R1, and the least
+NMOS drive 1.391 V, 0.36 V above its bound. The output at 20 uA stays 1.31 V
+or more above the 4.5 V row open loop.
 
 Hand check of the loaded output
 -------------------------------
@@ -220,12 +220,12 @@ its limit for that to matter, so it is noted here and not listed.
 Input current
 -------------
 
-The extracted core draws 47 to 58 uA more than the schematic, which puts it
-22 to 49 uA over the 150 uA row before any regulator, comparator or clock
-buffer is added. The rail gives 24 to 30 uA of it and VDD 28 to 35 uA, while
-the phase inputs give 4 to 7 uA less. The
-wiring capacitance of the extracted netlist (``build/extracted/pump5v_core.spice``)
-accounts for both by hand, at 1.8 V and 40 MHz:
+The extracted core draws 47 to 58 uA more than the schematic, which puts it 22
+to 49 uA over the 150 uA row before any regulator, comparator or clock buffer
+is added. The rail gives 24 to 30 uA of it and VDD 28 to 35 uA, while the
+phase inputs give 4 to 7 uA less. The wiring capacitance of the extracted
+netlist (``build/extracted/pump5v_core.spice``) accounts for both by hand, at
+1.8 V and 40 MHz:
 
 * Each pump phase net has 55 fF to VSS (its three bottom plates and the
   rail), 24 fF to the other pump phase and about 20 fF to the stage
@@ -240,13 +240,13 @@ We tried the rails once. With 1.4 um between all six rails instead of 0.6 um
 and the gate phase rails 0.5 um wide instead of 0.8 um, the coupling between
 neighbouring phases fell by a third, but their capacitance to VSS, which is
 mostly the gate capacitors' bottom plates, did not move. With the 10 us load
-part of the bench's first version, the core then drew 181.1 uA at tt and
-195.4 uA at ff_high_cold (``signoff sim signoff/pump5v.toml core --corner
-tt,ff_high_cold``), against 186.0 and 199.3 uA with the rails as drawn, so
-4.9 and 3.9 uA less, for 143 um2 more a stage. We kept the denser rails, because the area row is as tight as this one
-once the tank is added. The gap is a matter of the block's input current
-budget, which needs another look before the drivers are designed. Listed in
-signoff/pending.
+part of the bench's first version, the core then drew 181.1 uA at tt and 195.4
+uA at ff_high_cold (``signoff sim signoff/pump5v.toml core --corner
+tt,ff_high_cold``), against 186.0 and 199.3 uA with the rails as drawn, so 4.9
+and 3.9 uA less, for 143 um2 more a stage. We kept the denser rails, because
+the area row is as tight as this one once the tank is added. The gap is a
+matter of the block's input current budget, which needs another look before
+the drivers are designed. Listed in signoff/pending.
 
 MIM stress
 ----------
