@@ -376,23 +376,24 @@ DNW VSS NW well_ps2dn area=750 pj=110
 """
 
 
-def test_flatten_names_nets_as_ngspice_does():
+def test_deck_devices_name_nets_as_ngspice_does():
     deck = ["* stages", "XS2 O1 S2 PH1 PH2 0 pump5v_stage",
-            "XDP_ph1 ph1 a_ph1 VP vp sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1 as=1 pd=8 ps=8"]
-    devices = chain.flatten(deck, chain.subckt_devices(STAGE))
+            "XDP_ph1 ph1 a_ph1 VP vp sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1 as=1 pd=8 ps=8",
+            "VS2 s2 o2 0"]
+    devices = chain.deck_devices(deck, chain.subckts(STAGE))
     assert devices == [
         Mos("xs2.xmn1_1", "sky130_fd_pr__nfet_g5v0d10v5", "xs2.x1", "xs2.gn1", "o1", "xs2.pw"),
-        ("mim", "XCF1", "xs2.x1", "ph1"),
+        ("mim", "xs2.xcf1", "xs2.x1", "ph1"),
         ("diode", "well_ps2dn", "0", "xs2.nw"),
-        Mos("XDP_ph1", "sky130_fd_pr__pfet_01v8", "ph1", "a_ph1", "vp", "vp"),
+        Mos("xdp_ph1", "sky130_fd_pr__pfet_01v8", "ph1", "a_ph1", "vp", "vp"),
     ]
 
 
 @pytest.mark.parametrize("line", ["XS1 vin s1 ph1 ph2 pump5v_stage",
                                   "XS1 vin s1 ph1 ph2 0 extra pump5v_stage"])
-def test_flatten_port_count_mismatch(line):
+def test_deck_devices_port_count_mismatch(line):
     with pytest.raises(ValueError):
-        chain.flatten([line], chain.subckt_devices(STAGE))
+        chain.deck_devices([line], chain.subckts(STAGE))
 
 
 # stress pairs

@@ -30,15 +30,13 @@ def _labels(script):
 
 
 def _ports(script):
-    """Port number of each label, in the order the script makes them."""
-    names = [name for name in _labels(script)]
+    """Port number of each label that the script makes a port."""
     numbers = {}
-    lines = script.lines
-    for index, line in enumerate(lines):
+    for line in script.lines:
         match = re.match(r"select area label; port (\S+) make (\d+)", line)
         if match:
             numbers[match.group(1)] = int(match.group(2))
-    assert set(numbers) <= set(names)
+    assert set(numbers) <= set(_labels(script))
     return numbers
 
 

@@ -8,7 +8,7 @@ import subprocess
 import sys
 from array import array
 from concurrent.futures import ProcessPoolExecutor
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
@@ -16,6 +16,7 @@ REPOSITORY = HERE.parent.parent
 sys.path.insert(0, str(HERE.parent))
 sys.path.insert(0, str(REPOSITORY / "src"))
 from kit import ALEPS, CORNERS, corner_text, deck_text, run_deck  # noqa: E402
+from spice_devices import Mos, deck_devices, subckts  # noqa: E402
 from stage_copy import junction_copy, stage_copy, with_junctions  # noqa: E402
 from aleps.design import load_point  # noqa: E402
 from aleps.netlist import well_nets  # noqa: E402
@@ -260,73 +261,6 @@ def circuit(point, intervals, times, vdd):
 
 
 # devices of the flattened deck
-
-@dataclass(frozen=True)
-class Mos:
-    name: str
-    model: str
-    drain: str
-    gate: str
-    source: str
-    body: str
-
-
-def subckt_devices(text):
-    """Ports and devices of each .subckt in a netlist."""
-    found = {}
-    current = None
-    for line in text.splitlines():
-        words = line.split()
-        if not words or line.startswith("*"):
-            continue
-        if words[0] == ".subckt":
-            current = found[words[1]] = {"ports": words[2:], "devices": []}
-        elif words[0] == ".ends":
-            current = None
-        elif current is not None:
-            current["devices"].append(words)
-    return found
-
-
-def device_record(words, net):
-    name = words[0]
-    if name.upper().startswith("XM") or name.upper().startswith("XD"):
-        drain, gate, source, body, model = words[1:6]
-        return Mos(name, model, net(drain), net(gate), net(source), net(body))
-    if name.upper().startswith("XC"):
-        return ("mim", name, net(words[1]), net(words[2]))
-    if name.upper().startswith("D"):
-        return ("diode", words[-3], net(words[1]), net(words[2]))
-    raise ValueError(f"unknown device line: {' '.join(words)}")
-
-
-def flatten(deck_lines, subckts):
-    """Devices of the deck with hierarchical net names, as ngspice names the nodes."""
-    devices = []
-    for line in deck_lines:
-        words = line.split()
-        if not words or not words[0].upper().startswith("X"):
-            continue
-        model = words[-1] if "=" not in words[-1] else None
-        if model in subckts:
-            instance = words[0].lower()
-            ports = dict(zip(subckts[model]["ports"], words[1:-1]))
-            if len(ports) != len(subckts[model]["ports"]) or len(words) - 2 != len(ports):
-                raise ValueError(f"{words[0]}: port count does not match {model}")
-
-            def net(name, instance=instance, ports=ports):
-                if name in ports:
-                    return ports[name].lower()
-                return f"{instance}.{name.lower()}"
-            for device in subckts[model]["devices"]:
-                record = device_record(device, net)
-                if isinstance(record, Mos):
-                    record = replace(record, name=f"{instance}.{record.name.lower()}")
-                devices.append(record)
-        else:
-            devices.append(device_record(words, str.lower))
-    return devices
-
 
 def junctions(devices):
     """Forward-bias terms (kind, anode, cathode, node named), one for each distinct pair."""
@@ -721,8 +655,7 @@ def build_corner(point, stage_text, header_text, corner):
     times = timing(point.frequency, drive.soft_start)
     intervals = phase_intervals(point.stage.topology, times, drive.edge_delay, drive.nonoverlap)
     lines = circuit(point, intervals, times, vdd)
-    subckts = subckt_devices(stage_text + header_text)
-    devices = flatten(lines, subckts)
+    devices = deck_devices(lines, subckts(stage_text + header_text))
     saves = [f"v({node})" for node in sorted(set(nodes_of(devices)) | {"vout", "vin", "vp"})]
     saves += [f"i({source})" for source in SUPPLIES + tuple(f"vs{index}" for index in range(1, STAGES + 1))]
     saves += [f"i(va_{phase})" for phase in intervals]
