@@ -5,8 +5,10 @@ from pathlib import Path
 import pytest
 
 from aleps.design import load_point
-from aleps.layout.core import core_script
-from aleps.layout.stage import plan_stage, stage_script, well_junctions
+import klayout.db as db
+
+from aleps.layout.core import RING_GAP, RING_WIDTH, core_script, guard_ring
+from aleps.layout.stage import VSS_RAIL, plan_stage, stage_script, well_junctions
 from aleps.netlist import core_ports
 
 POINT = Path(__file__).parent / "cases" / "layout_point.toml"
@@ -195,3 +197,53 @@ def test_core_keeps_the_stage_views(point):
     script.finish("pump5v_core.gds", only_top=True)
     assert "save pump5v_core" in script.lines
     assert "writeall force" not in script.lines
+
+
+def _region(boxes):
+    region = db.Region()
+    for box in boxes:
+        region.insert(db.DBox(*box).to_itype(0.001))
+    return region.merged()
+
+
+def test_core_ring_is_closed_around_the_row(point):
+    script, outline = core_script(point)
+    ring = guard_ring(point)
+    tap = _region(_painted(script, "psd"))
+    assert tap.count() == 1
+    polygon = next(iter(tap.each())).to_dtype(0.001)
+    assert polygon.holes() == 1
+    assert polygon.bbox() == db.DBox(ring.x0, ring.y0, ring.x1, ring.y1)
+    hole = db.DPolygon(list(polygon.each_point_hole(0))).bbox()
+    assert hole == db.DBox(outline.x0, outline.y0, outline.x1, outline.y1).enlarged(RING_GAP, RING_GAP)
+    assert hole.left - polygon.bbox().left == pytest.approx(RING_WIDTH)
+
+
+def test_core_ring_is_contacted_on_every_side(point):
+    script, _ = core_script(point)
+    ring = guard_ring(point)
+    tap, cuts, metal = (_region(_painted(script, layer)) for layer in ("psd", "psc", "metal1"))
+    assert (cuts - tap).is_empty()
+    assert (_region(_painted(script, "mcon")) ^ cuts).is_empty()
+    assert (tap - metal).is_empty()
+    outer = db.DBox(ring.x0, ring.y0, ring.x1, ring.y1)
+    sides = (db.DBox(outer.left, outer.bottom, outer.right, outer.bottom + RING_WIDTH),
+             db.DBox(outer.left, outer.top - RING_WIDTH, outer.right, outer.top),
+             db.DBox(outer.left, outer.bottom, outer.left + RING_WIDTH, outer.top),
+             db.DBox(outer.right - RING_WIDTH, outer.bottom, outer.right, outer.top))
+    for side in sides:
+        assert not (cuts & _region([(side.left, side.bottom, side.right, side.top)])).is_empty()
+
+
+def test_core_ring_strapped_to_the_vss_rail(point):
+    script, outline = core_script(point)
+    ring = guard_ring(point)
+    strap = [box for box in _painted(script, "metal1") if box[1] == ring.y0 and box[3] == VSS_RAIL[1]]
+    assert strap and strap[0][0] == ring.x0 and strap[0][2] == ring.x1
+    assert _labels(script)["VSS"][1:4] == (VSS_RAIL[0], 0.3, VSS_RAIL[1])
+
+
+def test_core_ring_follows_the_stage_count(point):
+    narrow, wide = guard_ring(point), guard_ring(replace(point, stages=point.stages + 2))
+    assert wide.x1 - narrow.x1 == pytest.approx(2 * plan_stage(point.stage).width)
+    assert (wide.x0, wide.y0, wide.y1) == (narrow.x0, narrow.y0, narrow.y1)

@@ -1,12 +1,48 @@
-"""Layout of the pump core: the stage cell tiled N times in a row."""
+"""Layout of the pump core: the stage cell tiled N times in a row, inside a p+ substrate ring."""
 
 from pathlib import Path
 
 from aleps.layout.magic import Rect, Script
-from aleps.layout.stage import TRACK, plan_stage
+from aleps.layout.stage import TRACK, VSS_RAIL, plan_stage
 from aleps.netlist import core_ports, stage_output
 
 PROBE = 0.3
+
+# Substrate ring around the row (um)
+RING_GAP = 1.0          # row outline to the ring's inner edge
+RING_WIDTH = 0.5
+CUT_INSET = 0.165       # licon and mcon strip from the ring's edges, across it
+CUT_END = 0.8           # contact strips stop short of the corners
+
+
+def guard_ring(point):
+    """Outer box of the p+ substrate ring around the row of stages."""
+    plan = plan_stage(point.stage)
+    row = Rect(0, 0, point.stages * plan.width, plan.height)
+    return row.grow(RING_GAP + RING_WIDTH)
+
+
+def _frame(outer, width):
+    inner = outer.grow(-width)
+    return [Rect(outer.x0, outer.y0, outer.x1, inner.y0), Rect(outer.x0, inner.y1, outer.x1, outer.y1),
+            Rect(outer.x0, inner.y0, inner.x0, inner.y1), Rect(inner.x1, inner.y0, outer.x1, inner.y1)]
+
+
+def _substrate_ring(script, outer):
+    cuts = [Rect(outer.x0 + CUT_END, outer.y0 + CUT_INSET, outer.x1 - CUT_END, outer.y0 + RING_WIDTH - CUT_INSET),
+            Rect(outer.x0 + CUT_END, outer.y1 - RING_WIDTH + CUT_INSET, outer.x1 - CUT_END, outer.y1 - CUT_INSET),
+            Rect(outer.x0 + CUT_INSET, outer.y0 + CUT_END, outer.x0 + RING_WIDTH - CUT_INSET, outer.y1 - CUT_END),
+            Rect(outer.x1 - RING_WIDTH + CUT_INSET, outer.y0 + CUT_END, outer.x1 - CUT_INSET, outer.y1 - CUT_END)]
+    for side in _frame(outer, RING_WIDTH):
+        script.paint("psd", side)
+    for cut in cuts:
+        script.paint("psc", cut)
+    for side in _frame(outer.grow(-0.1), RING_WIDTH - 0.2):
+        script.paint("li", side)
+    for cut in cuts:
+        script.paint("mcon", cut)
+    for side in _frame(outer, RING_WIDTH):
+        script.paint("metal1", side)
 
 
 def core_script(point, cell="pump5v_core", stage_cell="pump5v_stage"):
@@ -21,6 +57,11 @@ def core_script(point, cell="pump5v_core", stage_cell="pump5v_stage"):
         script.instance(stage_cell, f"S{index + 1}", index * width, 0)
     total = point.stages * width
 
+    # Substrate ring, strapped on metal1 to the stages' VSS rail along the bottom
+    ring = guard_ring(point)
+    _substrate_ring(script, ring)
+    script.paint("metal1", Rect(ring.x0, ring.y0, ring.x1, VSS_RAIL[1]))
+
     def mark(name, layer, rect, port=None):
         # A label on paint of the core's own, so that it names the stage's net in the top cell
         script.paint(layer, rect)
@@ -34,7 +75,7 @@ def core_script(point, cell="pump5v_core", stage_cell="pump5v_stage"):
     for name in ("PH1", "PH2", "PN1", "PN2", "PP1", "PP2"):
         rail = plan.rails[name]
         mark(name, "metal2", Rect(0, rail.y0, PROBE, rail.y1), port=ports.index(name) + 1)
-    mark("VSS", "metal1", Rect(0, 0.1, PROBE, 0.6), port=ports.index("VSS") + 1)
+    mark("VSS", "metal1", Rect(0, VSS_RAIL[0], PROBE, VSS_RAIL[1]), port=ports.index("VSS") + 1)
 
     # Every stage output, pump node and gate node as a probe net of the top cell
     for index in range(1, point.stages):

@@ -43,6 +43,7 @@ COLUMN = 1.0            # pitch of the drops in the channel
 WIRE = 0.6              # metal4 drops and tabs
 MIM_GAP = 1.5           # between gate capacitors
 ISLAND = 0.5            # metal3 under a stacked via2 and via3, over the minimum area
+VSS_RAIL = (0.1, 0.6)   # metal1 along the bottom, over the substrate tie
 
 # metal2 tracks across the device row, from the strip bottom
 TRACKS = ("IO", "X1", "X2", "G1", "G2")
@@ -267,7 +268,7 @@ def stage_script(stage, cell="pump5v_stage"):
     script.paint("psc", Rect(0.5, 0.265, width - 0.5, 0.435))
     script.paint("li", Rect(0.4, 0.2, width - 0.4, 0.5))
     script.paint("mcon", Rect(0.5, 0.265, width - 0.5, 0.435))
-    vss = Rect(0, 0.1, width, 0.6)
+    vss = Rect(0, VSS_RAIL[0], width, VSS_RAIL[1])
     script.paint("metal1", vss)
 
     # Deep n-well pocket: the isolated p-well on IN, the n-well and ring on OUT
