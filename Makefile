@@ -7,15 +7,16 @@ PDK ?= sky130A
 MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 ALEPS = $(VENV)/bin/aleps
 CONFIG = signoff/pump5v.toml
+POINT = specs/pump5v_point.toml
 
-.PHONY: all install netlist layout test signoff check lock clean
+.PHONY: all install netlist layout guard test signoff check lock clean
 
 all: netlist layout
 
 install: $(VENV)/installed
 
 $(VENV)/installed: pyproject.toml
-	$(PYTHON) -m venv $(VENV)
+	$(PYTHON) -m venv --system-site-packages $(VENV)
 	$(VENV)/bin/pip install --quiet -e '.[test]'
 	touch $@
 
@@ -32,16 +33,21 @@ layout: install
 		test -s $$cell.gds || exit 1; \
 	done
 
+# The p+ substrate ring of the built core, against the generator's own box
+guard: layout
+	$(ALEPS) check-guard build/layout/pump5v_core.gds pump5v_core --point $(POINT)
+
 test: install
 	$(VENV)/bin/python -m pytest -q
 
 signoff: all
 	signoff run $(CONFIG)
 
-# Tests and sign-off both run; either failing fails the target
+# Tests, the guard-ring check and sign-off all run; any failing fails the target
 check: all
 	@status=0; \
 	$(MAKE) --no-print-directory test || status=1; \
+	$(ALEPS) check-guard build/layout/pump5v_core.gds pump5v_core --point $(POINT) || status=1; \
 	signoff run $(CONFIG) || status=1; \
 	echo "--- signoff/pending"; cat signoff/pending; \
 	exit $$status

@@ -1,10 +1,11 @@
-"""Command line: aleps netlist, aleps layout."""
+"""Command line: aleps netlist, aleps layout, aleps check-guard."""
 
 import argparse
 import sys
 from pathlib import Path
 
 from aleps.design import DesignError, load_point
+from aleps.layout.magic import GRID
 from aleps.netlist import core_netlist, header_netlist, stage_netlist
 
 DEFAULT_POINT = "specs/pump5v_point.toml"
@@ -37,6 +38,52 @@ def _layout(args):
         print(f"wrote {path}")
 
 
+def ring_mismatch(rings, box, width):
+    """Failures when no guard ring found in the GDS has the generator's box and width."""
+    guards = [ring for ring in rings if ring.guards]
+    if not guards:
+        return ["no guard ring to compare with the layout generator's"]
+    for ring in guards:
+        if all(abs(found - drawn) <= GRID / 2 for found, drawn in zip(ring.box, box)) \
+                and abs(ring.width - width) <= GRID / 2:
+            return []
+    found = "; ".join(f"box {_box(ring.box)} um, width {ring.width:g} um" for ring in guards)
+    return [f"the generator draws box {_box(box)} um, width {width:g} um; the GDS has {found}"]
+
+
+def _box(box):
+    return " ".join(f"{value:g}" for value in box)
+
+
+def _check_guard(args):
+    from aleps.checks.guard_ring import GuardError, check
+
+    try:
+        result = check(args.gds, args.cell)
+    except GuardError as error:
+        print(f"guard ring: FAIL: {error}")
+        return 2
+    # The verdict goes last, after the comparison with the generator
+    lines = [line for line in result.lines() if line != "guard ring: PASS"]
+    failed = not result.ok
+    if args.point:
+        from aleps.layout.core import RING_WIDTH, guard_ring
+
+        try:
+            ring = guard_ring(load_point(args.point))
+        except ValueError as error:
+            raise DesignError(f"{args.point}: {error}") from None
+        box = (ring.x0, ring.y0, ring.x1, ring.y1)
+        lines.append(f"generator ring: box {_box(box)} um, width {RING_WIDTH:g} um")
+        mismatches = ring_mismatch(result.rings, box, RING_WIDTH)
+        lines += [f"guard ring: FAIL: {text}" for text in mismatches]
+        failed = failed or bool(mismatches)
+    if not failed:
+        lines.append("guard ring: PASS")
+    print("\n".join(lines))
+    return 1 if failed else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="aleps")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -48,13 +95,19 @@ def main(argv=None):
         command.add_argument("--out", default=default_out)
         command.set_defaults(handler=handler)
 
+    guard = commands.add_parser("check-guard", help="p+ substrate guard ring of a cell in a GDS file")
+    guard.add_argument("gds")
+    guard.add_argument("cell")
+    guard.add_argument("--point", help="design point whose generated ring the GDS must hold")
+    guard.set_defaults(handler=_check_guard)
+
     args = parser.parse_args(argv)
     try:
-        args.handler(args)
+        status = args.handler(args)
     except DesignError as error:
         print(f"aleps: {error}", file=sys.stderr)
         return 1
-    return 0
+    return status or 0
 
 
 if __name__ == "__main__":
