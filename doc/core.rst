@@ -46,10 +46,72 @@ the schematic's names, so the bench sees xs1_x1 to xs3_gp2, v1 and v2. The
 wells need no labels, because each p-well is its stage's input and each
 n-well its stage's output.
 
-For the design point the row is 214.26 x 56.34 um. The signoff run of this
-change (``signoff run signoff/pump5v.toml -j 4``) reports
-``pump5v_core.area_um2 = 12034`` and passes drc, lvs and pex for the core as
-well as for the stage.
+For the design point the row is 214.26 x 56.34 um.
+
+Substrate ring
+--------------
+
+A p+ substrate tap ring tied to VSS runs around the row. It holds the
+substrate at VSS around the pump, so that substrate current from the wells
+returns to VSS close to where it enters and does not lift the substrate
+under the neighbouring circuits (in the block, the drivers and comparators).
+Every deep n-well pocket and its n-well ring lie inside it.
+
+The ring is 0.5 um of tap (psd) with a licon and mcon strip along each side,
+li and metal1 over its whole length, and its inner edge 1.0 um outside the
+row. On the bottom side the metal1 is widened into a strap that reaches the
+stages' VSS rail, so the ring is VSS wherever the rail is. The contact
+strips stop 0.8 um short of each corner, so that the strips of two sides
+stay apart.
+
+``aleps.layout.core.guard_ring`` gives the ring's outer box from the design
+point, and the core script draws it there. For the design point it is
+-1.5, -1.5 to 215.76, 57.84 um. The signoff run of this change
+(``signoff run signoff/pump5v.toml -j 6``) reports
+``pump5v_core.area_um2 = 12961``, 927 um2 more than the row alone, and passes
+drc, lvs and pex for the core as well as for the stage.
+
+The ring costs a little input current. In the extracted netlist of that run
+the six phase nets have 5.9 fF more to VSS in total than without the ring
+(0.3 to 1.5 fF each, not traced to the pieces of the ring they face), which at 1.8 V and 40 MHz is 0.42 uA. The core bench reads
+186.52 uA at tt against 186.10 uA without the ring, and 172.7 to 200.3 uA
+over the corners against 172.5 to 199.4 uA. The levels, forward biases, MIM
+voltages, ripple, drift and t90 moved by less than 0.3 %, and each part of
+the input current (VDD, rail, phase inputs) by at most 0.43 uA. The driver
+edges moved by up to 2.5 % (0.005 ns of PN1's fall at tt). The Results
+table keeps the run without the ring.
+
+The guard-ring check
+~~~~~~~~~~~~~~~~~~~~
+
+``aleps check-guard GDS CELL`` reads the GDS with KLayout and fails unless a
+closed p+ substrate tap ring, contacted up to metal1 and connected to a VSS
+label of the cell itself, holds every device (diffusion, poly and MIM) of
+the cell. A p+ tap inside an n-well or a deep n-well is a well tap, not part
+of a substrate ring. The ring must be at least the kit's minimum tap width,
+0.15 um. The check prints each ring's box, width, contact count and net, the
+gates and MIMs it holds, and any gap, and it fails on a file it cannot read.
+With ``--point`` it also requires a guard ring with the generator's box and
+width. ``make check`` runs it on the built core with the design point:
+
+.. code-block:: none
+
+   ring: box -1.5 -1.5 215.76 57.84 um, width 0.5 um, 1608 contacts, tied to VSS, guards every device
+   devices: 48 gates and 18 MIMs enclosed, 0 outside
+   narrowest guard ring: 0.5 um (kit minimum tap width 0.15 um)
+   gaps: none
+   generator ring: box -1.5 -1.5 215.76 57.84 um, width 0.5 um
+   guard ring: PASS
+
+The counts agree with the design point: a stage has 16 gate fingers (two
+2-finger NMOS, two 4-finger PMOS and four clamps) and six MIMs, so three
+stages give 48 and 18.
+
+The fault missing_guard_ring (``tests/faults/missing_guard_ring.patch``)
+takes the ring out of the core script. signoff plants it in a copy of the
+project, rebuilds the layout with ``make layout`` and runs the check on the
+rebuilt core, which must print
+``guard ring: FAIL: no closed p+ substrate tap ring around pump5v_core``.
 
 The core bench
 --------------

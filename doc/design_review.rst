@@ -14,6 +14,11 @@ stage topology runs three stages of each candidate on the schematic through a lo
 outside CI. Most rows below cite one of the two. The core bench figures are from the signoff
 run (``signoff run signoff/pump5v.toml -j 4``) that Pump core reports.
 
+The plan's substrate ring around the pump is drawn around the core. The guard-ring check
+(``aleps check-guard``, run by ``make check``) and the fault missing_guard_ring in
+``signoff/pump5v.toml`` cover it (Pump core, Substrate ring). None of the findings below asks
+for the ring, so no row names them.
+
 First review of the plan
 ------------------------
 

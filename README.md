@@ -5,7 +5,8 @@ netlist, and builds its layout in Magic by tiling one stage cell. Its first bloc
 regulated rail that makes 5 V for thick-oxide gate drive from a 1.8 V supply.
 
 So far the project holds the classic multiplier equations (`aleps.classic`), the pump5v stage
-cell `pump5v_stage` and the pump core `pump5v_core`, three stages in a row. Their schematics and
+cell `pump5v_stage` and the pump core `pump5v_core`, three stages in a row inside a p+ substrate
+ring. Their schematics and
 layouts are written from the design point in `specs/pump5v_point.toml`, the four-phase stage
 chosen in the document Pump stage topology. The stage is described in Pump stage and the core in
 Pump core, under doc/.
@@ -16,6 +17,14 @@ of `make check`. One corner on its own:
 
 ```sh
 signoff sim signoff/pump5v.toml core --corner tt
+```
+
+The guard-ring check reads a GDS file with KLayout and fails unless a closed p+ substrate ring,
+contacted to metal1 and tied to a VSS label, holds every device of the cell. `make check` runs it
+on the built core, together with a comparison against the generator's ring:
+
+```sh
+.venv/bin/aleps check-guard build/layout/pump5v_core.gds pump5v_core --point specs/pump5v_point.toml
 ```
 
 The chain study runs three schematic stages of a candidate point through a longer sequence at
@@ -29,10 +38,11 @@ python3 benches/study/chain.py --point specs/candidates/four_phase_40mhz.toml
 
 ```sh
 make            # writes the netlists and layouts of the stage and the core under build/
-make check      # installs, builds, runs the unit tests and the sign-off, prints signoff/pending
+make check      # installs, builds, runs the unit tests, the guard-ring check and the sign-off, prints signoff/pending
 ```
 
-`make check` fails when a unit test fails or when sign-off ends in SIGNOFF FAIL.
+`make check` fails when a unit test or the guard-ring check fails or when sign-off ends in
+SIGNOFF FAIL.
 
 ## Tools
 
@@ -42,8 +52,8 @@ make check      # installs, builds, runs the unit tests and the sign-off, prints
 | Magic | 8.3.629 | layout from the generated Tcl, with the kit's device generators |
 | netgen | 1.5.321 | LVS, run by signoff |
 | ngspice | 45 | characterisation runs and benches |
-| KLayout | 0.30.8 | DRC deck, run by signoff; GDS reading |
-| Python | 3.11 | the aleps package; pytest is installed into `.venv` by `make install` |
+| KLayout | 0.30.8 | DRC deck, run by signoff; the `klayout` Python module reads GDS in the guard-ring check |
+| Python | 3.11 | the aleps package; `make install` makes `.venv` on the machine's Python, whose `klayout` module it sees, and installs pytest into it |
 
 The process kit is sky130A under `$PDK_ROOT` (default `/opt/pdk`).
 
@@ -55,11 +65,11 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in
 
 | folder | contents |
 |---|---|
-| src/aleps/ | the package: classic equations, design point, netlist writer, stage and core layout writers |
+| src/aleps/ | the package: classic equations, design point, netlist writer, stage and core layout writers, the guard-ring check |
 | specs/ | design inputs, the hand-picked design point and the candidate points of the stage study |
 | benches/ | ngspice decks, characterisation runs and studies, with their reports in benches/study/results/ |
 | signoff/ | pump5v.toml, the locked pump5v.limits.toml, pending |
-| tests/ | unit tests, with tests/cases/ for our own inputs and tests/fixtures/ for files from elsewhere |
+| tests/ | unit tests, with tests/cases/ for our own inputs, tests/fixtures/ for files from elsewhere and tests/faults/ for the planted faults |
 | doc/ | the stage, the stage topology study, the core, regulation notes and the design review table |
 
 `signoff/pump5v.limits.toml` is a locked copy of the specification; `make lock` refreshes it.
