@@ -102,6 +102,28 @@ def test_gap_of_one_grid_step_is_found(tmp_path, capsys):
     assert "guard ring: FAIL: no closed p+ substrate tap ring around top" in out
 
 
+def test_ring_broken_twice_reports_both_gaps(tmp_path):
+    path = _gds(tmp_path, {"gap": (1.0, 1.005)})
+    layout = db.Layout()
+    layout.read(str(path))
+    tap = layout.cell("top").shapes(layout.layer(*TAP))
+    kept = db.Region(tap) - db.Region(db.DBox(2.0, 3.0, 2.5, 3.3).to_itype(layout.dbu))
+    tap.clear()
+    tap.insert(kept)
+    layout.write(str(path))
+
+    result = check(path, "top")
+    assert _failed(result, "no closed p+ substrate tap ring around top")
+    assert result.gaps == [pytest.approx((1.0, -0.3, 1.005, 0.0)), pytest.approx((2.0, 3.0, 2.5, 3.3))]
+
+
+def test_tap_strip_beside_the_devices_is_no_ring(tmp_path):
+    strip = (0.2, -0.9, 3.8, -0.6)
+    result = check(_gds(tmp_path, extra=[(TAP, strip), (PSDM, strip)]), "top")
+    assert result.failures == ["no closed p+ substrate tap ring around top"]
+    assert result.gaps == [] and "gaps: no p+ substrate tap around the devices" in result.lines()
+
+
 @pytest.mark.parametrize("width, narrow", [(0.145, True), (0.15, False)])
 def test_kit_minimum_width(tmp_path, width, narrow):
     result = check(_gds(tmp_path, {"width": width}), "top")

@@ -305,19 +305,24 @@ def check(path, cell):
     outside.sort(key=lambda box: (box.left, box.bottom, box.right, box.top))
     result.outside = len(outside)
 
-    # gaps of open rings
+    # gaps of an open ring, which may be broken into several pieces
     guard_rings = [ring for ring in result.rings if ring.guards]
     if not guard_rings and not devices.is_empty():
         extent = devices.bbox()
-        frames = [polygon for polygon in opened if extent.inside(polygon.bbox())]
-        for polygon in frames:
-            box = polygon.bbox()
-            width = _width(polygon)
-            frame = db.Region(box) - db.Region(box.enlarged(-width, -width)) - substrate
+        around = db.Box()
+        for polygon in opened:
+            around += polygon.bbox()
+        surrounded = bool(opened) and extent.inside(around)
+        if surrounded:
+            pieces = [polygon for polygon in opened
+                      if {polygon.bbox().left, polygon.bbox().right} & {around.left, around.right}
+                      or {polygon.bbox().bottom, polygon.bbox().top} & {around.bottom, around.top}]
+            width = min(_width(polygon) for polygon in pieces)
+            frame = db.Region(around) - db.Region(around.enlarged(-width, -width)) - substrate
             gaps = sorted((gap.bbox() for gap in frame.merged().each()),
                           key=lambda gap: (gap.left, gap.bottom, gap.right, gap.top))
             result.gaps += [box_um(gap) for gap in gaps]
-        result.tap_around = bool(closed or frames)
+        result.tap_around = bool(closed) or surrounded
 
     # failures
     if devices.is_empty():
