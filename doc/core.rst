@@ -91,8 +91,9 @@ the cell. A p+ tap inside an n-well or a deep n-well is a well tap, not part
 of a substrate ring. The ring must be at least the kit's minimum tap width,
 0.15 um. The check prints each ring's box, width, contact count and net, the
 gates and MIMs it holds, and any gap, and it fails on a file it cannot read.
-With ``--point`` it also requires a guard ring with the generator's box and
-width. ``make check`` runs it on the built core with the design point:
+One licon, mcon and metal1 stack on the ring is enough for the check, which
+holds no contact pitch along the ring. With ``--point`` it also requires a
+guard ring with the generator's box and width. ``make check`` runs it on the built core with the design point:
 
 .. code-block:: none
 
