@@ -34,7 +34,7 @@ layout: install
 	done
 
 # The p+ substrate ring of the built core, against the generator's own box
-guard: layout
+guard: install
 	$(ALEPS) check-guard build/layout/pump5v_core.gds pump5v_core --point $(POINT)
 
 test: install
@@ -47,7 +47,7 @@ signoff: all
 check: all
 	@status=0; \
 	$(MAKE) --no-print-directory test || status=1; \
-	$(ALEPS) check-guard build/layout/pump5v_core.gds pump5v_core --point $(POINT) || status=1; \
+	$(MAKE) --no-print-directory guard || status=1; \
 	signoff run $(CONFIG) || status=1; \
 	echo "--- signoff/pending"; cat signoff/pending; \
 	exit $$status

@@ -40,6 +40,8 @@ def _layout(args):
 
 def ring_mismatch(rings, box, width):
     """Failures when no guard ring found in the GDS has the generator's box and width."""
+    from aleps.checks.guard_ring import box_text
+
     guards = [ring for ring in rings if ring.guards]
     if not guards:
         return ["no guard ring to compare with the layout generator's"]
@@ -47,16 +49,12 @@ def ring_mismatch(rings, box, width):
         if all(abs(found - drawn) <= GRID / 2 for found, drawn in zip(ring.box, box)) \
                 and abs(ring.width - width) <= GRID / 2:
             return []
-    found = "; ".join(f"box {_box(ring.box)} um, width {ring.width:g} um" for ring in guards)
-    return [f"the generator draws box {_box(box)} um, width {width:g} um; the GDS has {found}"]
-
-
-def _box(box):
-    return " ".join(f"{value:g}" for value in box)
+    found = "; ".join(f"box {box_text(ring.box)} um, width {ring.width:g} um" for ring in guards)
+    return [f"the generator draws box {box_text(box)} um, width {width:g} um; the GDS has {found}"]
 
 
 def _check_guard(args):
-    from aleps.checks.guard_ring import GuardError, check
+    from aleps.checks.guard_ring import GuardError, box_text, check
 
     try:
         result = check(args.gds, args.cell)
@@ -74,7 +72,7 @@ def _check_guard(args):
         except ValueError as error:
             raise DesignError(f"{args.point}: {error}") from None
         box = (ring.x0, ring.y0, ring.x1, ring.y1)
-        lines.append(f"generator ring: box {_box(box)} um, width {RING_WIDTH:g} um")
+        lines.append(f"generator ring: box {box_text(box)} um, width {RING_WIDTH:g} um")
         mismatches = ring_mismatch(result.rings, box, RING_WIDTH)
         lines += [f"guard ring: FAIL: {text}" for text in mismatches]
         failed = failed or bool(mismatches)

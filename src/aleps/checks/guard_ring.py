@@ -95,7 +95,7 @@ class Result:
         lines = [f"guard ring: {self.cell} in {self.path}"]
         for ring in self.rings:
             tie = "tied to VSS" if ring.tied else "not tied to VSS"
-            line = (f"ring: box {_box_text(ring.box)} um, width {_um(ring.width)} um, "
+            line = (f"ring: box {box_text(ring.box)} um, width {_um(ring.width)} um, "
                     f"{ring.contacts} contacts, {tie}")
             if ring.guards:
                 line += ", guards every device"
@@ -105,7 +105,7 @@ class Result:
             lines.append(f"narrowest guard ring: {_um(self.narrowest)} um "
                          f"(kit minimum tap width {_um(KIT_MIN_TAP_WIDTH)} um)")
         if self.gaps:
-            lines += [f"gap: box {_box_text(gap)} um" for gap in self.gaps]
+            lines += [f"gap: box {box_text(gap)} um" for gap in self.gaps]
         elif not self.tap_around:
             lines.append("gaps: no p+ substrate tap around the devices")
         else:
@@ -123,7 +123,7 @@ def _um(value):
     return "0" if text == "-0" else text
 
 
-def _box_text(box):
+def box_text(box):
     return " ".join(_um(value) for value in box)
 
 
@@ -330,14 +330,14 @@ def check(path, cell):
     elif not closed:
         result.failures.append(f"no closed p+ substrate tap ring around {cell}")
     elif outside:
-        shown = ", ".join(f"box {_box_text(box_um(box))}" for box in outside[:SHOWN_OUTSIDE])
+        shown = ", ".join(f"box {box_text(box_um(box))}" for box in outside[:SHOWN_OUTSIDE])
         more = f" and {len(outside) - SHOWN_OUTSIDE} more" if len(outside) > SHOWN_OUTSIDE else ""
         result.failures.append(f"{len(outside)} device shapes lie outside every closed ring: {shown}{more}")
     elif not guard_rings:
         result.failures.append(f"no closed ring holds every device of {cell}; they are split over separate rings")
 
     for ring in guard_rings:
-        where = f"ring at {_box_text(ring.box)}"
+        where = f"ring at {box_text(ring.box)}"
         if ring.width < KIT_MIN_TAP_WIDTH - 1e-9:
             result.failures.append(f"{where} is {_um(ring.width)} um wide, "
                                    f"under the kit minimum tap width {_um(KIT_MIN_TAP_WIDTH)} um")
