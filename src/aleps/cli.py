@@ -40,7 +40,7 @@ def _layout(args):
 
 def ring_mismatch(rings, box, width):
     """Failures when no guard ring found in the GDS has the generator's box and width."""
-    from aleps.checks.guard_ring import box_text
+    from aleps.checks.guard_ring import box_text, um_text
 
     guards = [ring for ring in rings if ring.guards]
     if not guards:
@@ -49,12 +49,12 @@ def ring_mismatch(rings, box, width):
         if all(abs(found - drawn) <= GRID / 2 for found, drawn in zip(ring.box, box)) \
                 and abs(ring.width - width) <= GRID / 2:
             return []
-    found = "; ".join(f"box {box_text(ring.box)} um, width {ring.width:g} um" for ring in guards)
-    return [f"the generator draws box {box_text(box)} um, width {width:g} um; the GDS has {found}"]
+    found = "; ".join(f"box {box_text(ring.box)} um, width {um_text(ring.width)} um" for ring in guards)
+    return [f"the generator draws box {box_text(box)} um, width {um_text(width)} um; the GDS has {found}"]
 
 
 def _check_guard(args):
-    from aleps.checks.guard_ring import GuardError, box_text, check
+    from aleps.checks.guard_ring import GuardError, box_text, check, um_text
 
     try:
         result = check(args.gds, args.cell)
@@ -62,7 +62,7 @@ def _check_guard(args):
         print(f"guard ring: FAIL: {error}")
         return 2
     # The verdict goes last, after the comparison with the generator
-    lines = [line for line in result.lines() if line != "guard ring: PASS"]
+    lines = result.lines(verdict=False)
     failed = not result.ok
     if args.point:
         from aleps.layout.core import RING_WIDTH, guard_ring
@@ -72,7 +72,7 @@ def _check_guard(args):
         except ValueError as error:
             raise DesignError(f"{args.point}: {error}") from None
         box = (ring.x0, ring.y0, ring.x1, ring.y1)
-        lines.append(f"generator ring: box {box_text(box)} um, width {RING_WIDTH:g} um")
+        lines.append(f"generator ring: box {box_text(box)} um, width {um_text(RING_WIDTH)} um")
         mismatches = ring_mismatch(result.rings, box, RING_WIDTH)
         lines += [f"guard ring: FAIL: {text}" for text in mismatches]
         failed = failed or bool(mismatches)

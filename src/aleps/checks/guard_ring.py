@@ -91,19 +91,19 @@ class Result:
         widths = [ring.width for ring in self.rings if ring.guards]
         return min(widths) if widths else None
 
-    def lines(self):
+    def lines(self, verdict=True):
         lines = [f"guard ring: {self.cell} in {self.path}"]
         for ring in self.rings:
             tie = "tied to VSS" if ring.tied else "not tied to VSS"
-            line = (f"ring: box {box_text(ring.box)} um, width {_um(ring.width)} um, "
+            line = (f"ring: box {box_text(ring.box)} um, width {um_text(ring.width)} um, "
                     f"{ring.contacts} contacts, {tie}")
             if ring.guards:
                 line += ", guards every device"
             lines.append(line)
         lines.append(f"devices: {self.gates} gates and {self.mims} MIMs enclosed, {self.outside} outside")
         if self.narrowest is not None:
-            lines.append(f"narrowest guard ring: {_um(self.narrowest)} um "
-                         f"(kit minimum tap width {_um(KIT_MIN_TAP_WIDTH)} um)")
+            lines.append(f"narrowest guard ring: {um_text(self.narrowest)} um "
+                         f"(kit minimum tap width {um_text(KIT_MIN_TAP_WIDTH)} um)")
         if self.gaps:
             lines += [f"gap: box {box_text(gap)} um" for gap in self.gaps]
         elif not self.tap_around:
@@ -111,20 +111,20 @@ class Result:
         else:
             lines.append("gaps: none")
         lines += [f"guard ring: FAIL: {failure}" for failure in self.failures]
-        if self.ok:
+        if verdict and self.ok:
             lines.append("guard ring: PASS")
         return lines
 
 
 # formatting
 
-def _um(value):
+def um_text(value):
     text = f"{value:.3f}".rstrip("0").rstrip(".")
     return "0" if text == "-0" else text
 
 
 def box_text(box):
-    return " ".join(_um(value) for value in box)
+    return " ".join(um_text(value) for value in box)
 
 
 # reading
@@ -258,7 +258,7 @@ def check(path, cell):
     texts = _texts(layout, top)
     result = Result(path=str(path), cell=cell)
 
-    def box_um(box):
+    def boxum_text(box):
         return (box.left * dbu, box.bottom * dbu, box.right * dbu, box.top * dbu)
 
     # devices
@@ -285,7 +285,7 @@ def check(path, cell):
         names = _names(texts, _net(regions, ring))
         guards = not devices.is_empty() and devices.not_inside(holes).is_empty()
         result.rings.append(Ring(
-            box=box_um(polygon.bbox()),
+            box=boxum_text(polygon.bbox()),
             width=_width(polygon) * dbu,
             contacts=cuts.count(),
             tied="VSS" in names,
@@ -321,7 +321,7 @@ def check(path, cell):
             frame = db.Region(around) - db.Region(around.enlarged(-width, -width)) - substrate
             gaps = sorted((gap.bbox() for gap in frame.merged().each()),
                           key=lambda gap: (gap.left, gap.bottom, gap.right, gap.top))
-            result.gaps += [box_um(gap) for gap in gaps]
+            result.gaps += [boxum_text(gap) for gap in gaps]
         result.tap_around = bool(closed) or surrounded
 
     # failures
@@ -330,7 +330,7 @@ def check(path, cell):
     elif not closed:
         result.failures.append(f"no closed p+ substrate tap ring around {cell}")
     elif outside:
-        shown = ", ".join(f"box {box_text(box_um(box))}" for box in outside[:SHOWN_OUTSIDE])
+        shown = ", ".join(f"box {box_text(boxum_text(box))}" for box in outside[:SHOWN_OUTSIDE])
         more = f" and {len(outside) - SHOWN_OUTSIDE} more" if len(outside) > SHOWN_OUTSIDE else ""
         result.failures.append(f"{len(outside)} device shapes lie outside every closed ring: {shown}{more}")
     elif not guard_rings:
@@ -339,8 +339,8 @@ def check(path, cell):
     for ring in guard_rings:
         where = f"ring at {box_text(ring.box)}"
         if ring.width < KIT_MIN_TAP_WIDTH - 1e-9:
-            result.failures.append(f"{where} is {_um(ring.width)} um wide, "
-                                   f"under the kit minimum tap width {_um(KIT_MIN_TAP_WIDTH)} um")
+            result.failures.append(f"{where} is {um_text(ring.width)} um wide, "
+                                   f"under the kit minimum tap width {um_text(KIT_MIN_TAP_WIDTH)} um")
         if not ring.contacted:
             result.failures.append(f"{where} has no contact to metal1: {ring.stack_end}")
         if not ring.tied:
