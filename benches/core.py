@@ -16,6 +16,12 @@ sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE / "study"))
 sys.path.insert(0, str(REPOSITORY / "src"))
 import chain  # noqa: E402
+from measure import (KINDS, PUMP_PHASES, SUPPLIES, Waves, check_end, driver_lines,  # noqa: E402
+                     edge_before, edge_times, edges, figure_lines, first_reach, forward_figure,
+                     gap_charge, gaps, input_current, input_source, junctions, largest_across,
+                     largest_of, least_drive, least_over, mean_and_least, nodes_of,
+                     phase_intervals, read_columns, stress_pairs, switch_windows,
+                     window_figures, worst_forward, worst_in)
 from spice_devices import (FETS, Mos, deck_devices, expand, instance_words,  # noqa: E402
                            logical_lines, subckts)
 from kit import run_deck  # noqa: E402
@@ -148,14 +154,13 @@ def circuit(point, intervals, times, vdd, ports, wells):
 
     lines.append("* ideal phase inputs and the phase drivers")
     for name, spans in intervals.items():
-        lines.append(chain.input_source(name, spans, vdd))
-        if name in chain.PUMP_PHASES:
-            lines.append(chain.input_source(name, spans, vdd, inverted=False))
-            lines += chain.driver_lines(name, "vp", drive.pump_driver_nmos,
-                                        drive.pump_driver_pmos, soft=True)
+        lines.append(input_source(name, spans, vdd))
+        if name in PUMP_PHASES:
+            lines.append(input_source(name, spans, vdd, inverted=False))
+            lines += driver_lines(name, "vp", drive.pump_driver_nmos, drive.pump_driver_pmos,
+                                  soft=True)
         else:
-            lines += chain.driver_lines(name, "vdd", drive.gate_driver_nmos,
-                                        drive.gate_driver_pmos)
+            lines += driver_lines(name, "vdd", drive.gate_driver_nmos, drive.gate_driver_pmos)
 
     lines.append("* header and core, with a current sense at the core's input and output")
     lines.append(f"XH vp vhead run vdd 0 {HEADER_CELL}")
@@ -169,11 +174,11 @@ def circuit(point, intervals, times, vdd, ports, wells):
 
 
 def save_names(devices, intervals):
-    nodes = set(chain.nodes_of(devices)) | {"vin", "vout", "vload", "vp", "vhead"}
+    nodes = set(nodes_of(devices)) | {"vin", "vout", "vload", "vp", "vhead"}
     names = [f"v({node})" for node in sorted(nodes)]
-    names += [f"i({source})" for source in chain.SUPPLIES + SENSES]
+    names += [f"i({source})" for source in SUPPLIES + SENSES]
     names += [f"i(va_{phase})" for phase in intervals]
-    names += [f"i(vb_{phase})" for phase in intervals if phase in chain.PUMP_PHASES]
+    names += [f"i(vb_{phase})" for phase in intervals if phase in PUMP_PHASES]
     return names
 
 
@@ -189,8 +194,7 @@ def build(point, netlist_text, header_text, vdd, header_path, netlist_path):
     """The deck of one corner, with its devices, timing and phase intervals."""
     times = sequence(point.frequency, point.drive.soft_start)
     drive = point.drive
-    intervals = chain.phase_intervals(point.stage.topology, times, drive.edge_delay,
-                                      drive.nonoverlap)
+    intervals = phase_intervals(point.stage.topology, times, drive.edge_delay, drive.nonoverlap)
     cells = subckts(netlist_text)
     if CELL not in cells:
         raise ValueError(f"{netlist_path}: no .subckt {CELL}")
@@ -204,7 +208,7 @@ def build(point, netlist_text, header_text, vdd, header_path, netlist_path):
     cells.update(header_cells)
 
     ports = cells[CELL]["ports"]
-    core = chain.nodes_of(expand(cells, CELL, core_nets(ports, intervals), "xcore"))
+    core = nodes_of(expand(cells, CELL, core_nets(ports, intervals), "xcore"))
     wells = well_lines(point.stages, well_junctions(point.stage), set(core))
     lines = circuit(point, intervals, times, vdd, ports, wells)
     devices = deck_devices(lines, cells)
@@ -214,70 +218,6 @@ def build(point, netlist_text, header_text, vdd, header_path, netlist_path):
 
 
 # figures
-
-def forward_figure(value):
-    """A forward bias as the rows read it: 0 when the junction stays reverse-biased."""
-    return max(0.0, value)
-
-
-def worst_in(forward, parts):
-    """Largest forward bias over some parts and every kind: (value, kind, node, time, part)."""
-    found = None
-    for (part, kind), (value, node, at) in forward.items():
-        if part in parts and (found is None or value > found[0]):
-            found = (value, kind, node, at, part)
-    if found is None:
-        raise ValueError(f"no junction term in {', '.join(parts)}")
-    return found
-
-
-def largest_of(across, parts):
-    """Largest of per-part (value, name, time) entries over some parts, with the part."""
-    found = None
-    for part in parts:
-        if part not in across:
-            raise ValueError(f"no figure for part {part}")
-        value, name, at = across[part]
-        if found is None or value > found[0]:
-            found = (value, name, at, part)
-    if found is None:
-        raise ValueError("no part to take the largest of")
-    return found
-
-
-def window_figures(waves, node, begin, end):
-    """Mean, least, ripple and drift from the window before, of a node over [begin, end)."""
-    column = waves.v(node)
-    values = [column[index] for index in waves.span(begin, end)]
-    if not values:
-        raise ValueError(f"no samples of {node} from {begin * 1e6:.3f} us to {end * 1e6:.3f} us")
-    mean = waves.mean(f"v({node})", begin, end)
-    earlier = waves.mean(f"v({node})", begin - (end - begin), begin)
-    return {"mean": mean, "least": min(values), "ripple": max(values) - min(values),
-            "drift": mean - earlier}
-
-
-def least_over(waves, node, begin, end):
-    column = waves.v(node)
-    values = [column[index] for index in waves.span(begin, end)]
-    if not values:
-        raise ValueError(f"no samples of {node} from {begin * 1e6:.3f} us to {end * 1e6:.3f} us")
-    return min(values)
-
-
-def mean_and_least(values):
-    if not values:
-        raise ValueError("no value to take the mean and least of")
-    return sum(values) / len(values), min(values)
-
-
-def check_end(waves, stop):
-    """A run that ends short of its stop time aborted in ngspice."""
-    end = waves.time[-1]
-    if end < stop - chain.EPSILON:
-        raise ValueError(f"the waveforms end at {end * 1e6:.4f} us, before the stop at "
-                         f"{stop * 1e6:.4f} us; see ngspice.log")
-
 
 def switch_by_nets(device):
     """("n" or "p", branch) of a pump switch, by its gate node and pump node, else None.
@@ -314,35 +254,34 @@ def measure(waves, devices, times, intervals, gap_spans, vdd, topology):
     check_end(waves, times.stop)
     parts = times.parts()
     names = [part for part, _, _ in parts]
-    schedule = chain.edges(intervals)
+    schedule = edges(intervals)
 
-    forward = chain.worst_forward(waves, chain.junctions(devices), parts)
-    thick, thin, mim = chain.stress_pairs(devices)
-    oxide = chain.largest_across(waves, thick, parts)
-    oxide_lv = chain.largest_across(waves, thin, parts)
-    across_mim = chain.largest_across(waves, mim, parts)
+    forward = worst_forward(waves, junctions(devices), parts)
+    thick, thin, mim = stress_pairs(devices)
+    oxide = largest_across(waves, thick, parts)
+    oxide_lv = largest_across(waves, thin, parts)
+    across_mim = largest_across(waves, mim, parts)
 
     unloaded = window_figures(waves, "vout", times.load - chain.WINDOW, times.load)
     loaded_span = (times.off - chain.WINDOW, times.off)
     loaded = window_figures(waves, "vout", *loaded_span)
-    reached = chain.first_reach(waves, "vout", 0.9 * unloaded["mean"], times.enable, times.load)
+    reached = first_reach(waves, "vout", 0.9 * unloaded["mean"], times.enable, times.load)
     restart_least = least_over(waves, "vout", times.restart, times.stop)
 
-    supplies = {supply: -waves.mean(f"i({supply})", *loaded_span) for supply in chain.SUPPLIES}
-    supplies["phase inputs"] = chain.input_current(waves, *loaded_span)
+    supplies = {supply: -waves.mean(f"i({supply})", *loaded_span) for supply in SUPPLIES}
+    supplies["phase inputs"] = input_current(waves, *loaded_span)
     inside = [span for span in gap_spans
               if loaded_span[0] <= span[0] and span[1] <= loaded_span[1]]
-    gap = chain.gap_charge(waves, "i(vsout)", inside)
+    gap = gap_charge(waves, "i(vsout)", inside)
 
-    windows = chain.switch_windows(topology, intervals)
-    drive = chain.least_drive(waves, pump_switches(devices), windows, loaded_span,
-                              switch=switch_by_nets)
-    edges = {}
+    windows = switch_windows(topology, intervals)
+    drive = least_drive(waves, pump_switches(devices), windows, loaded_span, switch=switch_by_nets)
+    edge_figures = {}
     for name in ("ph1", "pp1", "pn1"):
         if name in intervals:
             spans = [span for span in intervals[name]
                      if loaded_span[0] <= span[0] and span[1] <= loaded_span[1]]
-            edges[name] = chain.edge_times(waves, name, spans, vdd)
+            edge_figures[name] = edge_times(waves, name, spans, vdd)
 
     worst = {name: worst_in(forward, group) for name, group in GROUPS}
     worst["fwd_max_v"] = worst_in(forward, names)
@@ -369,7 +308,7 @@ def measure(waves, devices, times, intervals, gap_spans, vdd, topology):
     figures["gap_charge_vout_least_pc"] = gap_least * 1e12
     figures["drive_p_least_v"] = drive["p"][0]
     figures["drive_n_least_v"] = drive["n"][0]
-    for name, (rise, fall) in edges.items():
+    for name, (rise, fall) in edge_figures.items():
         figures[f"edge_{name}_rise_ns"] = rise * 1e9
         figures[f"edge_{name}_fall_ns"] = fall * 1e9
     figures["sim_us"] = waves.time[-1] * 1e6
@@ -380,23 +319,8 @@ def measure(waves, devices, times, intervals, gap_spans, vdd, topology):
                "oxide": oxide,
                "oxide_lv": oxide_lv, "mim": across_mim, "unloaded": unloaded,
                "loaded": loaded, "supplies": supplies, "gap": gap, "drive": drive,
-               "edges": edges}
+               "edges": edge_figures}
     return figures, details
-
-
-def figure_lines(figures):
-    """name = number lines, one a figure; a figure that was not measured is left out."""
-    lines = []
-    for name, value in figures.items():
-        if not re.fullmatch(r"[a-z][a-z0-9_]*", name):
-            raise ValueError(f"figure name {name!r}")
-        if value is None:
-            continue
-        if isinstance(value, bool) or not isinstance(value, (int, float)) \
-                or not math.isfinite(value):
-            raise ValueError(f"figure {name} is {value!r}")
-        lines.append(f"{name} = {value:.4f}")
-    return lines
 
 
 def report(corner, netlist, times, figures, details):
@@ -409,10 +333,10 @@ def report(corner, netlist, times, figures, details):
     lines.append(f"sequence (us): {events}, stop {times.stop * 1e6:.3f}")
     for part, _, _ in times.parts():
         lines.append(f"  part {part}")
-        for kind in chain.KINDS:
+        for kind in KINDS:
             if (part, kind) in details["forward"]:
                 value, node, at = details["forward"][(part, kind)]
-                edge = chain.edge_before(details["schedule"], at)
+                edge = edge_before(details["schedule"], at)
                 edge = edge if edge.startswith("before") else f"after {edge}"
                 lines.append(f"    forward, {kind:24s} {value:7.3f} V at {node}, "
                              f"{at * 1e6:.4f} us, {edge}")
@@ -495,9 +419,9 @@ def run(point_path, header_netlist_path, environ, keep_waves=False):
     run_deck(folder, "core.sp", deck)
     wall = time.monotonic() - start
 
-    waves = chain.Waves(chain.read_columns(folder / WAVES))
+    waves = Waves(read_columns(folder / WAVES))
     drive = point.drive
-    spans = chain.gaps(point.stage.topology, times, drive.edge_delay, drive.nonoverlap)
+    spans = gaps(point.stage.topology, times, drive.edge_delay, drive.nonoverlap)
     figures, details = measure(waves, devices, times, intervals, spans, vdd,
                                point.stage.topology)
     figures["wall_s"] = wall

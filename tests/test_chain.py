@@ -7,7 +7,8 @@ from bench_modules import load
 
 
 chain = load("study/chain.py")
-Mos = chain.Mos
+measure = load("measure.py")
+Mos = measure.Mos
 
 HEADER = "time v(vout) v(xs1.x1) i(vs1)"
 
@@ -15,7 +16,7 @@ HEADER = "time v(vout) v(xs1.x1) i(vs1)"
 def voltages(time, **nodes):
     columns = {"time": array("d", time)}
     columns.update({f"v({node})": array("d", values) for node, values in nodes.items()})
-    return chain.Waves(columns)
+    return measure.Waves(columns)
 
 
 # wave tables
@@ -23,7 +24,7 @@ def voltages(time, **nodes):
 def test_read_columns(tmp_path):
     path = tmp_path / "chain.dat"
     path.write_text("time V(vout) v(xs1.x1) i(vs1)\n0 1.5 2 -1e-6\n\n1e-9 1.75 2.5 3e-6\n")
-    columns = chain.read_columns(path)
+    columns = measure.read_columns(path)
     assert list(columns) == ["time", "v(vout)", "v(xs1.x1)", "i(vs1)"]
     assert list(columns["time"]) == [0.0, 1e-9]
     assert list(columns["v(vout)"]) == [1.5, 1.75]
@@ -32,7 +33,7 @@ def test_read_columns(tmp_path):
 
 def test_read_columns_missing_file(tmp_path):
     with pytest.raises((FileNotFoundError, ValueError)):
-        chain.read_columns(tmp_path / "chain.dat")
+        measure.read_columns(tmp_path / "chain.dat")
 
 
 @pytest.mark.parametrize("text", [
@@ -52,7 +53,7 @@ def test_read_columns_refuses(tmp_path, text):
     path = tmp_path / "chain.dat"
     path.write_text(text)
     with pytest.raises(ValueError):
-        chain.read_columns(path)
+        measure.read_columns(path)
 
 
 # spans and integrals
@@ -117,14 +118,14 @@ SELECTOR = Mos("xs1.xmb1_1", "sky130_fd_pr__nfet_g5v0d10v5", "xs1.pw", "xs1.x2",
 ], ids=["p-well nfet", "substrate nfet", "thick pfet", "thin pfet", "diffusion on body",
         "p-well diode", "substrate diode"])
 def test_junctions(device, expected):
-    terms = chain.junctions([device])
+    terms = measure.junctions([device])
     assert len(terms) == len(expected)
     assert set(terms) == expected
 
 
 def test_junctions_one_term_for_fingers_on_the_same_nets():
     second = replace(PWELL_NFET, name="xs1.xmn1_2")
-    assert len(chain.junctions([PWELL_NFET, second, PWELL_NFET])) == 2
+    assert len(measure.junctions([PWELL_NFET, second, PWELL_NFET])) == 2
 
 
 # worst forward bias
@@ -145,7 +146,7 @@ def bias_waves(**anodes):
 @pytest.mark.parametrize("peak", [0.501, 0.499])
 def test_worst_forward_reports_the_value(peak):
     table = bias_waves(pw1=pulse(peak, 2.0))
-    worst = chain.worst_forward(table, [(KIND, "pw1", "0", "x1")], WHOLE)
+    worst = measure.worst_forward(table, [(KIND, "pw1", "0", "x1")], WHOLE)
     assert worst == {("all", KIND): (peak, "x1", 2.0)}
 
 
@@ -155,13 +156,13 @@ def test_worst_forward_larger_peak_of_a_kind(first_peak, second_peak, first_time
     table = bias_waves(pw1=pulse(first_peak, first_time), pw2=pulse(second_peak, second_time))
     terms = [(KIND, "pw1", "0", "x1"), (KIND, "pw2", "0", "x2")]
     expected = (0.6, "x1", first_time) if first_peak > second_peak else (0.6, "x2", second_time)
-    assert chain.worst_forward(table, terms, WHOLE)[("all", KIND)] == expected
+    assert measure.worst_forward(table, terms, WHOLE)[("all", KIND)] == expected
 
 
 def test_worst_forward_per_part():
     anode = [0.1, 0.2, 0.1, 0.1, 0.4, 0.1, 0.0]
     parts = [("start-up", 0.0, 3.0), ("load", 3.0, 6.0)]
-    worst = chain.worst_forward(bias_waves(pw1=anode), [(KIND, "pw1", "0", "x1")], parts)
+    worst = measure.worst_forward(bias_waves(pw1=anode), [(KIND, "pw1", "0", "x1")], parts)
     assert worst[("start-up", KIND)] == (0.2, "x1", 1.0)
     assert worst[("load", KIND)] == (0.4, "x1", 4.0)
 
@@ -169,7 +170,7 @@ def test_worst_forward_per_part():
 @pytest.mark.parametrize("parts", [[("gap", 1.2, 1.8)], [("late", 7.0, 8.0)]])
 def test_worst_forward_empty_part(parts):
     with pytest.raises(ValueError):
-        chain.worst_forward(bias_waves(pw1=[0.1] * 7), [(KIND, "pw1", "0", "x1")], parts)
+        measure.worst_forward(bias_waves(pw1=[0.1] * 7), [(KIND, "pw1", "0", "x1")], parts)
 
 
 # report
@@ -202,7 +203,7 @@ def test_largest_across_uses_magnitude(order):
     table = voltages(time, a=[0.0, 0.2, 0.0, 0.0], b=[0.0, 1.1, 0.0, 0.0],
                      c=[0.0, 0.0, 0.5, 0.0], d=[0.0, 0.0, 0.0, 0.0])
     pairs = dict(list({("a", "b"): "xm1", ("c", "d"): "xm2"}.items())[::order])
-    value, name, at = chain.largest_across(table, pairs, [("all", 0.0, 3.0)])["all"]
+    value, name, at = measure.largest_across(table, pairs, [("all", 0.0, 3.0)])["all"]
     assert (value, name, at) == (pytest.approx(0.9, abs=1e-12), "xm1", 1.0)
 
 
@@ -211,8 +212,8 @@ def test_largest_across_uses_magnitude(order):
 @pytest.mark.parametrize("current", [3e-6, -2e-6])
 def test_gap_charge(current):
     time = [index * 4e-9 for index in range(6)]
-    table = chain.Waves({"time": array("d", time), "i(vs1)": array("d", [current] * 6)})
-    charges = chain.gap_charge(table, "i(vs1)", [(2e-9, 5e-9), (11e-9, 17e-9)])
+    table = measure.Waves({"time": array("d", time), "i(vs1)": array("d", [current] * 6)})
+    charges = measure.gap_charge(table, "i(vs1)", [(2e-9, 5e-9), (11e-9, 17e-9)])
     assert charges == [pytest.approx(current * 3e-9, abs=1e-20),
                        pytest.approx(current * 6e-9, abs=1e-20)]
 
@@ -226,12 +227,12 @@ def test_gap_charge(current):
 ])
 def test_first_reach(level, begin, expected):
     table = voltages([0.0, 1.0, 2.0, 3.0, 4.0, 5.0], vout=[0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
-    assert chain.first_reach(table, "vout", level, begin, 5.0) == expected
+    assert measure.first_reach(table, "vout", level, begin, 5.0) == expected
 
 
 def test_first_reach_ignores_samples_past_the_end():
     table = voltages([0.0, 1.0, 2.0], vout=[0.0, 0.0, 5.0])
-    assert chain.first_reach(table, "vout", 1.0, 0.0, 2.0) is None
+    assert measure.first_reach(table, "vout", 1.0, 0.0, 2.0) is None
 
 
 # driver edges
@@ -250,7 +251,7 @@ def driver_wave(node, leave, back, idle_high=False):
 
 
 def test_edge_times_of_a_linear_edge():
-    rise, fall = chain.edge_times(driver_wave("ph1", 1e-9, 2e-9), "ph1", SPANS, SUPPLY)
+    rise, fall = measure.edge_times(driver_wave("ph1", 1e-9, 2e-9), "ph1", SPANS, SUPPLY)
     assert rise == pytest.approx(0.8e-9, abs=1e-15)
     assert fall == pytest.approx(1.6e-9, abs=1e-15)
 
@@ -258,7 +259,7 @@ def test_edge_times_of_a_linear_edge():
 def test_edge_times_of_an_idle_high_driver():
     # PP1 falls in 1 ns as its interval opens and rises in 2 ns as it closes
     table = driver_wave("pp1", 1e-9, 2e-9, idle_high=True)
-    rise, fall = chain.edge_times(table, "pp1", SPANS, SUPPLY)
+    rise, fall = measure.edge_times(table, "pp1", SPANS, SUPPLY)
     assert rise == pytest.approx(1.6e-9, abs=1e-15)
     assert fall == pytest.approx(0.8e-9, abs=1e-15)
 
@@ -268,7 +269,7 @@ def test_edge_times_of_an_idle_high_driver():
 def test_edge_times_without_a_complete_edge(values):
     table = voltages([0.0, 19e-9, 21e-9, 100e-9], ph1=values)
     with pytest.raises(ValueError):
-        chain.edge_times(table, "ph1", SPANS, SUPPLY)
+        measure.edge_times(table, "ph1", SPANS, SUPPLY)
 
 
 # phase schedule
@@ -291,8 +292,8 @@ def test_timing_events_on_period_boundaries(frequency, soft_start):
 
 def schedule(topology):
     times = chain.timing(FREQUENCY, 2e-6)
-    intervals = chain.phase_intervals(topology, times, EDGE_DELAY, NONOVERLAP)
-    spans = chain.gaps(topology, times, EDGE_DELAY, NONOVERLAP)
+    intervals = measure.phase_intervals(topology, times, EDGE_DELAY, NONOVERLAP)
+    spans = measure.gaps(topology, times, EDGE_DELAY, NONOVERLAP)
     return times, intervals, spans
 
 
@@ -323,8 +324,8 @@ def test_phase_counts_and_runs(topology, lines):
 def test_four_phase_gate_windows():
     times, intervals, spans = schedule("four_phase")
     half = times.half
-    pump_edges = [time for name in chain.PUMP_PHASES for span in intervals[name] for time in span]
-    for name in chain.GATE_PHASES:
+    pump_edges = [time for name in measure.PUMP_PHASES for span in intervals[name] for time in span]
+    for name in measure.GATE_PHASES:
         for begin, end in intervals[name]:
             start = next(start for start, stop in times.runs() if start <= begin < stop)
             slot = (begin - EDGE_DELAY - start) / half
@@ -339,14 +340,14 @@ def test_four_phase_gate_windows():
 def test_cross_coupled_nonoverlap():
     times, intervals, spans = schedule("cross_coupled")
     for start, stop in times.runs():
-        phases = sorted(span for name in chain.PUMP_PHASES for span in intervals[name]
+        phases = sorted(span for name in measure.PUMP_PHASES for span in intervals[name]
                         if start <= span[0] < stop)
         for (_, end), (begin, _) in zip(phases, phases[1:]):
             assert begin - end == pytest.approx(NONOVERLAP, abs=TOLERANCE)
         assert phases[0][0] == pytest.approx(start, abs=TOLERANCE)
     for gap in spans:
         assert gap[1] - gap[0] == pytest.approx(NONOVERLAP, abs=TOLERANCE)
-        assert not any(overlaps(gap, span) for name in chain.PUMP_PHASES
+        assert not any(overlaps(gap, span) for name in measure.PUMP_PHASES
                        for span in intervals[name])
 
 
@@ -358,10 +359,10 @@ def test_cross_coupled_nonoverlap():
     (9e-9, "PP1 rise 1"),
 ])
 def test_edge_before(time, expected):
-    labels = chain.edges({"ph1": [(1e-9, 2e-9)], "pp1": [(1.8e-9, 3e-9)]})
+    labels = measure.edges({"ph1": [(1e-9, 2e-9)], "pp1": [(1.8e-9, 3e-9)]})
     assert labels == [(1e-9, "PH1 rise 1"), (1.8e-9, "PP1 fall 1"), (2e-9, "PH1 fall 1"),
                       (3e-9, "PP1 rise 1")]
-    assert chain.edge_before(labels, time) == expected
+    assert measure.edge_before(labels, time) == expected
 
 
 # flattened deck
@@ -400,11 +401,11 @@ def test_deck_devices_port_count_mismatch(line):
 
 def test_stress_pairs_split_by_oxide():
     devices = [
-        chain.Mos("xs1.xmp1_1", "sky130_fd_pr__pfet_g5v0d10v5", "xs1.x1", "xs1.gp1", "s1", "s1"),
-        chain.Mos("xdn_ph1", "sky130_fd_pr__nfet_01v8", "ph1", "a_ph1", "0", "0"),
+        measure.Mos("xs1.xmp1_1", "sky130_fd_pr__pfet_g5v0d10v5", "xs1.x1", "xs1.gp1", "s1", "s1"),
+        measure.Mos("xdn_ph1", "sky130_fd_pr__nfet_01v8", "ph1", "a_ph1", "0", "0"),
         ("mim", "XCF1", "xs1.x1", "ph1"),
     ]
-    thick, thin, mim = chain.stress_pairs(devices)
+    thick, thin, mim = measure.stress_pairs(devices)
     assert thick == {("s1", "xs1.gp1"): "xs1.xmp1_1", ("xs1.gp1", "xs1.x1"): "xs1.xmp1_1"}
     assert thin == {("0", "a_ph1"): "xdn_ph1", ("a_ph1", "ph1"): "xdn_ph1"}
     assert mim == {("xs1.x1", "ph1"): "XCF1"}
@@ -415,11 +416,11 @@ def test_stress_pairs_split_by_oxide():
 def test_input_current_counts_only_the_charge_given():
     # 2 uA out of the source for 1 s, then 2 uA back for 1 s, on each of two inputs
     time = [0.0, 1.0, 1.0 + 1e-9, 2.0]
-    table = chain.Waves({"time": array("d", time),
+    table = measure.Waves({"time": array("d", time),
                          "i(va_ph1)": array("d", [-2e-6, -2e-6, 2e-6, 2e-6]),
                          "i(vb_ph1)": array("d", [-1e-6, -1e-6, 1e-6, 1e-6]),
                          "i(vdd)": array("d", [-5e-6] * 4)})
-    assert chain.input_current(table, 0.0, 2.0) == pytest.approx(1.5e-6, abs=1e-12)
+    assert measure.input_current(table, 0.0, 2.0) == pytest.approx(1.5e-6, abs=1e-12)
 
 
 # switch drive
@@ -445,7 +446,7 @@ def drive_waves(pmos_dip_at, nmos_dip_at):
 def test_least_drive_takes_the_lower_side_of_each_switch(first, second):
     windows = {("p", 1): [(0.0, 5.0)], ("n", 1): [(0.0, 5.0)],
                ("p", 2): [], ("n", 2): []}
-    least = chain.least_drive(drive_waves(first, second), DRIVE_DEVICES, windows, (0.0, 5.0),
+    least = measure.least_drive(drive_waves(first, second), DRIVE_DEVICES, windows, (0.0, 5.0),
                               settle=0.5)
     # PMOS: the higher of drain and source, 4.5 V, less 0.8 V; NMOS: 5.2 V less 3.0 V
     assert least["p"] == (pytest.approx(3.7), "xs1.xmp1_1", float(first))
@@ -455,13 +456,13 @@ def test_least_drive_takes_the_lower_side_of_each_switch(first, second):
 def test_least_drive_without_a_window_fails():
     windows = {("p", 1): [(0.0, 5.0)], ("n", 1): [(6.0, 7.0)], ("p", 2): [], ("n", 2): []}
     with pytest.raises(ValueError):
-        chain.least_drive(drive_waves(1, 3), DRIVE_DEVICES, windows, (0.0, 5.0), settle=0.5)
+        measure.least_drive(drive_waves(1, 3), DRIVE_DEVICES, windows, (0.0, 5.0), settle=0.5)
 
 
 def test_switch_windows_by_topology():
     intervals = {name: [(float(index), index + 0.5)]
                  for index, name in enumerate(["ph1", "ph2", "pn1", "pn2", "pp1", "pp2"])}
-    four = chain.switch_windows("four_phase", intervals)
-    cross = chain.switch_windows("cross_coupled", intervals)
+    four = measure.switch_windows("four_phase", intervals)
+    cross = measure.switch_windows("cross_coupled", intervals)
     assert four[("p", 1)] == intervals["pp1"] and four[("n", 2)] == intervals["pn2"]
     assert cross[("p", 1)] == intervals["ph1"] and cross[("n", 1)] == intervals["ph2"]

@@ -10,7 +10,8 @@ from bench_modules import load
 
 core = load("core.py")
 chain = core.chain
-Mos = chain.Mos
+measure = load("measure.py")
+Mos = measure.Mos
 
 CASES = Path(__file__).resolve().parent / "cases"
 PHASES = ("ph1", "ph2", "pn1", "pn2", "pp1", "pp2")
@@ -28,7 +29,7 @@ def core_devices(text):
 def waves(time, **columns):
     table = {"time": array("d", time)}
     table.update({f"v({node})": array("d", values) for node, values in columns.items()})
-    return chain.Waves(table)
+    return measure.Waves(table)
 
 
 # netlists
@@ -63,10 +64,10 @@ def flat_names(items):
 def test_schematic_and_extracted_give_the_same_junctions_and_pairs():
     schematic = core_devices(case("core_schematic.spice"))
     extracted = core_devices(case("core_extracted.spice"))
-    assert flat_names(chain.junctions(schematic)) == flat_names(chain.junctions(extracted))
-    for first, second in zip(chain.stress_pairs(schematic), chain.stress_pairs(extracted)):
+    assert flat_names(measure.junctions(schematic)) == flat_names(measure.junctions(extracted))
+    for first, second in zip(measure.stress_pairs(schematic), measure.stress_pairs(extracted)):
         assert flat_names(first) == flat_names(second)
-    kinds = {term[0] for term in chain.junctions(extracted)}
+    kinds = {term[0] for term in measure.junctions(extracted)}
     assert kinds == {"n+ in p-well", "p+ in n-well"}
 
 
@@ -152,7 +153,7 @@ JUNCTIONS = {"pwell": (89.06, 39.0), "dnwell": (342.99, 87.2)}
 
 
 def core_nodes(name="core_extracted.spice"):
-    return set(chain.nodes_of(core_devices(case(name))))
+    return set(measure.nodes_of(core_devices(case(name))))
 
 
 @pytest.mark.parametrize("name", ["core_extracted.spice", "core_schematic.spice"])
@@ -230,9 +231,9 @@ def test_full_chain_timing_keeps_every_part():
     assert len(full.runs()) == 2 and full.runs()[1][1] == full.last_run_end
 
 
-@pytest.mark.parametrize("stop, count", [(3e-6 + 2 * chain.EPSILON, 4),
-                                         (3e-6 + 0.5 * chain.EPSILON, 3), (3e-6, 3),
-                                         (3e-6 - 2 * chain.EPSILON, 3)])
+@pytest.mark.parametrize("stop, count", [(3e-6 + 2 * measure.EPSILON, 4),
+                                         (3e-6 + 0.5 * measure.EPSILON, 3), (3e-6, 3),
+                                         (3e-6 - 2 * measure.EPSILON, 3)])
 def test_timing_parts_at_their_stop(stop, count):
     # the load part runs from 2 to 3 us and EN off from 3 to 4 us
     times = chain.Timing(1e-6, 0.0, 1e-6, 2e-6, 3e-6, 4e-6, 5e-6, 6e-6, 7e-6, 8e-6, 9e-6,
@@ -245,12 +246,12 @@ def test_timing_parts_at_their_stop(stop, count):
 
 def test_phases_of_the_sequence_end_at_its_stop():
     times = core.sequence(FREQUENCY, SOFT_START)
-    intervals = chain.phase_intervals("four_phase", times, 1.5e-9, 1.5e-9)
+    intervals = measure.phase_intervals("four_phase", times, 1.5e-9, 1.5e-9)
     periods = round((times.stop - times.enable - times.period) / times.period)
     for name, spans in intervals.items():
         assert len(spans) == periods, name
         assert spans[-1][1] <= times.stop + 1e-15, name
-    gaps = chain.gaps("four_phase", times, 1.5e-9, 1.5e-9)
+    gaps = measure.gaps("four_phase", times, 1.5e-9, 1.5e-9)
     assert len(gaps) == 2 * periods - 1
     assert gaps[-1][1] < times.stop
 
@@ -258,9 +259,9 @@ def test_phases_of_the_sequence_end_at_its_stop():
 # figures
 
 def test_forward_figure_is_zero_while_reverse_biased():
-    assert core.forward_figure(-0.001) == 0.0
-    assert core.forward_figure(0.001) == 0.001
-    assert core.forward_figure(-3.0) == 0.0
+    assert measure.forward_figure(-0.001) == 0.0
+    assert measure.forward_figure(0.001) == 0.001
+    assert measure.forward_figure(-3.0) == 0.0
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -269,29 +270,29 @@ def test_worst_in_takes_the_larger_over_parts_and_kinds(order):
                (("idle", "n+ in p-well"), (0.31, "xcore.xs2.x2", 2e-6)),
                (("load", "n+ in p-well"), (0.45, "xcore.xs3.x1", 3e-6))]
     forward = dict(entries[::order])
-    assert core.worst_in(forward, ("idle", "start-up")) == (
+    assert measure.worst_in(forward, ("idle", "start-up")) == (
         0.31, "n+ in p-well", "xcore.xs2.x2", 2e-6, "idle")
-    assert core.worst_in(forward, ("idle", "start-up", "load"))[0] == 0.45
+    assert measure.worst_in(forward, ("idle", "start-up", "load"))[0] == 0.45
 
 
 def test_worst_in_without_a_term_fails():
     with pytest.raises(ValueError):
-        core.worst_in({("load", "p+ in n-well"): (0.1, "x", 1e-6)}, ("restart",))
+        measure.worst_in({("load", "p+ in n-well"): (0.1, "x", 1e-6)}, ("restart",))
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_largest_of_takes_the_larger_part(order):
     parts = [("load", (5.1, "xcore.xs3.xcf1", 1e-6)), ("restart", (5.2, "xcore.xs3.xcf2", 2e-6))]
     across = dict(parts[::order])
-    assert core.largest_of(across, ["load", "restart"]) == (5.2, "xcore.xs3.xcf2", 2e-6,
+    assert measure.largest_of(across, ["load", "restart"]) == (5.2, "xcore.xs3.xcf2", 2e-6,
                                                             "restart")
-    assert core.largest_of(across, ["load"])[0] == 5.1
+    assert measure.largest_of(across, ["load"])[0] == 5.1
 
 
 @pytest.mark.parametrize("parts", [["EN off"], []])
 def test_largest_of_a_missing_part_fails(parts):
     with pytest.raises(ValueError):
-        core.largest_of({"load": (5.1, "x", 1e-6)}, parts)
+        measure.largest_of({"load": (5.1, "x", 1e-6)}, parts)
 
 
 TIME = [0.0, 1.0, 2.0, 3.0, 4.0]
@@ -301,7 +302,7 @@ TIME = [0.0, 1.0, 2.0, 3.0, 4.0]
                                            ([5.0, 5.0, 5.1, 4.9, 5.0], 4.9)])
 def test_window_figures(values, least):
     table = waves(TIME, vout=values)
-    entry = core.window_figures(table, "vout", 2.0, 4.0)
+    entry = measure.window_figures(table, "vout", 2.0, 4.0)
     assert entry["least"] == least
     assert entry["ripple"] == pytest.approx(0.2)
     assert entry["mean"] == pytest.approx(table.mean("v(vout)", 2.0, 4.0))
@@ -310,37 +311,37 @@ def test_window_figures(values, least):
 
 def test_window_without_samples_fails():
     with pytest.raises(ValueError):
-        core.window_figures(waves(TIME, vout=[5.0] * 5), "vout", 2.2, 2.8)
+        measure.window_figures(waves(TIME, vout=[5.0] * 5), "vout", 2.2, 2.8)
 
 
 @pytest.mark.parametrize("values", [[5.0, 4.0, 4.5, 5.0, 5.0], [5.0, 4.5, 4.0, 5.0, 5.0]])
 def test_least_over(values):
-    assert core.least_over(waves(TIME, vout=values), "vout", 1.0, 3.0) == 4.0
+    assert measure.least_over(waves(TIME, vout=values), "vout", 1.0, 3.0) == 4.0
     with pytest.raises(ValueError):
-        core.least_over(waves(TIME, vout=values), "vout", 3.5, 3.9)
+        measure.least_over(waves(TIME, vout=values), "vout", 3.5, 3.9)
 
 
 @pytest.mark.parametrize("values", [[3e-14, -1e-15, 2e-14], [2e-14, -1e-15, 3e-14]])
 def test_mean_and_least(values):
-    mean, least = core.mean_and_least(values)
+    mean, least = measure.mean_and_least(values)
     assert mean == pytest.approx(49e-15 / 3)
     assert least == -1e-15
 
 
 def test_mean_and_least_of_nothing_fails():
     with pytest.raises(ValueError):
-        core.mean_and_least([])
+        measure.mean_and_least([])
 
 
-@pytest.mark.parametrize("end, fails", [(10e-6, False), (10e-6 - 0.5 * chain.EPSILON, False),
-                                        (10e-6 - 2 * chain.EPSILON, True)])
+@pytest.mark.parametrize("end, fails", [(10e-6, False), (10e-6 - 0.5 * measure.EPSILON, False),
+                                        (10e-6 - 2 * measure.EPSILON, True)])
 def test_check_end(end, fails):
     table = waves([0.0, 5e-6, end], vout=[0.0, 1.0, 2.0])
     if fails:
         with pytest.raises(ValueError):
-            core.check_end(table, 10e-6)
+            measure.check_end(table, 10e-6)
     else:
-        core.check_end(table, 10e-6)
+        measure.check_end(table, 10e-6)
 
 
 # pump switches
@@ -377,7 +378,7 @@ def test_pump_switches_one_for_each_switch():
 
 def test_figure_lines():
     figures = {"fwd_max_v": 0.25, "t90_us": None, "iin_ua": 131.23456, "drift_mv": 0.0}
-    assert core.figure_lines(figures) == ["fwd_max_v = 0.2500", "iin_ua = 131.2346",
+    assert measure.figure_lines(figures) == ["fwd_max_v = 0.2500", "iin_ua = 131.2346",
                                           "drift_mv = 0.0000"]
 
 
@@ -386,7 +387,7 @@ def test_figure_lines():
                                      {"ripple mv": 1.0}, {"core.ripple_mv": 1.0}])
 def test_figure_lines_refuse(figures):
     with pytest.raises(ValueError):
-        core.figure_lines(figures)
+        measure.figure_lines(figures)
 
 
 # the command
@@ -592,7 +593,7 @@ def test_least_drive_of_renumbered_switches(first, second):
         "xcore.xs1_x1": [4.0] * 6, "xcore.v1": [4.5] * 6, "vin": [3.0] * 6,
         "xcore.xs1_gp1": gp1, "xcore.xs1_gn1": gn1, "xcore.xs1_gp2": gp2})
     windows = {("p", 1): [(0.0, 5.0)], ("n", 1): [(0.0, 5.0)], ("p", 2): [], ("n", 2): []}
-    least = chain.least_drive(table, core.pump_switches(EXTRACTED_SWITCHES), windows,
+    least = measure.least_drive(table, core.pump_switches(EXTRACTED_SWITCHES), windows,
                               (0.0, 5.0), settle=0.5, switch=core.switch_by_nets)
     assert least["p"] == (pytest.approx(3.7), "xcore.x3", float(first))
     assert least["n"] == (pytest.approx(2.2), "xcore.x5", float(second))

@@ -2,11 +2,8 @@
 
 import argparse
 import math
-from bisect import bisect_left
-import re
 import subprocess
 import sys
-from array import array
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -16,8 +13,13 @@ REPOSITORY = HERE.parent.parent
 sys.path.insert(0, str(HERE.parent))
 sys.path.insert(0, str(REPOSITORY / "src"))
 from kit import ALEPS, CORNERS, corner_text, deck_text, run_deck  # noqa: E402
-from spice_devices import Mos, deck_devices, subckts  # noqa: E402
-from stage_copy import junction_copy, stage_copy, with_junctions  # noqa: E402
+from measure import (CONTROL_EDGE, EPSILON, KINDS, PUMP_PHASES, SUPPLIES, Waves,  # noqa: E402
+                     driver_lines, edge_before, edge_times, edges, first_reach, gap_charge,
+                     gaps, input_current, input_source, junctions, largest_across, least_drive,
+                     nodes_of, phase_intervals, pwl, read_columns, stress_pairs, switch_windows,
+                     worst_forward)
+from spice_devices import deck_devices, subckts  # noqa: E402
+from stage_copy import junction_copy, stage_copy  # noqa: E402
 from aleps.design import load_point  # noqa: E402
 from aleps.netlist import well_nets  # noqa: E402
 
@@ -32,25 +34,7 @@ TAIL = 6e-6
 QUIET = 2e-6
 WINDOW = 2e-6
 
-# edges of the ideal driver inputs, of the run signal and of the load switch
-INPUT_EDGE = 0.1e-9
-CONTROL_EDGE = 1e-9
-
 LIMIT = 0.5
-
-# ngspice may stop a rounding step short of its stop time, s
-EPSILON = 1e-10
-
-# left out of each conducting window at both ends, s
-SETTLE_EDGE = 1e-9
-
-PUMP_PHASES = ("ph1", "ph2")
-GATE_PHASES = ("pn1", "pn2", "pp1", "pp2")
-# driver output level while EN is low
-IDLE_HIGH = {"pp1", "pp2"}
-
-KINDS = ("p+ in n-well", "n+ in p-well", "p-well to deep n-well", "substrate to deep n-well",
-         "n+ in substrate", "p+ in LV n-well")
 
 
 @dataclass(frozen=True)
@@ -120,82 +104,7 @@ def timing(frequency, soft_start, loaded=LOADED):
                   loaded_start, unload, last_wind_down, last_run_end, stop)
 
 
-# phase schedule
-
-def phase_intervals(topology, times, edge_delay, nonoverlap):
-    """For each driven phase, the intervals in which its driver output leaves its idle level."""
-    half = times.half
-    lines = PUMP_PHASES + (GATE_PHASES if topology == "four_phase" else ())
-    intervals = {name: [] for name in lines}
-    for start, stop in times.runs():
-        count = round((stop - start) / half)
-        for slot in range(count):
-            begin = start + slot * half
-            active, other = ("1", "2") if slot % 2 == 0 else ("2", "1")
-            if topology == "four_phase":
-                intervals[f"ph{active}"].append((begin, begin + half))
-                window = (begin + edge_delay, begin + half - edge_delay)
-                intervals[f"pp{active}"].append(window)
-                intervals[f"pn{other}"].append(window)
-            else:
-                intervals[f"ph{active}"].append((begin, begin + half - nonoverlap))
-    return intervals
-
-
-def gaps(topology, times, edge_delay, nonoverlap):
-    """Intervals between transfers: no switch may pass charge in them."""
-    half = times.half
-    found = []
-    for start, stop in times.runs():
-        count = round((stop - start) / half)
-        for slot in range(1, count):
-            boundary = start + slot * half
-            if topology == "four_phase":
-                found.append((boundary - edge_delay, boundary + edge_delay))
-            else:
-                found.append((boundary - nonoverlap, boundary))
-    return found
-
-
-def edges(intervals):
-    """Every scheduled driver output edge as (time, label), in time order."""
-    found = []
-    for name, spans in intervals.items():
-        away = "fall" if name in IDLE_HIGH else "rise"
-        back = "rise" if name in IDLE_HIGH else "fall"
-        for count, (begin, end) in enumerate(spans, 1):
-            found.append((begin, f"{name.upper()} {away} {count}"))
-            found.append((end, f"{name.upper()} {back} {count}"))
-    return sorted(found)
-
-
-def edge_before(schedule, time):
-    label = "before the first edge"
-    for edge_time, name in schedule:
-        if edge_time > time:
-            break
-        label = name
-    return label
-
-
-def pwl(points):
-    pairs = " ".join(f"{time:.6e} {value:.6g}" for time, value in points)
-    return f"pwl({pairs})"
-
-
-def input_source(name, spans, vdd, inverted=True):
-    # an inverting driver's input idles opposite to its output
-    idle = 0.0 if name in IDLE_HIGH else vdd
-    if not inverted:
-        idle = vdd - idle
-    away = vdd - idle
-    points = [(0.0, idle)]
-    for begin, end in spans:
-        points += [(begin - INPUT_EDGE / 2, idle), (begin + INPUT_EDGE / 2, away),
-                   (end - INPUT_EDGE / 2, away), (end + INPUT_EDGE / 2, idle)]
-    prefix = "A" if inverted else "B"
-    return f"V{prefix}_{name} {prefix.lower()}_{name} 0 {pwl(points)}"
-
+# deck
 
 def control_sources(times, vdd):
     slope = vdd / times.soft_start
@@ -213,25 +122,6 @@ def control_sources(times, vdd):
             (times.unload, 1.0), (times.unload + CONTROL_EDGE, 0.0)]
     return [f"VDD vdd 0 {vdd:g}", f"VRUN run 0 {pwl(run)}", f"VVP vp 0 {pwl(vp)}",
             f"VLON lon 0 {pwl(load)}"]
-
-
-def driver_lines(name, supply, nmos, pmos, soft=False):
-    if not soft:
-        lines = [f"XDP_{name} {name} a_{name} {supply} {supply} sky130_fd_pr__pfet_01v8 "
-                 f"w={pmos:g} l=0.15",
-                 f"XDN_{name} {name} a_{name} 0 0 sky130_fd_pr__nfet_01v8 w={nmos:g} l=0.15"]
-        return [with_junctions(line) for line in lines]
-
-    # A driver on the soft-start rail needs pull-ups that conduct while the rail is low: a
-    # low-threshold PMOS and, for the lowest part of the ramp, a low-threshold NMOS follower on
-    # the true phase. Each is split in two fingers to stay inside the kit's model bins.
-    lines = [f"XDN_{name} {name} a_{name} 0 0 sky130_fd_pr__nfet_01v8 w={nmos:g} l=0.15"]
-    for finger in (1, 2):
-        lines.append(f"XDP{finger}_{name} {name} a_{name} {supply} {supply} "
-                     f"sky130_fd_pr__pfet_01v8_lvt w={pmos / 2:g} l=0.35")
-        lines.append(f"XDF{finger}_{name} {supply} b_{name} {name} 0 "
-                     f"sky130_fd_pr__nfet_01v8_lvt w={nmos / 2:g} l=0.15")
-    return [with_junctions(line) for line in lines]
 
 
 def circuit(point, intervals, times, vdd):
@@ -260,276 +150,7 @@ def circuit(point, intervals, times, vdd):
     return lines
 
 
-# devices of the flattened deck
-
-def junctions(devices):
-    """Forward-bias terms (kind, anode, cathode, node named), one for each distinct pair."""
-    found = {}
-    for device in devices:
-        if isinstance(device, Mos):
-            thick = "g5v0d10v5" in device.model
-            for diffusion in (device.drain, device.source):
-                if diffusion == device.body:
-                    continue
-                if "nfet" in device.model:
-                    kind = "n+ in substrate" if device.body == "0" else "n+ in p-well"
-                    term = (kind, device.body, diffusion, diffusion)
-                else:
-                    kind = "p+ in n-well" if thick else "p+ in LV n-well"
-                    term = (kind, diffusion, device.body, diffusion)
-                found[term[:3]] = term
-        elif device[0] == "diode":
-            anode, cathode = device[2], device[3]
-            kind = "substrate to deep n-well" if anode == "0" else "p-well to deep n-well"
-            found[(kind, anode, cathode)] = (kind, anode, cathode, cathode)
-    return list(found.values())
-
-
-def stress_pairs(devices):
-    """Node pairs across a 5 V gate oxide, across a 1.8 V gate oxide and across a MIM."""
-    thick, thin, mim = {}, {}, {}
-    for device in devices:
-        if isinstance(device, Mos):
-            oxide = thick if "g5v0d10v5" in device.model else thin
-            for other in (device.drain, device.source, device.body):
-                if other != device.gate:
-                    oxide[tuple(sorted((device.gate, other)))] = device.name
-        elif device[0] == "mim":
-            mim[(device[2], device[3])] = device[1]
-    return thick, thin, mim
-
-
-def nodes_of(devices):
-    found = set()
-    for device in devices:
-        if isinstance(device, Mos):
-            found.update((device.drain, device.gate, device.source, device.body))
-        else:
-            found.update(device[2:4])
-    found.discard("0")
-    return sorted(found)
-
-
-# waveforms
-
-def read_columns(path):
-    """Columns of a wrdata file by lower-case name; refuses a short, ragged or non-finite one."""
-    # A run holds about half a million samples of sixty nets, too many for the rows of
-    # kit.read_table, so the values go straight into columns of doubles.
-    path = Path(path)
-    with open(path) as handle:
-        names = handle.readline().split()
-        if not names:
-            raise ValueError(f"{path}: no data")
-        columns = [array("d") for _ in names]
-        for number, line in enumerate(handle, 2):
-            words = line.split()
-            if not words:
-                continue
-            if len(words) != len(names):
-                raise ValueError(f"{path}: line {number} does not match the {len(names)} columns")
-            try:
-                values = [float(word) for word in words]
-            except ValueError:
-                raise ValueError(f"{path}: line {number} is not numeric") from None
-            if not all(math.isfinite(value) for value in values):
-                raise ValueError(f"{path}: line {number} holds nan or inf")
-            for column, value in zip(columns, values):
-                column.append(value)
-    if len(columns[0]) < 2:
-        raise ValueError(f"{path}: fewer than two samples")
-    time = columns[0]
-    if any(later < earlier for earlier, later in zip(time, time[1:])):
-        raise ValueError(f"{path}: time runs backwards")
-    return {name.lower(): column for name, column in zip(names, columns)}
-
-
-class Waves:
-    def __init__(self, columns):
-        self.columns = columns
-        self.time = columns["time"]
-        self.zero = array("d", bytes(8 * len(self.time)))
-
-    def v(self, node):
-        if node == "0":
-            return self.zero
-        return self.columns[f"v({node})"]
-
-    def span(self, begin, end):
-        """Sample indices with begin <= t < end."""
-        time = self.time
-        low = bisect_left(time, begin)
-        high = bisect_left(time, end)
-        return range(low, high)
-
-    def mean(self, name, begin, end):
-        return self.integral(self.columns[name], begin, end) / (end - begin)
-
-    def integral(self, column, begin, end):
-        """Trapezoid integral of a column from begin to end, interpolated at both ends."""
-        time = self.time
-        if begin < time[0] - EPSILON or end > time[-1] + EPSILON or end <= begin:
-            raise ValueError(f"window {begin:.4g} to {end:.4g} s is outside the run")
-        total = 0.0
-        points = [(begin, _interpolate(time, column, begin))]
-        points += [(time[index], column[index]) for index in self.span(begin, end)
-                   if time[index] > begin]
-        points.append((end, _interpolate(time, column, end)))
-        for (t0, v0), (t1, v1) in zip(points, points[1:]):
-            total += 0.5 * (v0 + v1) * (t1 - t0)
-        return total
-
-
-def _interpolate(time, column, at):
-    index = bisect_left(time, at)
-    if index == 0:
-        return column[0]
-    if index >= len(time):
-        return column[-1]
-    t0, t1 = time[index - 1], time[index]
-    if t1 == t0:
-        return column[index]
-    return column[index - 1] + (column[index] - column[index - 1]) * (at - t0) / (t1 - t0)
-
-
 # figures
-
-def worst_forward(waves, terms, parts):
-    """Largest forward bias of each junction kind in each part: (value, node, time)."""
-    worst = {}
-    for kind, anode, cathode, node in terms:
-        difference = [a - c for a, c in zip(waves.v(anode), waves.v(cathode))]
-        for part, begin, end in parts:
-            indices = waves.span(begin, end)
-            if not indices:
-                raise ValueError(f"no samples in part {part}")
-            index = max(indices, key=difference.__getitem__)
-            value = difference[index]
-            key = (part, kind)
-            if key not in worst or value > worst[key][0]:
-                worst[key] = (value, node, waves.time[index])
-    return worst
-
-
-def largest_across(waves, pairs, parts):
-    """Largest magnitude across any pair in each part: (value, name, time)."""
-    worst = {}
-    for (first, second), name in pairs.items():
-        difference = [abs(a - b) for a, b in zip(waves.v(first), waves.v(second))]
-        for part, begin, end in parts:
-            indices = waves.span(begin, end)
-            if not indices:
-                raise ValueError(f"no samples in part {part}")
-            index = max(indices, key=difference.__getitem__)
-            if part not in worst or difference[index] > worst[part][0]:
-                worst[part] = (difference[index], name, waves.time[index])
-    return worst
-
-
-def gap_charge(waves, column, spans):
-    """Charge through a current column in each span."""
-    return [waves.integral(waves.columns[column], begin, end) for begin, end in spans]
-
-
-def first_reach(waves, node, level, begin, end):
-    """First time in [begin, end) at which a node reaches level, or None."""
-    column = waves.v(node)
-    for index in waves.span(begin, end):
-        if column[index] >= level:
-            return waves.time[index]
-    return None
-
-
-def edge_times(waves, node, spans, supply):
-    """Mean 10 to 90 % rise and fall time of a driver output at the ends of its intervals."""
-    column = waves.v(node)
-    rises, falls = [], []
-    for begin, end in spans:
-        for at in (begin, end):
-            low = _crossing(waves, column, 0.1 * supply, at)
-            high = _crossing(waves, column, 0.9 * supply, at)
-            if low is not None and high is not None:
-                (rises if high > low else falls).append(abs(high - low))
-    if not rises or not falls:
-        raise ValueError(f"no complete edge of {node}")
-    return sum(rises) / len(rises), sum(falls) / len(falls)
-
-
-def _crossing(waves, column, level, near, reach=3e-9):
-    indices = waves.span(near - reach, near + reach)
-    for index in indices:
-        if index == 0:
-            continue
-        before, after = column[index - 1], column[index]
-        if (before - level) * (after - level) <= 0 and before != after:
-            t0, t1 = waves.time[index - 1], waves.time[index]
-            return t0 + (level - before) * (t1 - t0) / (after - before)
-    return None
-
-
-def switch_windows(topology, intervals):
-    """Intervals in which each switch of a branch should conduct: {("p" or "n", branch): spans}."""
-    if topology == "four_phase":
-        return {("p", 1): intervals["pp1"], ("p", 2): intervals["pp2"],
-                ("n", 1): intervals["pn1"], ("n", 2): intervals["pn2"]}
-    return {("p", 1): intervals["ph1"], ("p", 2): intervals["ph2"],
-            ("n", 1): intervals["ph2"], ("n", 2): intervals["ph1"]}
-
-
-def switch_by_name(device):
-    """("n" or "p", branch) of the first finger of a pump switch of the schematic, else None."""
-    match = re.search(r"\.xm([np])([12])_1$", device.name)
-    return (match.group(1), int(match.group(2))) if match else None
-
-
-def least_drive(waves, devices, windows, within, settle=SETTLE_EDGE, switch=switch_by_name):
-    """Least gate drive of the pump switches while they should conduct: {kind: (value, name, time)}.
-
-    The drive of a PMOS is the higher of its drain and source less its gate, and of an NMOS its
-    gate less the lower of the two, so it holds whichever way the charge flows. switch tells
-    which devices are pump switches.
-    """
-    least = {}
-    for device in devices:
-        if not isinstance(device, Mos):
-            continue
-        found = switch(device)
-        if found is None:
-            continue
-        kind, branch = found
-        drain, gate, source = waves.v(device.drain), waves.v(device.gate), waves.v(device.source)
-        for begin, end in windows[(kind, branch)]:
-            if begin < within[0] or end > within[1]:
-                continue
-            for index in waves.span(begin + settle, end - settle):
-                if kind == "p":
-                    drive = max(drain[index], source[index]) - gate[index]
-                else:
-                    drive = gate[index] - min(drain[index], source[index])
-                if kind not in least or drive < least[kind][0]:
-                    least[kind] = (drive, device.name, waves.time[index])
-    for kind in ("p", "n"):
-        if kind not in least:
-            raise ValueError(f"no conducting window of the {kind}-channel switches")
-    return least
-
-
-def input_current(waves, begin, end):
-    """Mean current the ideal phase inputs give, as a CMOS pre-driver would draw it.
-
-    An ideal input takes back on the falling edge what it gave on the rising one, where a
-    pre-driver draws it from its supply, so only the charge it gives is counted.
-    """
-    total = 0.0
-    for column in waves.columns:
-        if column.startswith("i(va_") or column.startswith("i(vb_"):
-            given = array("d", (max(0.0, -value) for value in waves.columns[column]))
-            total += waves.integral(given, begin, end) / (end - begin)
-    return total
-
-
-SUPPLIES = ("vdd", "vvp", "vrun")
-
 
 def analyse(waves, devices, times, intervals, gap_spans, vdd, topology):
     parts = times.parts()
