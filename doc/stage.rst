@@ -149,6 +149,77 @@ of it.
 
 The stage as a whole, in series, is described in Pump core.
 
+Flying capacitors of several MIMs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The kit's MIM generator stops at 30 um a side, which is 1.818 pF. A larger
+flying capacitor is drawn as the fewest equal MIMs in parallel that each fit,
+and ``Stage.flying_mims`` gives their count and side. For example 3.6 pF is two
+MIMs of 29.85 um, 2.7 pF two of 25.83 um and 5.4 pF three of 29.85 um. Note
+that 1.82 pF already needs a 30.02 um square, so it is two MIMs of 21.18 um.
+The netlist repeats the instance once a MIM (CF1_1, CF1_2, and so on, never a
+multiplier) on the same nets, and the drawn capacitance of a flying capacitor
+is the sum over its MIMs. A point whose flying capacitor would need a MIM under
+2 um, or more than eight MIMs, is refused, because such a value is most likely
+in the wrong unit.
+
+The MIMs of one capacitor lie side by side along the row, from the channel
+outwards, with 1.5 um between their bottom plates. That keeps a capacitor
+1.7 um from the next bottom plate, over the 1.34 um of capm.11 and the 1.2 um
+of capm.2b_a. Every top plate has its own metal4 tab down to the capacitor's
+run along the bottom of the cell, which still drops in the channel, and every
+bottom plate its own metal3 riser to the phase rail. The inner MIMs, the
+channel and the device row move in from the cell edges by one MIM pitch for
+each further MIM, so the cell grows in x only. The rails, the substrate tie
+and the IO track run the full width as before. The gate capacitors keep to the
+cell edges, so their runs in the band grow longer. With one MIM a capacitor the
+layout script is the same, byte for byte, as before the split was added.
+
+We checked the two lower-clock candidates of the regulation study, which keep
+f C of the design point (``specs/candidates/four_phase_20mhz_3p6.toml`` and
+``four_phase_27mhz_2p7.toml``). Each was copied over
+``specs/pump5v_point.toml`` in a copy of the project, built with ``make install
+&& make``, and run through ``signoff run signoff/pump5v.toml --only
+drc,lvs,pex -j 4`` and ``aleps check-guard build/layout/pump5v_core.gds
+pump5v_core --point specs/pump5v_point.toml``.
+
+.. list-table:: Candidates with split flying capacitors, three stages
+   :header-rows: 1
+
+   * - point
+     - flying MIMs
+     - stage (um)
+     - pump5v_stage.area_um2
+     - pump5v_core.area_um2
+     - drc, lvs, pex
+     - guard ring
+   * - 40 MHz, 1.8 pF (design point)
+     - 1 of 29.85 um
+     - 71.42 x 56.34
+     - 4004.2
+     - 12961
+     - pass
+     - pass
+   * - 27 MHz, 2.7 pF
+     - 2 of 25.83 um
+     - 121.76 x 52.32
+     - 6337
+     - 20479
+     - pass, both cells
+     - pass
+   * - 20 MHz, 3.6 pF
+     - 2 of 29.85 um
+     - 137.84 x 56.34
+     - 7728
+     - 24835
+     - pass, both cells
+     - pass
+
+The guard ring holds 48 gates and 24 MIMs in both candidates. Their extracted
+cores and headers are kept in ``build/study/extracted/four_phase_20mhz_3p6/``
+and ``four_phase_27mhz_2p7/``. The core bench and the spec rows were not run on
+either candidate.
+
 Switch thresholds
 -----------------
 

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from aleps.cli import main
-from aleps.design import DesignError, Stage, load_point, mim_side_um
+from aleps.design import DesignError, Stage, load_point, mim_side_um, mim_split
 from aleps.netlist import (FOUR_PHASE_PORTS, MIM, NFET, NFET_LV, NFET_LVT, PFET, PFET_LV,
                            PFET_LVT, STAGE_PORTS, core_netlist, core_ports, core_subckt,
                            header_netlist, header_subckt, stage_netlist, stage_ports,
@@ -34,6 +34,7 @@ def test_load_pump5v_point():
     assert point.frequency == 40e6
     assert point.stage.topology == "four_phase"
     assert point.stage.mim_cap == pytest.approx(point.stage.flying_cap, rel=0.01)
+    assert point.stage.flying_mims == (1, 29.85)
 
 
 def test_missing_key(tmp_path):
@@ -81,9 +82,20 @@ def test_fractional_fingers(tmp_path):
 
 
 def test_flying_cap_over_one_mim(tmp_path):
-    # 2 pF needs a 31.5 um square, past the 30 um of one device.
+    # 2 pF needs a 31.5 um square, past the 30 um of one device, so it is two MIMs of 1 pF
     path = write_point(tmp_path, "flying_cap = 1.5e-12", "flying_cap = 2e-12")
-    with pytest.raises(DesignError, match="outside the 2.0..30.0 um range"):
+    assert load_point(path).stage.flying_mims == (2, 22.21)
+
+
+def test_flying_cap_under_one_mim(tmp_path):
+    path = write_point(tmp_path, "flying_cap = 1.5e-12", "flying_cap = 7e-15")
+    with pytest.raises(DesignError, match="needs a 1.72 um MIM, outside the 2.0..30.0 um range"):
+        load_point(path)
+
+
+def test_flying_cap_garbled(tmp_path):
+    path = write_point(tmp_path, "flying_cap = 1.5e-12", 'flying_cap = "3.6p"')
+    with pytest.raises(DesignError, match="flying_cap must be a number"):
         load_point(path)
 
 
@@ -302,6 +314,78 @@ def test_gate_cap_inside_mim_range(kind, side):
 def test_gate_cap_outside_mim_range(kind, side):
     with pytest.raises(DesignError, match=f"needs a {side:.2f} um MIM, outside"):
         four_phase_stage(**{f"gate_cap_{kind}": square_mim(side)})
+
+
+# flying capacitors of several MIMs
+
+@pytest.mark.parametrize("cap, count, side", [
+    (1.8e-12, 1, 29.85),
+    (square_mim(30.0), 1, 30.0),        # 1.818 pF, the reach of one MIM
+    (1.82e-12, 2, 21.18),               # a 30.02 um square, so already two
+    (square_mim(30.01), 2, 21.18),
+    (3.6e-12, 2, 29.85),
+    (2.7e-12, 2, 25.83),
+    (5.4e-12, 3, 29.85),
+    (8 * square_mim(30.0), 8, 30.0),
+])
+def test_flying_split(cap, count, side):
+    stage = four_phase_stage(flying_cap=cap)
+    assert stage.flying_mims == (count, side)
+    assert stage.mim_side_um == side
+    assert stage.mim_cap == pytest.approx(count * square_mim(side))
+    assert stage.mim_cap == pytest.approx(cap, rel=0.002)
+
+
+def test_flying_split_is_the_fewest():
+    for cap in (1.0e-12, 1.9e-12, 3.7e-12, 5.5e-12, 9e-12):
+        count, side = mim_split(cap)
+        assert side <= 30.0
+        assert count == 1 or mim_split(cap / (count - 1))[0] > 1
+
+
+def test_flying_split_too_many():
+    with pytest.raises(DesignError, match="needs 9 MIMs of up to 30.0 um, more than the 8"):
+        four_phase_stage(flying_cap=8 * square_mim(30.01))
+
+
+def test_flying_split_wrong_unit():
+    # 3.6 F for 3.6 pF fails at once instead of asking for about 2e12 devices
+    with pytest.raises(DesignError, match="more than the 8 a flying capacitor may have"):
+        four_phase_stage(flying_cap=3.6)
+
+
+def test_flying_cap_under_minimum():
+    with pytest.raises(DesignError, match="needs a 1.99 um MIM, outside"):
+        four_phase_stage(flying_cap=square_mim(1.99))
+
+
+def test_flying_cap_at_minimum():
+    assert four_phase_stage(flying_cap=square_mim(2.0)).flying_mims == (1, 2.0)
+
+
+def test_split_flying_instances():
+    stage = four_phase_stage(flying_cap=3.6e-12)
+    lines = stage_subckt(stage).splitlines()
+    flying = [line for line in lines if line.startswith("XCF")]
+    assert flying == [f"XCF1_1 X1 PH1 {MIM} w=29.85 l=29.85",
+                      f"XCF1_2 X1 PH1 {MIM} w=29.85 l=29.85",
+                      f"XCF2_1 X2 PH2 {MIM} w=29.85 l=29.85",
+                      f"XCF2_2 X2 PH2 {MIM} w=29.85 l=29.85"]
+    assert not any(" m=" in line for line in lines)
+
+
+def test_split_flying_instances_cross_coupled(tmp_path):
+    path = write_point(tmp_path, "flying_cap = 1.5e-12", "flying_cap = 5.4e-12")
+    text = stage_subckt(load_point(path).stage)
+    names = [line[0] for line in instances(text, "XCF")]
+    assert names == ["XCF1_1", "XCF1_2", "XCF1_3", "XCF2_1", "XCF2_2", "XCF2_3"]
+    assert " m=" not in text
+
+
+def test_one_flying_instance_at_the_design_point():
+    lines = stage_subckt(load_point(POINT).stage).splitlines()
+    assert [line for line in lines if line.startswith("XCF")] == [
+        f"XCF1 X1 PH1 {MIM} w=29.85 l=29.85", f"XCF2 X2 PH2 {MIM} w=29.85 l=29.85"]
 
 
 # four-phase netlist

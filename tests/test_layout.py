@@ -1,3 +1,4 @@
+import hashlib
 import re
 from dataclasses import replace
 from pathlib import Path
@@ -7,11 +8,13 @@ import pytest
 from aleps.design import load_point
 import klayout.db as db
 
-from aleps.layout.core import RING_GAP, RING_WIDTH, core_script, guard_ring
-from aleps.layout.stage import VSS_RAIL, plan_stage, stage_script, well_junctions
+from aleps.layout.core import RING_GAP, RING_WIDTH, core_script, guard_ring, write_core_script
+from aleps.layout.stage import (EDGE, MIM_GAP, MIM_WIDE, VSS_RAIL, plan_stage, stage_script,
+                                well_junctions, write_stage_script)
 from aleps.netlist import core_ports
 
 POINT = Path(__file__).parent / "cases" / "layout_point.toml"
+CANDIDATES = Path(__file__).parents[1] / "specs" / "candidates"
 CROSS_COUPLED = Path(__file__).parent / "cases" / "cross_coupled_point.toml"
 RAILS = ("PH1", "PH2", "PN1", "PN2", "PP1", "PP2")
 
@@ -95,7 +98,7 @@ def test_one_generator_call_per_device(point):
 def test_flying_capacitors_lie_over_the_devices(point):
     plan = plan_stage(point.stage)
     side = point.stage.mim_side_um
-    (left, bottom), (right, _) = plan.flying
+    ((left, bottom),), ((right, _),) = plan.flying
     for fet in plan.pocket + plan.well:
         assert left <= fet.x and fet.right <= right + side + 1.86, fet.name
         assert bottom <= fet.y and fet.y + fet.size[1] <= bottom + side + 0.4, fet.name
@@ -153,6 +156,119 @@ def test_script_stops_magic_on_error(point):
     text = stage_script(point.stage)[0].text()
     assert text.startswith("if {[catch {")
     assert "exit 1" in text
+
+
+# flying capacitors of several MIMs
+
+# sha256 of the Tcl that the writer gave for this point before a flying capacitor could be
+# split, which a one-MIM point must still give byte for byte
+ONE_MIM_STAGE_TCL = "eb99574940c8a5b4b8bff419bcbab868d26e08f2c1e8ab7489a7203295911f3f"
+ONE_MIM_CORE_TCL = "f7523dbd86531e28510e5655dac6588cb340167d1cf335a3e937a68044c93b0c"
+
+
+def _digest(path):
+    return hashlib.sha256(path.read_bytes()).hexdigest()
+
+
+def test_one_mim_script_unchanged(point, tmp_path):
+    assert point.stage.flying_mims[0] == 1
+    assert _digest(write_stage_script(point.stage, tmp_path)) == ONE_MIM_STAGE_TCL
+    assert _digest(write_core_script(point, tmp_path)) == ONE_MIM_CORE_TCL
+
+
+@pytest.fixture
+def split(point):
+    return replace(point, stage=_stage(point, flying_cap=3.6e-12))
+
+
+def _calls(script, prefix):
+    found = {}
+    for line, after in zip(script.lines, script.lines[1:]):
+        match = re.match(r"box (\S+)um (\S+)um ", line)
+        if match and after.startswith(f"magic::gencell sky130::{prefix}"):
+            found[after.split()[2]] = tuple(float(value) for value in match.groups())
+    return found
+
+
+def test_two_mims_a_flying_capacitor(split):
+    script, _ = stage_script(split.stage)
+    flying = _calls(script, "sky130_fd_pr__cap_mim_m3_1")
+    assert sorted(name for name in flying if name.startswith("CF")) == [
+        "CF1_1", "CF1_2", "CF2_1", "CF2_2"]
+    assert {name for name in flying if not name.startswith("CF")} == {"CN1", "CN2", "CP1", "CP2"}
+
+    # side by side along the row, outwards from the channel, one MIM_GAP apart
+    pitch = 29.85 + MIM_WIDE + MIM_GAP
+    assert flying["CF1_2"][0] == pytest.approx(flying["CF1_1"][0] - pitch)
+    assert flying["CF2_2"][0] == pytest.approx(flying["CF2_1"][0] + pitch)
+    assert len({corner[1] for name, corner in flying.items() if name.startswith("CF")}) == 1
+    assert flying["CF2_1"][0] - flying["CF1_1"][0] == pytest.approx(29.85 + MIM_WIDE + 6.6)
+
+
+def test_split_cell_wider_by_one_mim_pitch_a_branch(point, split):
+    one, two = plan_stage(point.stage), plan_stage(split.stage)
+    assert two.width - one.width == pytest.approx(2 * (29.85 + MIM_WIDE + MIM_GAP))
+    assert two.height == one.height
+    # the device row moves with the channel
+    shift = two.columns["X1"] - one.columns["X1"]
+    assert shift == pytest.approx(29.85 + MIM_WIDE + MIM_GAP)
+    assert two.dnw.x0 - one.dnw.x0 == pytest.approx(shift)
+
+
+def test_split_rails_and_io_cross_the_cell(split):
+    script, outline = stage_script(split.stage)
+    labels = _labels(script)
+    full = [box for box in _painted(script, "metal2")
+            if box[0] == 0 and box[2] == pytest.approx(outline.x1)]
+    for name in RAILS:
+        assert (0, labels[name][1], outline.x1, labels[name][3]) in full, name
+    assert (0, labels["VSS"][1], outline.x1, labels["VSS"][3]) in _painted(script, "metal1")
+    assert labels["IN"][0] == 0 and labels["OUT"][2] == pytest.approx(outline.x1)
+    assert labels["IN"][1] == labels["OUT"][1]
+
+
+def test_split_plates_wired_in_parallel(split):
+    plan = plan_stage(split.stage)
+    script, _ = stage_script(split.stage)
+    side = split.stage.mim_side_um
+    metal3, metal4 = _painted(script, "metal3"), _painted(script, "metal4")
+    for branch, corners in enumerate(plan.flying, 1):
+        rail = plan.rails[f"PH{branch}"]
+        run = [box for box in metal4 if box[1] == plan.low_wire - 0.3 and box[3] == plan.low_wire + 0.3]
+        column = plan.columns[f"X{branch}"]
+        for x0, y0 in corners:
+            # a riser from the bottom plate to the phase rail and a tab from the top plate to the run
+            riser = pytest.approx((x0 + 8.0, y0 + side, x0 + side - 8.0, rail.y1))
+            assert any(box == riser for box in metal3)
+            tab = x0 + side - 0.7 if branch == 1 else x0 + 0.8
+            assert any(box[0] <= tab - 0.3 and box[2] >= tab + 0.3 and box[3] > y0 for box in metal4)
+            assert any(box[0] <= min(tab, column) - 0.3 and box[2] >= max(tab, column) + 0.3
+                       for box in run)
+
+
+def test_split_gate_row_spreads_to_the_edges(split):
+    plan = plan_stage(split.stage)
+    assert plan.gate_mims["CN1"][0] == EDGE
+    assert plan.gate_mims["CP1"][0] + 13.99 + MIM_WIDE == pytest.approx(plan.width - EDGE)
+
+
+def test_split_devices_under_the_inner_mims(split):
+    plan = plan_stage(split.stage)
+    side = split.stage.mim_side_um
+    (left, bottom), (right, _) = plan.flying[0][0], plan.flying[1][0]
+    for fet in plan.pocket + plan.well:
+        assert left <= fet.x and fet.right <= right + side + MIM_WIDE, fet.name
+
+
+@pytest.mark.parametrize("name, width", [("four_phase_20mhz_3p6", 137.84),
+                                         ("four_phase_27mhz_2p7", 121.76)])
+def test_candidates_drawn(name, width):
+    point = load_point(CANDIDATES / f"{name}.toml")
+    assert point.stage.flying_mims[0] == 2
+    script, outline = stage_script(point.stage)
+    assert outline.x1 == pytest.approx(width)
+    _, core = core_script(point)
+    assert core.x1 == pytest.approx(point.stages * width)
 
 
 # core

@@ -11,6 +11,9 @@ MIM_EDGE_UM = 0.15
 MIM_MIN_UM = 2.0
 MIM_MAX_UM = 30.0
 GRID_UM = 0.01
+# A flying capacitor is drawn as at most this many MIMs in parallel; a point past it is most
+# likely a capacitance in the wrong unit, which would otherwise ask for millions of devices.
+FLYING_PIECES_MAX = 8
 
 # fields each stage topology needs beyond the switches and the flying capacitor
 TOPOLOGY_FIELDS = {
@@ -35,10 +38,14 @@ def _number(owner, name, value):
         raise DesignError(f"{owner} {name} must be positive and finite, got {value!r}")
 
 
+def _grid_side(cap):
+    side = math.sqrt(cap / MIM_CAP_PER_UM2) - MIM_EDGE_UM
+    return round(side / GRID_UM) * GRID_UM
+
+
 def mim_side_um(cap):
     """Side of the square MIM that gives cap, on the 0.01 um grid."""
-    side = math.sqrt(cap / MIM_CAP_PER_UM2) - MIM_EDGE_UM
-    side = round(side / GRID_UM) * GRID_UM
+    side = _grid_side(cap)
     if not MIM_MIN_UM <= side <= MIM_MAX_UM:
         raise DesignError(
             f"capacitance {cap:.3g} F needs a {side:.2f} um MIM, "
@@ -48,6 +55,18 @@ def mim_side_um(cap):
 
 def mim_cap(side):
     return MIM_CAP_PER_UM2 * (side + MIM_EDGE_UM) ** 2
+
+
+def mim_split(cap):
+    """Fewest equal square MIMs in parallel that give cap: their count and the side of each."""
+    count = max(1, math.ceil(cap / mim_cap(MIM_MAX_UM)) - 1)
+    while _grid_side(cap / count) > MIM_MAX_UM:
+        count += 1
+    if count > FLYING_PIECES_MAX:
+        raise DesignError(
+            f"capacitance {cap:.3g} F needs {count} MIMs of up to {MIM_MAX_UM} um, "
+            f"more than the {FLYING_PIECES_MAX} a flying capacitor may have")
+    return count, mim_side_um(cap / count)
 
 
 @dataclass(frozen=True)
@@ -88,7 +107,7 @@ class Stage:
                 raise DesignError(f"stage {name} must be a whole number")
         if (self.selector_width is None) != (self.selector_length is None):
             raise DesignError("stage selectors need both selector_width and selector_length")
-        self.mim_side_um
+        self.flying_mims
         if self.topology == "four_phase":
             self.gate_mim_side_um("n")
             self.gate_mim_side_um("p")
@@ -98,14 +117,20 @@ class Stage:
         return self.selector_width is not None
 
     @property
+    def flying_mims(self):
+        """Count of the equal MIMs in parallel that make one flying capacitor, and their side."""
+        return mim_split(self.flying_cap)
+
+    @property
     def mim_side_um(self):
-        """Side of the square flying MIM."""
-        return mim_side_um(self.flying_cap)
+        """Side of each square flying MIM."""
+        return self.flying_mims[1]
 
     @property
     def mim_cap(self):
-        """Capacitance of the drawn flying MIM."""
-        return mim_cap(self.mim_side_um)
+        """Drawn capacitance of one flying capacitor, all its MIMs together."""
+        count, side = self.flying_mims
+        return count * mim_cap(side)
 
     def gate_mim_side_um(self, kind):
         """Side of the square MIM that drives an NMOS (n) or PMOS (p) switch gate."""

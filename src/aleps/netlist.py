@@ -37,6 +37,23 @@ def _mim(name, top, bottom, side):
     return f"X{name} {top} {bottom} {MIM} w={side:g} l={side:g}"
 
 
+def flying_names(stage, branch):
+    """Instance names of the MIMs of flying capacitor CF1 or CF2, from the channel out."""
+    count = stage.flying_mims[0]
+    if count == 1:
+        return [f"CF{branch}"]
+    return [f"CF{branch}_{index}" for index in range(1, count + 1)]
+
+
+def _flying(stage):
+    # One instance a MIM, as the layout extracts
+    lines = ["* flying capacitors, top plate on the pump node"]
+    for branch in (1, 2):
+        for name in flying_names(stage, branch):
+            lines.append(_mim(name, f"X{branch}", f"PH{branch}", stage.mim_side_um))
+    return lines
+
+
 def _selectors(stage, pwell, nwell):
     sw, sl = stage.selector_width, stage.selector_length
     lines = ["* bulk selection: p-well to the lower, n-well to the higher pump node"]
@@ -61,9 +78,7 @@ def _cross_coupled(stage):
 
     lines += _selectors(stage, "PW", "NW")
 
-    lines.append("* flying capacitors, top plate on the pump node")
-    lines.append(_mim("CF1", "X1", "PH1", stage.mim_side_um))
-    lines.append(_mim("CF2", "X2", "PH2", stage.mim_side_um))
+    lines += _flying(stage)
     return lines
 
 
@@ -90,9 +105,7 @@ def _four_phase(stage):
     if stage.has_selectors:
         lines += _selectors(stage, pwell, nwell)
 
-    lines.append("* flying capacitors, top plate on the pump node")
-    lines.append(_mim("CF1", "X1", "PH1", stage.mim_side_um))
-    lines.append(_mim("CF2", "X2", "PH2", stage.mim_side_um))
+    lines += _flying(stage)
 
     lines.append("* gate capacitors, top plate on the gate node")
     lines.append(_mim("CN1", "GN1", "PN1", stage.gate_mim_side_um("n")))

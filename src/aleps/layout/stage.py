@@ -4,6 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from aleps.layout.magic import Rect, Script, snap
+from aleps.netlist import flying_names
 
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
@@ -41,7 +42,7 @@ EDGE = 0.7              # capacitor bottom plate to the cell edge
 CHANNEL = 6.6           # between the flying capacitors, for the top-plate drops
 COLUMN = 1.0            # pitch of the drops in the channel
 WIRE = 0.6              # metal4 drops and tabs
-MIM_GAP = 1.5           # between gate capacitors
+MIM_GAP = 1.5           # between gate capacitors, and between the MIMs of one flying capacitor
 ISLAND = 0.5            # metal3 under a stacked via2 and via3, over the minimum area
 VSS_RAIL = (0.1, 0.6)   # metal1 along the bottom, over the substrate tie
 
@@ -129,7 +130,7 @@ class Plan:
     dnw: Rect
     pocket_area: Rect
     row: tuple          # left and right end of the X and gate tracks
-    flying: tuple       # lower-left corners of CF1 and CF2
+    flying: tuple       # lower-left corners of the MIMs of CF1 and of CF2, from the channel out
     gate_mims: dict     # name: lower-left corner
     columns: dict       # drop name: x
     low_wire: float     # y of the metal4 run of the flying top plates
@@ -153,12 +154,15 @@ def _check(stage):
 def plan_stage(stage):
     _check(stage)
     pocket, well = stage_devices(stage)
-    side = stage.mim_side_um
+    pieces, side = stage.flying_mims
     side_n, side_p = stage.gate_mim_side_um("n"), stage.gate_mim_side_um("p")
     cf_width, cf_height = side + MIM_WIDE, side + MIM_HIGH
 
-    width = snap(2 * EDGE + 2 * cf_width + CHANNEL)
-    centre = snap(EDGE + cf_width + CHANNEL / 2)
+    # Further MIMs of a flying capacitor go outwards along the row, so the inner ones, the
+    # channel and the device row move in by this much from the cell edges
+    inner = EDGE + (pieces - 1) * (cf_width + MIM_GAP)
+    width = snap(2 * inner + 2 * cf_width + CHANNEL)
+    centre = snap(inner + cf_width + CHANNEL / 2)
     columns = {"GN1": centre - 1.5 * COLUMN, "GN2": centre - 0.5 * COLUMN,
                "GP2": centre + 0.5 * COLUMN, "GP1": centre + 1.5 * COLUMN}
     columns["X1"], columns["X2"] = columns["GN1"], columns["GP1"]
@@ -205,7 +209,10 @@ def plan_stage(stage):
 
     # Flying capacitors over the row, gate capacitors above them, phase rails between and on top
     cf_bottom = 1.4
-    flying = ((EDGE, cf_bottom), (EDGE + cf_width + CHANNEL, cf_bottom))
+    pitch = cf_width + MIM_GAP
+    flying = (tuple((inner - index * pitch, cf_bottom) for index in range(pieces)),
+              tuple((inner + cf_width + CHANNEL + index * pitch, cf_bottom)
+                    for index in range(pieces)))
     cf_top = cf_bottom + cf_height
     rails = {}
     y = cf_top + RAIL_GAP
@@ -216,6 +223,7 @@ def plan_stage(stage):
     # the gate capacitors keep capm.11's 1.34 um from the flying plates' risers
     gate_bottom = snap(y - RAIL_GAP + 1.4)
     gn_width, gp_width = side_n + MIM_WIDE, side_p + MIM_WIDE
+    # the gate row keeps to the cell edges, so it spreads out when the flying capacitors grow
     right = width - EDGE
     gate_mims = {
         "CN1": (EDGE, gate_bottom),
@@ -332,23 +340,28 @@ def stage_script(stage, cell="pump5v_stage"):
     for tap in (plan.pw_tap,) + plan.nw_taps:
         script.via("via1", tap.xc, tracks["IO"])
 
-    # Flying capacitors: top plate down a metal4 tab to the bottom run and a drop in the channel
+    # Flying capacitors: each top plate down a metal4 tab to the bottom run, which drops in the
+    # channel; the MIMs of one capacitor share the run
     side = stage.mim_side_um
-    for index, (x0, y0) in enumerate(plan.flying, 1):
-        name, node, phase = f"CF{index}", f"X{index}", plan.rails[f"PH{index}"]
-        script.device(MIM, name, x0, y0, w=f"{side:g}", l=f"{side:g}")
-        near = x0 + side - 0.7 if index == 1 else x0 + 0.8
-        script.paint("metal4", Rect(near - WIRE / 2, plan.low_wire - WIRE / 2,
-                                    near + WIRE / 2, y0 + MIM_TOP_INSET + 1.0))
+    for index, corners in enumerate(plan.flying, 1):
+        node, phase = f"X{index}", plan.rails[f"PH{index}"]
+        tabs = []
+        for name, (x0, y0) in zip(flying_names(stage, index), corners):
+            script.device(MIM, name, x0, y0, w=f"{side:g}", l=f"{side:g}")
+            near = x0 + side - 0.7 if index == 1 else x0 + 0.8
+            script.paint("metal4", Rect(near - WIRE / 2, plan.low_wire - WIRE / 2,
+                                        near + WIRE / 2, y0 + MIM_TOP_INSET + 1.0))
+            tabs.append(near)
         column = columns[node]
-        script.paint("metal4", Rect(min(near, column) - WIRE / 2, plan.low_wire - WIRE / 2,
-                                    max(near, column) + WIRE / 2, plan.low_wire + WIRE / 2))
+        script.paint("metal4", Rect(min(tabs + [column]) - WIRE / 2, plan.low_wire - WIRE / 2,
+                                    max(tabs + [column]) + WIRE / 2, plan.low_wire + WIRE / 2))
         _drop(script, column, plan.low_wire, tracks[node] + 0.25, tracks[node])
 
-        # bottom plate up to its phase rail
-        riser = Rect(x0 + 8.0, y0 + side, x0 + side - 8.0, phase.y1)
-        script.paint("metal3", riser)
-        script.via("via2", riser.xc, phase.yc, riser.x1 - riser.x0 - 0.2, RAIL - 0.2)
+        # bottom plates up to their phase rail
+        for x0, y0 in corners:
+            riser = Rect(x0 + 8.0, y0 + side, x0 + side - 8.0, phase.y1)
+            script.paint("metal3", riser)
+            script.via("via2", riser.xc, phase.yc, riser.x1 - riser.x0 - 0.2, RAIL - 0.2)
 
     # Gate capacitors: top plate down a tab to its run in the band, then a drop in the channel
     runs = {"GN1": "low", "GN2": "high", "GP1": "low", "GP2": "high"}
