@@ -321,6 +321,14 @@ def test_least_over(values):
         measure.least_over(waves(TIME, vout=values), "vout", 3.5, 3.9)
 
 
+@pytest.mark.parametrize("figure", ["window_figures", "least_over"])
+def test_window_without_samples_names_both_ends(figure):
+    table = waves([value * 1e-6 for value in TIME], vout=[5.0] * 5)
+    with pytest.raises(ValueError) as error:
+        getattr(measure, figure)(table, "vout", 3.5e-6, 3.9e-6)
+    assert str(error.value) == "no samples of vout from 3.500 us to 3.900 us"
+
+
 @pytest.mark.parametrize("values", [[3e-14, -1e-15, 2e-14], [2e-14, -1e-15, 3e-14]])
 def test_mean_and_least(values):
     mean, least = measure.mean_and_least(values)

@@ -1,3 +1,5 @@
+import gzip
+
 import klayout.db as db
 import pytest
 
@@ -117,6 +119,32 @@ def test_ring_broken_twice_reports_both_gaps(tmp_path):
     assert result.gaps == [pytest.approx((1.0, -0.3, 1.005, 0.0)), pytest.approx((2.0, 3.0, 2.5, 3.3))]
 
 
+def _broken_ring(tmp_path, side, bar, bar_end):
+    # top, left and right sides in one piece over x 0 to 4, and a bottom bar apart from it
+    pieces = [(0.0, 3.5 - side, 4.0, 3.5), (0.0, 0.0, side, 3.5 - side),
+              (4.0 - side, 0.0, 4.0, 3.5 - side), (bar_end, -bar, 4.0 - bar_end, 0.0)]
+    return _gds(tmp_path, extra=[(layer, box) for box in pieces for layer in (TAP, PSDM)])
+
+
+@pytest.mark.parametrize("side, bar, bar_end", [(0.5, 0.3, 0.6), (0.3, 0.5, 0.4)],
+                         ids=["narrow bar", "narrow sides"])
+def test_gaps_of_a_ring_in_pieces_of_unequal_width(tmp_path, side, bar, bar_end):
+    result = check(_broken_ring(tmp_path, side, bar, bar_end), "top")
+    assert result.failures == ["no closed p+ substrate tap ring around top"]
+    assert result.gaps == [pytest.approx((0.0, -bar, bar_end, 0.0)),
+                           pytest.approx((4.0 - bar_end, -bar, 4.0, 0.0))]
+
+
+@pytest.mark.xfail(strict=True, reason="pieces that meet only at a corner merge into one polygon "
+                                       "with a hole, so the check reads them as a closed ring "
+                                       "0 um wide and reports no gap")
+def test_gaps_of_a_bar_that_meets_the_sides_at_its_corners(tmp_path):
+    result = check(_broken_ring(tmp_path, 0.5, 0.3, 0.5), "top")
+    assert _failed(result, "no closed p+ substrate tap ring around top")
+    assert result.gaps == [pytest.approx((0.0, -0.3, 0.5, 0.0)),
+                           pytest.approx((3.5, -0.3, 4.0, 0.0))]
+
+
 def test_tap_strip_beside_the_devices_is_no_ring(tmp_path):
     strip = (0.2, -0.9, 3.8, -0.6)
     result = check(_gds(tmp_path, extra=[(TAP, strip), (PSDM, strip)]), "top")
@@ -202,6 +230,50 @@ def test_unreadable_file(tmp_path, capsys, content, reason):
         check(path, "top")
     assert main([str(path), "top"]) == 2
     assert capsys.readouterr().out.startswith(f"guard ring: FAIL: cannot read {path}: {reason}")
+
+
+@pytest.mark.parametrize("ring, code", [({}, 0), ({"gap": (1.0, 1.005)}, 1)],
+                         ids=["closed ring", "open ring"])
+def test_gzipped_file_gives_the_verdict_of_the_plain_one(tmp_path, capsys, ring, code):
+    path = _gds(tmp_path, ring)
+    packed = tmp_path / "ring.gds.gz"
+    packed.write_bytes(gzip.compress(path.read_bytes(), mtime=0))
+    plain, unpacked = check(path, "top"), check(packed, "top")
+    assert (unpacked.rings, unpacked.gaps, unpacked.failures) == (plain.rings, plain.gaps,
+                                                                  plain.failures)
+
+    assert main([str(path), "top"]) == code
+    plain_lines = capsys.readouterr().out.splitlines()
+    assert main([str(packed), "top"]) == code
+    assert capsys.readouterr().out.splitlines()[1:] == plain_lines[1:]
+
+
+def _bad_block(packed):
+    # block type 3 is reserved in deflate
+    return packed[:10] + bytes([packed[10] | 0x06]) + packed[11:]
+
+
+@pytest.mark.parametrize("garble", [
+    lambda packed: packed[:2] + b"top VSS\n",
+    lambda packed: packed[:len(packed) // 2],
+    lambda packed: gzip.compress(b"top VSS\n"),
+    lambda packed: gzip.compress(b""),
+    pytest.param(_bad_block, marks=pytest.mark.xfail(
+        strict=True, reason="zlib.error from a corrupt deflate block is not caught, so the "
+                            "check ends in a traceback instead of cannot read")),
+    pytest.param(lambda packed: packed[:-8], marks=pytest.mark.xfail(
+        strict=True, reason="KLayout reads a stream cut before its CRC and length, and the "
+                            "check passes it")),
+], ids=["no stream", "cut in the middle", "text inside", "nothing inside", "corrupt block",
+        "cut before the trailer"])
+def test_garbled_gzipped_file_fails(tmp_path, capsys, garble):
+    packed = gzip.compress(_gds(tmp_path, {}).read_bytes(), mtime=0)
+    path = tmp_path / "ring.gds.gz"
+    path.write_bytes(garble(packed))
+    with pytest.raises(GuardError, match="cannot read"):
+        check(path, "top")
+    assert main([str(path), "top"]) == 2
+    assert capsys.readouterr().out.startswith(f"guard ring: FAIL: cannot read {path}: ")
 
 
 def test_unknown_cell_names_the_cells(tmp_path, capsys):
