@@ -20,6 +20,9 @@ POINT = regulation.candidate_point(regulation.CANDIDATES["amplitude_40mhz"])
 EDGE_DELAY = POINT.drive.edge_delay
 TT = regulation.corner_by_name("tt")
 SS = regulation.corner_by_name("ss_low_cold")
+FIRST = "amplitude_40mhz_first_control"
+# a pwl time is written to seven digits, 10 ps below 100 us
+RESOLUTION = 1e-11
 
 
 def candidate(**changes):
@@ -134,15 +137,42 @@ def test_candidate_overvoltage_between_the_target_and_5v5(overvoltage, fails):
         assert candidate(overvoltage=overvoltage).overvoltage == overvoltage
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: Candidate takes a rail, tank or driver "
-                                       "scale that is not a positive finite number")
 @pytest.mark.parametrize("changes", [{"scheme": "skip", "rail": math.nan},
                                      {"scheme": "skip", "rail": -1.55},
-                                     {"tank": -40e-12}, {"driver_scale": 0.0}],
-                         ids=["nan rail", "negative rail", "negative tank", "no drivers"])
+                                     {"scheme": "skip", "rail": 0.0},
+                                     {"tank": -40e-12}, {"tank": math.inf},
+                                     {"driver_scale": 0.0}, {"driver_scale": math.nan},
+                                     {"integrator": 0.0}, {"integrator": -2.5e5},
+                                     {"integrator": math.nan}, {"integrator": math.inf},
+                                     {"proportional": -1e-12}, {"proportional": math.nan},
+                                     {"proportional": math.inf}],
+                         ids=["nan rail", "negative rail", "no rail", "negative tank",
+                              "infinite tank", "no drivers", "nan drivers", "no integrator",
+                              "negative integrator", "nan integrator", "infinite integrator",
+                              "negative proportional", "nan proportional",
+                              "infinite proportional"])
 def test_candidate_refuses_a_garbled_size(changes):
     with pytest.raises(ValueError):
         candidate(**changes)
+
+
+@pytest.mark.parametrize("changes", [{"proportional": 0.0}, {"proportional": 1e-12},
+                                     {"integrator": 1e-12}, {"tank": 1e-18}])
+def test_candidate_takes_a_size_just_inside_its_limit(changes):
+    entry = candidate(**changes)
+    assert all(getattr(entry, name) == size for name, size in changes.items())
+
+
+def test_first_control_keeps_the_old_loop():
+    first = regulation.CANDIDATES[FIRST]
+    assert (first.integrator, first.proportional) == (1.3e5, 0.0)
+    assert not first.clock_fallback and not first.header_hold
+    baseline = regulation.CANDIDATES["amplitude_40mhz"]
+    assert (baseline.integrator, baseline.proportional) == (regulation.INTEGRATOR,
+                                                            regulation.PROPORTIONAL)
+    assert baseline.clock_fallback and baseline.header_hold
+    assert replace(baseline, integrator=1.3e5, proportional=0.0, clock_fallback=False,
+                   header_hold=False, note=first.note) == first
 
 
 # sequence
@@ -202,15 +232,36 @@ def test_steps_start_at_zero():
     assert pwl_points(regulation.steps([(0.0, 5), (1e-6, 6)]))[0] == (0.0, 5.0)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: steps() writes pwl() for no levels and "
-                                       "a pwl whose time runs backwards for steps out of order "
-                                       "or closer than one edge")
-@pytest.mark.parametrize("levels", [[], [(0.0, 0), (2e-6, 1), (1e-6, 0)],
-                                    [(0.0, 0), (1e-6, 1), (1e-6 + 0.05e-9, 0)]],
-                         ids=["no levels", "backwards", "closer than an edge"])
+EDGE = regulation.EDGE
+NAN_STEP = ("listed miss: steps() writes a nan into the pwl for a step at a nan time or to a "
+            "nan level")
+
+
+@pytest.mark.parametrize("levels", [
+    [], [(1e-6, 0), (2e-6, 1)], [(0.0, 0), (2e-6, 1), (1e-6, 0)],
+    [(0.0, 0), (1e-6, 1), (1e-6 + 0.05e-9, 0)], [(0.0, 0), (EDGE * (1 - 1e-6), 1)],
+    [(0.0, 0), (1e-6, 1), (1e-6 + EDGE * (1 - 1e-6), 0)],
+    pytest.param([(0.0, 0), (math.nan, 1)], marks=pytest.mark.xfail(strict=True, reason=NAN_STEP)),
+    pytest.param([(0.0, 0), (1e-6, math.nan)],
+                 marks=pytest.mark.xfail(strict=True, reason=NAN_STEP)),
+], ids=["no levels", "first not at zero", "backwards", "closer than an edge",
+        "first under an edge", "just under an edge", "nan time", "nan level"])
 def test_steps_refuse_garbled_levels(levels):
     with pytest.raises(ValueError):
         regulation.steps(levels)
+
+
+@pytest.mark.parametrize("levels", [
+    [(0.0, 0), (EDGE, 1)],
+    pytest.param([(0.0, 0), (1e-6, 1), (1e-6 + 1.01 * EDGE, 0)], marks=pytest.mark.xfail(
+        strict=True, reason="listed miss: steps() refuses a step between one and two edges "
+                            "after the last, which it reports as less than one edge after")),
+    [(0.0, 0), (1e-6, 1), (1e-6 + 2 * EDGE, 0)],
+], ids=["first one edge in", "just over an edge", "two edges"])
+def test_steps_take_a_step_one_edge_after_the_last(levels):
+    points = pwl_points(regulation.steps(levels))
+    assert all(later[0] >= earlier[0] for earlier, later in zip(points, points[1:]))
+    assert [level for _, level in points][-1] == levels[-1][1]
 
 
 def test_pulse_text():
@@ -231,14 +282,35 @@ def test_pulse_is_high_from_begin_to_begin_plus_width_in_every_slot():
         assert pulse_value(text, start + 7e-9 + regulation.EDGE + 1e-12) == 0.0
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: pulse() writes a negative pulse width for "
-                                       "a width under one edge and a pulse that runs into "
-                                       "the next slot")
-@pytest.mark.parametrize("begin, width", [(0.0, 0.05e-9), (10e-9, 2.5e-9)],
-                         ids=["under an edge", "past the slot"])
+@pytest.mark.parametrize("begin, width", [(0.0, 0.05e-9), (0.0, EDGE), (10e-9, 2.5e-9),
+                                          (2e-9, 12.5e-9 - 2e-9 - EDGE + 1e-15),
+                                          (-1e-12, 5e-9)],
+                         ids=["under an edge", "one edge", "past the slot",
+                              "just past the slot", "before the slot"])
 def test_pulse_refuses_a_width_outside_the_slot(begin, width):
     with pytest.raises(ValueError):
         regulation.pulse(12.5e-9, begin, width)
+
+
+@pytest.mark.parametrize("begin, width", [(0.0, EDGE * (1 + 1e-6)), (0.0, 12.5e-9 - EDGE),
+                                          (2e-9, 12.5e-9 - 2e-9 - EDGE)],
+                         ids=["just over an edge", "the whole slot", "to the slot's end"])
+def test_pulse_takes_a_width_that_fits_the_slot(begin, width):
+    text = regulation.pulse(12.5e-9, begin, width)
+    _, high, delay, rise, fall, flat, period = (
+        float(word) for word in re.fullmatch(r"pulse\((.*)\)", text).group(1).split())
+    assert (high, delay, period) == (1.0, pytest.approx(begin), 12.5e-9)
+    assert rise + flat == pytest.approx(width)
+    assert delay + rise + flat + fall <= period * (1 + 1e-9)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: pulse() writes a nan delay or period for "
+                                       "a nan begin or slot")
+@pytest.mark.parametrize("half, begin", [(12.5e-9, math.nan), (math.nan, 0.0)],
+                         ids=["nan begin", "nan slot"])
+def test_pulse_refuses_a_garbled_slot(half, begin):
+    with pytest.raises(ValueError):
+        regulation.pulse(half, begin, 5e-9)
 
 
 # thresholds
@@ -253,9 +325,7 @@ def test_thresholds_follow_vref(vref, target):
         1.06 * target)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: thresholds() takes a VREF that is zero, "
-                                       "negative or nan")
-@pytest.mark.parametrize("vref", [0.0, -1.2, math.nan])
+@pytest.mark.parametrize("vref", [0.0, -1.2, math.nan, math.inf])
 def test_thresholds_refuse_a_garbled_vref(vref):
     with pytest.raises(ValueError):
         regulation.thresholds(candidate(), vref)
@@ -263,14 +333,25 @@ def test_thresholds_refuse_a_garbled_vref(vref):
 
 # control lines
 
-def control(frequency=40e6, vdd=1.8, vref=1.2, point=POINT, **changes):
-    times = regulation.timing(frequency)
-    return regulation.control_lines(candidate(**changes), point, times, vdd, vref), times
+def control(frequency=40e6, vdd=1.8, vref=1.2, point=POINT, name="amplitude_40mhz", times=None,
+            **changes):
+    times = regulation.timing(frequency) if times is None else times
+    entry = replace(regulation.CANDIDATES[name], **changes)
+    return regulation.control_lines(entry, point, times, vdd, vref), times
+
+
+def stopped_at(times):
+    """Where the clock gate falls: between the window's end and the next pump edge."""
+    return times.clock_stop + times.half - EDGE_DELAY / 2
+
+
+def lost_at(times):
+    return stopped_at(times) + regulation.CLOCK_LOSS * times.period
 
 
 @pytest.mark.parametrize("frequency", [40e6, 20e6])
 def test_clock_gate_moves_where_the_slot_pulses_are_low(frequency):
-    lines, times = control(frequency, recycle=True)
+    lines, times = control(frequency, name=FIRST, recycle=True)
     clock = pwl_steps(source(lines, "VCLOCK"))
     assert [(before, after) for _, _, before, after in clock] == [(1, 0), (0, 1)]
     for start, end, _, _ in clock:
@@ -278,11 +359,26 @@ def test_clock_gate_moves_where_the_slot_pulses_are_low(frequency):
             assert {pulse_value(source(lines, name), at) for at in samples(start, end)} == {0.0}
     assert times.clock_stop < clock[0][0] < times.clock_stop + times.half
     assert times.clock_run - times.half < clock[1][0] < clock[1][1] < times.clock_run
+    assert clock[0][0] == pytest.approx(stopped_at(times), abs=RESOLUTION)
+    assert clock[1][0] == pytest.approx(times.clock_run - EDGE_DELAY / 2, abs=RESOLUTION)
+
+
+@pytest.mark.parametrize("frequency", [40e6, 20e6])
+def test_fallback_clock_gate_rises_clock_loss_periods_after_the_stop(frequency):
+    lines, times = control(frequency, recycle=True)
+    clock = pwl_steps(source(lines, "VCLOCK"))
+    assert [(before, after) for _, _, before, after in clock] == [(1, 0), (0, 1)]
+    for start, end, _, _ in clock:
+        for name in ("VSLOTRAW", "VSPRAW"):
+            assert {pulse_value(source(lines, name), at) for at in samples(start, end)} == {0.0}
+    assert clock[0][0] == pytest.approx(stopped_at(times), abs=RESOLUTION)
+    assert clock[1][0] == pytest.approx(lost_at(times), abs=RESOLUTION)
+    assert clock[1][1] < times.clock_run - times.half
 
 
 @pytest.mark.parametrize("frequency", [40e6, 20e6])
 def test_hold_gate_moves_where_the_window_is_high_and_the_shares_low(frequency):
-    lines, times = control(frequency, recycle=True)
+    lines, times = control(frequency, name=FIRST, recycle=True)
     hold = pwl_steps(source(lines, "VHOLD"))
     assert [(before, after) for _, _, before, after in hold] == [(1, 0), (0, 1)]
     for start, end, _, _ in hold:
@@ -291,6 +387,22 @@ def test_hold_gate_moves_where_the_window_is_high_and_the_shares_low(frequency):
             assert {pulse_value(source(lines, name), at) for at in samples(start, end)} == {0.0}
     assert times.clock_stop < hold[0][0] < times.clock_stop + times.half
     assert times.clock_run - times.half < hold[1][0] < times.clock_run
+
+
+@pytest.mark.parametrize("frequency", [40e6, 20e6])
+def test_fallback_hold_gate_returns_a_quarter_slot_before_the_first_fallback_edge(frequency):
+    lines, times = control(frequency, recycle=True)
+    hold = pwl_steps(source(lines, "VHOLD"))
+    assert [(before, after) for _, _, before, after in hold] == [(1, 0), (0, 1)]
+    for start, end, _, _ in hold:
+        assert {pulse_value(source(lines, "VWINRAW"), at) for at in samples(start, end)} == {1.0}
+        for name in ("VSGRAW1", "VSGRAW2"):
+            assert {pulse_value(source(lines, name), at) for at in samples(start, end)} == {0.0}
+    assert times.clock_stop < hold[0][0] < times.clock_stop + times.half
+    assert hold[1][0] == pytest.approx(lost_at(times) + EDGE_DELAY / 2 - times.half / 4,
+                                       abs=RESOLUTION)
+    assert abs(slot_multiple(hold[1][0], times.half)) == pytest.approx(
+        0.25, abs=RESOLUTION / times.half)
 
 
 def slot_rises(lines, begin, end, step=5e-12):
@@ -310,7 +422,7 @@ def slot_rises(lines, begin, end, step=5e-12):
 
 @pytest.mark.parametrize("frequency", [40e6, 20e6])
 def test_slot_clock_rises_on_the_last_edge_before_the_stop_and_the_first_after(frequency):
-    lines, times = control(frequency)
+    lines, times = control(frequency, name=FIRST)
     half = times.half
     before = slot_rises(lines, times.clock_stop - 1.5 * half, times.clock_stop + 3 * half)
     assert [round(at / half) for at in before] == [round(times.clock_stop / half) - 1,
@@ -322,8 +434,25 @@ def test_slot_clock_rises_on_the_last_edge_before_the_stop_and_the_first_after(f
         assert slot_multiple(at, half) == pytest.approx(0.0, abs=regulation.EDGE / half)
 
 
+@pytest.mark.parametrize("frequency", [40e6, 20e6])
+def test_fallback_slot_clock_rises_only_on_boundaries(frequency):
+    lines, times = control(frequency)
+    half = times.half
+    stop = round(times.clock_stop / half)
+    resumed = stop + 1 + 2 * regulation.CLOCK_LOSS
+    before = slot_rises(lines, times.clock_stop - 1.5 * half, times.clock_stop + 3 * half)
+    assert [round(at / half) for at in before] == [stop - 1, stop]
+    fallback = slot_rises(lines, lost_at(times) - 2.5 * half, lost_at(times) + 2 * half)
+    assert [round(at / half) for at in fallback] == [resumed, resumed + 1]
+    run = round(times.clock_run / half)
+    after = slot_rises(lines, times.clock_run - 2.5 * half, times.clock_run + 1.5 * half)
+    assert [round(at / half) for at in after] == [run - 2, run - 1, run, run + 1]
+    for at in before + fallback + after:
+        assert slot_multiple(at, half) == pytest.approx(0.0, abs=regulation.EDGE / half)
+
+
 def test_clock_loss_rises_clock_loss_periods_after_the_stop():
-    lines, times = control()
+    lines, times = control(name=FIRST)
     stopped = pwl_steps(source(lines, "VCLOCK"))[0][0]
     lost = pwl_steps(source(lines, "VLOST"))
     assert [(before, after) for _, _, before, after in lost] == [(0, 1), (1, 0)]
@@ -335,11 +464,19 @@ def test_clock_loss_rises_clock_loss_periods_after_the_stop():
 
 
 def test_clock_loss_ends_mid_slot_clock_recovery_periods_after_the_restart():
-    lines, times = control()
+    lines, times = control(name=FIRST)
     found = pwl_steps(source(lines, "VLOST"))[1][0]
     assert found >= times.clock_run + regulation.CLOCK_RECOVERY * times.period
     assert found < times.clock_run + (regulation.CLOCK_RECOVERY + 1) * times.period
     assert abs(slot_multiple(found, times.half)) == pytest.approx(0.5, abs=1e-6)
+
+
+@pytest.mark.parametrize("frequency", [40e6, 20e6])
+def test_fallback_keeps_the_clock_loss_flags_low(frequency):
+    lines, _ = control(frequency)
+    for name in ("VLOST", "VLOSTD"):
+        assert pwl_points(source(lines, name)) == [(0.0, 0.0)], name
+    assert expression(lines, "BREQ") == "v(en) * (1 - v(lost))"
 
 
 @pytest.mark.parametrize("frequency", [40e6, 20e6])
@@ -361,18 +498,102 @@ def test_load_steps_at_the_part_boundaries():
     assert all(end - start == pytest.approx(1e-9) for start, end, _, _ in load)
 
 
-def test_control_lines_of_the_amplitude_loop():
-    lines, _ = control(vdd=1.62, vref=1.188)
+def test_control_lines_of_the_first_control():
+    lines, _ = control(vdd=1.62, vref=1.188, name=FIRST)
     assert "VDD vdd 0 1.62" in lines
     assert "BRUN nrun 0 V = 1.62 * v(r) * (1 - v(lostd))" in lines
+    assert not any(line.startswith("VKEEP") for line in lines)
     # the comparator fires below 1.04 of the target
     assert "(5.148 - v(vload))" in expression(lines, "BCMP")
-    assert "(4.95 - v(vload))" in source(lines, "Bvi")
+    assert source(lines, "Bvi").startswith("I = v(rq) > 0.5 ? 1n * 130000 * (4.95 - v(vload))")
     # soft start at VDD / 20 us up to VDD less the dropout
     assert "1n * 81000 - 0.1 * max(v(vc) - 1.47, 0)" in source(lines, "Bvc")
     assert "/ 4 - v(vc)" in source(lines, "Bvc")
     assert expression(lines, "BVP") == "max(min(v(vi), v(vc)), 0)"
     assert not any(line.startswith(("VSPRAW", "BSP", "VSGRAW", "BSG")) for line in lines)
+
+
+@pytest.mark.parametrize("proportional, rail", [
+    (0.3, "v(vi) + 0.3 * (4.95 - v(vload))"), (1e-3, "v(vi) + 0.001 * (4.95 - v(vload))"),
+    (0.0, "v(vi)")])
+def test_control_lines_of_the_pi_loop(proportional, rail):
+    lines, _ = control(vdd=1.62, vref=1.188, proportional=proportional)
+    assert expression(lines, "BVP") == f"max(min({rail}, v(vc)), 0)"
+    assert source(lines, "Bvi").startswith("I = v(rq) > 0.5 ? 1n * 250000 * (4.95 - v(vload))")
+    assert "(5.148 - v(vload))" in expression(lines, "BCMP")
+
+
+def test_integrator_of_the_amplitude_loop():
+    lines, _ = control(integrator=4.2e4)
+    assert "1n * 42000 * (5 - v(vload))" in source(lines, "Bvi")
+
+
+# header hold
+
+def keep_steps(lines):
+    return pwl_steps(source(lines, "VKEEP"))
+
+
+def test_header_hold_keeps_the_header_on_from_the_first_run():
+    lines, times = control(vdd=1.62)
+    assert expression(lines, "BRUN") == "1.62 * max(v(r) * (1 - v(lostd)), v(keep))"
+    keep = keep_steps(lines)
+    assert [(before, after) for _, _, before, after in keep] == [(0, 1)]
+    enabled = pwl_steps(source(lines, "VEN"))[0]
+    # the run register takes EN at the next pump edge, and the keep level follows it mid-slot
+    first_run = times.enable + times.half
+    assert enabled[1] < first_run < keep[0][0] < first_run + times.half
+    assert keep[0][0] == pytest.approx(times.enable + 1.5 * times.half, abs=RESOLUTION)
+    assert regulation.EN_OFF < regulation.IDLE_DELAY
+
+
+@pytest.mark.parametrize("name, changes", [(FIRST, {}), ("amplitude_40mhz",
+                                                         {"header_hold": False})])
+def test_without_header_hold_the_run_register_alone_drives_the_header(name, changes):
+    lines, _ = control(name=name, **changes)
+    assert expression(lines, "BRUN") == "1.8 * v(r) * (1 - v(lostd))"
+    assert not any(line.startswith("VKEEP") or "v(keep)" in line for line in lines)
+
+
+def long_low(low, frequency=40e6):
+    """The study's timing with an EN low of the given length, every later event moved along."""
+    times = regulation.timing(frequency)
+    shift = times.off + low - times.on
+    return replace(times, on=times.off + low, clock_stop=times.clock_stop + shift,
+                   clock_run=times.clock_run + shift, stop=times.stop + shift)
+
+
+HALF = 0.5 / 40e6
+
+
+@pytest.mark.parametrize("low, falls", [
+    (regulation.EN_OFF, False), (regulation.IDLE_DELAY - HALF, False),
+    (regulation.IDLE_DELAY, False), (regulation.IDLE_DELAY + HALF, True),
+    (2 * regulation.IDLE_DELAY, True)],
+    ids=["the sequence", "a slot short", "exactly", "a slot longer", "twice"])
+def test_keep_falls_only_after_an_en_low_longer_than_the_idle_delay(low, falls):
+    lines, times = control(times=long_low(low))
+    request = pwl_steps(source(lines, "VEN"))
+    assert request[2][0] - request[1][0] == pytest.approx(low, abs=RESOLUTION)
+    keep = keep_steps(lines)
+    if not falls:
+        assert [(before, after) for _, _, before, after in keep] == [(0, 1)]
+        return
+    assert [(before, after) for _, _, before, after in keep] == [(0, 1), (1, 0)]
+    assert request[1][1] + regulation.IDLE_DELAY - times.half < keep[1][0]
+    assert keep[1][1] < request[2][0]
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the keep level falls IDLE_DELAY after the "
+                                       "EN off boundary, half a slot before EN has been low "
+                                       "for IDLE_DELAY")
+@pytest.mark.parametrize("low", [regulation.IDLE_DELAY + HALF, 2 * regulation.IDLE_DELAY],
+                         ids=["a slot longer", "twice"])
+def test_keep_falls_idle_delay_after_en_falls(low):
+    lines, _ = control(times=long_low(low))
+    fell = pwl_steps(source(lines, "VEN"))[1][0]
+    assert keep_steps(lines)[1][0] == pytest.approx(fell + regulation.IDLE_DELAY,
+                                                    abs=RESOLUTION)
 
 
 def test_control_lines_of_the_skipping_scheme():
@@ -626,13 +847,32 @@ def test_recovery_band_is_about_the_final_mean():
     assert regulation.recovery(table, "vload", 1e-6, END, BAND) == pytest.approx(4.9e-6)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: recovery() gives 0 for a part with no "
-                                       "samples or one that ends where it begins")
-@pytest.mark.parametrize("begin, end", [(10e-6, 10e-6), (4.01e-6, 4.05e-6)],
+@pytest.mark.parametrize("begin, end", [(10e-6, 10e-6), (2e-6, 8e-6)],
                          ids=["empty part", "no samples"])
 def test_recovery_of_a_part_without_samples_fails(begin, end):
+    # samples only at both ends, so a part of 6 us in between holds none
+    sparse = waves([0.0, 1e-6, 9e-6, 10e-6], vload=[5.2, 5.0, 5.0, 5.0])
     with pytest.raises(ValueError):
-        regulation.recovery(settling([(40, 0.2)]), "vload", begin, end, BAND)
+        regulation.recovery(sparse, "vload", begin, end, BAND)
+    if begin < end:
+        assert end - begin >= regulation.WINDOW
+        assert sparse.mean("v(vload)", end - regulation.WINDOW, end) == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("length, fails", [(regulation.WINDOW * (1 - 1e-9), True),
+                                           (regulation.WINDOW, False)],
+                         ids=["just short", "one window"])
+def test_recovery_needs_a_part_of_one_window(length, fails):
+    begin = 2e-6
+    end = begin + length
+    assert (end - begin < regulation.WINDOW) == fails
+    if fails:
+        with pytest.raises(ValueError, match="from 2.000 us"):
+            regulation.recovery(settling(), "vload", begin, end, BAND)
+    else:
+        # the last window is then the whole part
+        assert regulation.recovery(settling(), "vload", begin, end, BAND) == 0.0
+        assert regulation.recovery(settling([(21, 0.2)]), "vload", begin, end, BAND) is None
 
 
 def test_recovery_of_a_missing_node_fails():
@@ -680,7 +920,7 @@ def test_least_delivered_takes_a_short_part_whole(end):
 
 @pytest.mark.parametrize("begin, end", [(0.5e-6, 0.5e-6), (0.5e-6, 0.4e-6)])
 def test_least_delivered_of_an_empty_part_fails(begin, end):
-    with pytest.raises(ValueError, match="empty part from 0.500 us"):
+    with pytest.raises(ValueError, match=f"from 0.500 us to {end * 1e6:.3f} us"):
         regulation.least_delivered(ramp(10.0), "i(vvp)", begin, end, 0.25e-6)
 
 
@@ -691,11 +931,16 @@ def test_least_delivered_outside_the_run_fails():
         regulation.least_delivered(ramp(10.0), "i(vdd)", 0.0, 1e-6, 0.25e-6)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: least_delivered() takes a negative step "
-                                       "and gives the mean of the whole part")
-def test_least_delivered_refuses_a_negative_step():
-    with pytest.raises(ValueError):
-        regulation.least_delivered(ramp(10.0), "i(vvp)", 0.0, 1e-6, -0.25e-6)
+@pytest.mark.parametrize("step", [-0.25e-6, 0.0, math.nan], ids=["negative", "zero", "nan"])
+def test_least_delivered_refuses_a_step_that_is_not_positive(step):
+    with pytest.raises(ValueError, match="no steps"):
+        regulation.least_delivered(ramp(10.0), "i(vvp)", 0.0, 1e-6, step)
+
+
+def test_least_delivered_takes_a_short_positive_step():
+    # 0.01 us steps from 0.2 us: the first holds the least of the ramp
+    least = regulation.least_delivered(ramp(10.0), "i(vvp)", 0.2e-6, 1e-6, 0.01e-6)
+    assert least == pytest.approx(50e-6 + 10.0 * 0.205e-6)
 
 
 # extremes
@@ -730,19 +975,81 @@ def test_extremes_of_a_missing_node_fail():
 
 # supply currents
 
+PP1_INPUT = [("i(va_pp1_n)", "an_pp1")]
+
+
 def test_supply_currents_are_positive_when_delivered():
     time = [0.0, 1e-6, 2e-6]
     table = currents(time, vdd=[-2e-6] * 3, vvp=[1e-6] * 3, vrun=[-0.5e-6] * 3,
-                     va_pp1_n=[-3e-6, 3e-6, -3e-6], vsout=[-20e-6] * 3)
-    found = regulation.supply_currents(table, 0.0, 2e-6)
+                     va_pp1_n=[-3e-6] * 3, vsout=[-20e-6] * 3)
+    table.columns["v(an_pp1)"] = array("d", [1.8] * 3)
+    found = regulation.supply_currents(table, PP1_INPUT, 0.0, 2e-6)
     assert found == {"vdd": pytest.approx(2e-6), "vvp": pytest.approx(-1e-6),
-                     "vrun": pytest.approx(0.5e-6), "driver inputs": pytest.approx(1.5e-6)}
+                     "vrun": pytest.approx(0.5e-6), "driver inputs": pytest.approx(3e-6)}
+
+
+def input_waves():
+    """Two driver inputs over 3 us: an_ph1 is high, low and high again, and gives 2 uA while
+    high and takes it back while low; b_ph1 stays low and rings once in the middle."""
+    time = [0.0, 1e-6, 1e-6 + 1e-15, 2e-6, 2e-6 + 1e-15, 3e-6]
+    table = currents(time, vdd=[0.0] * 6, vvp=[0.0] * 6, vrun=[0.0] * 6,
+                     va_ph1_n=[-2e-6, -2e-6, 2e-6, 2e-6, -2e-6, -2e-6],
+                     vb_ph1=[0.0, 0.0, -3e-6, 3e-6, 0.0, 0.0])
+    table.columns["v(an_ph1)"] = array("d", [1.8, 1.8, 0.0, 0.0, 1.8, 1.8])
+    table.columns["v(b_ph1)"] = array("d", [0.0] * 6)
+    return table
+
+
+def test_supply_currents_give_the_driver_inputs_by_level():
+    sources = [("i(va_ph1_n)", "an_ph1"), ("i(vb_ph1)", "b_ph1")]
+    found = regulation.supply_currents(input_waves(), sources, 0.0, 3e-6)
+    assert found["driver inputs"] == pytest.approx(4e-6 / 3, rel=1e-6)
+    # the ring alone, while its level is low, counts nothing
+    table = input_waves()
+    del table.columns["i(va_ph1_n)"]
+    found = regulation.supply_currents(table, sources[1:], 0.0, 3e-6)
+    assert found["driver inputs"] == pytest.approx(0.0, abs=1e-15)
+
+
+def test_supply_currents_read_the_level_of_the_driven_node():
+    # i(va_ph1_n) drives an_ph1, not a_ph1_n as its name alone would say
+    with pytest.raises(KeyError):
+        regulation.supply_currents(input_waves(), [], 0.0, 3e-6)
+    table = input_waves()
+    table.columns["v(a_ph1_n)"] = array("d", [0.0] * 6)
+    found = regulation.supply_currents(table, [("i(vb_ph1)", "b_ph1")], 0.0, 3e-6)
+    assert found["driver inputs"] == pytest.approx(0.0, abs=1e-15)
 
 
 def test_supply_currents_need_every_supply():
     table = currents([0.0, 1e-6], vdd=[-2e-6] * 2, vvp=[-1e-6] * 2)
     with pytest.raises(KeyError):
-        regulation.supply_currents(table, 0.0, 1e-6)
+        regulation.supply_currents(table, [], 0.0, 1e-6)
+
+
+def test_supply_currents_need_the_level_of_each_driver_input():
+    time = [0.0, 1e-6]
+    table = currents(time, vdd=[-2e-6] * 2, vvp=[-1e-6] * 2, vrun=[0.0] * 2,
+                     va_pp1_n=[-3e-6] * 2)
+    with pytest.raises(KeyError):
+        regulation.supply_currents(table, PP1_INPUT, 0.0, 1e-6)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: supply_currents() leaves out a driver input "
+                                       "source whose current the waves lack, where it must fail")
+def test_supply_currents_need_the_current_of_each_driver_input():
+    time = [0.0, 1e-6]
+    table = currents(time, vdd=[-2e-6] * 2, vvp=[-1e-6] * 2, vrun=[0.0] * 2)
+    table.columns["v(an_pp1)"] = array("d", [1.8] * 2)
+    with pytest.raises(KeyError):
+        regulation.supply_currents(table, PP1_INPUT, 0.0, 1e-6)
+
+
+@pytest.mark.parametrize("window", [(3.5e-6, 4e-6), (2e-6, 2e-6)], ids=["after the run", "empty"])
+def test_supply_currents_outside_the_run_fail(window):
+    with pytest.raises(ValueError):
+        regulation.supply_currents(input_waves(), [("i(va_ph1_n)", "an_ph1"),
+                                                   ("i(vb_ph1)", "b_ph1")], *window)
 
 
 # corners
@@ -798,7 +1105,7 @@ def save_words(deck):
                                           ("amplitude_40mhz_recycled", SS),
                                           ("skip_40mhz", TT)])
 def test_built_deck(name, corner):
-    deck, header, devices, times = built(name, corner)
+    deck, header, devices, sources, times = built(name, corner)
     lines = deck.splitlines()
     assert "@" not in deck
     assert lines[0].startswith("* regulation")
@@ -814,18 +1121,20 @@ def test_built_deck(name, corner):
     assert ".subckt pump5v_header" in header.lower()
     assert any(isinstance(device, Mos) and device.name == "xdn_ph1" for device in devices)
     assert ("diode", "well_ps2dn", "0", "vout") in devices
+    assert ("i(va_ph1_n)", "an_ph1") in sources and ("i(vb_ph1)", "b_ph1") in sources
 
 
 @pytest.mark.parametrize("name, count", [("amplitude_40mhz", 14),
                                          ("amplitude_40mhz_recycled", 20)])
 def test_built_deck_saves_every_driver_input(name, count):
-    deck, _, _, _ = built(name)
-    inputs = [line.split()[0].lower() for line in deck.splitlines()
-              if line.startswith(("VA_", "VB_"))]
+    deck, _, _, sources, _ = built(name)
+    inputs = [line.split()[:2] for line in deck.splitlines() if line.startswith(("VA_", "VB_"))]
     assert len(inputs) == count
+    assert sources == [(f"i({source_name.lower()})", node) for source_name, node in inputs]
     save = save_words(deck)
-    for source_name in inputs:
-        assert f"i({source_name})" in save
+    for column, node in sources:
+        assert column in save
+        assert f"v({node})" in save
     for supply in ("vdd", "vvp", "vrun", "vsin", "vsout"):
         assert f"i({supply})" in save
     for node in ("vload", "vp", "vc", "f", "q", "r", "xcore.v1", "an_ph1", "ap_pp1"):
@@ -845,12 +1154,10 @@ def deck_nets(deck, devices):
 
 @pytest.mark.parametrize("name", [
     "amplitude_40mhz", "amplitude_40mhz_recycled",
-    pytest.param("skip_40mhz", marks=pytest.mark.xfail(
-        strict=True, reason="listed miss: the skipping deck saves v(vi), a node it does not "
-                            "have, so wrdata would not find it")),
+    "skip_40mhz",
 ])
 def test_built_deck_saves_only_its_own_nodes(name):
-    deck, _, devices, _ = built(name)
+    deck, _, devices, _, _ = built(name)
     nets = deck_nets(deck, devices)
     sources = {line.split()[0].lower() for line in deck.splitlines()
                if line[:1].upper() == "V"}
@@ -879,12 +1186,28 @@ def test_built_deck_refuses_a_garbled_netlist():
         built(text=(CASES / "core_garbled.spice").read_text())
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: build() takes a core netlist that also "
-                                       "defines pump5v_header, where the core bench refuses it")
-def test_built_deck_refuses_a_netlist_with_its_own_header():
-    text = EXTRACTED.read_text() + ".subckt pump5v_header VP VHEAD RUN VDD VSS\n.ends\n"
-    with pytest.raises(ValueError):
+@pytest.mark.parametrize("cell", ["pump5v_header", "PUMP5V_HEADER"])
+def test_built_deck_refuses_a_netlist_with_its_own_header(cell):
+    text = EXTRACTED.read_text() + f".subckt {cell} VP VHEAD RUN VDD VSS\n.ends\n"
+    with pytest.raises(ValueError, match="holds pump5v_header"):
         built(text=text)
+
+
+@pytest.mark.parametrize("name", ["amplitude_40mhz", "skip_40mhz"])
+def test_built_deck_saves_the_integrator_only_for_the_amplitude_loop(name):
+    deck, _, _, _, _ = built(name)
+    assert ("v(vi)" in save_words(deck)) == (name.startswith("amplitude"))
+    assert any(line.startswith("Cvi ") for line in deck.splitlines()) == (
+        name.startswith("amplitude"))
+
+
+def test_first_control_deck_differs_from_the_baseline_only_in_its_control():
+    first = set(built(FIRST)[0].splitlines())
+    baseline = set(built()[0].splitlines())
+    assert {line.split()[0] for line in first - baseline} == {
+        "Bvi", "BVP", "VCLOCK", "VHOLD", "VLOST", "VLOSTD", "BRUN"}
+    assert {line.split()[0] for line in baseline - first} == {
+        "Bvi", "BVP", "VCLOCK", "VHOLD", "VLOST", "VLOSTD", "VKEEP", "BRUN"}
 
 
 def test_circuit_lines():
@@ -909,15 +1232,20 @@ def test_device_and_input_lines():
              "DPW1 vin xcore.v1 well_pw2dn area=1 pj=4", "VSIN vhead vin 0"]
     assert regulation.device_lines(lines) == [lines[6], lines[8]]
     assert regulation.input_names(lines) == ["i(va_ph1_n)", "i(vb_ph1)"]
+    assert regulation.input_sources(lines) == [("i(va_ph1_n)", "an_ph1"), ("i(vb_ph1)", "b_ph1")]
+    assert regulation.input_sources([line.lower() for line in lines]) == [
+        ("i(va_ph1_n)", "an_ph1"), ("i(vb_ph1)", "b_ph1")]
 
 
-def test_save_names():
+@pytest.mark.parametrize("amplitude", [True, False])
+def test_save_names(amplitude):
     devices = [Mos("xdn_ph1", "sky130_fd_pr__nfet_01v8", "ph1", "an_ph1", "0", "0"),
                ("diode", "well_pw2dn", "vin", "xcore.v1")]
-    names = regulation.save_names(devices)
+    names = regulation.save_names(devices, amplitude)
     nodes = [name[2:-1] for name in names if name.startswith("v(")]
-    assert nodes == sorted({"ph1", "an_ph1", "vin", "xcore.v1", "vout", "vload", "vp", "vhead",
-                            "vi", "vc", "f", "q", "r"})
+    expected = {"ph1", "an_ph1", "vin", "xcore.v1", "vout", "vload", "vp", "vhead", "vc", "f",
+                "q", "r"}
+    assert nodes == sorted(expected | ({"vi"} if amplitude else set()))
     assert names[len(nodes):] == ["i(vdd)", "i(vvp)", "i(vrun)", "i(vsin)", "i(vsout)"]
 
 
@@ -945,7 +1273,8 @@ def reuse_folder(tmp_path, monkeypatch, deck=None, waves_text=None):
     netlist = tmp_path / "extracted" / "four_phase_40mhz" / "pump5v_core.spice"
     netlist.parent.mkdir(parents=True)
     netlist.write_text(EXTRACTED.read_text())
-    text, _, _, times = regulation.build(candidate(), POINT, TT, netlist.read_text(), netlist)
+    text, _, _, _, times = regulation.build(candidate(), POINT, TT, netlist.read_text(),
+                                            netlist)
     folder = tmp_path / "run"
     folder.mkdir()
     (folder / "regulation.sp").write_text(text if deck is None else deck)
@@ -975,7 +1304,7 @@ def test_measure_run_refuses_waves_that_end_before_the_stop(short):
     times = regulation.timing(40e6)
     table = waves([0.0, times.stop / 2, times.stop - short], vload=[0.0, 5.0, 5.0])
     with pytest.raises(ValueError, match="before the stop"):
-        regulation.measure_run(table, [], times, 5.0)
+        regulation.measure_run(table, [], [], times, 5.0)
 
 
 def test_measure_run_past_the_end_check_needs_its_columns():
@@ -983,7 +1312,7 @@ def test_measure_run_past_the_end_check_needs_its_columns():
     table = waves([0.0, times.stop / 2, times.stop - 0.5 * measure.EPSILON],
                   vload=[0.0, 5.0, 5.0])
     with pytest.raises(KeyError):
-        regulation.measure_run(table, [], times, 5.0)
+        regulation.measure_run(table, [], [], times, 5.0)
 
 
 def synthetic_run(times):
@@ -1015,7 +1344,7 @@ def test_measure_run_on_synthetic_waves():
     table, peak_at = synthetic_run(times)
     devices = [Mos("xdn_ph1", "sky130_fd_pr__nfet_01v8", "ph1", "an_ph1", "0", "0"),
                Mos("xcore.x0", "sky130_fd_pr__nfet_g5v0d10v5", "vload", "gate", "vin", "vin")]
-    figures, details = regulation.measure_run(table, devices, times, 5.0)
+    figures, details = regulation.measure_run(table, devices, [], times, 5.0)
     assert figures["unloaded_v"] == pytest.approx(5.0)
     assert figures["ripple_mv"] == pytest.approx(0.0)
     assert figures["t90_us"] == pytest.approx(9.0, abs=0.06)
@@ -1032,6 +1361,7 @@ def test_measure_run_on_synthetic_waves():
     assert figures["iin_ua"] == pytest.approx(120.0)
     assert figures["iin_rail_ua"] == pytest.approx(100.0)
     assert figures["iin_vdd_ua"] == pytest.approx(20.0)
+    assert figures["iin_inputs_ua"] == 0.0
     assert figures["iout_ua"] == pytest.approx(20.0)
     assert figures["vp_load_v"] == pytest.approx(1.5)
     assert figures["sim_us"] == pytest.approx(times.stop * 1e6)
@@ -1039,6 +1369,23 @@ def test_measure_run_on_synthetic_waves():
     for name in ("back_to_20ua", "en_restart", "clk_restart"):
         assert figures[f"recovery_{name}_us"] == 0.0
     assert details["parts"]["idle"]["rail_least"] == pytest.approx(100e-6)
+
+
+def test_measure_run_counts_each_driver_input_while_its_level_is_high():
+    times = regulation.timing(40e6)
+    table, _ = synthetic_run(times)
+    count = len(table.time)
+    devices = [Mos("xdn_ph1", "sky130_fd_pr__nfet_01v8", "ph1", "an_ph1", "0", "0"),
+               Mos("xcore.x0", "sky130_fd_pr__nfet_g5v0d10v5", "vload", "gate", "vin", "vin")]
+    table.columns["i(va_pp1_n)"] = array("d", [-2e-6] * count)
+    with pytest.raises(KeyError):
+        regulation.measure_run(table, devices, [], times, 5.0)
+    table.columns["v(an_pp1)"] = array("d", [1.8] * count)
+    figures, details = regulation.measure_run(table, devices, PP1_INPUT, times, 5.0)
+    assert figures["iin_inputs_ua"] == pytest.approx(2.0)
+    assert figures["iin_ua"] == pytest.approx(122.0)
+    assert figures["iin_unloaded_ua"] == pytest.approx(122.0)
+    assert details["supplies"]["driver inputs"] == pytest.approx(2e-6)
 
 
 # report
