@@ -382,18 +382,51 @@ def least_drive(waves, devices, windows, within, settle=SETTLE_EDGE, switch=swit
     return least
 
 
-def input_current(waves, begin, end):
-    """Mean current the ideal phase inputs give, as a CMOS pre-driver would draw it.
+def given_charge(waves, column, node, begin, end):
+    """Charge an ideal input source gives while its level rises or stays high, over [begin, end).
 
-    An ideal input takes back on the falling edge what it gave on the rising one, where a
-    pre-driver draws it from its supply, so only the charge it gives is counted.
+    A CMOS pre-driver draws from its supply only then. Counting by level rather than by the
+    sign of the current keeps the trapezoidal ringing of the source's current out of the
+    figure, since each ring takes back what it gives.
     """
+    time = waves.time
+    low = max(bisect_left(time, begin), 1)
+    high_index = min(bisect_left(time, end) + 1, len(time))
+    if high_index - low < 1 or end <= begin:
+        raise ValueError(f"no samples of {node} from {begin * 1e6:.3f} us to {end * 1e6:.3f} us")
+    level = waves.v(node)
+    current = waves.columns[column]
+    high = 0.5 * max(level[index] for index in range(low - 1, high_index))
     total = 0.0
-    for column in waves.columns:
-        if column.startswith("i(va_") or column.startswith("i(vb_"):
-            given = array("d", (max(0.0, -value) for value in waves.columns[column]))
-            total += waves.integral(given, begin, end) / (end - begin)
+    for index in range(low, high_index):
+        overlap = min(time[index], end) - max(time[index - 1], begin)
+        if overlap <= 0:
+            continue
+        rise = level[index] - level[index - 1]
+        middle = 0.5 * (level[index] + level[index - 1])
+        if rise > LEVEL_STEP or (rise > -LEVEL_STEP and middle > high):
+            total -= 0.5 * (current[index] + current[index - 1]) * overlap
     return total
+
+
+# a smaller change of an input's level between two samples counts as flat, V
+LEVEL_STEP = 1e-6
+
+
+def input_current(waves, begin, end, nodes=None):
+    """Mean current the ideal phase inputs give, as CMOS pre-drivers would draw it.
+
+    nodes maps the current column of each input source to the node it drives. Without it every
+    i(va_...) and i(vb_...) column is an input, driving the node named as the source without
+    its V (i(va_ph1) drives a_ph1).
+    """
+    if nodes is None:
+        nodes = {column: column[3:-1] for column in waves.columns
+                 if column.startswith(("i(va_", "i(vb_"))}
+    total = 0.0
+    for column, node in nodes.items():
+        total += given_charge(waves, column, node, begin, end)
+    return total / (end - begin)
 
 
 # figures over parts and windows

@@ -413,14 +413,51 @@ def test_stress_pairs_split_by_oxide():
 
 # phase inputs
 
-def test_input_current_counts_only_the_charge_given():
-    # 2 uA out of the source for 1 s, then 2 uA back for 1 s, on each of two inputs
-    time = [0.0, 1.0, 1.0 + 1e-9, 2.0]
-    table = measure.Waves({"time": array("d", time),
-                         "i(va_ph1)": array("d", [-2e-6, -2e-6, 2e-6, 2e-6]),
-                         "i(vb_ph1)": array("d", [-1e-6, -1e-6, 1e-6, 1e-6]),
-                         "i(vdd)": array("d", [-5e-6] * 4)})
-    assert measure.input_current(table, 0.0, 2.0) == pytest.approx(1.5e-6, abs=1e-12)
+def input_table(current, level):
+    time = [0.0, 1.0, 1.0 + 1e-9, 2.0, 2.0 + 1e-9, 3.0]
+    return measure.Waves({"time": array("d", time), "i(va_ph1)": array("d", current),
+                          "v(a_ph1)": array("d", level), "i(vdd)": array("d", [-5e-6] * 6)})
+
+
+def test_input_current_counts_the_charge_given_while_the_level_is_high():
+    # 2 uA out of the source while its level is high, back while it is low
+    table = input_table([-2e-6, -2e-6, 2e-6, 2e-6, -2e-6, -2e-6], [1.8, 1.8, 0, 0, 1.8, 1.8])
+    assert measure.input_current(table, 0.0, 3.0) == pytest.approx(4e-6 / 3, rel=1e-6)
+
+
+def test_input_current_leaves_out_ringing_while_the_level_is_low():
+    # a ring that gives and takes back while the input is low counts nothing
+    table = input_table([0, 0, -3e-6, 3e-6, 0, 0], [0, 0, 0, 0, 0, 0.0])
+    assert measure.input_current(table, 0.0, 3.0) == pytest.approx(0.0, abs=1e-15)
+
+
+def test_input_current_counts_a_rising_edge_and_not_a_falling_one():
+    time = [0.0, 1.0, 2.0, 3.0, 4.0]
+    rising = measure.Waves({"time": array("d", time),
+                            "i(va_ph1)": array("d", [0, -1e-6, -1e-6, 0, 0]),
+                            "v(a_ph1)": array("d", [0, 0.9, 1.8, 1.8, 1.8])})
+    falling = measure.Waves({"time": array("d", time),
+                             "i(va_ph1)": array("d", [0, 1e-6, 1e-6, 0, 0]),
+                             "v(a_ph1)": array("d", [1.8, 0.9, 0, 0, 0])})
+    assert measure.input_current(rising, 0.0, 4.0) == pytest.approx(2e-6 / 4, rel=1e-6)
+    assert measure.input_current(falling, 0.0, 4.0) == pytest.approx(0.0, abs=1e-15)
+
+
+def test_input_current_takes_a_named_node():
+    table = input_table([-2e-6, -2e-6, 2e-6, 2e-6, -2e-6, -2e-6], [1.8, 1.8, 0, 0, 1.8, 1.8])
+    table.columns["v(an_ph1)"] = table.columns.pop("v(a_ph1)")
+    with pytest.raises(KeyError):
+        measure.input_current(table, 0.0, 3.0)
+    assert measure.input_current(table, 0.0, 3.0, {"i(va_ph1)": "an_ph1"}) == \
+        pytest.approx(4e-6 / 3, rel=1e-6)
+
+
+@pytest.mark.parametrize("window", [(3.5, 4.0), (-1.0, -0.5), (2.0, 2.0)],
+                         ids=["after the run", "before the run", "empty"])
+def test_input_current_outside_the_run_fails(window):
+    table = input_table([-2e-6] * 6, [1.8] * 6)
+    with pytest.raises(ValueError):
+        measure.input_current(table, *window)
 
 
 # switch drive
