@@ -179,7 +179,9 @@ def test_first_control_keeps_the_old_loop():
 
 LENGTHS = {"start-up": regulation.START, "20 uA": regulation.LOADED,
            "release": regulation.RELEASED, "100 uA": regulation.OVERLOAD,
-           "back to 20 uA": regulation.RETURNED, "EN off": regulation.EN_OFF,
+           "leaving 100 uA": regulation.OVERLOAD_TAIL,
+           "back to 20 uA": regulation.RETURNED - regulation.OVERLOAD_TAIL,
+           "EN off": regulation.EN_OFF,
            "EN restart": regulation.RESTARTED, "CLK stopped": regulation.CLOCK_STOP,
            "CLK restart": regulation.CLOCK_RESTARTED}
 
@@ -199,8 +201,11 @@ def test_timing_on_slot_boundaries(frequency):
         assert end > begin, name
         assert slot_multiple(begin, times.half) == pytest.approx(0.0, abs=1e-6), name
         assert slot_multiple(end, times.half) == pytest.approx(0.0, abs=1e-6), name
-        if name in LENGTHS:
-            assert end - begin >= LENGTHS[name] * (1 - 1e-9), name
+        # the overload's tail is rounded up to whole slots and taken from the part after it
+        least = LENGTHS[name] - (times.half if name == "back to 20 uA" else 0) if name in LENGTHS \
+            else None
+        if least is not None:
+            assert end - begin >= least * (1 - 1e-9), name
             assert end - begin < LENGTHS[name] + times.half, name
     assert times.enable == pytest.approx(12 * times.half)
 
@@ -233,17 +238,14 @@ def test_steps_start_at_zero():
 
 
 EDGE = regulation.EDGE
-NAN_STEP = ("listed miss: steps() writes a nan into the pwl for a step at a nan time or to a "
-            "nan level")
 
 
 @pytest.mark.parametrize("levels", [
     [], [(1e-6, 0), (2e-6, 1)], [(0.0, 0), (2e-6, 1), (1e-6, 0)],
     [(0.0, 0), (1e-6, 1), (1e-6 + 0.05e-9, 0)], [(0.0, 0), (EDGE * (1 - 1e-6), 1)],
     [(0.0, 0), (1e-6, 1), (1e-6 + EDGE * (1 - 1e-6), 0)],
-    pytest.param([(0.0, 0), (math.nan, 1)], marks=pytest.mark.xfail(strict=True, reason=NAN_STEP)),
-    pytest.param([(0.0, 0), (1e-6, math.nan)],
-                 marks=pytest.mark.xfail(strict=True, reason=NAN_STEP)),
+    [(0.0, 0), (math.nan, 1)],
+    [(0.0, 0), (1e-6, math.nan)],
 ], ids=["no levels", "first not at zero", "backwards", "closer than an edge",
         "first under an edge", "just under an edge", "nan time", "nan level"])
 def test_steps_refuse_garbled_levels(levels):
@@ -253,9 +255,7 @@ def test_steps_refuse_garbled_levels(levels):
 
 @pytest.mark.parametrize("levels", [
     [(0.0, 0), (EDGE, 1)],
-    pytest.param([(0.0, 0), (1e-6, 1), (1e-6 + 1.01 * EDGE, 0)], marks=pytest.mark.xfail(
-        strict=True, reason="listed miss: steps() refuses a step between one and two edges "
-                            "after the last, which it reports as less than one edge after")),
+    [(0.0, 0), (1e-6, 1), (1e-6 + 1.01 * EDGE, 0)],
     [(0.0, 0), (1e-6, 1), (1e-6 + 2 * EDGE, 0)],
 ], ids=["first one edge in", "just over an edge", "two edges"])
 def test_steps_take_a_step_one_edge_after_the_last(levels):
@@ -304,8 +304,6 @@ def test_pulse_takes_a_width_that_fits_the_slot(begin, width):
     assert delay + rise + flat + fall <= period * (1 + 1e-9)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: pulse() writes a nan delay or period for "
-                                       "a nan begin or slot")
 @pytest.mark.parametrize("half, begin", [(12.5e-9, math.nan), (math.nan, 0.0)],
                          ids=["nan begin", "nan slot"])
 def test_pulse_refuses_a_garbled_slot(half, begin):
@@ -584,9 +582,6 @@ def test_keep_falls_only_after_an_en_low_longer_than_the_idle_delay(low, falls):
     assert keep[1][1] < request[2][0]
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the keep level falls IDLE_DELAY after the "
-                                       "EN off boundary, half a slot before EN has been low "
-                                       "for IDLE_DELAY")
 @pytest.mark.parametrize("low", [regulation.IDLE_DELAY + HALF, 2 * regulation.IDLE_DELAY],
                          ids=["a slot longer", "twice"])
 def test_keep_falls_idle_delay_after_en_falls(low):
@@ -1014,6 +1009,8 @@ def test_supply_currents_give_the_driver_inputs_by_level():
 def test_supply_currents_read_the_level_of_the_driven_node():
     # i(va_ph1_n) drives an_ph1, not a_ph1_n as its name alone would say
     with pytest.raises(KeyError):
+        regulation.supply_currents(input_waves(), [("i(va_ph1_n)", "a_ph1_n")], 0.0, 3e-6)
+    with pytest.raises(ValueError):
         regulation.supply_currents(input_waves(), [], 0.0, 3e-6)
     table = input_waves()
     table.columns["v(a_ph1_n)"] = array("d", [0.0] * 6)
@@ -1022,9 +1019,10 @@ def test_supply_currents_read_the_level_of_the_driven_node():
 
 
 def test_supply_currents_need_every_supply():
-    table = currents([0.0, 1e-6], vdd=[-2e-6] * 2, vvp=[-1e-6] * 2)
+    table = currents([0.0, 1e-6], vdd=[-2e-6] * 2, vvp=[-1e-6] * 2, va_pp1_n=[-3e-6] * 2)
+    table.columns["v(an_pp1)"] = array("d", [1.8] * 2)
     with pytest.raises(KeyError):
-        regulation.supply_currents(table, [], 0.0, 1e-6)
+        regulation.supply_currents(table, PP1_INPUT, 0.0, 1e-6)
 
 
 def test_supply_currents_need_the_level_of_each_driver_input():
@@ -1035,8 +1033,6 @@ def test_supply_currents_need_the_level_of_each_driver_input():
         regulation.supply_currents(table, PP1_INPUT, 0.0, 1e-6)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: supply_currents() leaves out a driver input "
-                                       "source whose current the waves lack, where it must fail")
 def test_supply_currents_need_the_current_of_each_driver_input():
     time = [0.0, 1e-6]
     table = currents(time, vdd=[-2e-6] * 2, vvp=[-1e-6] * 2, vrun=[0.0] * 2)
@@ -1344,7 +1340,9 @@ def test_measure_run_on_synthetic_waves():
     table, peak_at = synthetic_run(times)
     devices = [Mos("xdn_ph1", "sky130_fd_pr__nfet_01v8", "ph1", "an_ph1", "0", "0"),
                Mos("xcore.x0", "sky130_fd_pr__nfet_g5v0d10v5", "vload", "gate", "vin", "vin")]
-    figures, details = regulation.measure_run(table, devices, [], times, 5.0)
+    table.columns["i(va_ph1_n)"] = array("d", [0.0] * len(table.time))
+    figures, details = regulation.measure_run(table, devices, [("i(va_ph1_n)", "an_ph1")], times,
+                                              5.0)
     assert figures["unloaded_v"] == pytest.approx(5.0)
     assert figures["ripple_mv"] == pytest.approx(0.0)
     assert figures["t90_us"] == pytest.approx(9.0, abs=0.06)
@@ -1352,7 +1350,8 @@ def test_measure_run_on_synthetic_waves():
     assert figures["startup_peak_v"] == 5.0
     assert figures["overload_min_v"] == 4.8
     assert figures["fwd_max_v"] == pytest.approx(0.6)
-    assert figures["fwd_no_overload_v"] == 0.0
+    assert figures["fwd_outside_overload_v"] == 0.0
+    assert figures["fwd_overload_v"] == pytest.approx(0.6)
     assert figures["fwd_load_v"] == 0.0
     assert details["worst"][4] == "100 uA"
     assert figures["mim_max_v"] == pytest.approx(5.1 - 1.8)
@@ -1366,7 +1365,7 @@ def test_measure_run_on_synthetic_waves():
     assert figures["vp_load_v"] == pytest.approx(1.5)
     assert figures["sim_us"] == pytest.approx(times.stop * 1e6)
     assert figures["recovery_release_us"] == pytest.approx((peak_at - times.release) * 1e6)
-    for name in ("back_to_20ua", "en_restart", "clk_restart"):
+    for name in ("100ua", "en_off", "clk_loss"):
         assert figures[f"recovery_{name}_us"] == 0.0
     assert details["parts"]["idle"]["rail_least"] == pytest.approx(100e-6)
 
@@ -1378,8 +1377,10 @@ def test_measure_run_counts_each_driver_input_while_its_level_is_high():
     devices = [Mos("xdn_ph1", "sky130_fd_pr__nfet_01v8", "ph1", "an_ph1", "0", "0"),
                Mos("xcore.x0", "sky130_fd_pr__nfet_g5v0d10v5", "vload", "gate", "vin", "vin")]
     table.columns["i(va_pp1_n)"] = array("d", [-2e-6] * count)
-    with pytest.raises(KeyError):
+    with pytest.raises(ValueError):
         regulation.measure_run(table, devices, [], times, 5.0)
+    with pytest.raises(KeyError):
+        regulation.measure_run(table, devices, [("i(va_pp1_n)", "a_pp1_n")], times, 5.0)
     table.columns["v(an_pp1)"] = array("d", [1.8] * count)
     figures, details = regulation.measure_run(table, devices, PP1_INPUT, times, 5.0)
     assert figures["iin_inputs_ua"] == pytest.approx(2.0)
