@@ -149,12 +149,11 @@ def test_rail_parasitics_of_the_second_branch_phase():
     assert "pump phase to pump phase" not in parts
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the switch junction term counts only the "
-                   "pump nodes that carry a wiring capacitor; core_extracted.spice holds three "
-                   "pump nodes (xs1_x1, xs2_x1, xs3_x1) but wiring only on xs1_x1, so the term "
-                   "is 1 x 31 fF x gain, not 3 x")
 def test_rail_parasitics_count_junctions_on_every_pump_node_of_the_cell():
-    parts = hand_checks.rail_parasitics(hand_checks.wiring(EXTRACTED.read_text()), GAIN)
+    text = EXTRACTED.read_text()
+    nodes = hand_checks.cell_pump_nodes(text)
+    assert nodes == ["xs1_x1", "xs2_x1", "xs3_x1"]
+    parts = hand_checks.rail_parasitics(hand_checks.wiring(text), GAIN, nodes)
     assert parts["switch junctions on pump nodes"] == close(3 * GAIN * 31 * FEMTO)
 
 
@@ -191,9 +190,7 @@ def test_report_figures_refuse_a_missing_corner():
 
 @pytest.mark.parametrize("value", [
     "abc", "20.0.0", "20,0",
-    pytest.param("nan", marks=pytest.mark.xfail(
-        strict=True, reason="listed miss: report_figures reads 'iout_ua = nan' as a number, "
-        "so check answers DISAGREE and main exits 1 instead of refusing the report"))])
+    "nan"])
 def test_report_figures_refuse_a_figure_that_is_not_a_number(value):
     text = in_corner(case("regulation_report.txt"), "tt", "iout_ua = 20.0000",
                      f"iout_ua = {value}")

@@ -107,10 +107,6 @@ def test_plant_refuses_windows_of_a_negative_gain_or_resistance(gain, resistance
         regulation_table.plant(plant_figures(gain, resistance), CONTROL)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: windows of a core that never started "
-                   "(unloaded_v, vout_load_avg_v, vp_unloaded_v and vp_load_v all 0) raise "
-                   "ZeroDivisionError out of plant instead of ValueError, so main ends in a "
-                   "traceback instead of exiting 2")
 def test_plant_refuses_windows_of_a_core_that_never_started():
     figures = {"unloaded_v": 0.0, "vout_load_avg_v": 0.0, "iout_ua": 0.0,
                "vp_unloaded_v": 0.0, "vp_load_v": 0.0}
@@ -128,12 +124,8 @@ def crossover_of_integrator_loop(omega):
 
 @pytest.mark.parametrize("omega", [
     2e3, 5e8,
-    pytest.param(500.0, marks=pytest.mark.xfail(
-        strict=True, reason="listed miss: a crossover below the search range of 1e3 rad/s "
-        "(loop gain 500/s) is reported at 1e3 rad/s (159 Hz), neither found nor refused")),
-    pytest.param(2e9, marks=pytest.mark.xfail(
-        strict=True, reason="listed miss: a crossover above the search range of 1e9 rad/s "
-        "(loop gain 2e9/s) is reported at 1e9 rad/s, neither found nor refused"))])
+    500.0,
+    2e9])
 def test_plant_crossover_found_or_refused_at_the_ends_of_the_search(omega):
     try:
         result = crossover_of_integrator_loop(omega)
@@ -224,8 +216,6 @@ def test_table_greatest_block_current_in_either_order(order):
     assert last_line(list(order)).startswith("greatest block input current 129.9 uA")
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: a report corner without wall_s raises "
-                   "KeyError out of the ngspice cost cell instead of showing not reached")
 def test_table_shows_not_reached_for_a_missing_cost(tmp_path):
     text = replaced(REPORT.read_text(), "  wall_s = 630.2000\n", "")
     found = rows(regulation_table.table([written(tmp_path, text)]))
@@ -252,9 +242,6 @@ def test_main_refuses_a_report_without_frequency(capsys, tmp_path):
     assert "no frequency_hz" in capsys.readouterr().err
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: a report corner without iin_ua raises "
-                   "KeyError out of block_current, so main ends in a traceback instead of "
-                   "exiting 2")
 def test_main_refuses_a_report_without_the_core_input_current(capsys, tmp_path):
     text = replaced(REPORT.read_text(), "  iin_ua = 100.0000\n", "")
     assert regulation_table.main([str(written(tmp_path, text))]) == 2

@@ -550,7 +550,10 @@ def measure_run(waves, devices, sources, times, target):
     parts = times.parts()
     names = [name for name, _, _ in parts]
 
-    forward = measure.worst_forward(waves, measure.junctions(devices), parts)
+    terms = measure.junctions(devices)
+    forward = measure.worst_forward(waves, terms, parts)
+    loaded_span = (times.release - WINDOW, times.release)
+    steady = measure.worst_forward(waves, terms, [("steady", *loaded_span)])
     thick, thin, mim = measure.stress_pairs(devices)
     mim[("vload", "vdd")] = "tank"
     oxide = measure.largest_across(waves, thick, parts)
@@ -566,7 +569,6 @@ def measure_run(waves, devices, sources, times, target):
                                                         0.25e-6)}
 
     unloaded = core.window_figures(waves, "vload", times.load - WINDOW, times.load)
-    loaded_span = (times.release - WINDOW, times.release)
     loaded = core.window_figures(waves, "vload", *loaded_span)
     supplies = supply_currents(waves, sources, *loaded_span)
     unloaded_supplies = supply_currents(waves, sources, times.load - WINDOW, times.load)
@@ -588,6 +590,7 @@ def measure_run(waves, devices, sources, times, target):
             core.worst_in(forward, [name for name in names if name not in overload])[0]),
         "fwd_overload_v": core.forward_figure(core.worst_in(forward, overload)[0]),
         "fwd_load_v": core.forward_figure(core.worst_in(forward, ["20 uA"])[0]),
+        "fwd_steady_v": core.forward_figure(core.worst_in(steady, ["steady"])[0]),
         "mim_max_v": core.largest_of(across_mim, names)[0],
         "oxide_max_v": core.largest_of(oxide, names)[0],
         "oxide_lv_max_v": core.largest_of(oxide_lv, names)[0],

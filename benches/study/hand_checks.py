@@ -1,0 +1,206 @@
+"""Hand checks of the regulation study: rail parasitics from the extracted netlist, and overshoot."""
+
+import argparse
+import math
+import re
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+REPOSITORY = HERE.parent.parent
+sys.path.insert(0, str(HERE.parent))
+sys.path.insert(0, str(REPOSITORY / "src"))
+from spice_devices import logical_lines  # noqa: E402
+from aleps.design import load_point  # noqa: E402
+
+PUMP_PHASES = ("ph1", "ph2")
+
+# Switch junctions and overlaps on one pump node, from the schematic count in Pump stage
+# topology; extraction adds the wiring, which is read from the netlist.
+SWITCH_JUNCTIONS = 31e-15
+
+# Drain junctions of one pump phase driver (6 um NMOS, 12 um LVT PMOS, 6 um follower), at
+# about 1 fF/um2 of area and 0.25 fF/um of perimeter with 0.29 um diffusion a side.
+DRIVER_JUNCTIONS = 15e-15
+
+# a hand figure and the simulation may lie this factor apart
+AGREEMENT = 2.0
+
+CAPACITANCE = re.compile(r"^([0-9.]+(?:e[+-]?[0-9]+)?)([fpna]?)$", re.IGNORECASE)
+PREFIX = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "a": 1e-18}
+
+
+def capacitance(word):
+    match = CAPACITANCE.match(word)
+    if not match:
+        raise ValueError(f"unreadable capacitance {word!r}")
+    return float(match.group(1)) * PREFIX[match.group(2).lower()]
+
+
+def wiring(text, cell="pump5v_core"):
+    """Wiring capacitance between each pair of nets of a cell: {(a, b): farad}, names lower-case."""
+    pairs = defaultdict(float)
+    inside = False
+    found = False
+    for line in logical_lines(text):
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == cell
+            found = found or inside
+        elif head == ".ends":
+            inside = False
+        elif inside and head.startswith("c"):
+            if len(words) != 4:
+                raise ValueError(f"unreadable capacitor line: {line}")
+            first, second = sorted((words[1].lower(), words[2].lower()))
+            pairs[(first, second)] += capacitance(words[3])
+    if not found:
+        raise ValueError(f"no .subckt {cell}")
+    if not pairs:
+        raise ValueError(f"{cell} holds no wiring capacitance")
+    return dict(pairs)
+
+
+def cell_pump_nodes(text, cell="pump5v_core"):
+    """Every pump node a cell's lines name, wired or not."""
+    nodes = set()
+    inside = False
+    for line in logical_lines(text):
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == cell
+        elif head == ".ends":
+            inside = False
+        elif inside:
+            nodes.update(word.lower() for word in words[1:]
+                         if re.fullmatch(r"xs\d+_x[12]", word, re.IGNORECASE))
+    return sorted(nodes)
+
+
+def pump_nodes(pairs):
+    return sorted({net for pair in pairs for net in pair if re.fullmatch(r"xs\d+_x[12]", net)})
+
+
+def branch(net):
+    """1 or 2: the branch of a pump phase or pump node."""
+    return int(net[-1])
+
+
+def rail_parasitics(pairs, gain, nodes=None):
+    """Capacitance the rail charges once a period for each volt of VP: {part: farad}.
+
+    A net that swings against a fixed one costs C VP a period; two nets that swing in
+    antiphase (PH1 and PH2, or a pump phase and a pump node of the other branch) cost 4 C VP,
+    since each edge moves 2 VP across them and both edges draw from the rail.
+    nodes names the pump nodes; without it they are those the wiring reaches.
+    """
+    nodes = pump_nodes(pairs) if nodes is None else list(nodes)
+    moving = set(PUMP_PHASES) | set(nodes)
+    parts = defaultdict(float)
+    for (first, second), value in pairs.items():
+        if first in PUMP_PHASES or second in PUMP_PHASES:
+            phase, other = (first, second) if first in PUMP_PHASES else (second, first)
+            if other in PUMP_PHASES:
+                parts["pump phase to pump phase"] += 4 * value
+            elif other in nodes:
+                if branch(other) != branch(phase):
+                    parts["pump phase to the other branch's nodes"] += 4 * value
+            elif other not in moving:
+                parts["pump phase to fixed nets"] += value
+        elif first in nodes or second in nodes:
+            node, other = (first, second) if first in nodes else (second, first)
+            if other not in moving:
+                parts["pump node wiring"] += gain * value
+    parts["switch junctions on pump nodes"] = gain * SWITCH_JUNCTIONS * len(nodes)
+    parts["pump driver junctions"] = DRIVER_JUNCTIONS * len(PUMP_PHASES)
+    return dict(parts)
+
+
+def report_figures(text, corner):
+    """The name = value figures of one corner of a regulation report."""
+    figures = {}
+    current = None
+    for line in text.splitlines():
+        match = re.fullmatch(r"corner = (\S+)", line.strip())
+        if match:
+            current = match.group(1)
+            continue
+        match = re.fullmatch(r"\s+([a-z][a-z0-9_]*) = (\S+)", line)
+        if current == corner and match:
+            name, value = match.groups()
+            if value == "not":
+                continue
+            try:
+                figures[name] = float(value)
+            except ValueError:
+                raise ValueError(f"figure {name} of {corner} reads {value!r}") from None
+            if not math.isfinite(figures[name]):
+                raise ValueError(f"figure {name} of {corner} reads {value!r}")
+    if not figures:
+        raise ValueError(f"no figures of corner {corner} in the report")
+    for name in ("iin_rail_ua", "iout_ua", "vp_load_v", "fwd_steady_v"):
+        if name not in figures:
+            raise ValueError(f"the report gives no {name} at {corner}")
+    return figures
+
+
+def agree(hand, simulated, factor=AGREEMENT):
+    """True when the two lie within a factor of each other, both positive."""
+    if not (hand > 0 and simulated > 0) or not (math.isfinite(hand) and math.isfinite(simulated)):
+        return False
+    return max(hand, simulated) / min(hand, simulated) <= factor
+
+
+def check(point, pairs, figures, stages, nodes=None):
+    gain = 0.976
+    frequency = point.frequency
+    flying = point.stage.mim_cap
+    parts = rail_parasitics(pairs, gain, nodes)
+    vp = figures["vp_load_v"]
+    hand_rail = frequency * vp * sum(parts.values())
+    simulated_rail = (figures["iin_rail_ua"] - (stages + 1) * figures["iout_ua"]) * 1e-6
+    overshoot = figures["iout_ua"] * 1e-6 / (2 * frequency * flying)
+    lines = [f"rail parasitics at VP {vp:.4f} V and {frequency / 1e6:g} MHz, by part:"]
+    for name, value in parts.items():
+        lines.append(f"  {name:40s} {value * 1e15:8.1f} fF, {frequency * vp * value * 1e6:6.2f} uA")
+    lines.append(f"rail less {stages + 1} x Iout: hand {hand_rail * 1e6:.2f} uA, simulated "
+                 f"{simulated_rail * 1e6:.2f} uA, "
+                 f"{'agree' if agree(hand_rail, simulated_rail) else 'DISAGREE'} within x{AGREEMENT:g}")
+    steady = figures["fwd_steady_v"]
+    lines.append(f"overshoot at {figures['iout_ua']:.2f} uA: I / (2 f C) = {overshoot:.3f} V, "
+                 f"largest forward bias in the steady 20 uA window {steady:.3f} V, "
+                 f"{'agree' if agree(overshoot, steady) else 'DISAGREE'} within x{AGREEMENT:g}")
+    return lines, agree(hand_rail, simulated_rail) and agree(overshoot, steady)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--point", required=True)
+    parser.add_argument("--netlist", required=True, help="extracted pump5v_core")
+    parser.add_argument("--report", required=True, help="a regulation study report")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--out")
+    args = parser.parse_args(argv)
+    try:
+        point = load_point(args.point)
+        text = Path(args.netlist).read_text()
+        pairs = wiring(text)
+        figures = report_figures(Path(args.report).read_text(), args.corner)
+        lines, passed = check(point, pairs, figures, point.stages, cell_pump_nodes(text))
+    except (OSError, ValueError) as error:
+        print(f"hand_checks: {error}", file=sys.stderr)
+        return 2
+    text = "\n".join([f"corner {args.corner}, {args.report}"] + lines) + "\n"
+    print(text, end="")
+    if args.out:
+        command = " ".join(["python3 benches/study/hand_checks.py",
+                            *(sys.argv[1:] if argv is None else argv)])
+        Path(args.out).write_text(f"# generated by {command}, do not edit\n" + text)
+    return 0 if passed else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
