@@ -154,23 +154,54 @@ def agree(hand, simulated, factor=AGREEMENT):
     return max(hand, simulated) / min(hand, simulated) <= factor
 
 
-def check(point, pairs, figures, stages, nodes=None):
+def scheme_of(text):
+    """(scheme, recycled) from a regulation report's candidate line."""
+    match = re.search(r"scheme='(\w+)'.*recycle=(True|False)", text)
+    if not match:
+        raise ValueError("the report's candidate gives no scheme and recycle")
+    return match.group(1), match.group(2) == "True"
+
+
+def check(point, pairs, figures, stages, nodes=None, scheme="amplitude", recycled=False):
+    """Hand figures of the rail's parasitic current and of the overshoot, against the run.
+
+    The amplitude loop fires every slot and overshoots by I / (2 f C). A skipping scheme
+    overshoots by g VP less the stage step at each packet and fires the fraction of slots
+    that carries the load; recycling halves what each fired edge draws.
+    """
     gain = 0.976
     frequency = point.frequency
     flying = point.stage.mim_cap
     parts = rail_parasitics(pairs, gain, nodes)
     vp = figures["vp_load_v"]
-    hand_rail = frequency * vp * sum(parts.values())
+    current = figures["iout_ua"] * 1e-6
+    if scheme == "skip":
+        if "vout_load_avg_v" not in figures:
+            raise ValueError("the report gives no vout_load_avg_v")
+        overshoot = gain * vp - (figures["vout_load_avg_v"] - vp) / stages
+        if not overshoot > 0:
+            raise ValueError(f"the rail of {vp:.4f} V does not reach one stage step")
+        fired = min(1.0, current / (2 * frequency * flying * overshoot))
+    else:
+        overshoot = current / (2 * frequency * flying)
+        fired = 1.0
+    share = 0.5 if recycled else 1.0
+    hand_rail = frequency * vp * sum(parts.values()) * fired * share
     simulated_rail = (figures["iin_rail_ua"] - (stages + 1) * figures["iout_ua"]) * 1e-6
-    overshoot = figures["iout_ua"] * 1e-6 / (2 * frequency * flying)
     lines = [f"rail parasitics at VP {vp:.4f} V and {frequency / 1e6:g} MHz, by part:"]
     for name, value in parts.items():
         lines.append(f"  {name:40s} {value * 1e15:8.1f} fF, {frequency * vp * value * 1e6:6.2f} uA")
+    if scheme == "skip" or recycled:
+        measured = figures.get("fired_fraction")
+        lines.append(f"  {scheme} scheme: {fired:.3f} of the slots fire by hand"
+                     + ("" if measured is None else f", {measured:.3f} in the run")
+                     + (", recycling halves each edge" if recycled else ""))
     lines.append(f"rail less {stages + 1} x Iout: hand {hand_rail * 1e6:.2f} uA, simulated "
                  f"{simulated_rail * 1e6:.2f} uA, "
                  f"{'agree' if agree(hand_rail, simulated_rail) else 'DISAGREE'} within x{AGREEMENT:g}")
     steady = figures["fwd_steady_v"]
-    lines.append(f"overshoot at {figures['iout_ua']:.2f} uA: I / (2 f C) = {overshoot:.3f} V, "
+    formula = "g VP - (VOUT - VP) / N" if scheme == "skip" else "I / (2 f C)"
+    lines.append(f"overshoot at {figures['iout_ua']:.2f} uA: {formula} = {overshoot:.3f} V, "
                  f"largest forward bias in the steady 20 uA window {steady:.3f} V, "
                  f"{'agree' if agree(overshoot, steady) else 'DISAGREE'} within x{AGREEMENT:g}")
     return lines, agree(hand_rail, simulated_rail) and agree(overshoot, steady)
@@ -188,8 +219,11 @@ def main(argv=None):
         point = load_point(args.point)
         text = Path(args.netlist).read_text()
         pairs = wiring(text)
-        figures = report_figures(Path(args.report).read_text(), args.corner)
-        lines, passed = check(point, pairs, figures, point.stages, cell_pump_nodes(text))
+        report = Path(args.report).read_text()
+        figures = report_figures(report, args.corner)
+        scheme, recycled = scheme_of(report)
+        lines, passed = check(point, pairs, figures, point.stages, cell_pump_nodes(text), scheme,
+                              recycled)
     except (OSError, ValueError) as error:
         print(f"hand_checks: {error}", file=sys.stderr)
         return 2

@@ -144,6 +144,8 @@ CANDIDATES = {
     "amplitude_40mhz_3p6": Candidate(POINT_40_3P6, "four_phase_20mhz_3p6"),
     "skip_20mhz_recycled": Candidate(POINT_20, "four_phase_20mhz_3p6", scheme="skip", rail=1.55,
                                      recycle=True),
+    "skip_20mhz_recycled_1v45": Candidate(POINT_20, "four_phase_20mhz_3p6", scheme="skip",
+                                          rail=1.45, recycle=True),
     "skip_40mhz": Candidate(POINT_40, "four_phase_40mhz", scheme="skip", rail=1.55),
     "skip_20mhz": Candidate(POINT_20, "four_phase_20mhz_3p6", scheme="skip", rail=1.55),
 }
@@ -581,13 +583,22 @@ def measure_run(waves, devices, sources, times, target):
              "CLK loss": (times.clock_stop, times.stop)}
     recoveries = {name: recovery(waves, "vload", begin, end, band)
                   for name, (begin, end) in spans.items()}
-    overload = ("100 uA", "leaving 100 uA")
+
+    # The overload lasts until VOUT is back within the band; what follows counts as 20 uA.
+    overload = ("100 uA", "leaving 100 uA", "back to 20 uA")
+    outside = [name for name in names if name not in overload]
+    recovered = recoveries["100 uA"]
+    if recovered is not None:
+        after = max(times.returned + recovered, dict((name, begin) for name, begin, _
+                                                     in parts)["back to 20 uA"])
+        forward.update(measure.worst_forward(waves, terms,
+                                             [("recovered at 20 uA", after, times.off)]))
+        outside.append("recovered at 20 uA")
 
     worst = core.worst_in(forward, names)
     figures = {
         "fwd_max_v": core.forward_figure(worst[0]),
-        "fwd_outside_overload_v": core.forward_figure(
-            core.worst_in(forward, [name for name in names if name not in overload])[0]),
+        "fwd_outside_overload_v": core.forward_figure(core.worst_in(forward, outside)[0]),
         "fwd_overload_v": core.forward_figure(core.worst_in(forward, overload)[0]),
         "fwd_load_v": core.forward_figure(core.worst_in(forward, ["20 uA"])[0]),
         "fwd_steady_v": core.forward_figure(core.worst_in(steady, ["steady"])[0]),
@@ -603,6 +614,7 @@ def measure_run(waves, devices, sources, times, target):
         "drift_mv": abs(loaded["drift"]) * 1e3,
         "vp_load_v": waves.mean("v(vp)", *loaded_span),
         "vp_unloaded_v": waves.mean("v(vp)", times.load - WINDOW, times.load),
+        "fired_fraction": waves.mean("v(f)", *loaded_span),
         "t90_us": None if reached is None else (reached - times.enable) * 1e6,
         "startup_peak_v": per_part["start-up"]["vout"][1],
         "release_peak_v": per_part["release"]["vout"][1],

@@ -172,12 +172,44 @@ def table(paths):
     return "\n".join(lines) + "\n"
 
 
+def summary(paths, corners):
+    """One row a report: the block current at each corner and the worst of the other figures."""
+    header = ["candidate"] + [f"block current at {corner} (uA)" for corner in corners] + [
+        "forward bias outside the overload (V)", "forward bias at 20 uA, steady (V)",
+        "ripple at 20 uA (mV)", "release peak (V)"]
+    rows = [header]
+    for path in paths:
+        text = Path(path).read_text()
+        frequency = frequency_of(text)
+        present = corners_of(text)
+        figures = {corner: report_figures(text, corner) for corner in present}
+        row = [Path(path).stem.removeprefix("regulation_")]
+        row += [f"{block_current(figures[corner], frequency) * 1e6:.1f}" if corner in figures
+                else "not run" for corner in corners]
+        for key, form in (("fwd_outside_overload_v", "{:.3f}"), ("fwd_steady_v", "{:.3f}"),
+                          ("ripple_mv", "{:.1f}"), ("release_peak_v", "{:.3f}")):
+            values = [entry[key] for entry in figures.values() if key in entry]
+            if not values:
+                raise ValueError(f"{path}: no {key}")
+            row.append(form.format(max(values)))
+        rows.append(row)
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in rows:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {entry}" for entry in row[1:]]
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("reports", nargs="+")
+    parser.add_argument("--summary", help="one row a report, at these corners (comma separated)")
     args = parser.parse_args(argv)
     try:
-        print(table(args.reports), end="")
+        if args.summary:
+            print(summary(args.reports, args.summary.split(",")), end="")
+        else:
+            print(table(args.reports), end="")
     except (OSError, ValueError) as error:
         print(f"regulation_table: {error}", file=sys.stderr)
         return 2
