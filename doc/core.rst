@@ -283,6 +283,16 @@ its limit for that to matter, so it is noted here and not listed.
 Input current
 -------------
 
+The bench counts the charge of an ideal phase input only while its level rises
+or stays high, which is what a CMOS pre-driver draws from its supply. The
+Results table above counted every instant at which the source gave current,
+and that also counted the ringing of the source's current in the trapezoidal
+integration: in a 3 us run at tt the two counts were 12.4 and 7.9 uA. The
+signoff run of this change (``make check``) gives 182.5 uA at tt and 169.3 to
+194.2 uA over the corners, with phase inputs of 7.0 to 9.7 uA instead of 10.5
+to 15.4 uA. The rail and VDD did not change. The Results table and the
+comparison with the schematic below keep the old count.
+
 The extracted core draws 47 to 58 uA more than the schematic, which puts it 22
 to 49 uA over the 150 uA row before any regulator, comparator or clock buffer
 is added. The rail gives 24 to 30 uA of it and VDD 28 to 35 uA, while the

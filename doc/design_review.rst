@@ -364,3 +364,76 @@ topology, and worked the commonest cases first. Every finding came with a worked
      - minor
      - A t90 refers to the level at the end of that start-up, and the document says so.
      - Pump stage topology, Results.
+
+Review of the regulation change
+-------------------------------
+
+One reviewer with no part in the plan read the specification and the plan after its
+Pump core, Start-up and idle, Clocking and drivers, Regulation and Budgets sections were
+rewritten for the four-phase stage ("Review of the regulation change" of the plan's
+review). The regulation study (Regulation) covers each finding with its runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - With VP held, a load release lifts VOUT by the step times Rout before an integrating
+       loop takes it back: 0.83 V from releasing 20 uA at 20 MHz with Rout near 42 kOhm,
+       and over 6 V from releasing 100 uA at 40 MHz.
+     - serious
+     - A fast comparator stops the phases above the target, in window order.
+     - The study's release part at every corner run. The chosen scheme skips at the target,
+       so its release peak is its start-up peak, 4.96 to 5.07 V. The baseline amplitude loop
+       with its stop at 1.04 times the target reaches 5.11 to 5.19 V.
+   * - Q2
+     - In regulation the junction overshoot of a transfer is I / (2 f C) at any VP, 0.69 V at
+       100 uA and 40 MHz, and a restart with VP at its limit fires edges at up to g VDD.
+     - major
+     - f C has a floor of I / (0.8 V). Loss of CLK and a VP at its limit enter the soft start
+       again. An overload to 100 uA is a stated excursion with recovery.
+     - The study's 100 uA part. The overload reaches 0.66 to 0.92 V in the choice and 0.535 V
+       even with twice the f C (amplitude_40mhz_3p6), so it stays a stated excursion
+       (Regulation, Overload). A soft start again on CLK loss gave 1.09 to 1.17 V at the first
+       refill (amplitude_40mhz_first_control), so CLK loss hands over to an internal
+       oscillator instead, and VOUT dips by at most 33 mV.
+   * - Q3
+     - At 20 MHz and ss_low_cold the core gives 28 uA with VP at 1.62 V, and every millivolt
+       of rail dropout costs about 81 nA, so R1's 1.25 margin allows only 22 mV of dropout.
+     - major
+     - R1 is held with VP at VDD less the rail's dropout.
+     - The study clamps VP at VDD less 0.15 V. With f C kept at 20 MHz and VP at 1.45 V the
+       pump can give 36 uA at ss_low_cold by hand, 1.7 times load and divider, and VOUT holds
+       4.94 V there at 20 uA (Regulation, The comparator, the rail and the loop).
+   * - Q4
+     - At the top of the plan's ranges and 20 MHz the block draws about 148 uA, and the
+       5 uA line for the pre-drivers is too small.
+     - major
+     - The pre-drivers are budgeted at 10 uA at 40 MHz, scaled with f, and a scheme is
+       chosen only with at most 130 uA at every corner.
+     - The study's block input current at six corners (Regulation, Results): the choice
+       draws 116.8 to 124.7 uA with that budget. Not built yet: the phase generator and
+       pre-drivers.
+   * - Q5
+     - Ramping VP down with the phases running turns the chain into a step-down converter,
+       and a series-pass regulator cannot sink the returned current.
+     - major
+     - The EN-off sequence is chosen with the real rail.
+     - The phases stop in window order at EN low and the header holds VIN for 10 us. The rail
+       then delivers at least -0.07 uA over any 0.25 us of the EN off part, so a series-pass
+       regulator serves (Regulation, EN off and loss of CLK). Not run: a rail that cannot
+       sink at all.
+   * - Q6
+     - Two block benches at four corners, mismatch and the halved-capacitor fault at four
+       corners take 32 to 39 minutes on two cores.
+     - minor
+     - The block's cost a simulated microsecond is measured first, and the fault runs at
+       ss_low_cold only.
+     - The study logs each run's cost: 5.6 to 7.2 s a simulated microsecond at 40 MHz and
+       4.3 to 4.5 s at 20 MHz with the chosen scheme, six to ten runs sharing eight cores.
+       Not built yet: the block benches.

@@ -1,23 +1,767 @@
 Regulation
 ==========
 
-The regulation loop is not built yet. This page holds the rules it must keep, found by
-running one pump stage with a skipped phase before any of the loop exists.
+pump5v regulates by pulse skipping at a fixed amplitude near one stage step.
+The clock is 20 MHz and each flying capacitor is 3.6 pF (two MIMs), so f C is
+that of the 40 MHz core. The soft-start rail VP is held at 1.45 V, and a
+comparator on the divider tap decides at every pump edge whether the slot
+fires. A fired slot runs all six phases, and a skipped slot holds the pump
+phase that fired last with every switch off, so the branches fire strictly in
+turn. The two pump phases, and each pair of gate phases that switches at the
+same instant, are shorted for 0.6 ns before their drivers take over, which
+recycles about half of their charge. The point is
+``specs/candidates/regulation_choice.toml``.
+
+With every part not yet designed at its budget, this scheme predicts a block
+input current of 116.8 to 124.7 uA at 20 uA over the four locked corners and
+the two crossings ff_high_hot and fs_high_hot, under the 130 uA the plan asks
+for and the 150 uA of the input_current row. Every junction stays under
+0.44 V in every part of the study's sequence except the overload to 100 uA,
+where they reach 0.66 to 0.92 V. That excursion is out of reach at any f C the
+area allows (see Overload). The goal of 100 uA at tt is missed by 17 uA. The
+ripple at 20 uA is 14 to 18 mV, inside the 40 mV row and outside the 10 mV
+stretch goal.
+
+The amplitude loop of the plan is the rival. At 40 MHz it draws 179 to 199 uA
+for the block, and at 20 MHz with recycling and smaller drivers still 128 to
+132 uA, over 130 uA at both crossings. It keeps the ripple at 2 to 3 mV and
+the overshoot at a packet near I / (2 f C), 0.2 V.
+
+The study bench
+---------------
+
+``benches/study/regulation.py`` runs the extracted pump5v_core of a candidate
+under ideal control. It is not part of CI. The core is the netlist that
+signoff's extraction gives for the candidate's own point (see Extracted cores
+below), with the header, the phase drivers of kit devices, the well diodes of
+the drawn pockets and the block's load of the core bench (Pump core, The core
+bench): 20 pF, the tank from VOUT to VDD, the 5 MOhm divider and a current
+sink. Only the control around it is behavioural, and it stays in this study:
+
+* The slot logic is three XSPICE registers clocked at each pump edge. The run
+  register follows the run request, the fire register the run request and the
+  comparator, and the branch register toggles in every fired slot. A skipped
+  slot therefore holds the pump phase that fired last, with its gate phases
+  idle, and the branches fire strictly in turn.
+* The comparator reads VOUT at the pump edge (no delay of its own). It fires a
+  slot while VOUT is under 1.04 times the target in the amplitude loop, which
+  is the overvoltage stop, and under the target itself in the skipping scheme.
+  The target is 5.0 V x VREF / 1.2 V, so 4.95 V at ss and 5.05 V at ff.
+* The soft start ramps a ceiling for VP at VDD / 20 us up to VDD less a stated
+  dropout of 0.15 V. While the run request is low the ceiling tracks
+  VOUT / (N + 1), so a restart begins where the amplitude matches the stage
+  step.
+* The amplitude loop sets VP = ki integral(error) + kp error under the
+  ceiling, with ki = 2.5e5 /s and kp = 0.3. Its zero at ki / kp (0.83 Mrad/s)
+  sits near the pump pole. The skipping scheme holds VP at a fixed level under
+  the same ceiling.
+* The header keeps VIN on the rail until EN has been low for 10 us. Every EN
+  low of the sequence is shorter.
+* When CLK is missing for two periods, an internal oscillator on the same grid
+  takes over. The run request is not dropped.
+* Charge recycling shorts the two pump phases for 0.6 ns at each fired pump
+  edge and each pair of gate phases that moves at the same instant, (PP1, PN2)
+  and (PP2, PN1), for 0.6 ns at the start and the end of its window. The
+  drivers of a pair are off while it is shorted. Each short is a transmission
+  gate of an nfet_01v8 of 4 um and a pfet_01v8 of 8 um (L 0.15 um), driven
+  from ideal inputs whose charge is counted.
+
+The phase drivers are inverters fed from ideal inputs with 0.1 ns edges. The
+pump phases switch at the slot boundary. The gate windows start 1.5 ns after
+it and end 1.5 ns before the next one (edge_delay of the point), measured
+between the 50 % points of the ideal driver inputs. So the gap between two
+windows is 3 ns at the driver inputs, and the pump edge sits in its middle.
+
+The sequence starts from the DC operating point with EN low. Every event lies
+on a slot boundary, except EN, which moves half a slot later so that the
+registers never sample it on an edge.
+
+.. list-table:: Sequence of the study (40 MHz; at 20 MHz each event is up to a
+   slot later)
+   :header-rows: 1
+
+   * - part
+     - from (us)
+     - what happens
+   * - start-up
+     - 0.15
+     - EN rises into 20 pF, the tank and the divider, no DC load
+   * - 20 uA
+     - 32.15
+     - the sink steps to 20 uA
+   * - release
+     - 44.15
+     - the sink steps to 0
+   * - 100 uA
+     - 52.15
+     - the sink steps to 100 uA
+   * - back to 20 uA
+     - 57.15
+     - the sink steps back to 20 uA
+   * - EN off
+     - 67.15
+     - EN falls
+   * - EN restart
+     - 68.15
+     - EN rises again
+   * - CLK stopped
+     - 88.15
+     - CLK stops for 5 us with EN high
+   * - CLK restart
+     - 93.15
+     - CLK returns, to the stop at 113.15 us
+
+Each report gives for every part the largest forward bias of each junction
+kind with its node and time, the largest voltage across a 5 V oxide, a 1.8 V
+oxide and a MIM (the tank included), VOUT and VP least, greatest and mean,
+and the least current the rail delivers over 0.25 us. Over the last 2 us of
+the unloaded and the 20 uA parts it gives the mean, ripple and drift of VOUT
+and the input current by supply: the rail, VDD, EN and the charge the ideal
+driver inputs give while their level rises or stays high, which is what CMOS
+pre-drivers would draw. It also gives t90 from EN rising, the start-up and
+release peaks, and the recovery time after the release, the overload, EN off
+and the CLK loss, which is the time after which VOUT stays within 1 % of the
+target. The overload lasts from the step to 100 uA until VOUT has recovered.
+``fwd_outside_overload_v`` is the largest forward bias of every other part and
+``fwd_steady_v`` that of the last 2 us at 20 uA.
+
+One run is one corner on one ngspice thread. A run of 113 us took 438 to
+836 s with six to ten runs sharing the eight cores of this machine, 3.9 to
+7.4 s a simulated microsecond. The 40 MHz and the recycled runs cost most.
+That is up to twice the core bench's cost, because the behavioural sources
+ring in the trapezoidal integration and keep the time step short. Every run
+was made once and then measured again from its waveforms with ``--reuse``
+after the last change to the measurement code, which checks that the deck is
+the candidate's own. The reports are in
+``benches/study/results/regulation_*.txt``, each headed by the command that
+made it.
+
+Extracted cores
+---------------
+
+Every candidate runs on the extracted core of its own point. The 40 MHz core
+is the design point's, from the signoff run of this change
+(``build/signoff/pump5v/netlists/pump5v_core.spice``). The 20 MHz core with
+3.6 pF a flying capacitor was built from
+``specs/candidates/four_phase_20mhz_3p6.toml`` in a copy of the project
+(``make`` and ``signoff run signoff/pump5v.toml --only drc,lvs,pex``, Pump
+stage, Flying capacitors of several MIMs), where both cells pass drc, lvs and
+pex. That core is 24,835 um2 against 12,961 um2, since each flying capacitor
+is two MIMs along the row. A 27 MHz core with 2.7 pF passed the same way at
+20,479 um2, but we did not run it through the study. The drivers and the
+recycling switches belong to the bench, so their sizes need no extraction.
+
+Candidates
+----------
+
+.. list-table:: Candidates of the study (``CANDIDATES`` in ``regulation.py``)
+   :header-rows: 1
+
+   * - candidate
+     - clock, flying capacitor
+     - scheme
+     - what it tries
+   * - amplitude_40mhz_first_control
+     - 40 MHz, 1.8 pF
+     - amplitude loop, integrator only (ki = 1.3e5 /s), soft start again on
+       CLK loss, header opens with the run
+     - the plan's probe, first attempt at the modes
+   * - amplitude_40mhz
+     - 40 MHz, 1.8 pF
+     - amplitude loop with the final control
+     - the baseline
+   * - amplitude_20mhz
+     - 20 MHz, 3.6 pF
+     - amplitude loop
+     - a lower clock with f C kept
+   * - amplitude_20mhz_recycled
+     - 20 MHz, 3.6 pF
+     - amplitude loop, recycling
+     - charge recycling
+   * - amplitude_20mhz_recycled_lean
+     - 20 MHz, 3.6 pF
+     - amplitude loop, recycling, drivers at 0.7 and recycling switches at
+       0.5 of their width
+     - smaller drivers
+   * - amplitude_20mhz_recycled_tank20
+     - 20 MHz, 3.6 pF
+     - amplitude loop, recycling, 20 pF tank
+     - the tank
+   * - amplitude_40mhz_3p6
+     - 40 MHz, 3.6 pF
+     - amplitude loop
+     - twice the f C, against the overload
+   * - skip_20mhz_recycled
+     - 20 MHz, 3.6 pF
+     - skipping at VP = 1.55 V, recycling
+     - the rival scheme
+   * - skip_20mhz_recycled_1v45
+     - 20 MHz, 3.6 pF
+     - skipping at VP = 1.45 V, recycling
+     - the choice
+
+The gate capacitors and the switches stay as drawn. The gate-phase charge is
+mostly that of the gate nodes and the rails (Pump core, Input current), and a
+gate capacitor in series with its node passes nearly the node's charge
+whatever its size, so a smaller gate capacitor saves little and costs gate
+drive. The switches are sized for the transfer window, and at 20 MHz with
+3.6 pF the window and the charge a transfer moves both double, so the same
+switches settle as far as at 40 MHz. We therefore did not build a smaller
+gate capacitor or switch. The smaller drivers, which the bench holds, are the
+candidate amplitude_20mhz_recycled_lean.
+
+Results
+-------
+
+Every candidate ran at tt, ss_low_cold and fs_high_hot, and the baseline, the
+choice, its rival at 1.55 V and the lean amplitude loop at all six corners.
+The table gives the block's input current, which is the core's (rail, VDD, EN
+and driver inputs) plus the phase generator and pre-drivers at 10 uA scaled
+from 40 MHz and 6 uA for the rail regulator, comparator, loop amplifier and
+bias. It was made with ``python3 benches/study/regulation_table.py --summary
+tt,ss_low_cold,ss_low_hot,ff_high_cold,ff_high_hot,fs_high_hot`` on the
+reports in ``benches/study/results``.
+
+.. list-table:: Block input current at 20 uA with the parts not yet designed at budget,
+   and the worst of the other figures over the corners run
+   :header-rows: 1
+
+   * - candidate
+     - block current at tt (uA)
+     - block current at ss_low_cold (uA)
+     - block current at ss_low_hot (uA)
+     - block current at ff_high_cold (uA)
+     - block current at ff_high_hot (uA)
+     - block current at fs_high_hot (uA)
+     - forward bias outside the overload (V)
+     - forward bias at 20 uA, steady (V)
+     - ripple at 20 uA (mV)
+     - release peak (V)
+   * - amplitude_40mhz_first_control
+     - 186.2
+     - 177.2
+     - 179.9
+     - 193.3
+     - 198.2
+     - 196.6
+     - 1.173
+     - 0.205
+     - 24.7
+     - 5.253
+   * - amplitude_40mhz
+     - 187.8
+     - 179.4
+     - 182.4
+     - 194.3
+     - 199.3
+     - 197.9
+     - 0.432
+     - 0.210
+     - 2.1
+     - 5.185
+   * - amplitude_20mhz
+     - 152.6
+     - 147.6
+     - not run
+     - not run
+     - not run
+     - 158.7
+     - 0.429
+     - 0.197
+     - 3.2
+     - 5.179
+   * - amplitude_20mhz_recycled
+     - 128.7
+     - 129.0
+     - not run
+     - not run
+     - not run
+     - 133.4
+     - 0.426
+     - 0.197
+     - 3.3
+     - 5.179
+   * - amplitude_20mhz_recycled_lean
+     - 128.2
+     - 129.7
+     - 129.1
+     - 128.2
+     - 131.7
+     - 130.8
+     - 0.441
+     - 0.201
+     - 3.3
+     - 5.189
+   * - amplitude_20mhz_recycled_tank20
+     - 128.8
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - 0.536
+     - 0.189
+     - 4.8
+     - 5.146
+   * - amplitude_40mhz_3p6
+     - 214.9
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - 0.378
+     - 0.156
+     - 1.9
+     - 5.107
+   * - skip_20mhz_recycled
+     - 109.7
+     - 116.1
+     - 117.5
+     - 109.1
+     - 117.0
+     - 112.3
+     - 0.509
+     - 0.492
+     - 26.1
+     - 5.074
+   * - skip_20mhz_recycled_1v45
+     - 117.2
+     - 118.2
+     - 119.0
+     - 116.8
+     - 124.7
+     - 121.7
+     - 0.439
+     - 0.353
+     - 17.7
+     - 5.065
+
+Halving the clock with f C kept saves 32 to 39 uA. At tt that is 19 uA of the
+gate phases, 4 uA of the driver inputs, 5 uA of the pre-driver budget and
+8 uA of the rail, so the rail's parasitics do not halve with the clock, as the
+plan expected, because the 3.6 pF core has longer rails and twice the bottom
+plates. Recycling saves
+another 19 to 25 uA, at tt 15 uA of it on VDD (the gate phases) and 11 uA on
+the rail, while the recycling switches' gates add 2 uA to the driver inputs.
+Smaller drivers save at most 2.6 uA more, and at ss_low_cold they cost 0.7 uA. That leaves the amplitude loop at
+128 to 132 uA, over 130 uA at both crossings, with most of what is left the
+84 uA of charge transfer, which no scheme changes. Skipping removes the
+parasitic charge of the slots that do not fire, 33 to 45 % of them at 1.45 V,
+and brings the block to 117 to 125 uA.
+
+The rail of the skipping scheme trades the junctions against the current. At
+1.55 V the packets overshoot by 0.49 V at ff_high_cold in steady state and by
+0.51 V when the internal oscillator takes over from CLK, against the 0.5 V
+rule, while the block draws 109 to 118 uA. At 1.45 V the overshoot is at most
+0.35 V in steady state and 0.44 V anywhere outside the overload, for 2 to
+9 uA more.
+
+The tank changes neither the current nor the steady junctions, but it sets
+how far VOUT droops while the pump stops. With 20 pF, the EN off of 1 us at
+20 uA takes VOUT down 0.51 V, and the restart forward-biases stage 3's gate
+node clamp by 0.536 V at tt, so the tank stays at 40 pF.
+
+.. list-table:: The choice, skip_20mhz_recycled_1v45, at six corners
+   (``python3 benches/study/regulation_table.py
+   benches/study/results/regulation_skip_20mhz_recycled_1v45.txt``)
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_low_cold
+     - ss_low_hot
+     - ff_high_cold
+     - ff_high_hot
+     - fs_high_hot
+   * - VP at 20 uA (V)
+     - 1.450
+     - 1.450
+     - 1.450
+     - 1.450
+     - 1.450
+     - 1.450
+   * - VOUT at 20 uA, least (V)
+     - 4.990
+     - 4.940
+     - 4.940
+     - 5.040
+     - 5.040
+     - 5.040
+   * - ripple at 20 uA (mV)
+     - 16.34
+     - 15.39
+     - 14.41
+     - 17.72
+     - 15.99
+     - 15.95
+   * - drift at 20 uA (mV)
+     - 0.04
+     - 0.05
+     - 0.20
+     - 0.20
+     - 0.10
+     - 0.06
+   * - core input current at 20 uA (uA)
+     - 106.2
+     - 107.2
+     - 108.0
+     - 105.8
+     - 113.7
+     - 110.7
+   * - of which rail, VDD, driver inputs (uA)
+     - 91.6, 9.9, 4.7
+     - 92.4, 10.6, 4.1
+     - 93.0, 10.5, 4.6
+     - 90.8, 10.0, 5.0
+     - 92.4, 15.6, 5.7
+     - 92.9, 12.2, 5.7
+   * - block input current at budget (uA)
+     - 117.2
+     - 118.2
+     - 119.0
+     - 116.8
+     - 124.7
+     - 121.7
+   * - largest forward bias outside the overload (V)
+     - 0.381
+     - 0.354
+     - 0.370
+     - 0.384
+     - 0.388
+     - 0.439
+   * - largest forward bias in the overload (V)
+     - 0.717
+     - 0.915
+     - 0.819
+     - 0.684
+     - 0.675
+     - 0.658
+   * - largest forward bias at 20 uA (V)
+     - 0.311
+     - 0.289
+     - 0.285
+     - 0.353
+     - 0.269
+     - 0.279
+   * - largest across a MIM (V)
+     - 3.83
+     - 3.79
+     - 3.79
+     - 3.86
+     - 3.86
+     - 3.86
+   * - largest across a 1.8 V oxide (V)
+     - 1.90
+     - 1.70
+     - 1.72
+     - 2.08
+     - 2.09
+     - 2.09
+   * - t90 (us)
+     - 14.20
+     - 15.75
+     - 15.81
+     - 12.93
+     - 12.97
+     - 13.01
+   * - start-up peak (V)
+     - 5.014
+     - 4.963
+     - 4.963
+     - 5.065
+     - 5.064
+     - 5.064
+   * - release peak (V)
+     - 5.014
+     - 4.963
+     - 4.963
+     - 5.065
+     - 5.064
+     - 5.064
+   * - least VOUT at 100 uA (V)
+     - 3.655
+     - 3.397
+     - 3.288
+     - 3.928
+     - 3.846
+     - 3.813
+   * - recovery after the release (us)
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+   * - recovery after 100 uA (us)
+     - 2.23
+     - 2.75
+     - 3.13
+     - 1.73
+     - 1.96
+     - 2.05
+   * - recovery after EN off (us)
+     - 3.31
+     - 3.88
+     - 4.13
+     - 2.75
+     - 2.86
+     - 2.93
+   * - recovery after CLK loss (us)
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+   * - ngspice (s per simulated us)
+     - 4.42
+     - 4.50
+     - 4.43
+     - 4.48
+     - 4.36
+     - 4.27
+
+The 1.8 V oxide of the gate phase drivers sees up to 2.09 V at ff, as in the
+core bench (case S6), because the gate capacitors kick the driver outputs past
+VDD. That stays for the drivers' own issue.
+
+Area
+~~~~
+
+The 20 MHz core is 24,835 um2. With the plan's budgets for the phase
+generator (3,000 um2), the rail regulator (4,000 um2), the loop parts
+(3,000 um2), a 40 pF tank (20,000 um2) and the ring and spacing (5,000 um2),
+the block comes to about 59,800 um2 if no part of the tank lies over the
+logic, and about 49,800 um2 if the 10,000 um2 of drivers and control sit
+under it, against the 60,000 um2 row. The tank must therefore lie over the
+drivers and control. The probe in the plan drew the same core in 19,759 um2,
+so the split MIMs of the stage can still be packed closer.
+
+The comparator, the rail and the loop
+-------------------------------------
+
+The chosen scheme has no linear loop around VOUT. Its parts are:
+
+* A rail regulator that holds VP at 1.45 V, from VREF (1.45 V is 1.208 VREF),
+  under the soft-start ceiling. At ss_low_cold it must do so from 1.62 V, so
+  its dropout at its peak current must stay under 0.17 V. It delivers 91 to
+  93 uA on average at 20 uA, in pulses at each fired pump edge, so it needs
+  its decoupling on VP.
+* A comparator on the divider tap against VREF, so its threshold is the
+  target itself. The study samples VOUT at the pump edge with no delay. A
+  real comparator latched at the clock edge that ends a window has 1.5 ns, up
+  to the pump edge, to decide. One latched half a slot earlier would add up
+  to one packet to the ripple.
+* The slot logic of the study (run, fire and branch registers), which the
+  phase generator must build in kit devices.
+
+At 1.45 V the pump is strong enough at every corner. By hand it can deliver
+2 f C (g VP - (VOUT - VP) / N), which at ss_low_cold (VOUT = 4.95 V) is
+144 uA/V x 0.25 V = 36 uA, 1.7 times the load and the divider. So R1 holds
+with its 1.25 margin with VP 0.17 V under VDD. In the study the slots fire
+0.55 to 0.67 of the time at 20 uA.
+
+A load release needs nothing more, because the comparator stops the pump as
+soon as VOUT passes the target: the release peak is the start-up peak, 4.96
+to 5.07 V. The plan's fast overvoltage comparator of Q1 is therefore the
+skipping comparator itself. An independent stop against a failed loop (R6)
+remains an open reliability item.
+
+For the amplitude loop, which the block would need if it ever moved back to
+it, the pump is the plant. From the unloaded and 20 uA windows of the baseline
+(``python3 benches/study/regulation_table.py
+benches/study/results/regulation_amplitude_40mhz.txt``), VOUT = G VP - R I
+with:
+
+.. list-table:: Plant of the amplitude loop at 40 MHz, 1.8 pF and the 40 pF tank
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_low_cold
+     - ss_low_hot
+     - ff_high_cold
+     - ff_high_hot
+     - fs_high_hot
+   * - gain from VP to VOUT (V/V)
+     - 3.922
+     - 3.918
+     - 3.913
+     - 3.928
+     - 3.925
+     - 3.925
+   * - output resistance (kOhm)
+     - 21.5
+     - 24.4
+     - 26.2
+     - 18.4
+     - 19.7
+     - 20.2
+   * - pump pole, R (20 pF + tank) (us)
+     - 1.29
+     - 1.47
+     - 1.57
+     - 1.10
+     - 1.18
+     - 1.21
+   * - loop crossover (kHz)
+     - 150
+     - 139
+     - 134
+     - 164
+     - 157
+     - 155
+   * - phase margin (degrees)
+     - 88
+     - 84
+     - 82
+     - 92
+     - 90
+     - 90
+
+G agrees with the hand figure 1 + N g = 3.93, and R with the 20.9 kOhm of the
+core bench at tt (Pump core, Hand check of the loaded output). The pump pole
+is R times 20 pF and the tank, since the tank returns to VDD. With the study's
+PI control the loop crosses over at 134 to 164 kHz with 82 to 92 degrees of
+margin, so a real loop amplifier must give a zero near the pump pole, about
+0.3 V/V of proportional gain and a crossover near 150 kHz at every corner. At
+100 uA the rail runs into its ceiling and the loop is open, and the same
+holds for any load beyond the pump's strength. The pole does not move with
+the load, because R is the switched-capacitor resistance N / (2 f C).
+
+EN off and loss of CLK
+----------------------
+
+When EN falls, the run register stops every phase at the next slot boundary,
+in window order, so the last transfer completes and every switch is then off.
+The header keeps VIN on the rail for 10 us, and the soft-start ceiling
+tracks VOUT / (N + 1). VOUT decays with the load, 0.33 V in the 1 us of the
+study at 20 uA, and when EN rises again the pump restarts at an amplitude
+that matches the stage step. The rail never has to take charge back: the
+least it delivers over 0.25 us in the EN off part is -0.07 to -0.02 uA, which
+is only the ideal rail following the ceiling down. A series-pass regulator,
+which cannot sink, therefore serves, and Q5's shunt is not needed. VOUT
+recovers to within 1 % in 2.8 to 4.1 us with the chosen scheme.
+
+Two attempts at the modes failed, both in amplitude_40mhz_first_control:
+
+* With the header opening as soon as the run stops, VIN fell to VSS under a
+  charged chain, and at the restart the stage 1 gate node GN1 sat 0.82 V
+  below its p-well at tt. Keeping VIN on the rail through a short EN low
+  removes that.
+* With CLK loss treated as a new soft start, VOUT fell by 1.7 V in the 5 us
+  without a clock at 20 uA, below the stage 2 output V2. The first refill
+  after CLK returned then put stage 3's pump node near V2, 1.09 V above VOUT
+  at tt and up to 1.17 V at ff_high_cold, whatever VP was. No soft start can
+  help there. With an internal oscillator taking over after two periods
+  without CLK, VOUT dips by at most 33 mV and nothing else changes.
+
+A longer EN low at load is not safe yet. During the EN off part the gate nodes
+of stage 3's output switches stay at the old VOUT while VOUT droops, so their
+clamp drains forward-bias by about the droop: 0.34 V after 1 us at 20 uA, and
+0.44 V just after the restart at fs_high_hot. An EN low of about 1.5 us or
+more at 20 uA would pass 0.5 V. We did not run one.
+
+Overload
+--------
+
+At 100 uA every candidate forward-biases its junctions past 0.5 V, as Q2
+predicts. The pump cannot deliver 100 uA at 5 V, VOUT falls to 3.1 to 4.5 V,
+and the chain then carries all it can, so the overshoot at each transfer is
+I / (2 f C) with I near 100 uA or more. The same holds while VOUT recovers
+after the load returns to 20 uA, which is why the study counts the overload
+until VOUT is back within 1 % of the target. The junction bar of the study
+(every junction under 0.5 V in every part) is therefore out of reach in the
+overload. No locked row asks for it, because well_forward_load is held at
+20 uA.
+
+.. list-table:: Largest forward bias in the overload and its recovery, three
+   attempts
+   :header-rows: 1
+
+   * - attempt
+     - what changes
+     - forward bias (V)
+     - block input current at 20 uA (uA)
+   * - 1, amplitude_40mhz
+     - the amplitude loop at 40 MHz, f C 72 uA/V
+     - 0.72 to 0.82
+     - 179 to 199
+   * - 2, skip_20mhz_recycled_1v45
+     - the choice, 20 MHz, f C 72 uA/V
+     - 0.66 to 0.92
+     - 117 to 125
+   * - 3, amplitude_40mhz_3p6
+     - the 3.6 pF core at 40 MHz, f C 144 uA/V, tt only
+     - 0.535
+     - 215
+
+Keeping the overshoot under 0.4 V at 100 uA would need f C of about
+125 uA/V at the overload current alone, and more while the tank recharges.
+amplitude_40mhz_3p6 has 144 uA/V and still reaches 0.535 V at tt, at 199 uA
+for the core. A 20 MHz core with that f C would need 7.2 pF a flying
+capacitor, four MIMs, about 40,000 um2 for the core alone, which the area row
+does not allow. The overload stays a stated excursion with recovery: VOUT is
+back within 1 % 1.7 to 3.1 us after the load returns to 20 uA.
+
+Hand checks
+-----------
+
+``benches/study/hand_checks.py`` counts the capacitance the rail charges from
+the extracted netlist and compares it, and the overshoot, with the study at tt
+(``benches/study/results/hand_checks_*.txt``). A net that swings by VP against
+a fixed one costs C VP a period, two nets in antiphase cost 4 C VP, and a pump
+node's wiring and switch junctions (31 fF a node, Pump stage topology) swing
+by g VP. The pump drivers' drains add about 15 fF a phase.
+
+.. list-table:: Hand checks at tt
+   :header-rows: 1
+
+   * - figure
+     - amplitude_40mhz, by hand
+     - simulated
+     - skip_20mhz_recycled_1v45, by hand
+     - simulated
+   * - rail current above 4 Iout (uA)
+     - 33.4
+     - 29.4
+     - 7.95
+     - 7.25
+   * - overshoot at 21 uA (V)
+     - 0.146, I / (2 f C)
+     - 0.197
+     - 0.232, g VP - (VOUT - VP) / N
+     - 0.310
+   * - fraction of slots fired
+     - 1
+     - 1
+     - 0.631, I / (2 f C x overshoot)
+     - 0.600
+
+For the skipping scheme the rail's parasitics are 25.2 uA by hand for every
+slot, times the fired fraction and times one half for recycling. The rail
+checks agree within 14 %. The simulated overshoot is 34 to 35 % over the hand
+figure in both schemes, which the simple formulas do not explain. A factor of
+2 in C, or a recycling that did not work, would show in both checks.
 
 Skipping in turn
 ----------------
 
-Each branch of a stage refills from the stage input only while the other branch's phase is
-high, because MN1 is gated by X2 and MN2 by X1. A branch that fires twice in a row therefore
-has little charge to hand on. When both phases rest low for a whole half period, X1 and X2
-both sit near the stage input, both PMOS gates are low, and charge flows from OUT back into
-the pump nodes.
+Each branch of a stage refills from the stage input only while the other
+branch transfers. A branch that fires twice in a row therefore has little
+charge to hand on, so a skipping scheme must keep the branches strictly in
+turn. With the four-phase stage a skipped slot costs nothing if its gate phases
+skip with its pump phase, which the study's slot registers do: a skipped slot
+holds the pump phase that fired last and leaves every switch off.
 
-We ran one stage at ff_high_cold with IN at VDD, OUT held 1 V above it, ideal phases at
-30 MHz, and phase 2 left out once after six normal periods. The charge delivered into OUT in
-each half period was:
+The rule was found on the first, cross-coupled stage. We ran one such stage at
+ff_high_cold with IN at VDD, OUT held 1 V above it, ideal phases at 30 MHz, and
+phase 2 left out once after six normal periods. The charge delivered into OUT
+in each half period was:
 
-.. list-table:: Charge into OUT per half period (``python3 benches/study/double_fire.py``)
+.. list-table:: Charge into OUT per half period, cross-coupled stage
+   (``python3 benches/study/double_fire.py``)
    :header-rows: 1
 
    * - half period
@@ -36,18 +780,26 @@ each half period was:
      - 2, 1
      - 1.399, 1.403
 
-As a check by hand, a packet is about C (IN + g VDD - OUT). With C = 1.69 pF at the high
-capacitor corner, g = 0.95 and VDD = 1.98 V this is 1.69 pF x 0.88 V = 1.49 pC, against
-1.40 pC simulated, which also pays for the top-plate capacitance and an incomplete transfer.
+As a check by hand, a packet is about C (IN + g VDD - OUT). With C = 1.69 pF at
+the high capacitor corner, g = 0.95 and VDD = 1.98 V this is 1.69 pF x 0.88 V
+= 1.49 pC, against 1.40 pC simulated, which also pays for the top-plate
+capacitance and an incomplete transfer.
 
-The loop must therefore keep to these rules:
+Not run
+-------
 
-* Both comparators feed one toggle that remembers the phase fired last, so the branches fire
-  strictly in turn.
-* A skipped half period holds the phase that fired last high. The phases pass through the
-  both-low state only for the non-overlap time of a transfer.
-* The load bench also runs with unequal comparator offsets (10 mV apart), where the plan's
-  independent gating would let one branch fire empty every period.
-
-The case is listed under the ripple row in signoff/pending until the loop and its bench
-exist.
+* The 27 MHz core with 2.7 pF, which is extracted but not studied.
+* The skipping scheme with a 20 pF tank, which would save 10,000 um2. Its
+  ripple would be about 24 mV by scaling, and its droop during an EN low
+  twice as large.
+* A series-pass rail that cannot sink, a real comparator with its delay and
+  offset, the rail regulator's dropout and its decoupling. The rail, the
+  comparator and the registers are ideal.
+* An EN low longer than 1 us, and one longer than the 10 us after which the
+  header opens, with VOUT still charged.
+* VREF left open (R6), mismatch, and the crossings other than ff_high_hot and
+  fs_high_hot.
+* Smaller gate capacitors and switches (see Candidates).
+* A rail that tracks the stage step, for example an amplitude loop that holds
+  the fired fraction rather than VOUT, which would keep the overshoot of a
+  packet at I / (2 f C) divided by that fraction at every corner.

@@ -34,6 +34,16 @@ every locked corner. It is not part of CI, and takes about 11 minutes on four co
 python3 benches/study/chain.py --point specs/candidates/four_phase_40mhz.toml
 ```
 
+The regulation study runs the extracted core of a candidate under ideal control through
+start-up, load steps, EN off and loss of CLK, and chose the regulation scheme described in
+Regulation. It is not part of CI. It reads the candidate's extracted core from
+`build/study/extracted/NAME/pump5v_core.spice` (copy it there from a signoff run of the
+candidate's point), and one corner takes 7 to 14 minutes on one core:
+
+```sh
+python3 benches/study/regulation.py skip_20mhz_recycled_1v45 --corners tt,ss_low_cold --workers 2
+```
+
 ## Set-up on a fresh machine
 
 ```sh
