@@ -258,12 +258,8 @@ def _bad_block(packed):
     lambda packed: packed[:len(packed) // 2],
     lambda packed: gzip.compress(b"top VSS\n"),
     lambda packed: gzip.compress(b""),
-    pytest.param(_bad_block, marks=pytest.mark.xfail(
-        strict=True, reason="zlib.error from a corrupt deflate block is not caught, so the "
-                            "check ends in a traceback instead of cannot read")),
-    pytest.param(lambda packed: packed[:-8], marks=pytest.mark.xfail(
-        strict=True, reason="KLayout reads a stream cut before its CRC and length, and the "
-                            "check passes it")),
+    _bad_block,
+    lambda packed: packed[:-8],
 ], ids=["no stream", "cut in the middle", "text inside", "nothing inside", "corrupt block",
         "cut before the trailer"])
 def test_garbled_gzipped_file_fails(tmp_path, capsys, garble):

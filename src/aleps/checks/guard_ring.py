@@ -3,6 +3,7 @@
 import argparse
 import gzip
 import sys
+import zlib
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -140,9 +141,13 @@ def _read(path, cell_name):
         with path.open("rb") as stream:
             head = stream.read(4)
         if head[:2] == b"\x1f\x8b":
+            # Read the whole stream here: gzip checks its CRC and length only at the end, and
+            # KLayout reads a stream cut before them without complaint.
             with gzip.open(path, "rb") as stream:
                 head = stream.read(4)
-    except (OSError, EOFError) as error:
+                while stream.read(1 << 20):
+                    pass
+    except (OSError, EOFError, zlib.error) as error:
         raise GuardError(f"cannot read {path}: {error}") from error
     if not head:
         raise GuardError(f"cannot read {path}: the file is empty")
