@@ -1329,7 +1329,7 @@ def synthetic_run(times):
     drain[at(times.overload + 2e-6)] = -0.6
     count = len(time)
     table = waves(time, vload=vload, vdd=[1.8] * count, vp=[1.5] * count, ph1=drain,
-                  an_ph1=[0.0] * count, vin=[0.0] * count, gate=[0.0] * count,
+                  an_ph1=[0.0] * count, vin=[0.0] * count, gate=[0.0] * count, f=[1.0] * count,
                   **{"i(vvp)": [-100e-6] * count, "i(vdd)": [-20e-6] * count,
                      "i(vrun)": [0.0] * count, "i(vsout)": [20e-6] * count})
     return table, time[at(times.release + 1e-6)]
@@ -1363,6 +1363,9 @@ def test_measure_run_on_synthetic_waves():
     assert figures["iin_inputs_ua"] == 0.0
     assert figures["iout_ua"] == pytest.approx(20.0)
     assert figures["vp_load_v"] == pytest.approx(1.5)
+    assert figures["vp_unloaded_v"] == pytest.approx(1.5)
+    assert figures["fired_fraction"] == pytest.approx(1.0)
+    assert figures["fwd_steady_v"] == 0.0
     assert figures["sim_us"] == pytest.approx(times.stop * 1e6)
     assert figures["recovery_release_us"] == pytest.approx((peak_at - times.release) * 1e6)
     for name in ("100ua", "en_off", "clk_loss"):
@@ -1387,6 +1390,176 @@ def test_measure_run_counts_each_driver_input_while_its_level_is_high():
     assert figures["iin_ua"] == pytest.approx(122.0)
     assert figures["iin_unloaded_ua"] == pytest.approx(122.0)
     assert details["supplies"]["driver inputs"] == pytest.approx(2e-6)
+
+
+# the overload's end and the steady windows
+
+SYNTHETIC_DEVICES = [Mos("xdn_ph1", "sky130_fd_pr__nfet_01v8", "ph1", "an_ph1", "0", "0"),
+                     Mos("xcore.x0", "sky130_fd_pr__nfet_g5v0d10v5", "vload", "gate", "vin", "vin")]
+SUBSTRATE = "n+ in substrate"
+
+
+def quiet_run(times):
+    """The synthetic run with no forward bias anywhere: the drain of xdn_ph1 stays at 1 V."""
+    table, _ = synthetic_run(times)
+    table.columns["v(ph1)"] = array("d", [1.0] * len(table.time))
+    table.columns["i(va_ph1_n)"] = array("d", [0.0] * len(table.time))
+    return table
+
+
+def first_from(table, moment):
+    """Index of the first sample at or after a moment."""
+    return next(index for index, at in enumerate(table.time) if at >= moment)
+
+
+def bias(table, index, value):
+    """Forward-bias the drain of xdn_ph1 by value at one sample."""
+    table.columns["v(ph1)"][index] = -value
+
+
+def dip(table, begin, end, level=4.8):
+    """VOUT at level over [begin, end]; the index of the last sample of the dip."""
+    column = table.v("vload")
+    inside = [index for index, at in enumerate(table.time) if begin <= at <= end]
+    for index in inside:
+        column[index] = level
+    return inside[-1]
+
+
+def measured(table, times):
+    return regulation.measure_run(table, SYNTHETIC_DEVICES, [("i(va_ph1_n)", "an_ph1")], times,
+                                  5.0)
+
+
+@pytest.mark.parametrize("during, after", [(0.4, 0.3), (0.3, 0.4)])
+def test_measure_run_overload_lasts_until_vout_recovers(during, after):
+    times = regulation.timing(40e6)
+    table = quiet_run(times)
+    last = dip(table, times.returned, times.returned + 3e-6)
+    bias(table, last - 1, during)
+    bias(table, last + 1, after)
+    figures, details = measured(table, times)
+    assert figures["recovery_100ua_us"] == pytest.approx(
+        (table.time[last] - times.returned) * 1e6)
+    assert figures["fwd_outside_overload_v"] == pytest.approx(after)
+    # "back to 20 uA" stays a part of the overload, so the later sample counts there too
+    assert figures["fwd_overload_v"] == pytest.approx(max(during, after))
+    assert figures["fwd_max_v"] == pytest.approx(max(during, after))
+    value, _, at = details["forward"][("recovered at 20 uA", SUBSTRATE)]
+    assert (value, at) == (pytest.approx(after), table.time[last + 1])
+
+
+@pytest.mark.parametrize("leaving, back", [(0.4, 0.3), (0.3, 0.4)])
+def test_measure_run_recovery_within_the_tail_counts_from_back_to_20ua(leaving, back):
+    times = regulation.timing(40e6)
+    begin = dict((name, start) for name, start, _ in times.parts())["back to 20 uA"]
+    table = quiet_run(times)
+    last = dip(table, times.returned, times.returned + 0.1e-6)
+    first = first_from(table, begin)
+    assert table.time[last] < table.time[first - 1] < begin
+    bias(table, first - 1, leaving)
+    bias(table, first, back)
+    figures, _ = measured(table, times)
+    assert 0 < figures["recovery_100ua_us"] < regulation.OVERLOAD_TAIL * 1e6
+    assert figures["fwd_outside_overload_v"] == pytest.approx(back)
+    assert figures["fwd_overload_v"] == pytest.approx(max(leaving, back))
+
+
+@pytest.mark.parametrize("elsewhere, recovered", [(0.4, 0.3), (0.3, 0.4)])
+def test_measure_run_outside_the_overload_takes_the_worst_of_the_parts_and_the_recovered_span(
+        elsewhere, recovered):
+    times = regulation.timing(40e6)
+    table = quiet_run(times)
+    last = dip(table, times.returned, times.returned + 3e-6)
+    bias(table, first_from(table, times.on + 5e-6), elsewhere)
+    bias(table, last + 1, recovered)
+    figures, _ = measured(table, times)
+    assert figures["fwd_outside_overload_v"] == pytest.approx(max(elsewhere, recovered))
+    assert figures["fwd_overload_v"] == pytest.approx(recovered)
+
+
+@pytest.mark.parametrize("elsewhere, back", [(0.4, 0.3), (0.3, 0.4)])
+def test_measure_run_that_never_recovers_keeps_back_to_20ua_in_the_overload(elsewhere, back):
+    times = regulation.timing(40e6)
+    table = quiet_run(times)
+    dip(table, times.off - 1e-6, times.off - 1e-6)
+    bias(table, first_from(table, times.on + 5e-6), elsewhere)
+    bias(table, first_from(table, times.returned + 5e-6), back)
+    figures, details = measured(table, times)
+    assert figures["recovery_100ua_us"] is None
+    assert not any(part == "recovered at 20 uA" for part, _ in details["forward"])
+    assert figures["fwd_outside_overload_v"] == pytest.approx(elsewhere)
+    assert figures["fwd_overload_v"] == pytest.approx(back)
+
+
+@pytest.mark.parametrize("before, inside", [(0.4, 0.3), (0.3, 0.4)])
+def test_measure_run_steady_forward_bias_over_the_last_window_at_20ua(before, inside):
+    times = regulation.timing(40e6)
+    table = quiet_run(times)
+    first = first_from(table, times.release - regulation.WINDOW)
+    bias(table, first - 1, before)
+    bias(table, first, inside)
+    figures, _ = measured(table, times)
+    assert figures["fwd_steady_v"] == pytest.approx(inside)
+    assert figures["fwd_load_v"] == pytest.approx(max(before, inside))
+
+
+def test_measure_run_steady_window_ends_at_the_release():
+    times = regulation.timing(40e6)
+    table = quiet_run(times)
+    release = first_from(table, times.release)
+    bias(table, release, 0.4)
+    bias(table, release - 1, 0.2)
+    figures, _ = measured(table, times)
+    assert figures["fwd_steady_v"] == pytest.approx(0.2)
+    assert figures["fwd_outside_overload_v"] == pytest.approx(0.4)
+
+
+def test_measure_run_vp_over_the_window_before_the_load_and_the_last_at_20ua():
+    times = regulation.timing(40e6)
+    table = quiet_run(times)
+    # a ramp's mean over a window is its value at the window's middle
+    table.columns["v(vp)"] = array("d", [1.0 + 1e4 * at for at in table.time])
+    figures, _ = measured(table, times)
+    assert figures["vp_unloaded_v"] == pytest.approx(1.0 + 1e4 * (times.load - 1e-6), rel=1e-9)
+    assert figures["vp_load_v"] == pytest.approx(1.0 + 1e4 * (times.release - 1e-6), rel=1e-9)
+
+
+def test_measure_run_fired_fraction_of_slots_firing_every_other_sample():
+    times = regulation.timing(40e6)
+    table = quiet_run(times)
+    # v(f) is 1 outside the 20 uA part, 0 and 1 by turns in it
+    table.columns["v(f)"] = array("d", [index % 2 if times.load <= at < times.release else 1.0
+                                        for index, at in enumerate(table.time)])
+    figures, _ = measured(table, times)
+    step = table.time[1] - table.time[0]
+    assert figures["fired_fraction"] == pytest.approx(0.5, abs=step / regulation.WINDOW)
+
+
+@pytest.mark.parametrize("level", [0.5, 0.0])
+def test_measure_run_fired_fraction_of_a_level(level):
+    times = regulation.timing(40e6)
+    table = quiet_run(times)
+    table.columns["v(f)"] = array("d", [level] * len(table.time))
+    assert measured(table, times)[0]["fired_fraction"] == level
+
+
+def test_measure_run_fired_fraction_leaves_out_the_samples_before_the_window():
+    times = regulation.timing(40e6)
+    table = quiet_run(times)
+    first = first_from(table, times.release - regulation.WINDOW)
+    table.columns["v(f)"] = array("d", [1.0 if index < first else 0.0
+                                        for index in range(len(table.time))])
+    step = table.time[1] - table.time[0]
+    assert measured(table, times)[0]["fired_fraction"] < step / regulation.WINDOW
+
+
+def test_measure_run_needs_the_fired_column():
+    times = regulation.timing(40e6)
+    table = quiet_run(times)
+    del table.columns["v(f)"]
+    with pytest.raises(KeyError):
+        measured(table, times)
 
 
 # report

@@ -245,3 +245,181 @@ def test_main_refuses_a_report_without_frequency(capsys, tmp_path):
 def test_main_refuses_a_report_without_the_core_input_current(capsys, tmp_path):
     text = replaced(REPORT.read_text(), "  iin_ua = 100.0000\n", "")
     assert regulation_table.main([str(written(tmp_path, text))]) == 2
+
+
+# summary
+
+SKIP_RECYCLED = CASES / "regulation_skip_recycled_report.txt"
+CORNERS = ["tt", "ss_low_cold"]
+WORST = ("fwd_outside_overload_v", "fwd_steady_v", "ripple_mv", "release_peak_v")
+WORST_LABELS = ["forward bias outside the overload (V)", "forward bias at 20 uA, steady (V)",
+                "ripple at 20 uA (mV)", "release peak (V)"]
+
+
+def corner_block(text, corner):
+    start = text.index(f"corner = {corner}\n")
+    end = text.find("\ncorner = ", start + 1)
+    return text[start:] if end < 0 else text[start:end + 1]
+
+
+def in_corner(text, corner, old, new):
+    block = corner_block(text, corner)
+    return text.replace(block, replaced(block, old, new))
+
+
+def figure_line(text, corner, key):
+    return next(line for line in corner_block(text, corner).splitlines()
+                if line.startswith(f"  {key} = "))
+
+
+def with_figure(text, corner, key, value):
+    return in_corner(text, corner, figure_line(text, corner, key), f"  {key} = {value}")
+
+
+def without_figure(text, corner, key):
+    return in_corner(text, corner, figure_line(text, corner, key) + "\n", "")
+
+
+def swapped_corners(text):
+    head = text[:text.index("corner = tt\n")]
+    return head + corner_block(text, "ss_low_cold") + corner_block(text, "tt")
+
+
+def test_summary_of_two_reports():
+    found = rows(regulation_table.summary([REPORT, SKIP_RECYCLED], CORNERS))
+    assert found["candidate"] == ["block current at tt (uA)", "block current at ss_low_cold (uA)",
+                                  *WORST_LABELS]
+    # tt is the greater in ripple and release peak, ss_low_cold in both forward biases
+    assert found["report"] == ["129.9", "113.5", "0.330", "0.200", "16.1", "5.200"]
+    assert found["skip_recycled_report"] == ["121.5", "117.5", "0.350", "0.300", "45.0", "5.090"]
+    assert len(found) == 3
+
+
+def test_summary_of_corners_written_in_either_order(tmp_path):
+    swapped = written(tmp_path, swapped_corners(REPORT.read_text()), "regulation_report.txt")
+    assert swapped.read_text().index("corner = ss_low_cold") < swapped.read_text().index(
+        "corner = tt")
+    assert regulation_table.summary([swapped], CORNERS) == regulation_table.summary([REPORT],
+                                                                                    CORNERS)
+
+
+def test_summary_of_corners_asked_in_either_order():
+    found = rows(regulation_table.summary([REPORT], ["ss_low_cold", "tt"]))
+    assert found["candidate"][:2] == ["block current at ss_low_cold (uA)",
+                                      "block current at tt (uA)"]
+    assert found["report"] == ["113.5", "129.9", "0.330", "0.200", "16.1", "5.200"]
+
+
+@pytest.mark.parametrize("key, low, high, shown", [
+    ("fwd_outside_overload_v", "0.4000", "0.4500", "0.450"),
+    ("fwd_steady_v", "0.2100", "0.2200", "0.220"),
+    ("ripple_mv", "20.0000", "21.0000", "21.0"),
+    ("release_peak_v", "5.3000", "5.3100", "5.310")])
+@pytest.mark.parametrize("greater", CORNERS)
+def test_summary_takes_the_greatest_over_the_corners(tmp_path, key, low, high, shown, greater):
+    text = REPORT.read_text()
+    for corner in CORNERS:
+        text = with_figure(text, corner, key, high if corner == greater else low)
+    found = rows(regulation_table.summary([written(tmp_path, text)], CORNERS))
+    assert found["edited"][2 + WORST.index(key)] == shown
+
+
+def test_summary_worst_over_every_corner_of_the_report_not_only_those_asked():
+    found = rows(regulation_table.summary([REPORT], ["tt"]))
+    assert found["report"] == ["129.9", "0.330", "0.200", "16.1", "5.200"]
+
+
+def test_summary_not_run_where_the_report_lacks_the_corner():
+    found = rows(regulation_table.summary([REPORT, SKIP_RECYCLED], ["tt", "ff_high_hot"]))
+    assert found["candidate"][1] == "block current at ff_high_hot (uA)"
+    assert found["report"][:2] == ["129.9", "not run"]
+    assert found["skip_recycled_report"][:2] == ["121.5", "not run"]
+
+
+@pytest.mark.parametrize("key", WORST)
+def test_summary_refuses_a_report_without_a_figure(tmp_path, key):
+    text = REPORT.read_text()
+    for corner in CORNERS:
+        text = without_figure(text, corner, key)
+    path = written(tmp_path, text)
+    # report_figures itself needs fwd_steady_v at every corner
+    with pytest.raises(ValueError, match=f"no {key}"):
+        regulation_table.summary([path], CORNERS)
+
+
+def test_summary_refuses_a_report_without_the_steady_forward_bias_at_one_corner(tmp_path):
+    text = without_figure(REPORT.read_text(), "tt", "fwd_steady_v")
+    with pytest.raises(ValueError, match="no fwd_steady_v at tt"):
+        regulation_table.summary([written(tmp_path, text)], CORNERS)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: summary takes the greatest over the corners "
+                                       "that give a figure, so regulation_report.txt without "
+                                       "the fwd_outside_overload_v, ripple_mv or release_peak_v "
+                                       "line at tt alone (or with 'ripple_mv = not reached' "
+                                       "there) prints ss_low_cold's value, the lesser for "
+                                       "ripple_mv and release_peak_v, instead of refusing")
+@pytest.mark.parametrize("key, new", [("fwd_outside_overload_v", ""), ("ripple_mv", ""),
+                                      ("release_peak_v", ""),
+                                      ("ripple_mv", "  ripple_mv = not reached\n")],
+                         ids=["fwd_outside_overload_v", "ripple_mv", "release_peak_v",
+                              "ripple_mv not reached"])
+def test_summary_refuses_a_report_without_a_figure_at_one_corner(tmp_path, key, new):
+    text = REPORT.read_text()
+    text = in_corner(text, "tt", figure_line(text, "tt", key) + "\n", new)
+    with pytest.raises(ValueError):
+        regulation_table.summary([written(tmp_path, text)], CORNERS)
+
+
+def test_summary_refuses_the_skip_case_without_the_overload_figures():
+    with pytest.raises(ValueError, match="regulation_skip_report.txt: no fwd_outside_overload_v"):
+        regulation_table.summary([REPORT, SKIP], CORNERS)
+
+
+def test_summary_refuses_an_asked_corner_without_the_core_input_current(tmp_path):
+    text = without_figure(REPORT.read_text(), "ss_low_cold", "iin_ua")
+    path = written(tmp_path, text)
+    with pytest.raises(ValueError, match="no iin_ua"):
+        regulation_table.summary([path], CORNERS)
+    assert rows(regulation_table.summary([path], ["tt"]))["edited"][0] == "129.9"
+
+
+def test_summary_refuses_a_report_without_frequency(tmp_path):
+    text = replaced(REPORT.read_text(), "frequency_hz = 3e+07\n", "")
+    with pytest.raises(ValueError, match="no frequency_hz"):
+        regulation_table.summary([written(tmp_path, text)], CORNERS)
+
+
+# command line of the summary
+
+def test_main_prints_the_summary(capsys):
+    argv = [str(REPORT), str(SKIP_RECYCLED), "--summary", "tt,ss_low_cold"]
+    assert regulation_table.main(argv) == 0
+    output = capsys.readouterr()
+    assert output.out == regulation_table.summary([REPORT, SKIP_RECYCLED], CORNERS)
+    assert output.err == ""
+
+
+def test_main_summary_refuses_a_missing_file(capsys, tmp_path):
+    argv = [str(REPORT), str(tmp_path / "missing.txt"), "--summary", "tt"]
+    assert regulation_table.main(argv) == 2
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert output.err.startswith("regulation_table: ")
+
+
+def test_main_summary_refuses_a_report_without_a_figure(capsys):
+    argv = [str(REPORT), str(SKIP), "--summary", "tt,ss_low_cold"]
+    assert regulation_table.main(argv) == 2
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert "no fwd_outside_overload_v" in output.err
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: main takes a garbled corner list, "
+                                       "--summary 'tt,' or ',tt' prints a 'not run' column for "
+                                       "a corner of no name and --summary '' prints the full "
+                                       "table, each with exit 0")
+@pytest.mark.parametrize("corners", ["tt,", ",tt", ""], ids=["trailing", "leading", "empty"])
+def test_main_summary_refuses_a_garbled_corner_list(capsys, corners):
+    assert regulation_table.main([str(REPORT), "--summary", corners]) == 2
