@@ -369,10 +369,6 @@ def test_scheme_of_refuses_a_report_without_scheme_and_recycle(line):
         hand_checks.scheme_of(line + "frequency_hz = 3e+07\n")
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: scheme_of returns ('nokit', False) for a "
-                                       "candidate line with scheme='nokit', recycle=False "
-                                       "instead of refusing a scheme that is not skip or "
-                                       "amplitude, and check then treats it as the amplitude loop")
 def test_scheme_of_refuses_an_unknown_scheme():
     with pytest.raises(ValueError):
         hand_checks.scheme_of(CANDIDATE_LINE.format("nokit", False))

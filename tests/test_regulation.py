@@ -1608,3 +1608,35 @@ def test_main_refuses_an_unknown_corner(tmp_path, monkeypatch):
         regulation.main(["amplitude_40mhz", "--corners", "tt,nokit_corner",
                          "--build", str(tmp_path)])
     assert not any(tmp_path.iterdir())
+
+
+# where a junction figure falls in the slot schedule
+
+def slot_waves(r, q, f):
+    times = regulation.timing(40e6)
+    return times, waves([0.0, times.stop], r=[r, r], q=[q, q], f=[f, f])
+
+
+@pytest.mark.parametrize("into, edge", [
+    (0.5e-9, "0.50 ns after the pump edge"),
+    (1.5e-9 + 0.25e-9, "0.25 ns after its window opened"),
+    (12.5e-9 - 1.5e-9 + 0.75e-9, "0.75 ns after its window closed")])
+def test_slot_label_names_the_last_edge(into, edge):
+    times, table = slot_waves(1.0, 1.0, 1.0)
+    at = 400 * times.half + into
+    assert regulation.slot_label(table, times, 1.5e-9, at) == f"slot 400 (PH1 high, fired), {edge}"
+
+
+@pytest.mark.parametrize("r, q, f, state", [(1.0, 0.0, 0.0, "PH2 high, skipped"),
+                                            (1.0, 1.0, 0.0, "PH1 high, skipped"),
+                                            (0.0, 1.0, 1.0, "phases idle")])
+def test_slot_label_names_the_phase_and_whether_the_slot_fired(r, q, f, state):
+    times, table = slot_waves(r, q, f)
+    assert regulation.slot_label(table, times, 1.5e-9, 7 * times.half + 1e-9).startswith(
+        f"slot 7 ({state}),")
+
+
+def test_slot_label_needs_the_slot_registers():
+    times = regulation.timing(40e6)
+    with pytest.raises(KeyError):
+        regulation.slot_label(waves([0.0, times.stop], r=[1, 1], q=[1, 1]), times, 1.5e-9, 1e-6)

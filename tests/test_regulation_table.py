@@ -353,12 +353,6 @@ def test_summary_refuses_a_report_without_the_steady_forward_bias_at_one_corner(
         regulation_table.summary([written(tmp_path, text)], CORNERS)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: summary takes the greatest over the corners "
-                                       "that give a figure, so regulation_report.txt without "
-                                       "the fwd_outside_overload_v, ripple_mv or release_peak_v "
-                                       "line at tt alone (or with 'ripple_mv = not reached' "
-                                       "there) prints ss_low_cold's value, the lesser for "
-                                       "ripple_mv and release_peak_v, instead of refusing")
 @pytest.mark.parametrize("key, new", [("fwd_outside_overload_v", ""), ("ripple_mv", ""),
                                       ("release_peak_v", ""),
                                       ("ripple_mv", "  ripple_mv = not reached\n")],
@@ -416,10 +410,6 @@ def test_main_summary_refuses_a_report_without_a_figure(capsys):
     assert "no fwd_outside_overload_v" in output.err
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: main takes a garbled corner list, "
-                                       "--summary 'tt,' or ',tt' prints a 'not run' column for "
-                                       "a corner of no name and --summary '' prints the full "
-                                       "table, each with exit 0")
 @pytest.mark.parametrize("corners", ["tt,", ",tt", ""], ids=["trailing", "leading", "empty"])
 def test_main_summary_refuses_a_garbled_corner_list(capsys, corners):
     assert regulation_table.main([str(REPORT), "--summary", corners]) == 2

@@ -159,6 +159,8 @@ def scheme_of(text):
     match = re.search(r"scheme='(\w+)'.*recycle=(True|False)", text)
     if not match:
         raise ValueError("the report's candidate gives no scheme and recycle")
+    if match.group(1) not in ("amplitude", "skip"):
+        raise ValueError(f"unknown scheme {match.group(1)!r} in the report")
     return match.group(1), match.group(2) == "True"
 
 

@@ -4,6 +4,7 @@ import argparse
 import math
 import sys
 import time
+from bisect import bisect_left
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
@@ -547,7 +548,26 @@ def supply_currents(waves, sources, begin, end):
     return found
 
 
-def measure_run(waves, devices, sources, times, target):
+def slot_label(waves, times, edge_delay, at):
+    """Where in the slot schedule a time falls: the slot, its pump phase, and the last edge."""
+    slot = math.floor(at / times.half + 1e-9)
+    into = at - slot * times.half
+    index = min(max(bisect_left(waves.time, at), 0), len(waves.time) - 1)
+    if waves.v("r")[index] < 0.5:
+        state = "phases idle"
+    else:
+        phase = "PH1" if waves.v("q")[index] > 0.5 else "PH2"
+        state = f"{phase} high, {'fired' if waves.v('f')[index] > 0.5 else 'skipped'}"
+    if into < edge_delay:
+        edge = f"{into * 1e9:.2f} ns after the pump edge"
+    elif into < times.half - edge_delay:
+        edge = f"{(into - edge_delay) * 1e9:.2f} ns after its window opened"
+    else:
+        edge = f"{(into - times.half + edge_delay) * 1e9:.2f} ns after its window closed"
+    return f"slot {slot} ({state}), {edge}"
+
+
+def measure_run(waves, devices, sources, times, target, edge_delay=None):
     core.check_end(waves, times.stop)
     parts = times.parts()
     names = [name for name, _, _ in parts]
@@ -632,7 +652,12 @@ def measure_run(waves, devices, sources, times, target):
     for name, value in recoveries.items():
         key = "recovery_" + name.replace(" ", "_").replace("_uA", "ua").lower() + "_us"
         figures[key] = None if value is None else value * 1e6
-    details = {"forward": forward, "worst": worst, "oxide": oxide, "oxide_lv": oxide_lv,
+    edges = {}
+    if edge_delay is not None:
+        edges = {key: slot_label(waves, times, edge_delay, at)
+                 for key, (_, _, at) in forward.items()}
+    details = {"forward": forward, "worst": worst, "edges": edges, "oxide": oxide,
+               "oxide_lv": oxide_lv,
                "mim": across_mim, "plates": {name: pair for pair, name in mim.items()},
                "parts": per_part, "unloaded": unloaded, "loaded": loaded,
                "supplies": supplies, "recoveries": recoveries}
@@ -653,8 +678,10 @@ def report(corner, times, figures, details):
             if (part, kind) in details["forward"]:
                 value, node, at = details["forward"][(part, kind)]
                 flag = "  OVER" if value > LIMIT else ""
+                edge = details.get("edges", {}).get((part, kind))
+                where = f", {edge}" if edge else ""
                 lines.append(f"    fwd {kind:24s} = {value:7.3f} V at {node}, "
-                             f"{at * 1e6:.4f} us{flag}")
+                             f"{at * 1e6:.4f} us{where}{flag}")
         for label, key in (("5 V oxide", "oxide"), ("1.8 V oxide", "oxide_lv"), ("MIM", "mim")):
             value, device, at = details[key][part]
             if key == "mim":
@@ -712,7 +739,8 @@ def run_corner(name, candidate, corner, folder, reuse=False):
         (folder / "wall_s").write_text(f"{wall:.1f}\n")
     waves = measure.Waves(measure.read_columns(folder / WAVES))
     target, _ = thresholds(candidate, corner[5])
-    figures, details = measure_run(waves, devices, sources, times, target)
+    figures, details = measure_run(waves, devices, sources, times, target,
+                                   point.drive.edge_delay)
     figures["wall_s"] = wall
     return report(corner, times, figures, details), figures
 

@@ -188,9 +188,10 @@ def summary(paths, corners):
                 else "not run" for corner in corners]
         for key, form in (("fwd_outside_overload_v", "{:.3f}"), ("fwd_steady_v", "{:.3f}"),
                           ("ripple_mv", "{:.1f}"), ("release_peak_v", "{:.3f}")):
-            values = [entry[key] for entry in figures.values() if key in entry]
-            if not values:
-                raise ValueError(f"{path}: no {key}")
+            missing = [corner for corner, entry in figures.items() if key not in entry]
+            if missing:
+                raise ValueError(f"{path}: no {key} at {', '.join(missing)}")
+            values = [entry[key] for entry in figures.values()]
             row.append(form.format(max(values)))
         rows.append(row)
     lines = [".. list-table::", "   :header-rows: 1", ""]
@@ -206,8 +207,11 @@ def main(argv=None):
     parser.add_argument("--summary", help="one row a report, at these corners (comma separated)")
     args = parser.parse_args(argv)
     try:
-        if args.summary:
-            print(summary(args.reports, args.summary.split(",")), end="")
+        if args.summary is not None:
+            corners = args.summary.split(",")
+            if not all(corners):
+                raise ValueError(f"--summary {args.summary!r} names an empty corner")
+            print(summary(args.reports, corners), end="")
         else:
             print(table(args.reports), end="")
     except (OSError, ValueError) as error:
