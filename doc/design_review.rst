@@ -401,7 +401,7 @@ review). The regulation study (Regulation) covers each finding with its runs.
        even with twice the f C (amplitude_40mhz_3p6), so it stays a stated excursion
        (Regulation, Overload). A soft start again on CLK loss gave 1.09 to 1.17 V at the first
        refill (amplitude_40mhz_first_control), so CLK loss hands over to an internal
-       oscillator instead, and VOUT dips by at most 33 mV.
+       oscillator instead, and VOUT dips by at most 23 mV with the chosen scheme.
    * - Q3
      - At 20 MHz and ss_low_cold the core gives 28 uA with VP at 1.62 V, and every millivolt
        of rail dropout costs about 81 nA, so R1's 1.25 margin allows only 22 mV of dropout.

@@ -76,8 +76,8 @@ The sequence starts from the DC operating point with EN low. Every event lies
 on a slot boundary, except EN, which moves half a slot later so that the
 registers never sample it on an edge.
 
-.. list-table:: Sequence of the study (40 MHz; at 20 MHz each event is up to a
-   slot later)
+.. list-table:: Sequence of the study at 40 MHz (at 20 MHz every event is
+   0.15 us later, since EN rises after six periods)
    :header-rows: 1
 
    * - part
@@ -112,7 +112,8 @@ registers never sample it on an edge.
      - CLK returns, to the stop at 113.15 us
 
 Each report gives for every part the largest forward bias of each junction
-kind with its node and time, the largest voltage across a 5 V oxide, a 1.8 V
+kind with its node, its time and where it fell in the slot schedule, the
+largest voltage across a 5 V oxide, a 1.8 V
 oxide and a MIM (the tank included), VOUT and VP least, greatest and mean,
 and the least current the rail delivers over 0.25 us. Over the last 2 us of
 the unloaded and the 20 uA parts it gives the mean, ripple and drift of VOUT
@@ -121,15 +122,16 @@ driver inputs give while their level rises or stays high, which is what CMOS
 pre-drivers would draw. It also gives t90 from EN rising, the start-up and
 release peaks, and the recovery time after the release, the overload, EN off
 and the CLK loss, which is the time after which VOUT stays within 1 % of the
-target. The overload lasts from the step to 100 uA until VOUT has recovered.
+target around its mean over the last 2 us of that span. The overload lasts from the step to 100 uA until VOUT has recovered.
 ``fwd_outside_overload_v`` is the largest forward bias of every other part and
 ``fwd_steady_v`` that of the last 2 us at 20 uA.
 
 One run is one corner on one ngspice thread. A run of 113 us took 438 to
 836 s with six to ten runs sharing the eight cores of this machine, 3.9 to
 7.4 s a simulated microsecond. The 40 MHz and the recycled runs cost most.
-That is up to twice the core bench's cost, because the behavioural sources
-ring in the trapezoidal integration and keep the time step short. Every run
+That is up to twice the core bench's cost. In a 3 us run at tt the study's
+deck took 23,197 time points where the core bench took 13,409, most of them
+around the edges of the behavioural driver inputs. Every run
 was made once and then measured again from its waveforms with ``--reuse``
 after the last change to the measurement code, which checks that the deck is
 the candidate's own. The reports are in
@@ -339,16 +341,16 @@ reports in ``benches/study/results``.
 
 Halving the clock with f C kept saves 32 to 39 uA. At tt that is 19 uA of the
 gate phases, 4 uA of the driver inputs, 5 uA of the pre-driver budget and
-8 uA of the rail, so the rail's parasitics do not halve with the clock, as the
-plan expected, because the 3.6 pF core has longer rails and twice the bottom
-plates. Recycling saves
+8 uA of the rail. The rail's parasitics fall by less than half, because the
+3.6 pF core puts twice the bottom plates and longer rails on the pump phases
+(354.6 fF to fixed nets against 189.7 fF, see Hand checks). Recycling saves
 another 19 to 25 uA, at tt 15 uA of it on VDD (the gate phases) and 11 uA on
 the rail, while the recycling switches' gates add 2 uA to the driver inputs.
-Smaller drivers save at most 2.6 uA more, and at ss_low_cold they cost 0.7 uA. That leaves the amplitude loop at
-128 to 132 uA, over 130 uA at both crossings, with most of what is left the
-84 uA of charge transfer, which no scheme changes. Skipping removes the
-parasitic charge of the slots that do not fire, 33 to 45 % of them at 1.45 V,
-and brings the block to 117 to 125 uA.
+Smaller drivers save at most 2.6 uA more, and at ss_low_cold they cost
+0.7 uA. That leaves the amplitude loop at 128 to 132 uA, over 130 uA at both
+crossings, and most of what is left is the 84 uA of charge transfer, which no
+scheme changes. Skipping removes the parasitic charge of the slots that do not
+fire, 33 to 45 % of them at 1.45 V, and brings the block to 117 to 125 uA.
 
 The rail of the skipping scheme trades the junctions against the current. At
 1.55 V the packets overshoot by 0.49 V at ff_high_cold in steady state and by
@@ -524,7 +526,7 @@ node clamp by 0.536 V at tt, so the tank stays at 40 pF.
 
 The 1.8 V oxide of the gate phase drivers sees up to 2.09 V at ff, as in the
 core bench (case S6), because the gate capacitors kick the driver outputs past
-VDD. That stays for the drivers' own issue.
+VDD. That is left to the drivers' design.
 
 Area
 ~~~~
@@ -628,7 +630,8 @@ margin, so a real loop amplifier must give a zero near the pump pole, about
 0.3 V/V of proportional gain and a crossover near 150 kHz at every corner. At
 100 uA the rail runs into its ceiling and the loop is open, and the same
 holds for any load beyond the pump's strength. The pole does not move with
-the load, because R is the switched-capacitor resistance N / (2 f C).
+the load to first order, because R is the switched-capacitor resistance
+N / (2 f C).
 
 EN off and loss of CLK
 ----------------------
@@ -636,8 +639,8 @@ EN off and loss of CLK
 When EN falls, the run register stops every phase at the next slot boundary,
 in window order, so the last transfer completes and every switch is then off.
 The header keeps VIN on the rail for 10 us, and the soft-start ceiling
-tracks VOUT / (N + 1). VOUT decays with the load, 0.33 V in the 1 us of the
-study at 20 uA, and when EN rises again the pump restarts at an amplitude
+tracks VOUT / (N + 1). VOUT decays with the load, 0.33 to 0.38 V in the 1 us
+of the study at 20 uA, and when EN rises again the pump restarts at an amplitude
 that matches the stage step. The rail never has to take charge back: the
 least it delivers over 0.25 us in the EN off part is -0.07 to -0.02 uA, which
 is only the ideal rail following the ceiling down. A series-pass regulator,
@@ -655,13 +658,14 @@ Two attempts at the modes failed, both in amplitude_40mhz_first_control:
   after CLK returned then put stage 3's pump node near V2, 1.09 V above VOUT
   at tt and up to 1.17 V at ff_high_cold, whatever VP was. No soft start can
   help there. With an internal oscillator taking over after two periods
-  without CLK, VOUT dips by at most 33 mV and nothing else changes.
+  without CLK, VOUT dips at most 23 mV below its least at 20 uA with the
+  chosen scheme, and nothing else changes.
 
 A longer EN low at load is not safe yet. During the EN off part the gate nodes
 of stage 3's output switches stay at the old VOUT while VOUT droops, so their
 clamp drains forward-bias by about the droop: 0.34 V after 1 us at 20 uA, and
-0.44 V just after the restart at fs_high_hot. An EN low of about 1.5 us or
-more at 20 uA would pass 0.5 V. We did not run one.
+0.44 V just after the restart at fs_high_hot. By scaling, an EN low of about
+1.5 us or more at 20 uA would pass 0.5 V. We did not run one.
 
 Overload
 --------
