@@ -109,19 +109,21 @@ def input_source(name, spans, vdd, inverted=True):
     return f"V{prefix}_{name} {prefix.lower()}_{name} 0 {pwl(points)}"
 
 
-def driver_lines(name, supply, nmos, pmos, soft=False):
+def driver_lines(name, supply, nmos, pmos, soft=False, gates=None):
+    """An inverting phase driver; gates gives its NMOS and PMOS gate nets when they are apart."""
+    nmos_gate, pmos_gate = gates or (f"a_{name}", f"a_{name}")
     if not soft:
-        lines = [f"XDP_{name} {name} a_{name} {supply} {supply} sky130_fd_pr__pfet_01v8 "
+        lines = [f"XDP_{name} {name} {pmos_gate} {supply} {supply} sky130_fd_pr__pfet_01v8 "
                  f"w={pmos:g} l=0.15",
-                 f"XDN_{name} {name} a_{name} 0 0 sky130_fd_pr__nfet_01v8 w={nmos:g} l=0.15"]
+                 f"XDN_{name} {name} {nmos_gate} 0 0 sky130_fd_pr__nfet_01v8 w={nmos:g} l=0.15"]
         return [with_junctions(line) for line in lines]
 
     # A driver on the soft-start rail needs pull-ups that conduct while the rail is low: a
     # low-threshold PMOS and, for the lowest part of the ramp, a low-threshold NMOS follower on
     # the true phase. Each is split in two fingers to stay inside the kit's model bins.
-    lines = [f"XDN_{name} {name} a_{name} 0 0 sky130_fd_pr__nfet_01v8 w={nmos:g} l=0.15"]
+    lines = [f"XDN_{name} {name} {nmos_gate} 0 0 sky130_fd_pr__nfet_01v8 w={nmos:g} l=0.15"]
     for finger in (1, 2):
-        lines.append(f"XDP{finger}_{name} {name} a_{name} {supply} {supply} "
+        lines.append(f"XDP{finger}_{name} {name} {pmos_gate} {supply} {supply} "
                      f"sky130_fd_pr__pfet_01v8_lvt w={pmos / 2:g} l=0.35")
         lines.append(f"XDF{finger}_{name} {supply} b_{name} {name} 0 "
                      f"sky130_fd_pr__nfet_01v8_lvt w={nmos / 2:g} l=0.15")
