@@ -215,8 +215,9 @@ candidate amplitude_20mhz_recycled_lean.
 Results
 -------
 
-Every candidate ran at tt, ss_low_cold and fs_high_hot, and the baseline, the
-choice, its rival at 1.55 V and the lean amplitude loop at all six corners.
+The screening ran at tt, ss_low_cold and fs_high_hot, the 20 pF tank and the
+3.6 pF core at 40 MHz at tt only, and the baseline, the choice, its rival at
+1.55 V and the lean amplitude loop at all six corners.
 The table gives the block's input current, which is the core's (rail, VDD, EN
 and driver inputs) plus the phase generator and pre-drivers at 10 uA scaled
 from 40 MHz and 6 uA for the rail regulator, comparator, loop amplifier and
