@@ -1640,3 +1640,32 @@ def test_slot_label_needs_the_slot_registers():
     times = regulation.timing(40e6)
     with pytest.raises(KeyError):
         regulation.slot_label(waves([0.0, times.stop], r=[1, 1], q=[1, 1]), times, 1.5e-9, 1e-6)
+
+
+# a rail that follows the stage step
+
+def follow_rail(follow):
+    chosen = replace(regulation.CANDIDATES["skip_20mhz_recycled_1v45"], follow=follow)
+    times = regulation.timing(20e6)
+    point = regulation.candidate_point(chosen)
+    lines = regulation.control_lines(chosen, point, times, 1.8, 1.2)
+    return next(line for line in lines if line.startswith("BVP"))
+
+
+def test_rail_follows_the_stage_step():
+    assert follow_rail(0.3) == ("BVP vpset 0 V = max(min(min(1.45, v(vc)), "
+                                "(max(v(vload), 0) + 0.9) / 3.928), 0)")
+    assert follow_rail(None) == "BVP vpset 0 V = max(min(1.45, v(vc)), 0)"
+
+
+def test_the_followed_rail_keeps_one_packet_at_follow_over_the_step():
+    # VP at the limit gives g VP - (VOUT - VP) / N = follow at any VOUT
+    for vout in (1.0, 3.0, 5.0):
+        vp = (vout + 3 * 0.3) / (1 + 3 * regulation.GAIN)
+        assert regulation.GAIN * vp - (vout - vp) / 3 == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("follow", [0.0, -0.3, math.nan, math.inf])
+def test_candidate_refuses_a_garbled_follow(follow):
+    with pytest.raises(ValueError):
+        replace(regulation.CANDIDATES["skip_20mhz_recycled_1v45"], follow=follow)

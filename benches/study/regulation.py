@@ -72,6 +72,9 @@ SHARE_NMOS = 4.0
 SHARE_PMOS = 8.0
 EDGE = 0.1e-9
 
+# stage gain of the pump core, for the rail that follows the stage step
+GAIN = 0.976
+
 # EN low for this long opens the header; every EN low of the sequence is shorter
 IDLE_DELAY = 10e-6
 
@@ -101,6 +104,7 @@ class Candidate:
     share_scale: float = 1.0
     integrator: float = INTEGRATOR
     proportional: float = PROPORTIONAL
+    follow: float | None = None        # VP at most (VOUT + N follow) / (1 + N g), V a stage
     clock_fallback: bool = True
     header_hold: bool = True
     note: str = ""
@@ -114,6 +118,8 @@ class Candidate:
             _positive(name, getattr(self, name))
         if self.rail is not None:
             _positive("rail", self.rail)
+        if self.follow is not None:
+            _positive("follow", self.follow)
         if not (math.isfinite(self.proportional) and self.proportional >= 0):
             raise ValueError(f"proportional {self.proportional!r} must be finite and not negative")
         if not 1 < self.overvoltage < 5.5 / TARGET:
@@ -147,6 +153,9 @@ CANDIDATES = {
                                      recycle=True),
     "skip_20mhz_recycled_1v45": Candidate(POINT_20, "four_phase_20mhz_3p6", scheme="skip",
                                           rail=1.45, recycle=True),
+    "skip_20mhz_recycled_1v45_follow": Candidate(POINT_20, "four_phase_20mhz_3p6",
+                                                 scheme="skip", rail=1.45, recycle=True,
+                                                 follow=0.3),
     "skip_40mhz": Candidate(POINT_40, "four_phase_40mhz", scheme="skip", rail=1.55),
     "skip_20mhz": Candidate(POINT_20, "four_phase_20mhz_3p6", scheme="skip", rail=1.55),
 }
@@ -324,9 +333,16 @@ def control_lines(candidate, point, times, vdd, vref):
                   f"Bvi 0 vi I = v(rq) > 0.5 ? 1n * {candidate.integrator:.6g} * {error}"
                   f" - 0.1 * max(v(vi) - v(vc), 0) + 0.1 * max(-v(vi), 0) : 1e-2 * (v(vc) - v(vi))",
                   f"BVP vpset 0 V = max(min({rail}, v(vc)), 0)"]
-    else:
+    elif candidate.follow is None:
         lines.append("* fixed rail under the soft start")
         lines.append(f"BVP vpset 0 V = max(min({candidate.rail:.6g}, v(vc)), 0)")
+    else:
+        # Each packet overshoots its stage output by at most follow, at any load: the rail
+        # stays under the amplitude that matches the stage step plus follow.
+        limit = (f"(max(v(vload), 0) + {stages * candidate.follow:.6g})"
+                 f" / {1 + stages * GAIN:.6g}")
+        lines.append("* fixed rail under the soft start and under the stage step")
+        lines.append(f"BVP vpset 0 V = max(min(min({candidate.rail:.6g}, v(vc)), {limit}), 0)")
     lines.append("VVP vp vpset 0")
 
     lines.append("* comparator, sampled at each pump edge")
