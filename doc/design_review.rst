@@ -437,3 +437,89 @@ review). The regulation study (Regulation) covers each finding with its runs.
      - The study logs each run's cost: 5.6 to 7.2 s a simulated microsecond at 40 MHz and
        4.3 to 4.5 s at 20 MHz with the chosen scheme, six to ten runs sharing eight cores.
        Not built yet: the block benches.
+
+Review of the regulation study
+------------------------------
+
+One reviewer with no part in the study read the specification, the plan, Regulation and the
+chosen point, and worked cases by hand from the study's reports with one single-thread
+ngspice check (the gate capacitance of an nfet_01v8 at 1.45 V, 7.8 fF/um2). The claims it
+checked and found to hold: the block input currents and savings, the junction figures
+outside the overload, the ripple as one packet, a 20 mV comparator offset (83 mV on VOUT),
+the release peak, a start-up with 20 uA (by hand 0.29 to 0.36 V and about 17 us), the rail in
+a 1 us EN low, the MIM stress and the hand checks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - With the phases stopped VOUT falls at 0.35 V/us at 20 uA, and the clamps on stage 3's
+       output-switch gate nodes forward-bias by about the droop, 0.44 V after 1 us at the
+       restart at fs_high_hot. An EN low of about 1.2 us passes 0.5 V, one of 3.4 us takes
+       VOUT below V2, and one over 10 us lets the header pull VIN to VSS under a charged
+       chain. Only a 1 us EN low was run, and the claim that a series-pass rail serves holds
+       only for it.
+     - serious
+     - After EN falls, bring the chain down with the amplitude following the stage step (or a
+       shunt on VP or a switched pull-down on VOUT) before the 0 V idle, and run EN lows of
+       2, 5, 20 and 500 us at 0 and 20 uA.
+     - Open. Regulation, EN off and loss of CLK, states the limit. Not run: any EN low but
+       1 us.
+   * - G2
+     - With VP fixed the pump gives at most 31 uA (ss_low_hot) to 38 uA (ff_high_cold) at
+       the target. Above that every slot fires, and the overshoot grows as I / (2 f C), so
+       the junctions pass 0.5 V from about 55 uA at ss_low_cold and VOUT falls under 4.5 V
+       from about 50 uA at ss_low_hot. The overshoot is set by V0 - VOUT, so by VP, and a VP
+       ceiling that follows VOUT would bound every packet at any load.
+     - serious
+     - Keep VP under (VOUT + N x 0.3 V) / (1 + N g) in every state, and run the 100 uA step
+       and steps to 40 and 60 uA, checking that the inner nodes follow VOUT down. State the
+       regulated range in the datasheet.
+     - Regulation, Overload: the candidate skip_20mhz_recycled_1v45_follow, the fourth
+       attempt. Not run: steps to 40 and 60 uA.
+   * - G3
+     - The ideal rail hides how tightly VP must be held: about -0.06 V (regulation lost at
+       ss_low_hot) to +0.10 V (0.49 V steady overshoot at ff_high_cold). A fired slot draws
+       3.8 pC, which sags 4,000 um2 of MOS capacitance (at most 31 pF) by 0.12 V, and a
+       rail that cannot sink is left high after a release.
+     - major
+     - Write the window as a requirement on the rail regulator, give VP about 80 pF of MOS
+       capacitance and a bleed, and run the study with a rail that cannot sink and has a
+       finite loop speed.
+     - Regulation, The comparator, the rail and the loop, states the window. Not run: a real
+       rail.
+   * - G4
+     - The 130 uA margin rests on budget lines written for the 40 MHz amplitude loop. At
+       1.98 V, 125 C and the low capacitor corner (not run) 11 % more slots fire, about
+       3 uA more, and the slot registers (about 1 uA each at the 40 MHz slot rate), the
+       comparator, the recycling pulses and the CLK-loss oscillator have no line.
+     - major
+     - Give each new part its own budget line at the slot rate, and run the low-capacitor
+       crossing at 1.98 V and 125 C.
+     - Open. Not run: that crossing; the budget lines are the plan's.
+   * - G5
+     - Skipping hides the halved flying capacitor at ss_low_cold: the pump keeps about
+       28.7 uA against 21 uA, so VOUT stays at 4.94 V and vout_load cannot catch the fault,
+       while the weak branch's packets overshoot about 0.43 V there and 0.46 to 0.53 V at
+       ff_high_cold.
+     - minor
+     - Enter the fault as a listed miss with both figures once it is built, print the fired
+       fraction in the load bench (0.64 against about 0.73), and run the fault once at
+       ff_high_cold.
+     - Open. The fault row aleps:fault:halved_flying_cap in signoff/pending says so. The
+       study prints fired_fraction.
+   * - G6
+     - The pump's strength at ss_low_cold was given at nominal capacitance (36 uA, 1.7
+       times) where the low capacitor corner gives 31 uA, 1.5 times; the cost of the lower
+       rail is 1.5 to 9.4 uA, not 2 to 9; and the area was a sum where the row is a bounding
+       box.
+     - minor
+     - Correct both figures and give the area as a bounding box.
+     - Regulation, The comparator, the rail and the loop, and Area (about 56,000 um2 as a
+       bounding box).

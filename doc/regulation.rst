@@ -357,8 +357,8 @@ The rail of the skipping scheme trades the junctions against the current. At
 1.55 V the packets overshoot by 0.49 V at ff_high_cold in steady state and by
 0.51 V when the internal oscillator takes over from CLK, against the 0.5 V
 rule, while the block draws 109 to 118 uA. At 1.45 V the overshoot is at most
-0.35 V in steady state and 0.44 V anywhere outside the overload, for 2 to
-9 uA more.
+0.35 V in steady state and 0.44 V anywhere outside the overload, for 1.5 to
+9.4 uA more.
 
 The tank changes neither the current nor the steady junctions, but it sets
 how far VOUT droops while the pump stops. With 20 pF, the EN off of 1 us at
@@ -535,11 +535,15 @@ Area
 The 20 MHz core is 24,835 um2. With the plan's budgets for the phase
 generator (3,000 um2), the rail regulator (4,000 um2), the loop parts
 (3,000 um2), a 40 pF tank (20,000 um2) and the ring and spacing (5,000 um2),
-the block comes to about 59,800 um2 if no part of the tank lies over the
-logic, and about 49,800 um2 if the 10,000 um2 of drivers and control sit
-under it, against the 60,000 um2 row. The tank must therefore lie over the
-drivers and control. The probe in the plan drew the same core in 19,759 um2,
-so the split MIMs of the stage can still be packed closer.
+the parts add up to about 59,800 um2 if no part of the tank lies over the
+logic. The area row is a bounding box, though. The row with its ring is
+416.5 um by 59.3 um (guard ring box -1.5, -1.5 to 415.02, 57.84 um). A 40 pF
+tank is 22 MIMs of 1.82 pF on a 31.5 um pitch, which fits in two rows about
+63 um high along the core. With the drivers and control under the tank, the
+block is then about 424 um by 132 um, 56,000 um2, 7 % under the row, and no
+MIM decoupling for VP can go under the tank. The probe in the plan drew the
+same core in 19,759 um2, so the split MIMs of the stage can still be packed
+closer.
 
 The comparator, the rail and the loop
 -------------------------------------
@@ -560,10 +564,22 @@ The chosen scheme has no linear loop around VOUT. Its parts are:
   phase generator must build in kit devices.
 
 At 1.45 V the pump is strong enough at every corner. By hand it can deliver
-2 f C (g VP - (VOUT - VP) / N), which at ss_low_cold (VOUT = 4.95 V) is
-144 uA/V x 0.25 V = 36 uA, 1.7 times the load and the divider. So R1 holds
-with its 1.25 margin with VP 0.17 V under VDD. In the study the slots fire
-0.55 to 0.67 of the time at 20 uA.
+2 f C (g VP - (VOUT - VP) / N), which at ss_low_cold (VOUT = 4.95 V and the
+low capacitor corner, 3.2 pF) is 128 uA/V x 0.244 V = 31 uA, 1.5 times the
+load and the divider. So R1 holds with its 1.25 margin with VP 0.17 V under
+VDD. In the study the slots fire 0.55 to 0.67 of the time at 20 uA, so the
+most the pump gives at the target is 21 uA divided by that fraction, 31 uA at
+ss_low_hot to 38 uA at ff_high_cold. Above that every slot fires, VOUT falls
+and the overshoot grows as I / (2 f C).
+
+The rail must hold VP within about -0.06 V and +0.10 V of its setting, ripple
+and transients included. At ss_low_hot 0.06 V less loses regulation at 20 uA,
+and at ff_high_cold 0.10 V more brings the steady overshoot from 0.35 V to
+0.49 V, as the rival at 1.55 V shows. A fired slot draws about 3.8 pC from
+the rail and a skipped one nothing, and after a release the rail must not be
+left high when the next slot fires. Made as 1.208 VREF, VP moves by 0.014 V
+either way over the VREF range. The study's rail is ideal, so none of this is
+run.
 
 A load release needs nothing more, because the comparator stops the pump as
 soon as VOUT passes the target: the release peak is the start-up peak, 4.96
@@ -644,9 +660,9 @@ tracks VOUT / (N + 1). VOUT decays with the load, 0.33 to 0.38 V in the 1 us
 of the study at 20 uA, and when EN rises again the pump restarts at an amplitude
 that matches the stage step. The rail never has to take charge back: the
 least it delivers over 0.25 us in the EN off part is -0.07 to -0.02 uA, which
-is only the ideal rail following the ceiling down. A series-pass regulator,
-which cannot sink, therefore serves, and Q5's shunt is not needed. VOUT
-recovers to within 1 % in 2.8 to 4.1 us with the chosen scheme.
+is only the ideal rail following the ceiling down. For an EN low of 1 us a
+series-pass regulator, which cannot sink, therefore serves. VOUT recovers to
+within 1 % in 2.8 to 4.1 us with the chosen scheme.
 
 Two attempts at the modes failed, both in amplitude_40mhz_first_control:
 
@@ -663,10 +679,17 @@ Two attempts at the modes failed, both in amplitude_40mhz_first_control:
   chosen scheme, and nothing else changes.
 
 A longer EN low at load is not safe yet. During the EN off part the gate nodes
-of stage 3's output switches stay at the old VOUT while VOUT droops, so their
-clamp drains forward-bias by about the droop: 0.34 V after 1 us at 20 uA, and
-0.44 V just after the restart at fs_high_hot. By scaling, an EN low of about
-1.5 us or more at 20 uA would pass 0.5 V. We did not run one.
+of stage 3's output switches stay at the old VOUT while VOUT droops at
+0.35 V/us, so their clamp drains forward-bias by about the droop: 0.33 to
+0.35 V after 1 us at 20 uA, and 0.44 V just after the restart at fs_high_hot.
+By scaling, an EN low of about 1.2 us at fs_high_hot and 1.4 us at tt passes
+0.5 V, and after about 3.4 us VOUT is below V2, the state of the failed CLK
+attempt above. An EN low of over 10 us lets the header pull VIN to VSS under
+a chain that is still charged, since with no load VOUT decays only through
+the divider (300 us). The EN-off sequence therefore still needs a way to bring
+the chain down, for example with the phases running at an amplitude that
+follows the step until VOUT is low (review finding G1). We did not run a
+longer EN low.
 
 Overload
 --------
