@@ -397,9 +397,10 @@ review). The regulation study (Regulation) covers each finding with its runs.
      - major
      - f C has a floor of I / (0.8 V). Loss of CLK and a VP at its limit enter the soft start
        again. An overload to 100 uA is a stated excursion with recovery.
-     - The study's 100 uA part. The overload reaches 0.66 to 0.92 V in the choice and 0.535 V
-       even with twice the f C (amplitude_40mhz_3p6), so it stays a stated excursion
-       (Regulation, Overload). A soft start again on CLK loss gave 1.09 to 1.17 V at the first
+     - The study's 100 uA part. With VP fixed the overload reaches 0.66 to 0.92 V, and 0.535 V
+       even with twice the f C (amplitude_40mhz_3p6). The choice holds VP under the stage
+       step plus 0.3 V, which keeps every junction under 0.48 V at 100 uA while VOUT
+       collapses, so the overload is now a collapse with recovery (Regulation, Overload). A soft start again on CLK loss gave 1.09 to 1.17 V at the first
        refill (amplitude_40mhz_first_control), so CLK loss hands over to an internal
        oscillator instead, and VOUT dips by at most 23 mV with the chosen scheme.
    * - Q3
@@ -481,8 +482,11 @@ a 1 us EN low, the MIM stress and the hand checks.
      - Keep VP under (VOUT + N x 0.3 V) / (1 + N g) in every state, and run the 100 uA step
        and steps to 40 and 60 uA, checking that the inner nodes follow VOUT down. State the
        regulated range in the datasheet.
-     - Regulation, Overload: the candidate skip_20mhz_recycled_1v45_follow, the fourth
-       attempt. Not run: steps to 40 and 60 uA.
+     - Taken. The choice holds VP under (VOUT + N x 0.3 V) / (1 + N g)
+       (skip_20mhz_recycled_1v45_follow): at most 0.48 V in every part, the 100 uA step
+       included, at the same input current. VOUT falls to 0.2 to 1.5 V under 100 uA and is
+       not back within 1 % 10 us after the load returns at five of six corners (Regulation,
+       Overload). Not run: steps to 40 and 60 uA.
    * - G3
      - The ideal rail hides how tightly VP must be held: about -0.06 V (regulation lost at
        ss_low_hot) to +0.10 V (0.49 V steady overshoot at ff_high_cold). A fired slot draws

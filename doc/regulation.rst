@@ -3,24 +3,27 @@ Regulation
 
 pump5v regulates by pulse skipping at a fixed amplitude near one stage step.
 The clock is 20 MHz and each flying capacitor is 3.6 pF (two MIMs), so f C is
-that of the 40 MHz core. The soft-start rail VP is held at 1.45 V, and a
-comparator on the divider tap decides at every pump edge whether the slot
-fires. A fired slot runs all six phases, and a skipped slot holds the pump
-phase that fired last with every switch off, so the branches fire strictly in
-turn. The two pump phases, and each pair of gate phases that switches at the
-same instant, are shorted for 0.6 ns before their drivers take over, which
-recycles about half of their charge. The point is
-``specs/candidates/regulation_choice.toml``.
+that of the 40 MHz core. The soft-start rail VP is held at 1.45 V, and never
+above (VOUT + N x 0.3 V) / (1 + N g), so that no packet overshoots its stage
+output by more than about 0.3 V at any load. A comparator on the divider tap
+decides at every pump edge whether the slot fires. A fired slot runs all six
+phases, and a skipped slot holds the pump phase that fired last with every
+switch off, so the branches fire strictly in turn. The two pump phases, and
+each pair of gate phases that switches at the same instant, are shorted for
+0.6 ns before their drivers take over, which recycles about half of their
+charge. The point is ``specs/candidates/regulation_choice.toml``, and the
+study's candidate skip_20mhz_recycled_1v45_follow.
 
 With every part not yet designed at its budget, this scheme predicts a block
 input current of 116.8 to 124.7 uA at 20 uA over the four locked corners and
 the two crossings ff_high_hot and fs_high_hot, under the 130 uA the plan asks
 for and the 150 uA of the input_current row. Every junction stays under
-0.44 V in every part of the study's sequence except the overload to 100 uA,
-where they reach 0.66 to 0.92 V. That excursion is out of reach at any f C the
-area allows (see Overload). The goal of 100 uA at tt is missed by 17 uA. The
-ripple at 20 uA is 14 to 18 mV, inside the 40 mV row and outside the 10 mV
-stretch goal.
+0.48 V in every part of the study's sequence, the overload to 100 uA
+included. The price is that an overload beyond the pump's 31 to 38 uA takes
+VOUT down to 0.2 to 1.5 V, and it comes back through the limit on VP like a
+soft start, which takes longer than the 10 us the study gives it at five of
+the six corners. The goal of 100 uA at tt is missed by 17 uA. The ripple at
+20 uA is 14 to 18 mV, inside the 40 mV row and outside the 10 mV stretch goal.
 
 The amplitude loop of the plan is the rival. At 40 MHz it draws 179 to 199 uA
 for the block, and at 20 MHz with recycling and smaller drivers still 128 to
@@ -54,7 +57,9 @@ sink. Only the control around it is behavioural, and it stays in this study:
 * The amplitude loop sets VP = ki integral(error) + kp error under the
   ceiling, with ki = 2.5e5 /s and kp = 0.3. Its zero at ki / kp (0.83 Mrad/s)
   sits near the pump pole. The skipping scheme holds VP at a fixed level under
-  the same ceiling.
+  the same ceiling, and in the choice also under (VOUT + N follow) /
+  (1 + N g) with g = 0.976, the amplitude that overshoots each stage output by
+  follow.
 * The header keeps VIN on the rail until EN has been low for 10 us. Every EN
   low of the sequence is shorter.
 * When CLK is missing for two periods, an internal oscillator on the same grid
@@ -200,7 +205,16 @@ Candidates
    * - skip_20mhz_recycled_1v45
      - 20 MHz, 3.6 pF
      - skipping at VP = 1.45 V, recycling
-     - the choice
+     - a lower rail
+   * - skip_20mhz_recycled_1v45_follow
+     - 20 MHz, 3.6 pF
+     - as skip_20mhz_recycled_1v45, with VP also under the stage step plus
+       0.3 V (follow = 0.3)
+     - the choice, against the overload
+   * - skip_20mhz_recycled_1v45_follow_0v25
+     - 20 MHz, 3.6 pF
+     - the same with follow = 0.25 V
+     - the margin of the choice
 
 The gate capacitors and the switches stay as drawn. The gate-phase charge is
 mostly that of the gate nodes and the rails (Pump core, Input current), and a
@@ -216,9 +230,10 @@ Results
 -------
 
 The screening ran at tt, ss_low_cold and fs_high_hot, the 20 pF tank and the
-3.6 pF core at 40 MHz at tt only, and the baseline, the choice, its rival at
-1.55 V and the lean amplitude loop at all six corners.
-The table gives the block's input current, which is the core's (rail, VDD, EN
+3.6 pF core at 40 MHz at tt only, follow = 0.25 V at tt, ff_high_cold and
+ss_low_hot, and the baseline, the choice, the skipping scheme at a fixed
+1.45 V and 1.55 V and the lean amplitude loop at all six corners. The table
+gives the block's input current, which is the core's (rail, VDD, EN
 and driver inputs) plus the phase generator and pre-drivers at 10 uA scaled
 from 40 MHz and 6 uA for the rail regulator, comparator, loop amplifier and
 bias. It was made with ``python3 benches/study/regulation_table.py --summary
@@ -339,6 +354,28 @@ reports in ``benches/study/results``.
      - 0.353
      - 17.7
      - 5.065
+   * - skip_20mhz_recycled_1v45_follow
+     - 117.3
+     - 118.2
+     - 119.0
+     - 116.8
+     - 124.7
+     - 121.7
+     - 0.431
+     - 0.353
+     - 17.7
+     - 5.065
+   * - skip_20mhz_recycled_1v45_follow_0v25
+     - 117.3
+     - not run
+     - 119.0
+     - 116.8
+     - not run
+     - not run
+     - 0.424
+     - 0.353
+     - 17.7
+     - 5.065
 
 Halving the clock with f C kept saves 32 to 39 uA. At tt that is 19 uA of the
 gate phases, 4 uA of the driver inputs, 5 uA of the pre-driver budget and
@@ -358,16 +395,17 @@ The rail of the skipping scheme trades the junctions against the current. At
 0.51 V when the internal oscillator takes over from CLK, against the 0.5 V
 rule, while the block draws 109 to 118 uA. At 1.45 V the overshoot is at most
 0.35 V in steady state and 0.44 V anywhere outside the overload, for 1.5 to
-9.4 uA more.
+9.4 uA more. The limit that follows the stage step (see Overload) changes none
+of these figures, since it lies above 1.45 V in regulation.
 
 The tank changes neither the current nor the steady junctions, but it sets
 how far VOUT droops while the pump stops. With 20 pF, the EN off of 1 us at
 20 uA takes VOUT down 0.51 V, and the restart forward-biases stage 3's gate
 node clamp by 0.536 V at tt, so the tank stays at 40 pF.
 
-.. list-table:: The choice, skip_20mhz_recycled_1v45, at six corners
+.. list-table:: The choice, skip_20mhz_recycled_1v45_follow, at six corners
    (``python3 benches/study/regulation_table.py
-   benches/study/results/regulation_skip_20mhz_recycled_1v45.txt``)
+   benches/study/results/regulation_skip_20mhz_recycled_1v45_follow.txt``)
    :header-rows: 1
 
    * - figure
@@ -396,7 +434,7 @@ node clamp by 0.536 V at tt, so the tank stays at 40 pF.
      - 15.39
      - 14.41
      - 17.72
-     - 15.99
+     - 16.00
      - 15.95
    * - drift at 20 uA (mV)
      - 0.04
@@ -406,7 +444,7 @@ node clamp by 0.536 V at tt, so the tank stays at 40 pF.
      - 0.10
      - 0.06
    * - core input current at 20 uA (uA)
-     - 106.2
+     - 106.3
      - 107.2
      - 108.0
      - 105.8
@@ -415,31 +453,31 @@ node clamp by 0.536 V at tt, so the tank stays at 40 pF.
    * - of which rail, VDD, driver inputs (uA)
      - 91.6, 9.9, 4.7
      - 92.4, 10.6, 4.1
-     - 93.0, 10.5, 4.6
+     - 92.9, 10.5, 4.6
      - 90.8, 10.0, 5.0
      - 92.4, 15.6, 5.7
      - 92.9, 12.2, 5.7
    * - block input current at budget (uA)
-     - 117.2
+     - 117.3
      - 118.2
      - 119.0
      - 116.8
      - 124.7
      - 121.7
    * - largest forward bias outside the overload (V)
+     - 0.392
      - 0.381
-     - 0.354
-     - 0.370
-     - 0.384
+     - 0.356
+     - 0.389
      - 0.388
-     - 0.439
+     - 0.431
    * - largest forward bias in the overload (V)
-     - 0.717
-     - 0.915
-     - 0.819
-     - 0.684
-     - 0.675
-     - 0.658
+     - 0.423
+     - 0.358
+     - 0.351
+     - 0.479
+     - 0.366
+     - 0.374
    * - largest forward bias at 20 uA (V)
      - 0.311
      - 0.289
@@ -483,12 +521,12 @@ node clamp by 0.536 V at tt, so the tank stays at 40 pF.
      - 5.064
      - 5.064
    * - least VOUT at 100 uA (V)
-     - 3.655
-     - 3.397
-     - 3.288
-     - 3.928
-     - 3.846
-     - 3.813
+     - 0.889
+     - 0.236
+     - 0.192
+     - 1.522
+     - 1.396
+     - 1.337
    * - recovery after the release (us)
      - 0.00
      - 0.00
@@ -497,19 +535,19 @@ node clamp by 0.536 V at tt, so the tank stays at 40 pF.
      - 0.00
      - 0.00
    * - recovery after 100 uA (us)
-     - 2.23
-     - 2.75
-     - 3.13
-     - 1.73
-     - 1.96
-     - 2.05
+     - not reached
+     - not reached
+     - not reached
+     - 7.88
+     - not reached
+     - not reached
    * - recovery after EN off (us)
-     - 3.31
-     - 3.88
-     - 4.13
-     - 2.75
+     - 5.38
+     - 14.51
+     - 14.93
+     - 2.78
      - 2.86
-     - 2.93
+     - 2.91
    * - recovery after CLK loss (us)
      - 0.00
      - 0.00
@@ -518,12 +556,12 @@ node clamp by 0.536 V at tt, so the tank stays at 40 pF.
      - 0.00
      - 0.00
    * - ngspice (s per simulated us)
-     - 4.42
-     - 4.50
-     - 4.43
-     - 4.48
-     - 4.36
-     - 4.27
+     - 4.49
+     - 4.46
+     - 4.38
+     - 4.46
+     - 4.30
+     - 4.25
 
 The 1.8 V oxide of the gate phase drivers sees up to 2.09 V at ff, as in the
 core bench (case S6), because the gate capacitors kick the driver outputs past
@@ -661,8 +699,12 @@ of the study at 20 uA, and when EN rises again the pump restarts at an amplitude
 that matches the stage step. The rail never has to take charge back: the
 least it delivers over 0.25 us in the EN off part is -0.07 to -0.02 uA, which
 is only the ideal rail following the ceiling down. For an EN low of 1 us a
-series-pass regulator, which cannot sink, therefore serves. VOUT recovers to
-within 1 % in 2.8 to 4.1 us with the chosen scheme.
+series-pass regulator, which cannot sink, therefore serves. With VP fixed
+(skip_20mhz_recycled_1v45) VOUT recovers to within 1 % in 2.8 to 4.1 us. In
+the choice the EN low comes while VOUT is still recovering from the overload
+at tt and at the ss corners, so its restart took 5.4 to 14.9 us there, and
+2.8 to 2.9 us at the three corners that had recovered. The figures below are
+those of skip_20mhz_recycled_1v45, whose EN low starts from regulation.
 
 Two attempts at the modes failed, both in amplitude_40mhz_first_control:
 
@@ -688,50 +730,75 @@ attempt above. An EN low of over 10 us lets the header pull VIN to VSS under
 a chain that is still charged, since with no load VOUT decays only through
 the divider (300 us). The EN-off sequence therefore still needs a way to bring
 the chain down, for example with the phases running at an amplitude that
-follows the step until VOUT is low (review finding G1). We did not run a
+follows the step until VOUT is low (Design review, G1). We did not run a
 longer EN low.
 
 Overload
 --------
 
-At 100 uA every candidate forward-biases its junctions past 0.5 V, as Q2
-predicts. The pump cannot deliver 100 uA at 5 V, VOUT falls to 3.1 to 4.5 V,
-and the chain then carries all it can, so the overshoot at each transfer is
-I / (2 f C) with I near 100 uA or more. The same holds while VOUT recovers
-after the load returns to 20 uA, which is why the study counts the overload
-until VOUT is back within 1 % of the target. The junction bar of the study
-(every junction under 0.5 V in every part) is therefore out of reach in the
-overload. No locked row asks for it, because well_forward_load is held at
-20 uA.
+With VP fixed, a load of 100 uA forward-biases the junctions past 0.5 V in
+every candidate, as Q2 predicts. The pump cannot deliver 100 uA at 5 V, VOUT
+falls to 3.1 to 4.5 V, and every slot fires with V0 - VOUT across the chain,
+so each transfer overshoots by I / (2 f C) with I near 100 uA or more. The
+same holds while VOUT recovers after the load returns to 20 uA, which is why
+the study counts the overload until VOUT is back within 1 % of the target.
+More f C only scales that: twice the f C still leaves 0.535 V at tt.
 
-.. list-table:: Largest forward bias in the overload and its recovery, three
+The overshoot of a packet is g VP less the stage step, so it is set by VP and
+VOUT, not by the load. Holding VP under (VOUT + N x 0.3 V) / (1 + N g) keeps
+every packet near 0.3 V over its stage output at any load. At 5.0 V that limit
+is 1.50 V, above the 1.45 V setting, so it changes nothing in regulation, and
+the choice draws the same current as skip_20mhz_recycled_1v45 to 0.1 uA. Under
+an overload the pump then gives about 2 f C x 0.3 V, 38 to 43 uA, VOUT
+collapses and the inner nodes come down with it, and after the load returns
+the limit brings VOUT back like a soft start.
+
+.. list-table:: Largest forward bias in the overload and its recovery, four
    attempts
    :header-rows: 1
 
    * - attempt
      - what changes
      - forward bias (V)
+     - least VOUT at 100 uA (V)
      - block input current at 20 uA (uA)
    * - 1, amplitude_40mhz
      - the amplitude loop at 40 MHz, f C 72 uA/V
      - 0.72 to 0.82
+     - 3.23 to 4.43
      - 179 to 199
    * - 2, skip_20mhz_recycled_1v45
-     - the choice, 20 MHz, f C 72 uA/V
+     - skipping at 20 MHz, f C 72 uA/V, VP fixed
      - 0.66 to 0.92
+     - 3.29 to 3.93
      - 117 to 125
    * - 3, amplitude_40mhz_3p6
      - the 3.6 pF core at 40 MHz, f C 144 uA/V, tt only
      - 0.535
+     - 4.48
      - 215
+   * - 4, skip_20mhz_recycled_1v45_follow
+     - as 2, with VP under the stage step plus 0.3 V
+     - 0.35 to 0.48
+     - 0.19 to 1.52
+     - 117 to 125
 
-Keeping the overshoot under 0.4 V at 100 uA would need f C of about
-125 uA/V at the overload current alone, and more while the tank recharges.
-amplitude_40mhz_3p6 has 144 uA/V and still reaches 0.535 V at tt, at 199 uA
-for the core. A 20 MHz core with that f C would need 7.2 pF a flying
-capacitor, four MIMs, about 40,000 um2 for the core alone, which the area row
-does not allow. The overload stays a stated excursion with recovery: VOUT is
-back within 1 % 1.7 to 3.1 us after the load returns to 20 uA.
+In the choice the worst junction of the overload is 0.48 V at ff_high_cold,
+a packet after the window opens, so the limit's 0.3 V leaves 0.02 V there.
+With 0.25 V (skip_20mhz_recycled_1v45_follow_0v25, run at tt, ff_high_cold
+and ss_low_hot) the overload stays under 0.43 V, at the same current, but
+VOUT falls further, to 0.07 to 0.94 V, and comes back more slowly. The limit
+therefore sets the overload's junctions against its recovery, and the rail
+regulator's own error (about +0.10 V allowed) must be taken from the same
+margin.
+
+VOUT comes back at about (2 f C x follow - 21 uA) / 60 pF, 0.3 to 0.4 V/us
+by hand, so from 0.2 to 1.5 V it needs 10 to 17 us. In the study the load
+returns 10 us before EN falls, and VOUT was back within 1 % by then only at
+ff_high_cold (7.9 us). At ff_high_hot and fs_high_hot it reached the target
+in the last 2 us, at tt it had reached 4.35 V and at the ss corners 2.65 to
+2.71 V. The recovery itself is clean: no junction passes 0.47 V at any corner
+while it lasts.
 
 Hand checks
 -----------
@@ -749,7 +816,7 @@ by g VP. The pump drivers' drains add about 15 fF a phase.
    * - figure
      - amplitude_40mhz, by hand
      - simulated
-     - skip_20mhz_recycled_1v45, by hand
+     - skip_20mhz_recycled_1v45_follow, by hand
      - simulated
    * - rail current above 4 Iout (uA)
      - 33.4

@@ -156,6 +156,8 @@ CANDIDATES = {
     "skip_20mhz_recycled_1v45_follow": Candidate(POINT_20, "four_phase_20mhz_3p6",
                                                  scheme="skip", rail=1.45, recycle=True,
                                                  follow=0.3),
+    "skip_20mhz_recycled_1v45_follow_0v25": Candidate(
+        POINT_20, "four_phase_20mhz_3p6", scheme="skip", rail=1.45, recycle=True, follow=0.25),
     "skip_40mhz": Candidate(POINT_40, "four_phase_40mhz", scheme="skip", rail=1.55),
     "skip_20mhz": Candidate(POINT_20, "four_phase_20mhz_3p6", scheme="skip", rail=1.55),
 }

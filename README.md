@@ -41,7 +41,7 @@ Regulation. It is not part of CI. It reads the candidate's extracted core from
 candidate's point), and one corner takes 7 to 14 minutes on one core:
 
 ```sh
-python3 benches/study/regulation.py skip_20mhz_recycled_1v45 --corners tt,ss_low_cold --workers 2
+python3 benches/study/regulation.py skip_20mhz_recycled_1v45_follow --corners tt,ss_low_cold --workers 2
 ```
 
 ## Set-up on a fresh machine
