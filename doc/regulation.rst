@@ -589,8 +589,8 @@ The comparator, the rail and the loop
 The chosen scheme has no linear loop around VOUT. Its parts are:
 
 * A rail regulator that holds VP at 1.45 V, from VREF (1.45 V is 1.208 VREF),
-  under the soft-start ceiling and under (VOUT + 0.9 V) / 3.93, which a second
-  divider from VOUT can give. At ss_low_cold it must do so from 1.62 V, so
+  under the soft-start ceiling and under (VOUT + 0.9 V) / 3.93, which takes
+  VOUT / 3.93 from a divider and an offset of 0.23 V. At ss_low_cold it must do so from 1.62 V, so
   its dropout at its peak current must stay under 0.17 V. It delivers 91 to
   93 uA on average at 20 uA, in pulses at each fired pump edge, so it needs
   its decoupling on VP.
