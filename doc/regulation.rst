@@ -888,14 +888,21 @@ Not run
 * The skipping scheme with a 20 pF tank, which would save 10,000 um2. Its
   ripple would be about 24 mV by scaling, and its droop during an EN low
   twice as large.
-* A series-pass rail that cannot sink, a real comparator with its delay and
-  offset, the rail regulator's dropout and its decoupling. The rail, the
-  comparator and the registers are ideal.
-* An EN low longer than 1 us, and one longer than the 10 us after which the
-  header opens, with VOUT still charged.
-* VREF left open (R6), mismatch, and the crossings other than ff_high_hot and
-  fs_high_hot.
+* A series-pass rail that cannot sink and has a finite loop speed, a real
+  comparator with its delay and offset, the rail regulator's dropout and its
+  decoupling (Design review, G3). The rail, the comparator and the registers
+  are ideal.
+* An EN low other than 1 us, in particular one longer than about 1.2 us at
+  20 uA and one longer than the 10 us after which the header opens (Design
+  review, G1).
+* Loads between the pump's 31 to 38 uA and 100 uA, for example steps to 40
+  and 60 uA, and a recovery from 100 uA given more than 10 us.
+* The crossing at 1.98 V and 125 C with the low capacitor corner, where about
+  11 % more slots fire (Design review, G4), VREF left open (R6), mismatch, and
+  the crossings other than ff_high_hot and fs_high_hot.
+* The halved flying capacitor fault, which skipping is expected to hide at
+  ss_low_cold (Design review, G5).
 * Smaller gate capacitors and switches (see Candidates).
-* A rail that tracks the stage step, for example an amplitude loop that holds
-  the fired fraction rather than VOUT, which would keep the overshoot of a
-  packet at I / (2 f C) divided by that fraction at every corner.
+* A rail that tracks the fired fraction rather than holding 1.45 V, which
+  would keep the overshoot of a packet at I / (2 f C) divided by that
+  fraction at every corner.
