@@ -1,15 +1,14 @@
 import math
 from types import SimpleNamespace
-from pathlib import Path
 
 import pytest
 
 from bench_modules import load
+from report_text import CASES, case, replaced, corner_block, in_corner
 
 
 hand_checks = load("study/hand_checks.py")
 
-CASES = Path(__file__).resolve().parent / "cases"
 POINT = CASES / "four_phase_point.toml"
 EXTRACTED = CASES / "core_extracted.spice"
 WIRING = CASES / "core_wiring.spice"
@@ -23,25 +22,12 @@ def close(expected):
     return pytest.approx(expected, rel=1e-9, abs=0)
 
 
-def case(name):
-    return (CASES / name).read_text()
 
 
-def replaced(text, old, new):
-    assert old in text
-    return text.replace(old, new)
 
 
-def corner_block(text, corner):
-    """The lines of one corner of a report, from its corner line to the next."""
-    start = text.index(f"corner = {corner}\n")
-    end = text.find("\ncorner = ", start + 1)
-    return text[start:] if end < 0 else text[start:end + 1]
 
 
-def in_corner(text, corner, old, new):
-    block = corner_block(text, corner)
-    return text.replace(block, replaced(block, old, new))
 
 
 def hand_parts(gain=GAIN):

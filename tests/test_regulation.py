@@ -29,6 +29,11 @@ def candidate(**changes):
     return replace(regulation.CANDIDATES["amplitude_40mhz"], **changes)
 
 
+# the study's schemes on the 40 MHz core of the test netlist
+TEST_CANDIDATES = {"skip_40mhz": candidate(scheme="skip", rail=1.55),
+                   "amplitude_40mhz_recycled": candidate(recycle=True)}
+
+
 def waves(time, **columns):
     table = {"time": array("d", time)}
     for name, values in columns.items():
@@ -109,7 +114,7 @@ def slot_multiple(at, half):
 # candidates
 
 def test_candidates_of_the_study_are_valid():
-    assert regulation.CANDIDATES["skip_40mhz"].rail == 1.55
+    assert regulation.CANDIDATES["skip_20mhz_recycled"].rail == 1.55
     assert all((entry.scheme == "skip") == (entry.rail is not None)
                for entry in regulation.CANDIDATES.values())
 
@@ -317,7 +322,7 @@ def test_pulse_refuses_a_garbled_slot(half, begin):
 def test_thresholds_follow_vref(vref, target):
     assert regulation.thresholds(candidate(), vref) == (pytest.approx(target),
                                                         pytest.approx(1.04 * target))
-    skip = regulation.CANDIDATES["skip_40mhz"]
+    skip = TEST_CANDIDATES["skip_40mhz"]
     assert regulation.thresholds(skip, vref) == (pytest.approx(target), pytest.approx(target))
     assert regulation.thresholds(candidate(overvoltage=1.06), vref)[1] == pytest.approx(
         1.06 * target)
@@ -374,15 +379,21 @@ def test_fallback_clock_gate_rises_clock_loss_periods_after_the_stop(frequency):
     assert clock[1][1] < times.clock_run - times.half
 
 
-@pytest.mark.parametrize("frequency", [40e6, 20e6])
-def test_hold_gate_moves_where_the_window_is_high_and_the_shares_low(frequency):
-    lines, times = control(frequency, name=FIRST, recycle=True)
+def steady_hold_steps(lines):
+    """Steps of the hold gate, each where the window is high and the share pulses low."""
     hold = pwl_steps(source(lines, "VHOLD"))
     assert [(before, after) for _, _, before, after in hold] == [(1, 0), (0, 1)]
     for start, end, _, _ in hold:
         assert {pulse_value(source(lines, "VWINRAW"), at) for at in samples(start, end)} == {1.0}
         for name in ("VSGRAW1", "VSGRAW2"):
             assert {pulse_value(source(lines, name), at) for at in samples(start, end)} == {0.0}
+    return hold
+
+
+@pytest.mark.parametrize("frequency", [40e6, 20e6])
+def test_hold_gate_moves_where_the_window_is_high_and_the_shares_low(frequency):
+    lines, times = control(frequency, name=FIRST, recycle=True)
+    hold = steady_hold_steps(lines)
     assert times.clock_stop < hold[0][0] < times.clock_stop + times.half
     assert times.clock_run - times.half < hold[1][0] < times.clock_run
 
@@ -390,12 +401,7 @@ def test_hold_gate_moves_where_the_window_is_high_and_the_shares_low(frequency):
 @pytest.mark.parametrize("frequency", [40e6, 20e6])
 def test_fallback_hold_gate_returns_a_quarter_slot_before_the_first_fallback_edge(frequency):
     lines, times = control(frequency, recycle=True)
-    hold = pwl_steps(source(lines, "VHOLD"))
-    assert [(before, after) for _, _, before, after in hold] == [(1, 0), (0, 1)]
-    for start, end, _, _ in hold:
-        assert {pulse_value(source(lines, "VWINRAW"), at) for at in samples(start, end)} == {1.0}
-        for name in ("VSGRAW1", "VSGRAW2"):
-            assert {pulse_value(source(lines, name), at) for at in samples(start, end)} == {0.0}
+    hold = steady_hold_steps(lines)
     assert times.clock_stop < hold[0][0] < times.clock_stop + times.half
     assert hold[1][0] == pytest.approx(lost_at(times) + EDGE_DELAY / 2 - times.half / 4,
                                        abs=RESOLUTION)
@@ -592,7 +598,7 @@ def test_keep_falls_idle_delay_after_en_falls(low):
 
 
 def test_control_lines_of_the_skipping_scheme():
-    lines = regulation.control_lines(regulation.CANDIDATES["skip_40mhz"], POINT,
+    lines = regulation.control_lines(TEST_CANDIDATES["skip_40mhz"], POINT,
                                      regulation.timing(40e6), 1.8, 1.2)
     assert expression(lines, "BVP") == "max(min(1.55, v(vc)), 0)"
     assert "(5 - v(vload))" in expression(lines, "BCMP")
@@ -1082,7 +1088,7 @@ def test_corner_lines_refuse_a_short_corner():
 # deck
 
 def built(name="amplitude_40mhz", corner=TT, text=None, path=EXTRACTED):
-    entry = regulation.CANDIDATES[name]
+    entry = TEST_CANDIDATES.get(name) or regulation.CANDIDATES[name]
     point = regulation.candidate_point(entry)
     return regulation.build(entry, point, corner, EXTRACTED.read_text() if text is None else text,
                             path)

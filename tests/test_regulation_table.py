@@ -1,14 +1,13 @@
 import math
-from pathlib import Path
 
 import pytest
 
 from bench_modules import load
+from report_text import CASES, replaced, corner_block, in_corner
 
 
 regulation_table = load("study/regulation_table.py")
 
-CASES = Path(__file__).resolve().parent / "cases"
 REPORT = CASES / "regulation_report.txt"
 SKIP = CASES / "regulation_skip_report.txt"
 CONTROL = {"tank": 40e-12, "integrator": 130000.0, "proportional": 0.0}
@@ -22,9 +21,6 @@ def close(expected):
     return pytest.approx(expected, rel=1e-9, abs=0)
 
 
-def replaced(text, old, new):
-    assert old in text
-    return text.replace(old, new)
 
 
 def written(tmp_path, text, name="regulation_edited.txt"):
@@ -256,15 +252,8 @@ WORST_LABELS = ["forward bias outside the overload (V)", "forward bias at 20 uA,
                 "ripple at 20 uA (mV)", "release peak (V)"]
 
 
-def corner_block(text, corner):
-    start = text.index(f"corner = {corner}\n")
-    end = text.find("\ncorner = ", start + 1)
-    return text[start:] if end < 0 else text[start:end + 1]
 
 
-def in_corner(text, corner, old, new):
-    block = corner_block(text, corner)
-    return text.replace(block, replaced(block, old, new))
 
 
 def figure_line(text, corner, key):

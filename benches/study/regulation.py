@@ -6,7 +6,7 @@ import sys
 import time
 from bisect import bisect_left
 from concurrent.futures import ProcessPoolExecutor
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
@@ -128,7 +128,6 @@ class Candidate:
 
 
 POINT_40 = "specs/candidates/four_phase_40mhz.toml"
-POINT_27 = "specs/candidates/four_phase_27mhz_2p7.toml"
 POINT_20 = "specs/candidates/four_phase_20mhz_3p6.toml"
 POINT_40_3P6 = "specs/candidates/four_phase_40mhz_3p6.toml"
 
@@ -138,12 +137,8 @@ CANDIDATES = {
         header_hold=False, note="first control: integrator only, soft start again on CLK loss"),
     "amplitude_40mhz": Candidate(POINT_40, "four_phase_40mhz",
                                  note="baseline: amplitude loop at 40 MHz"),
-    "amplitude_27mhz": Candidate(POINT_27, "four_phase_27mhz_2p7"),
     "amplitude_20mhz": Candidate(POINT_20, "four_phase_20mhz_3p6"),
     "amplitude_20mhz_recycled": Candidate(POINT_20, "four_phase_20mhz_3p6", recycle=True),
-    "amplitude_20mhz_tank20": Candidate(POINT_20, "four_phase_20mhz_3p6", tank=20e-12),
-    "amplitude_40mhz_recycled": Candidate(POINT_40, "four_phase_40mhz", recycle=True),
-    "amplitude_40mhz_small_drivers": Candidate(POINT_40, "four_phase_40mhz", driver_scale=0.5),
     "amplitude_20mhz_recycled_lean": Candidate(POINT_20, "four_phase_20mhz_3p6", recycle=True,
                                                driver_scale=0.7, share_scale=0.5),
     "amplitude_20mhz_recycled_tank20": Candidate(POINT_20, "four_phase_20mhz_3p6", recycle=True,
@@ -158,8 +153,6 @@ CANDIDATES = {
                                                  follow=0.3),
     "skip_20mhz_recycled_1v45_follow_0v25": Candidate(
         POINT_20, "four_phase_20mhz_3p6", scheme="skip", rail=1.45, recycle=True, follow=0.25),
-    "skip_40mhz": Candidate(POINT_40, "four_phase_40mhz", scheme="skip", rail=1.55),
-    "skip_20mhz": Candidate(POINT_20, "four_phase_20mhz_3p6", scheme="skip", rail=1.55),
 }
 
 
