@@ -134,9 +134,10 @@ target around its mean over the last 2 us of that span. The overload lasts from 
 One run is one corner on one ngspice thread. A run of 113 us took 438 to
 836 s with six to ten runs sharing the eight cores of this machine, 3.9 to
 7.4 s a simulated microsecond. The 40 MHz and the recycled runs cost most.
-That is up to twice the core bench's cost. In a 3 us run at tt the study's
-deck took 23,197 time points where the core bench took 13,409, most of them
-around the edges of the behavioural driver inputs. Every run
+That is up to twice the core bench's cost. In a 3 us trial at tt with an
+early version of the study's deck, ngspice took 23,197 time points where the
+core bench took 13,409, most of them around the edges of the behavioural
+driver inputs. Every run
 was made once and then measured again from its waveforms with ``--reuse``
 after the last change to the measurement code, which checks that the deck is
 the candidate's own. The reports are in
@@ -147,7 +148,7 @@ Extracted cores
 ---------------
 
 Every candidate runs on the extracted core of its own point. The 40 MHz core
-is the design point's, from the signoff run of this change
+is the design point's, from ``signoff run signoff/pump5v.toml --only pex``
 (``build/signoff/pump5v/netlists/pump5v_core.spice``). The 20 MHz core with
 3.6 pF a flying capacitor was built from
 ``specs/candidates/four_phase_20mhz_3p6.toml`` in a copy of the project
