@@ -21,7 +21,7 @@ from spice_devices import deck_devices, expand, subckts  # noqa: E402
 from stage_copy import junction_copy, with_junctions  # noqa: E402
 from aleps.design import load_point  # noqa: E402
 from aleps.layout.stage import well_junctions  # noqa: E402
-from aleps.netlist import core_ports  # noqa: E402
+from aleps.netlist import core_ports, header_netlist  # noqa: E402
 
 DECK = HERE / "regulation.sp"
 EXTRACTED = REPOSITORY / "build" / "study" / "extracted"
@@ -465,7 +465,7 @@ def build(candidate, point, corner, netlist_text, netlist_path):
     if cells[core.CELL]["ports"] != expected:
         raise ValueError(f"{netlist_path}: {core.CELL} has ports "
                          f"{' '.join(cells[core.CELL]['ports'])}, not {' '.join(expected)}")
-    header_text = junction_copy(core.header_netlist(point.header))
+    header_text = junction_copy(header_netlist(point.header))
     header_cells = subckts(header_text)
     if set(header_cells) & set(cells):
         raise ValueError(f"{netlist_path}: holds {core.HEADER_CELL}, which the study adds itself")
@@ -571,7 +571,7 @@ def slot_label(waves, times, edge_delay, at):
 
 
 def measure_run(waves, devices, sources, times, target, edge_delay=None):
-    core.check_end(waves, times.stop)
+    measure.check_end(waves, times.stop)
     parts = times.parts()
     names = [name for name, _, _ in parts]
 
@@ -593,8 +593,8 @@ def measure_run(waves, devices, sources, times, target, edge_delay=None):
                           "rail_least": least_delivered(waves, "i(vvp)", begin, end,
                                                         0.25e-6)}
 
-    unloaded = core.window_figures(waves, "vload", times.load - WINDOW, times.load)
-    loaded = core.window_figures(waves, "vload", *loaded_span)
+    unloaded = measure.window_figures(waves, "vload", times.load - WINDOW, times.load)
+    loaded = measure.window_figures(waves, "vload", *loaded_span)
     supplies = supply_currents(waves, sources, *loaded_span)
     unloaded_supplies = supply_currents(waves, sources, times.load - WINDOW, times.load)
     reached = measure.first_reach(waves, "vload", 0.9 * unloaded["mean"], times.enable,
@@ -618,16 +618,16 @@ def measure_run(waves, devices, sources, times, target, edge_delay=None):
                                              [("recovered at 20 uA", after, times.off)]))
         outside.append("recovered at 20 uA")
 
-    worst = core.worst_in(forward, names)
+    worst = measure.worst_in(forward, names)
     figures = {
-        "fwd_max_v": core.forward_figure(worst[0]),
-        "fwd_outside_overload_v": core.forward_figure(core.worst_in(forward, outside)[0]),
-        "fwd_overload_v": core.forward_figure(core.worst_in(forward, overload)[0]),
-        "fwd_load_v": core.forward_figure(core.worst_in(forward, ["20 uA"])[0]),
-        "fwd_steady_v": core.forward_figure(core.worst_in(steady, ["steady"])[0]),
-        "mim_max_v": core.largest_of(across_mim, names)[0],
-        "oxide_max_v": core.largest_of(oxide, names)[0],
-        "oxide_lv_max_v": core.largest_of(oxide_lv, names)[0],
+        "fwd_max_v": measure.forward_figure(worst[0]),
+        "fwd_outside_overload_v": measure.forward_figure(measure.worst_in(forward, outside)[0]),
+        "fwd_overload_v": measure.forward_figure(measure.worst_in(forward, overload)[0]),
+        "fwd_load_v": measure.forward_figure(measure.worst_in(forward, ["20 uA"])[0]),
+        "fwd_steady_v": measure.forward_figure(measure.worst_in(steady, ["steady"])[0]),
+        "mim_max_v": measure.largest_of(across_mim, names)[0],
+        "oxide_max_v": measure.largest_of(oxide, names)[0],
+        "oxide_lv_max_v": measure.largest_of(oxide_lv, names)[0],
         "unloaded_v": unloaded["mean"],
         "unloaded_max_v": unloaded["least"] + unloaded["ripple"],
         "unloaded_drift_mv": abs(unloaded["drift"]) * 1e3,
