@@ -31,10 +31,17 @@ def write_point(tmp_path, old, new, case=CASE):
 def test_load_pump5v_point():
     point = load_point(POINT)
     assert point.stages == 3
-    assert point.frequency == 40e6
+    assert point.frequency == 20e6
     assert point.stage.topology == "four_phase"
     assert point.stage.mim_cap == pytest.approx(point.stage.flying_cap, rel=0.01)
-    assert point.stage.flying_mims == (1, 29.85)
+    assert point.stage.flying_mims == (2, 29.85)
+
+
+def test_pump5v_point_is_the_regulation_choice():
+    # the design point carries the regulation study's choice, which names it by its sizes
+    point = load_point(POINT)
+    choice = load_point(SPECS / "candidates" / "regulation_choice.toml")
+    assert point == choice
 
 
 def test_missing_key(tmp_path):
@@ -382,10 +389,18 @@ def test_split_flying_instances_cross_coupled(tmp_path):
     assert " m=" not in text
 
 
-def test_one_flying_instance_at_the_design_point():
+def test_one_flying_instance_at_the_40mhz_point():
+    # one MIM keeps the names the 40 MHz core was signed off with
+    lines = stage_subckt(load_point(SPECS / "candidates" / "four_phase_40mhz.toml").stage)
+    assert [line for line in lines.splitlines() if line.startswith("XCF")] == [
+        f"XCF1 X1 PH1 {MIM} w=29.85 l=29.85", f"XCF2 X2 PH2 {MIM} w=29.85 l=29.85"]
+
+
+def test_two_flying_instances_at_the_design_point():
     lines = stage_subckt(load_point(POINT).stage).splitlines()
     assert [line for line in lines if line.startswith("XCF")] == [
-        f"XCF1 X1 PH1 {MIM} w=29.85 l=29.85", f"XCF2 X2 PH2 {MIM} w=29.85 l=29.85"]
+        f"XCF1_1 X1 PH1 {MIM} w=29.85 l=29.85", f"XCF1_2 X1 PH1 {MIM} w=29.85 l=29.85",
+        f"XCF2_1 X2 PH2 {MIM} w=29.85 l=29.85", f"XCF2_2 X2 PH2 {MIM} w=29.85 l=29.85"]
 
 
 # four-phase netlist
