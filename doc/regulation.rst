@@ -148,8 +148,9 @@ Extracted cores
 ---------------
 
 Every candidate runs on the extracted core of its own point. The 40 MHz core
-is the design point's, from ``signoff run signoff/pump5v.toml --only pex``
-(``build/signoff/pump5v/netlists/pump5v_core.spice``). The 20 MHz core with
+was the design point's while the study ran, from ``signoff run
+signoff/pump5v.toml --only pex`` (``build/study/extracted/four_phase_40mhz/``
+holds a copy). The 20 MHz core with
 3.6 pF a flying capacitor was built from
 ``specs/candidates/four_phase_20mhz_3p6.toml`` in a copy of the project
 (``make`` and ``signoff run signoff/pump5v.toml --only drc,lvs,pex``, Pump
@@ -158,6 +159,8 @@ pex. That core is 24,835 um2 against 12,961 um2, since each flying capacitor
 is two MIMs along the row. A 27 MHz core with 2.7 pF passed the same way at
 20,479 um2, but we did not run it through the study. The drivers and the
 recycling switches belong to the bench, so their sizes need no extraction.
+The 20 MHz point is now the design point, and the extraction of its signoff
+run is the same netlist, byte for byte, as the study's copy.
 
 Candidates
 ----------

@@ -45,7 +45,7 @@ PH1, PH2, PN1, PN2, PP1, PP2 and VSS. VSS only ties the substrate.
      - clamp GP1 and GP2 to OUT
    * - CF1, CF2
      - cap_mim_m3_1
-     - 29.85 x 29.85 (1.8 pF)
+     - two of 29.85 x 29.85 each (3.6 pF)
      - none
      - flying capacitors, top plate on X1 and X2
    * - CN1, CN2
@@ -132,11 +132,14 @@ metal3 (capm.2b_a), and a capacitor keeps 1.34 um from unrelated metal3
 The wells need no labels of their own, because the p-well is IN and the
 n-well is OUT.
 
-For ``specs/pump5v_point.toml`` the cell is 71.42 um wide and 56.34 um high.
-The signoff run ``signoff run signoff/pump5v.toml --only drc,lvs,pex`` of
-this change reports ``pump5v_stage.area_um2 = 4004.2`` and passes drc, lvs and
-pex for the cell. The MIMs take 2,720 um2 of it with their bottom plates, and
-the device row with its deep n-well pocket lies under them.
+For ``specs/pump5v_point.toml`` the cell is 137.84 um wide and 56.34 um high,
+with each flying capacitor two MIMs along the row (see Flying capacitors of
+several MIMs below). The signoff run ``signoff run signoff/pump5v.toml -v``
+of the change that moved the point reports ``pump5v_stage.area_um2 = 7728``
+and passes drc, lvs and pex for the cell. The device row with its deep n-well
+pocket lies under the inner MIMs. The first design point, at 40 MHz with
+1.8 pF of one MIM, gave a cell of 71.42 x 56.34 um (4004.2 um2), of which the
+MIMs took 2,720 um2 with their bottom plates.
 
 Two traps were found on the way. A finger's middle strip is drawn 0.16 um wide
 about the device's centre, and if Magic writes a generated device again after
@@ -193,7 +196,7 @@ pump5v_core --point specs/pump5v_point.toml``.
      - pump5v_core.area_um2
      - drc, lvs, pex
      - guard ring
-   * - 40 MHz, 1.8 pF (design point)
+   * - 40 MHz, 1.8 pF (first design point)
      - 1 of 29.85 um
      - 71.42 x 56.34
      - 4004.2
@@ -207,7 +210,7 @@ pump5v_core --point specs/pump5v_point.toml``.
      - 20479
      - pass, both cells
      - pass
-   * - 20 MHz, 3.6 pF
+   * - 20 MHz, 3.6 pF (design point)
      - 2 of 29.85 um
      - 137.84 x 56.34
      - 7728
@@ -217,8 +220,9 @@ pump5v_core --point specs/pump5v_point.toml``.
 
 The guard ring holds 48 gates and 24 MIMs in both candidates. Their extracted
 cores and headers are kept in ``build/study/extracted/four_phase_20mhz_3p6/``
-and ``four_phase_27mhz_2p7/``. The core bench and the spec rows were not run on
-either candidate.
+and ``four_phase_27mhz_2p7/``. The regulation study chose the 20 MHz point,
+which is now the design point, and Pump core gives its core bench. The 27 MHz
+point was not run through the core bench or the spec rows.
 
 Switch thresholds
 -----------------

@@ -8,8 +8,8 @@ So far the project holds the classic multiplier equations (`aleps.classic`), the
 cell `pump5v_stage` and the pump core `pump5v_core`, three stages in a row inside a p+ substrate
 ring. Their schematics and
 layouts are written from the design point in `specs/pump5v_point.toml`, the four-phase stage
-chosen in the document Pump stage topology. The stage is described in Pump stage and the core in
-Pump core, under doc/.
+chosen in the document Pump stage topology at the 20 MHz, 3.6 pF point the regulation study
+chose (Regulation). The stage is described in Pump stage and the core in Pump core, under doc/.
 
 The signoff bench `core` runs the extracted core with its header, phase drivers and the block's
 load from idle through start-up, 20 uA, EN off and EN on again, at every locked corner. It is part
@@ -17,6 +17,15 @@ of `make check`. One corner on its own:
 
 ```sh
 signoff sim signoff/pump5v.toml core --corner tt
+```
+
+The same bench runs outside signoff at the locked corners and at the crossings ff_high_hot,
+fs_high_hot and ff_high_cold_lowcap, on the netlists of a signoff run copied to
+`build/extracted/`, seven corners in about 90 s on seven cores:
+
+```sh
+mkdir -p build/extracted && cp build/signoff/pump5v/netlists/*.spice build/extracted/
+python3 benches/core_corners.py --corners tt,ff_high_hot --netlist build/extracted/pump5v_core.spice
 ```
 
 The guard-ring check reads a GDS file with KLayout and fails unless a closed p+ substrate ring,
@@ -28,10 +37,11 @@ on the built core, together with a comparison against the generator's ring:
 ```
 
 The chain study runs three schematic stages of a candidate point through a longer sequence at
-every locked corner. It is not part of CI, and takes about 11 minutes on four cores:
+every locked corner. It is not part of CI, and takes about 4 minutes on four cores at the
+design point:
 
 ```sh
-python3 benches/study/chain.py --point specs/candidates/four_phase_40mhz.toml
+python3 benches/study/chain.py --point specs/pump5v_point.toml
 ```
 
 The regulation study runs the extracted core of a candidate under ideal control through
@@ -77,7 +87,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in
 |---|---|
 | src/aleps/ | the package: classic equations, design point, netlist writer, stage and core layout writers, the guard-ring check |
 | specs/ | design inputs, the hand-picked design point and the candidate points of the stage study |
-| benches/ | ngspice decks, characterisation runs and studies, with their reports in benches/study/results/ |
+| benches/ | ngspice decks, characterisation runs and studies, with the core bench reports in benches/results/ and the studies' in benches/study/results/ |
 | signoff/ | pump5v.toml, the locked pump5v.limits.toml, pending |
 | tests/ | unit tests, with tests/cases/ for our own inputs, tests/fixtures/ for files from elsewhere and tests/faults/ for the planted faults |
 | doc/ | the stage, the stage topology study, the core, regulation notes and the design review table |
