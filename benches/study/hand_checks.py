@@ -4,7 +4,6 @@ import argparse
 import math
 import re
 import sys
-from collections import defaultdict
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
@@ -12,97 +11,12 @@ REPOSITORY = HERE.parent.parent
 sys.path.insert(0, str(HERE.parent))
 sys.path.insert(0, str(REPOSITORY / "src"))
 from kit import write_report  # noqa: E402
-from spice_devices import subckts  # noqa: E402
 from aleps.design import load_point  # noqa: E402
-
-PUMP_PHASES = ("ph1", "ph2")
-
-# Switch junctions and overlaps on one pump node, from the schematic count in Pump stage
-# topology; extraction adds the wiring, which is read from the netlist.
-SWITCH_JUNCTIONS = 31e-15
-
-# Drain junctions of one pump phase driver (6 um NMOS, 12 um LVT PMOS, 6 um follower), at
-# about 1 fF/um2 of area and 0.25 fF/um of perimeter with 0.29 um diffusion a side.
-DRIVER_JUNCTIONS = 15e-15
+from aleps.parasitics import (capacitance, cell_pump_nodes, rail_parasitics,  # noqa: E402, F401
+                              wiring)
 
 # a hand figure and the simulation may lie this factor apart
 AGREEMENT = 2.0
-
-CAPACITANCE = re.compile(r"^([0-9.]+(?:e[+-]?[0-9]+)?)([fpna]?)$", re.IGNORECASE)
-PREFIX = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "a": 1e-18}
-
-
-def capacitance(word):
-    match = CAPACITANCE.match(word)
-    if not match:
-        raise ValueError(f"unreadable capacitance {word!r}")
-    return float(match.group(1)) * PREFIX[match.group(2).lower()]
-
-
-def cell_lines(text, cell):
-    cells = subckts(text)
-    if cell not in cells:
-        raise ValueError(f"no .subckt {cell}")
-    return cells[cell]["lines"]
-
-
-def wiring(text, cell="pump5v_core"):
-    """Wiring capacitance between each pair of nets of a cell: {(a, b): farad}, names lower-case."""
-    pairs = defaultdict(float)
-    for words in cell_lines(text, cell):
-        if words[0][0].lower() == "c":
-            if len(words) != 4:
-                raise ValueError(f"unreadable capacitor line: {' '.join(words)}")
-            first, second = sorted((words[1].lower(), words[2].lower()))
-            pairs[(first, second)] += capacitance(words[3])
-    if not pairs:
-        raise ValueError(f"{cell} holds no wiring capacitance")
-    return dict(pairs)
-
-
-def cell_pump_nodes(text, cell="pump5v_core"):
-    """Every pump node a cell's lines name, wired or not."""
-    return sorted({word.lower() for words in cell_lines(text, cell) for word in words[1:]
-                   if re.fullmatch(r"xs\d+_x[12]", word, re.IGNORECASE)})
-
-
-def pump_nodes(pairs):
-    return sorted({net for pair in pairs for net in pair if re.fullmatch(r"xs\d+_x[12]", net)})
-
-
-def branch(net):
-    """1 or 2: the branch of a pump phase or pump node."""
-    return int(net[-1])
-
-
-def rail_parasitics(pairs, gain, nodes=None):
-    """Capacitance the rail charges once a period for each volt of VP: {part: farad}.
-
-    A net that swings against a fixed one costs C VP a period; two nets that swing in
-    antiphase (PH1 and PH2, or a pump phase and a pump node of the other branch) cost 4 C VP,
-    since each edge moves 2 VP across them and both edges draw from the rail.
-    nodes names the pump nodes; without it they are those the wiring reaches.
-    """
-    nodes = pump_nodes(pairs) if nodes is None else list(nodes)
-    moving = set(PUMP_PHASES) | set(nodes)
-    parts = defaultdict(float)
-    for (first, second), value in pairs.items():
-        if first in PUMP_PHASES or second in PUMP_PHASES:
-            phase, other = (first, second) if first in PUMP_PHASES else (second, first)
-            if other in PUMP_PHASES:
-                parts["pump phase to pump phase"] += 4 * value
-            elif other in nodes:
-                if branch(other) != branch(phase):
-                    parts["pump phase to the other branch's nodes"] += 4 * value
-            elif other not in moving:
-                parts["pump phase to fixed nets"] += value
-        elif first in nodes or second in nodes:
-            node, other = (first, second) if first in nodes else (second, first)
-            if other not in moving:
-                parts["pump node wiring"] += gain * value
-    parts["switch junctions on pump nodes"] = gain * SWITCH_JUNCTIONS * len(nodes)
-    parts["pump driver junctions"] = DRIVER_JUNCTIONS * len(PUMP_PHASES)
-    return dict(parts)
 
 
 def report_figures(text, corner):
