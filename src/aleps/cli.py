@@ -1,4 +1,4 @@
-"""Command line: aleps netlist, aleps layout, aleps check-guard."""
+"""Command line: aleps netlist, aleps layout, aleps check-guard, aleps predict."""
 
 import argparse
 import sys
@@ -6,9 +6,11 @@ from pathlib import Path
 
 from aleps.design import DesignError, load_point
 from aleps.layout.magic import GRID
+from aleps.model import ModelError
 from aleps.netlist import core_netlist, header_netlist, stage_netlist
 
 DEFAULT_POINT = "specs/pump5v_point.toml"
+DEFAULT_LIMITS = "signoff/pump5v.limits.toml"
 
 
 def _netlist(args):
@@ -82,6 +84,16 @@ def _check_guard(args):
     return 1 if failed else 0
 
 
+def _predict(args):
+    from aleps.model import load_corners, predict, table, wiring_for
+
+    point = load_point(args.point)
+    wiring = wiring_for(point, args.data)
+    corners = load_corners(args.limits)
+    print(f"point {args.point}, wiring {wiring.path}, corners {args.limits}")
+    print(table([predict(point, wiring, corner) for corner in corners]), end="")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="aleps")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -99,10 +111,16 @@ def main(argv=None):
     guard.add_argument("--point", help="design point whose generated ring the GDS must hold")
     guard.set_defaults(handler=_check_guard)
 
+    model = commands.add_parser("predict", help="the model's figures of the core at every corner")
+    model.add_argument("--point", default=DEFAULT_POINT)
+    model.add_argument("--data", help="wiring data of the point's extracted core")
+    model.add_argument("--limits", default=DEFAULT_LIMITS, help="file of [[corner]] tables")
+    model.set_defaults(handler=_predict)
+
     args = parser.parse_args(argv)
     try:
         status = args.handler(args)
-    except DesignError as error:
+    except (DesignError, ModelError) as error:
         print(f"aleps: {error}", file=sys.stderr)
         return 1
     return status or 0
