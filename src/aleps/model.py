@@ -126,6 +126,7 @@ class Wiring:
     pump_node: dict
     gate_phase: dict
     gate_node: dict
+    netlist: str | None = None
 
 
 def _nets(stages):
@@ -173,7 +174,9 @@ def load_wiring(path):
                                      f"capacitance")
                 values[kind] = float(value)
             groups[group][net] = values
-    return Wiring(str(path), stages, stage, **groups)
+    netlist = data.get("netlist")
+    return Wiring(str(path), stages, stage, **groups,
+                  netlist=netlist if isinstance(netlist, str) else None)
 
 
 def _same(first, second):
