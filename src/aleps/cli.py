@@ -90,7 +90,8 @@ def _predict(args):
     point = load_point(args.point)
     wiring = wiring_for(point, args.data)
     corners = load_corners(args.limits)
-    print(f"point {args.point}, wiring {wiring.path}, corners {args.limits}")
+    source = args.data or f"{Path(wiring.path).name}, committed"
+    print(f"point {args.point}, wiring {source} (from {wiring.netlist}), corners {args.limits}")
     print(table([predict(point, wiring, corner) for corner in corners]), end="")
 
 
