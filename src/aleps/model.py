@@ -10,15 +10,13 @@ from aleps.parasitics import (GATE_PHASES, GATE_NODE, OPPOSED_GATE_PHASES, PHASE
                               PHASE_TO_OTHER_BRANCH, PHASE_TO_PHASE, NODE_WIRING, PUMP_PHASES,
                               SWITCH_JUNCTIONS, TABLE_KEYS, rail_terms, stage_sizes)
 
-# hand constants
-
-# the block's load at 20 uA: the sink and the 5 MOhm divider
+# load and target of the specification: the 20 uA sink, the 5 MOhm divider, 5.0 V at VREF 1.2 V
 LOAD = 20e-6
 DIVIDER = 5e6
-
-# VOUT target at VREF = 1.2 V
 TARGET = 5.0
 REFERENCE = 1.2
+
+# hand constants
 
 # MIM area capacitance (F/um2) and side growth (um) of cap_mim_m3_1: sw_cap_mim_ca and
 # sw_cap_mim_dw of the kit's parameters_cap_{nom,low,high}.spice at corner_factor 1
