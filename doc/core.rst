@@ -422,6 +422,11 @@ gives 6.681 V at 21.34 uA, so the extracted loaded level reads about 22 mV
 high at tt. No row is near enough to its limit for that to matter, so it is
 noted here and not listed.
 
+The model of Pump core model makes this hand check at every corner from the
+extracted wiring (``aleps predict``). Against the core bench it gives the
+levels within 0.7 %, the output resistance within 9 % and each part of the
+input current within 8 %, except the phase inputs at ss_low_cold, 15.6 % over.
+
 The rail's parasitic current follows from the extracted wiring in the way of
 Regulation, Hand checks (the pump phases to fixed nets and to each other, the
 pump nodes' wiring, the switch and driver junctions): 868.6 fF a volt, of

@@ -36,6 +36,16 @@ on the built core, together with a comparison against the generator's ring:
 .venv/bin/aleps check-guard build/layout/pump5v_core.gds pump5v_core --point specs/pump5v_point.toml
 ```
 
+The model of Pump core model predicts the core's levels, output resistance, regulated rail and
+input current by part at every locked corner from the design point and the extracted wiring:
+
+```sh
+.venv/bin/aleps predict --point specs/pump5v_point.toml
+```
+
+Its wiring data come from `python -m aleps.parasitics NETLIST --point P --out FILE`, and
+`python3 benches/model_check.py` compares it with the core bench and the regulation study.
+
 The chain study runs three schematic stages of a candidate point through a longer sequence at
 every locked corner. It is not part of CI, and takes about 4 minutes on four cores at the
 design point:
@@ -90,6 +100,6 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in
 | benches/ | ngspice decks, characterisation runs and studies, with the core bench reports in benches/results/ and the studies' in benches/study/results/ |
 | signoff/ | pump5v.toml, the locked pump5v.limits.toml, pending |
 | tests/ | unit tests, with tests/cases/ for our own inputs, tests/fixtures/ for files from elsewhere and tests/faults/ for the planted faults |
-| doc/ | the stage, the stage topology study, the core, regulation notes and the design review table |
+| doc/ | the stage, the stage topology study, the core, regulation notes, the pump core model and the design review table |
 
 `signoff/pump5v.limits.toml` is a locked copy of the specification; `make lock` refreshes it.
