@@ -43,7 +43,7 @@ def test_hand_computed_point():
 def test_bench_resistance():
     # (7.171315 - 6.774) / (21.3 uA - 7.171315 V / 5 MOhm)
     figures = prediction.bench_corners(bench_text())["tt"][1]
-    assert prediction.bench_resistance(figures) == pytest.approx(0.397315 / 19.8657e-6, rel=1e-4)
+    assert figures["resistance_kohm"] * 1e3 == pytest.approx(0.397315 / 19.8657e-6, rel=1e-4)
 
 
 def test_agreeing_bench_has_no_miss():
@@ -88,7 +88,7 @@ def test_bench_garbled_corner_line():
 
 
 def test_empty_bench_report():
-    with pytest.raises(ValueError, match="no corners"):
+    with pytest.raises(ValueError, match="gives no corner"):
         prediction.bench_corners("netlist = n.spice\n")
 
 

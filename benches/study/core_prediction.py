@@ -1,8 +1,6 @@
 """The regulation study's prediction of the open-loop core bench at the same point, beside the bench."""
 
 import argparse
-import math
-import re
 import sys
 from pathlib import Path
 
@@ -13,14 +11,12 @@ sys.path.insert(0, str(HERE.parent))
 sys.path.insert(0, str(REPOSITORY / "src"))
 from hand_checks import report_figures  # noqa: E402
 from kit import write_report  # noqa: E402
+from model_check import core_report  # noqa: E402
 from regulation_table import DIVIDER, control_of, corners_of, plant  # noqa: E402
 from aleps.design import load_point  # noqa: E402
 
 # a prediction further off than this is explained from the extracted netlist
 TOLERANCE = 0.10
-
-BENCH_FIGURES = ("unloaded_v", "vout_load_avg_v", "iout_ua", "iin_ua", "iin_rail_ua",
-                 "iin_vdd_ua", "iin_phase_ua")
 
 ROWS = (
     ("unloaded VOUT (V)", "unloaded_v", "{:.3f}"),
@@ -34,39 +30,8 @@ ROWS = (
 
 
 def bench_corners(text):
-    """{corner: (VDD, figures)} of a core_corners report."""
-    found = {}
-    corner = None
-    for line in text.splitlines():
-        match = re.match(r"corner = (\S+) \(\w+, ([0-9.]+) V,", line)
-        if match:
-            corner = match.group(1)
-            found[corner] = (float(match.group(2)), {})
-            continue
-        if line.startswith("corner = "):
-            raise ValueError(f"unreadable corner line: {line}")
-        match = re.fullmatch(r"  ([a-z][a-z0-9_]*) = (\S+)", line)
-        if match and corner:
-            name, value = match.groups()
-            try:
-                number = float(value)
-            except ValueError:
-                raise ValueError(f"figure {name} of {corner} reads {value!r}") from None
-            if not math.isfinite(number):
-                raise ValueError(f"figure {name} of {corner} reads {value!r}")
-            found[corner][1][name] = number
-    for corner, (_, figures) in found.items():
-        missing = [name for name in BENCH_FIGURES if name not in figures]
-        if missing:
-            raise ValueError(f"the core bench report gives no {', '.join(missing)} at {corner}")
-    if not found:
-        raise ValueError("no corners in the core bench report")
-    return found
-
-
-def bench_resistance(figures):
-    unloaded, loaded = figures["unloaded_v"], figures["vout_load_avg_v"]
-    return (unloaded - loaded) / (figures["iout_ua"] * 1e-6 - unloaded / DIVIDER)
+    """{corner: (VDD, figures)} of a core_corners report, the output resistance included."""
+    return {name: (corner.vdd, figures) for name, (corner, figures) in core_report(text).items()}
 
 
 def predict(study, control, vdd, iout, stages):
@@ -105,7 +70,7 @@ def table(study_text, bench_text, stages):
     misses = []
     for corner in corners:
         vdd, figures = bench[corner]
-        simulated = dict(figures, resistance_kohm=bench_resistance(figures) * 1e-3)
+        simulated = figures
         predicted = predict(report_figures(study_text, corner), control, vdd,
                             figures["iout_ua"], stages)
         lines.append(f"corner = {corner}, VDD {vdd:g} V")

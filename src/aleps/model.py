@@ -91,15 +91,19 @@ def corner_of(table, where):
                   None if vref is None else float(vref))
 
 
+def _read_toml(path, what):
+    try:
+        return tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise ModelError(f"{path}: no such {what}") from None
+    except (OSError, tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise ModelError(f"{path}: not readable as TOML ({error})") from None
+
+
 def load_corners(path):
     """The [[corner]] tables of a limits file, each with its VREF."""
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise ModelError(f"{path}: no such corner file") from None
-    except (OSError, tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise ModelError(f"{path}: not readable as TOML ({error})") from None
+    data = _read_toml(path, "corner file")
     tables = data.get("corner")
     if not isinstance(tables, list) or not tables:
         raise ModelError(f"{path}: no [[corner]] tables")
@@ -138,12 +142,7 @@ def _nets(stages):
 def load_wiring(path):
     """A data file written by python -m aleps.parasitics, checked for every net and kind."""
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise ModelError(f"{path}: no such data file") from None
-    except (OSError, tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise ModelError(f"{path}: not readable as TOML ({error})") from None
+    data = _read_toml(path, "data file")
     stages = data.get("stages")
     if isinstance(stages, bool) or not isinstance(stages, int) or stages < 1:
         raise ModelError(f"{path}: stages must be a whole number of at least 1")

@@ -8,6 +8,7 @@ from pathlib import Path
 
 from aleps.design import load_point
 from aleps.netlist import MIM
+from aleps.spice import subckts
 
 PUMP_PHASES = ("ph1", "ph2")
 GATE_PHASES = ("pn1", "pn2", "pp1", "pp2")
@@ -49,49 +50,12 @@ def capacitance(word):
 
 # netlist reading
 
-def _logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise ValueError(f"continuation before any line: {line}")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
 def cell_lines(text, cell):
     """Body lines of one .subckt, as words."""
-    found = None
-    current = None
-    for line in _logical_lines(text):
-        words = line.split()
-        head = words[0].lower()
-        if head == ".subckt":
-            if current is not None:
-                raise ValueError(f".subckt inside a .subckt: {line}")
-            if len(words) < 3:
-                raise ValueError(f"unreadable .subckt line: {line}")
-            current = []
-            if words[1].lower() == cell:
-                if found is not None:
-                    raise ValueError(f"two .subckt {cell}")
-                found = current
-        elif head == ".ends":
-            if current is None:
-                raise ValueError(f".ends outside a .subckt: {line}")
-            current = None
-        elif current is not None:
-            current.append(words)
-    if current is not None:
-        raise ValueError("a .subckt without .ends")
-    if found is None:
+    cells = subckts(text)
+    if cell not in cells:
         raise ValueError(f"no .subckt {cell}")
-    return found
+    return cells[cell]["lines"]
 
 
 def wiring(text, cell=CELL):
