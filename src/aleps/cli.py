@@ -7,6 +7,7 @@ from pathlib import Path
 from aleps.design import DesignError, load_point
 from aleps.layout.magic import GRID
 from aleps.model import ModelError
+from aleps.clock import clock_netlist
 from aleps.netlist import core_netlist, header_netlist, stage_netlist
 
 DEFAULT_POINT = "specs/pump5v_point.toml"
@@ -21,6 +22,8 @@ def _netlist(args):
                (out / "pump5v_core.spice", core_netlist(point))]
     if point.header is not None:
         written.append((out / "pump5v_header.spice", header_netlist(point.header)))
+    if point.drive is not None:
+        written.append((out / "pump5v_clock.spice", clock_netlist(point)))
     for path, text in written:
         path.write_text(text)
         print(f"wrote {path}")
