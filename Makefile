@@ -27,7 +27,7 @@ netlist: install
 layout: install
 	rm -rf build/layout
 	$(ALEPS) layout
-	cd build/layout && for cell in pump5v_stage pump5v_core; do \
+	cd build/layout && for cell in pump5v_stage pump5v_core pump5v_clock; do \
 		magic -dnull -noconsole -rcfile $(MAGICRC) $$cell.tcl > $$cell.log 2>&1 \
 			|| { tail -20 $$cell.log; exit 1; }; \
 		test -s $$cell.gds || exit 1; \

@@ -30,6 +30,7 @@ def _netlist(args):
 
 
 def _layout(args):
+    from aleps.layout.clock import write_clock_script
     from aleps.layout.core import write_core_script
     from aleps.layout.stage import write_stage_script
 
@@ -37,6 +38,8 @@ def _layout(args):
     try:
         paths = [write_stage_script(point.stage, Path(args.out)),
                  write_core_script(point, Path(args.out))]
+        if point.drive is not None:
+            paths.append(write_clock_script(point, Path(args.out)))
     except ValueError as error:
         raise DesignError(f"{args.point}: {error}") from None
     for path in paths:
