@@ -103,10 +103,10 @@ def test_tracks_of_one_row_keep_apart(plan):
                 assert start - end >= RUN_GAP - 1e-9
 
 
-def test_tracks_above_their_pins(plan):
+def test_rows_inside_their_band(plan):
     for band in plan.bands:
-        for pin in band.pins:
-            assert band.row_y(band.rows[pin.net]) > pin.y
+        for row in band.rows.values():
+            assert band.y < band.row_y(row) < band.top
 
 
 def test_bands_do_not_overlap(plan):
@@ -200,4 +200,5 @@ def test_script_written(point, tmp_path):
     assert path.name == "pump5v_clock.tcl"
     assert "gds write pump5v_clock.gds" in text
     # the stage's and core's cells in the same folder must survive this script
-    assert "file delete" not in text
+    assert [line.strip() for line in text.splitlines() if "file delete" in line] == [
+        "file delete -force pump5v_clock.mag"]

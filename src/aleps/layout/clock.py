@@ -44,12 +44,15 @@ TAP_Y = 0.6             # tap strip above the band's bottom
 DEVICE_Y = 1.9          # devices above the band's bottom
 WELL = 0.5              # n-well past taps and devices
 SEGMENT_GAP = 3.0       # between wells of one band
-BAND_GAP = 2.5          # device top to the next band
+BAND_GAP = 1.2          # device top to the next band
+WELL_GAP = 2.5          # the same, from one band's n-well to the next's
 FIRST_ROW = 1.2
 EXIT_PITCH = 0.8
 OUTPUT = 0.3            # metal2 of the phase outputs' verticals
 EDGE = 0.5
 LABEL = 0.3
+
+ORDER_PASSES = 8
 
 # Widths of band that the planner tries, the narrowest first
 WIDTHS = (60.0, 70.0, 80.0, 90.0, 100.0, 110.0, 120.0, 140.0, 160.0)
@@ -224,6 +227,10 @@ def _bands(devices, width):
     return [Band(segments) for segments in bands + extra]
 
 
+def _has_well(band):
+    return any(segment.kind == "p" for segment in band.segments)
+
+
 def _place(band):
     x = EDGE
     for segment in band.segments:
@@ -254,6 +261,27 @@ def _pins(band):
     return pins
 
 
+def _order(bands, passes=ORDER_PASSES):
+    """Devices of each segment sorted by where the rest of their nets lie, a few times over."""
+    rails = {segment.rail for band in bands for segment in band.segments}
+    for _ in range(passes):
+        where = {}
+        for band in bands:
+            for pin in _pins(band):
+                where.setdefault(pin.net, []).append(pin.x)
+        centre = {net: sum(xs) / len(xs) for net, xs in where.items()}
+        for band in bands:
+            for segment in band.segments:
+                def key(device):
+                    fet = device.fet
+                    nets = [net for net in (fet.gate, fet.source, fet.drain) if net not in rails]
+                    if not nets:
+                        return device.centre
+                    return sum(centre[net] for net in nets) / len(nets)
+                segment.devices.sort(key=key)
+            _place(band)
+
+
 def _trunks(bands, width):
     """A metal4 trunk for each net with pins in more than one band, nearest its pins' median."""
     where = {}
@@ -280,12 +308,14 @@ def _trunks(bands, width):
 
 
 def _pack(band, index, trunks, exit_end):
-    """Tracks of the band's nets on rows, left edge first, each above its own pins."""
-    spans, floors = {}, {}
+    """Tracks of the band's nets on rows, left edge first.
+
+    Every pin has a column of its own in the band, so its stub may run up or down to any row.
+    """
+    spans = {}
     for pin in band.pins:
         low, high = spans.get(pin.net, (pin.x, pin.x))
         spans[pin.net] = (min(low, pin.x), max(high, pin.x))
-        floors[pin.net] = max(floors.get(pin.net, 0.0), pin.y + 0.35)
     for net, (x, first, last) in trunks.items():
         if net in spans:
             low, high = spans[net]
@@ -300,10 +330,7 @@ def _pack(band, index, trunks, exit_end):
     ends = []
     for net in sorted(spans, key=lambda net: (spans[net][0], net)):
         low, high = spans[net]
-        floor = 0
-        while band.row_y(floor) < floors[net]:
-            floor += 1
-        row = floor
+        row = 0
         while row < len(ends) and ends[row] + RUN_GAP > low:
             row += 1
         while len(ends) <= row:
@@ -352,6 +379,8 @@ def _plan(point, width):
     bands = _bands(devices, width)
     for band in bands:
         _place(band)
+    _order(bands)
+    for band in bands:
         band.pins = _pins(band)
     right = max(s.x1 for band in bands for s in band.segments)
     exit_x = tuple(snap(right + 1.0 + EXIT_PITCH * k) for k in range(len(PHASES)))
@@ -369,7 +398,10 @@ def _plan(point, width):
         band.pins = _pins(band)
         _pack(band, index, trunks, exit_x[-1])
         device_top = max(device.top for s in band.segments for device in s.devices)
-        band.top = snap(max(device_top + BAND_GAP, band.row_y(band.count - 1) + ROW))
+        # n-wells of two bands keep the wider gap
+        wells = index + 1 < len(bands) and _has_well(band) and _has_well(bands[index + 1])
+        gap = WELL_GAP if wells else BAND_GAP
+        band.top = snap(max(device_top + gap, band.row_y(band.count - 1) + ROW))
         y = band.top
 
     stage = plan_stage(point.stage)
@@ -412,8 +444,10 @@ def _tap(script, segment, band):
 def clock_script(point, cell="pump5v_clock"):
     """Magic Tcl that draws the clock cell; returns the script and its outline."""
     plan = plan_clock(point)
-    # The stage's and core's cells are in the same folder, so nothing is deleted first
+    # The stage's and core's cells share the folder, so only this cell's own .mag is deleted
+    # first; one left from an earlier run would be loaded and drawn over
     script = Script(cell, fresh=False)
+    script.lines.insert(0, f"file delete -force {cell}.mag")
 
     # Wells, taps and rails
     for band in plan.bands:
@@ -450,10 +484,10 @@ def clock_script(point, cell="pump5v_clock"):
                 script.via("via1", x, y)
         for pin in band.pins:
             y = band.row_y(band.rows[pin.net])
-            script.paint("metal2", Rect(pin.x - STUB / 2, pin.y, pin.x + STUB / 2, y))
-            if y - pin.y < PAD_GAP:
+            script.paint("metal2", Rect(pin.x - STUB / 2, min(pin.y, y), pin.x + STUB / 2, max(pin.y, y)))
+            if abs(y - pin.y) < PAD_GAP:
                 # two via pads this close leave a notch beside a thin stub, so it is filled
-                script.paint("metal2", Rect(pin.x - 0.16, pin.y, pin.x + 0.16, y))
+                script.paint("metal2", Rect(pin.x - 0.16, min(pin.y, y), pin.x + 0.16, max(pin.y, y)))
             script.via("via2", pin.x, y)
         # via pads of one net in neighbouring columns are joined, as their gap is under the rule
         columns = {}
