@@ -19,7 +19,7 @@ LOGIC = (0.42, 0.84, 0.15)
 BUFFER = (1.0, 2.0, 0.15)
 
 # Delay elements: inverters of long channels, loaded by the next one and by a MOS capacitor
-DELAY = (0.42, 0.84, 0.5)
+DELAY = (0.42, 0.84, 0.65)
 DELAY_STAGES = 4
 DELAY_LOAD = (1.0, 1.0)
 SHARE_DELAY = (0.42, 0.84, 0.5)
@@ -179,9 +179,11 @@ def clock_builder(point):
     cell.chain("DB", "C1", "C2", DELAY, DELAY_STAGES, DELAY_LOAD)
     cell.inverter("BC3", "C2", "C2B")
 
-    # slot clock: a pulse at each edge of C1
-    cell.chain("DP", "C1", "C1D", PULSE_DELAY, PULSE_STAGES)
-    cell.xor("XT", "C1", "C1D", "TK", BUFFER)
+    # Slot clock: a pulse at each edge of C1, a little later still, so that the pump edges sit
+    # nearer the middle of the gap between the windows
+    cell.chain("DT", "C1", "C1T", PULSE_DELAY, PULSE_STAGES)
+    cell.chain("DP", "C1T", "C1D", PULSE_DELAY, PULSE_STAGES)
+    cell.xor("XT", "C1T", "C1D", "TK", BUFFER)
     cell.inverter("BT", "TK", "TKB", BUFFER)
 
     # EN synchronised on C2: taken at the rising edge, passed on at the falling edge
