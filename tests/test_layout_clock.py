@@ -111,7 +111,7 @@ def test_rows_inside_their_band(plan):
 
 def test_bands_do_not_overlap(plan):
     for lower, upper in zip(plan.bands, plan.bands[1:]):
-        assert lower.row_y(lower.count - 1) + ROW <= upper.y + 1e-9
+        assert lower.row_y(lower.count - 1) + ROW <= upper.row_y(0) + 1e-9
         assert lower.top <= upper.y + 1e-9
 
 

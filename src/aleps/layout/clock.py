@@ -1,6 +1,7 @@
 """Layout of the clock cell as a Magic Tcl script: device bands, metal3 tracks and metal4 trunks."""
 
 from dataclasses import dataclass, field
+from itertools import product
 from pathlib import Path
 
 from aleps.clock import PHASES, PORTS, clock_devices
@@ -32,7 +33,7 @@ STRIP = 0.23
 # Rules we keep to (um)
 COLUMN = 0.5            # metal2 stubs of one band
 STUB = 0.2
-ROW = 0.7               # metal3 tracks
+ROW = 0.68              # metal3 tracks
 TRACK = 0.38            # as wide as the via pads, so no notch is left between two
 RUN_GAP = 0.8           # last via of one net to the first of the next on a row
 PAD_GAP = 0.7
@@ -40,14 +41,16 @@ RUN_MIN = 0.8           # metal3 minimum area
 TRUNK_PITCH = 0.8       # metal4 trunks
 TRUNK = 0.3
 TAP = 0.5
-TAP_Y = 0.6             # tap strip above the band's bottom
-DEVICE_Y = 1.9          # devices above the band's bottom
+TAP_Y = 0.5             # tap strip above the band's bottom
+DEVICE_Y = 1.5          # devices above the band's bottom
 WELL = 0.5              # n-well past taps and devices
 SEGMENT_GAP = 3.0       # between wells of one band
+TALL = 4.0              # widest device of the logic bands
 BAND_GAP = 1.2          # device top to the next band
-WELL_GAP = 2.5          # the same, from one band's n-well to the next's
-FIRST_ROW = 1.2
-EXIT_PITCH = 0.8
+WELL_GAP = 2.6          # the same, from one band's n-well to the next's
+FIRST_ROW = ROW / 2
+EXIT_PITCH = 0.7
+EXIT_CHOICES = 3        # nearest tracks of a phase tried for its exit
 OUTPUT = 0.3            # metal2 of the phase outputs' verticals
 EDGE = 0.5
 LABEL = 0.3
@@ -55,7 +58,7 @@ LABEL = 0.3
 ORDER_PASSES = 8
 
 # Widths of band that the planner tries, the narrowest first
-WIDTHS = (60.0, 70.0, 80.0, 90.0, 100.0, 110.0, 120.0, 140.0, 160.0)
+WIDTHS = tuple(float(width) for width in range(60, 161, 5))
 
 
 @dataclass
@@ -180,17 +183,27 @@ def _segment(key, devices):
     return Segment(key, devices, SUBSTRATE if MODELS[model][0] == "n" else body)
 
 
+def _key(device):
+    return device.fet.model, device.fet.body
+
+
 def _bands(devices, width):
     """Bands of the main 1.8 V NMOS and PMOS in list order, alternating, then the rest packed."""
+    counts = {}
+    for device in devices:
+        counts[_key(device)] = counts.get(_key(device), 0) + 1
+    logic_n = max((key for key in counts if MODELS[key[0]][0] == "n"),
+                  key=lambda key: counts[key], default=None)
+    logic_p = max((key for key in counts if MODELS[key[0]][0] == "p"),
+                  key=lambda key: counts[key], default=None)
+    # a device taller than TALL joins the other groups, so one driver does not set a band's height
+    logic = [device for device in devices
+             if _key(device) in (logic_n, logic_p) and device.fet.width <= TALL]
+    chosen = {id(device) for device in logic}
     groups = {}
     for device in devices:
-        groups.setdefault((device.fet.model, device.fet.body), []).append(device)
-    logic_n = max((key for key in groups if MODELS[key[0]][0] == "n"),
-                  key=lambda key: len(groups[key]), default=None)
-    logic_p = max((key for key in groups if MODELS[key[0]][0] == "p"),
-                  key=lambda key: len(groups[key]), default=None)
-    logic = [device for device in devices
-             if (device.fet.model, device.fet.body) in (logic_n, logic_p)]
+        if id(device) not in chosen:
+            groups.setdefault(_key(device), []).append(device)
 
     # Consecutive slices of the list go to one NMOS band and the PMOS band above it
     bands = []
@@ -199,23 +212,19 @@ def _bands(devices, width):
         end = start + 1
         while end < len(logic):
             trial = logic[start:end + 1]
-            n = [d for d in trial if (d.fet.model, d.fet.body) == logic_n]
-            p = [d for d in trial if (d.fet.model, d.fet.body) == logic_p]
-            if max(_segment_width(n), _segment_width(p)) > width:
+            if max(_segment_width([d for d in trial if _key(d) == key])
+                   for key in (logic_n, logic_p)) > width:
                 break
             end += 1
-        part = logic[start:end]
         for key in (logic_n, logic_p):
-            chosen = [d for d in part if (d.fet.model, d.fet.body) == key]
-            if chosen:
-                bands.append([_segment(key, chosen)])
+            part = [device for device in logic[start:end] if _key(device) == key]
+            if part:
+                bands.append([_segment(key, part)])
         start = end
 
-    # The other groups side by side, the largest first, in as few bands as fit
-    rest = sorted((key for key in groups if key not in (logic_n, logic_p)),
-                  key=lambda key: -_segment_width(groups[key]))
+    # The other groups side by side, the widest first, in as few bands as fit
     extra = []
-    for key in rest:
+    for key in sorted(groups, key=lambda key: (-_segment_width(groups[key]), key)):
         segment = _segment(key, groups[key])
         for band in extra:
             used = sum(s.width for s in band) + SEGMENT_GAP * len(band)
@@ -307,8 +316,9 @@ def _trunks(bands, width):
     return trunks
 
 
-def _pack(band, index, trunks, exit_end):
-    """Tracks of the band's nets on rows, left edge first.
+def _pack(band, trunks, exit_end, rails):
+    """Tracks of the band's nets on rows, left edge first, then the phases as near their rails as
+    a free row allows.
 
     Every pin has a column of its own in the band, so its stub may run up or down to any row.
     """
@@ -328,39 +338,36 @@ def _pack(band, index, trunks, exit_end):
             spans[net] = (low, low + RUN_MIN)
 
     ends = []
-    for net in sorted(spans, key=lambda net: (spans[net][0], net)):
-        low, high = spans[net]
-        row = 0
-        while row < len(ends) and ends[row] + RUN_GAP > low:
-            row += 1
+
+    def take(net, row):
         while len(ends) <= row:
             ends.append(float("-inf"))
-        ends[row] = high
+        ends[row] = spans[net][1]
         band.rows[net] = row
-        band.runs[net] = (low, high)
+        band.runs[net] = spans[net]
+
+    for net in sorted((net for net in spans if net not in PHASES), key=lambda net: (spans[net][0], net)):
+        row = 0
+        while row < len(ends) and ends[row] + RUN_GAP > spans[net][0]:
+            row += 1
+        take(net, row)
+
+    phases = sorted((net for net in spans if net in PHASES), key=lambda net: rails[net].yc)
+    for net in phases:
+        target = round((rails[net].yc - band.row_y(0)) / ROW)
+        target = min(max(target, 0), max(len(ends) - 1, 0))
+        rows = sorted(range(len(ends) + len(phases)), key=lambda row: (abs(row - target), row))
+        row = next(row for row in rows
+                   if row >= len(ends) or ends[row] + RUN_GAP <= spans[net][0])
+        take(net, row)
     band.count = len(ends)
 
 
-def _exits(bands, exit_x, rails):
-    """Which track each phase leaves by, and the order of the verticals, so none crosses an output."""
-    chosen = {}
-    for phase in PHASES:
-        options = [(abs(band.row_y(band.rows[phase]) - rails[phase].yc), index)
-                   for index, band in enumerate(bands) if phase in band.rows]
-        if not options:
-            raise ValueError(f"phase {phase} has no device")
-        chosen[phase] = min(options)[1]
-
-    def span(phase):
-        band = bands[chosen[phase]]
-        y = band.row_y(band.rows[phase])
-        rail = rails[phase]
-        return min(y - 0.2, rail.y0), max(y + 0.2, rail.y1)
-
-    # a phase must lie left of every phase whose output crosses its vertical
+def _order_exits(spans, rails):
+    """Left-to-right order of the phase verticals, so that no output crosses one; None if none."""
     before = {phase: set() for phase in PHASES}
     for phase in PHASES:
-        low, high = span(phase)
+        low, high = spans[phase]
         for other in PHASES:
             rail = rails[other]
             if other != phase and rail.y0 - 0.2 < high and rail.y1 + 0.2 > low:
@@ -369,12 +376,46 @@ def _exits(bands, exit_x, rails):
     while len(order) < len(PHASES):
         ready = [phase for phase in PHASES if phase not in order and before[phase] <= set(order)]
         if not ready:
-            raise ValueError("the phase outputs cannot leave the cell without crossing")
+            return None
         order.append(ready[0])
+    return order
+
+
+def _exits(bands, exit_x, rails):
+    """Which track each phase leaves by, and the order of the verticals, so none crosses an output."""
+    options = {}
+    for phase in PHASES:
+        options[phase] = sorted(
+            (abs(band.row_y(band.rows[phase]) - rails[phase].yc), index)
+            for index, band in enumerate(bands) if phase in band.rows)[:EXIT_CHOICES]
+        if not options[phase]:
+            raise ValueError(f"phase {phase} has no device")
+
+    def span(phase, index):
+        band = bands[index]
+        y = band.row_y(band.rows[phase])
+        rail = rails[phase]
+        return min(y - 0.2, rail.y0), max(y + 0.2, rail.y1)
+
+    # every choice of track, the shortest verticals first
+    best = None
+    for choice in product(*(options[phase] for phase in PHASES)):
+        length = sum(distance for distance, _ in choice)
+        if best is not None and length >= best[0]:
+            continue
+        chosen = {phase: index for phase, (_, index) in zip(PHASES, choice)}
+        order = _order_exits({phase: span(phase, chosen[phase]) for phase in PHASES}, rails)
+        if order is not None:
+            best = (length, chosen, order)
+    if best is None:
+        raise ValueError("the phase outputs cannot leave the cell without crossing")
+    _, chosen, order = best
     return {phase: (exit_x[index], chosen[phase], rails[phase]) for index, phase in enumerate(order)}
 
 
 def _plan(point, width):
+    stage = plan_stage(point.stage)
+    rails = stage.rails
     devices = _devices(point)
     bands = _bands(devices, width)
     for band in bands:
@@ -383,8 +424,8 @@ def _plan(point, width):
     for band in bands:
         band.pins = _pins(band)
     right = max(s.x1 for band in bands for s in band.segments)
-    exit_x = tuple(snap(right + 1.0 + EXIT_PITCH * k) for k in range(len(PHASES)))
-    cell_width = snap(exit_x[-1] + 1.0)
+    exit_x = tuple(snap(right + 0.8 + EXIT_PITCH * k) for k in range(len(PHASES)))
+    cell_width = snap(exit_x[-1] + 0.6)
     trunks = _trunks(bands, right)
 
     # Band heights from the packed rows; pins move with their band
@@ -396,16 +437,15 @@ def _plan(point, width):
             for device in segment.devices:
                 device.y = snap(device.y + shift)
         band.pins = _pins(band)
-        _pack(band, index, trunks, exit_x[-1])
+        _pack(band, trunks, exit_x[-1], rails)
         device_top = max(device.top for s in band.segments for device in s.devices)
         # n-wells of two bands keep the wider gap
         wells = index + 1 < len(bands) and _has_well(band) and _has_well(bands[index + 1])
         gap = WELL_GAP if wells else BAND_GAP
-        band.top = snap(max(device_top + gap, band.row_y(band.count - 1) + ROW))
+        band.top = snap(max(device_top + gap, band.row_y(band.count - 1) + FIRST_ROW))
         y = band.top
 
-    stage = plan_stage(point.stage)
-    exits = _exits(bands, exit_x, stage.rails)
+    exits = _exits(bands, exit_x, rails)
     height = snap(max(y, stage.height))
     return Plan(width=cell_width, height=height, bands=bands, trunks=trunks, exits=exits,
                 exit_x=exit_x)
