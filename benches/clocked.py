@@ -1,0 +1,452 @@
+"""Signoff bench of pump5v_clock driving pump5v_core: start-up at 20 uA, EN off and restart."""
+
+import argparse
+import math
+import os
+import subprocess
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+REPOSITORY = HERE.parent
+sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(HERE / "study"))
+sys.path.insert(0, str(REPOSITORY / "src"))
+from core import (CELL as CORE, HEADER_CELL, core_nets, estimated_junctions,  # noqa: E402
+                  pump_switches, setting, supply_voltage, switch_by_nets, well_lines)
+from kit import run_deck  # noqa: E402
+from measure import (GATE_PHASES, PUMP_PHASES, Waves, check_end, figure_lines,  # noqa: E402
+                     first_reach, forward_figure, junctions, largest_across, largest_of,
+                     least_drive, least_over, nodes_of, pwl, read_columns, stress_pairs,
+                     window_figures, worst_forward, worst_in)
+from spice_devices import deck_devices, expand, subckts  # noqa: E402
+from stage_copy import junction_copy  # noqa: E402
+from aleps.clock import CELL, PORTS  # noqa: E402
+from aleps.design import load_point  # noqa: E402
+from aleps.layout.stage import well_junctions  # noqa: E402
+from aleps.netlist import core_ports, header_netlist  # noqa: E402
+
+DECK = HERE / "core.sp"
+POINT = REPOSITORY / "specs" / "pump5v_point.toml"
+HEADER = REPOSITORY / "build" / "netlist" / "pump5v_header.spice"
+CELLS = "clocked_cells.spice"
+WAVES = "clocked.dat"
+REPORT = "clocked_report.txt"
+
+# The rail the regulation study chose (Regulation): VP held at 1.45 V under the soft start
+RAIL = 1.45
+# CLK comes from the 1.8 V domain with sharp edges
+CLOCK_EDGE = 0.1e-9
+CONTROL_EDGE = 1e-9
+# after the rail reaches its level, before the last two windows
+SETTLE = 5e-6
+WINDOW = 2e-6
+EN_LOW = 1e-6
+RESTARTED = 3e-6
+
+# A phase is away from its idle level beyond this fraction of its swing
+AWAY = 0.1
+
+SUPPLIES = ("vdd", "vddc", "vvp", "vvph", "ven", "vclk", "vfire")
+
+
+@dataclass
+class Timing:
+    period: float
+    enable: float
+    ramp: float       # the rail's time from 0 to RAIL
+    off: float
+    restart: float
+    stop: float
+
+    @property
+    def half(self):
+        return self.period / 2
+
+    def parts(self):
+        return [("idle", 0.0, self.enable), ("start-up", self.enable, self.off - WINDOW),
+                ("load", self.off - WINDOW, self.off), ("EN off", self.off, self.restart),
+                ("restart", self.restart, self.stop)]
+
+
+def timing(frequency, soft_start, vdd):
+    """Every event on a period boundary, EN a third of a period after it."""
+    period = 1 / frequency
+
+    def periods(length):
+        return math.ceil(length / period - 1e-9) * period
+
+    ramp = RAIL / vdd * soft_start
+    enable = 6 * period
+    off = enable + periods(ramp + SETTLE + WINDOW)
+    restart = off + periods(EN_LOW)
+    stop = restart + periods(RESTARTED)
+    return Timing(period, enable, ramp, off, restart, stop)
+
+
+def rail_points(times, vdd, soft_start):
+    """The ideal rail: up at the soft-start slope to RAIL, down at the same slope while EN is low."""
+    slope = vdd / soft_start
+    shift = times.period / 3
+    on, off, restart = times.enable + shift, times.off + shift, times.restart + shift
+    low = max(0.0, RAIL - slope * (restart - off))
+    back = restart + (RAIL - low) / slope
+    return [(0.0, 0.0), (on, 0.0), (on + times.ramp, RAIL), (off, RAIL), (restart, low),
+            (back, RAIL), (times.stop, RAIL)]
+
+
+def control_lines(times, vdd, soft_start):
+    shift = times.period / 3
+    enable = [(0.0, 0.0), (times.enable + shift, 0.0), (times.enable + shift + CONTROL_EDGE, vdd),
+              (times.off + shift, vdd), (times.off + shift + CONTROL_EDGE, 0.0),
+              (times.restart + shift, 0.0), (times.restart + shift + CONTROL_EDGE, vdd)]
+    high = times.half - CLOCK_EDGE
+    rail = pwl(rail_points(times, vdd, soft_start))
+    return ["* supplies, clock, enable and the ideal rail",
+            f"VDD vdd 0 {vdd:g}",
+            f"VDDC vddc 0 {vdd:g}",
+            f"VCLK clk 0 pulse(0 {vdd:g} 0 {CLOCK_EDGE:g} {CLOCK_EDGE:g} {high:.6g} "
+            f"{times.period:.6g})",
+            f"VEN en 0 {pwl(enable)}",
+            f"VFIRE fire 0 {vdd:g}",
+            f"VVP vp 0 {rail}",
+            f"VVPH vph 0 {rail}",
+            "VLON lon 0 1"]
+
+
+def circuit(point, times, vdd, ports, wells):
+    lines = control_lines(times, vdd, point.drive.soft_start)
+    nets = {"CLK": "clk", "EN": "en", "FIRE": "fire", "RUN": "run", "VP": "vp", "VDD": "vddc",
+            "VSS": "0"}
+    clock = [nets.get(port, port.lower()) for port in PORTS]
+    lines.append("* clock cell, header and core, with a current sense at the core's ends")
+    lines.append(f"XCLK {' '.join(clock)} {CELL}")
+    lines.append(f"XH vph vhead run vdd 0 {HEADER_CELL}")
+    lines.append("VSIN vhead vin 0")
+    phases = PUMP_PHASES + GATE_PHASES
+    lines.append(f"XCORE {' '.join(core_nets(ports, phases))} {CORE}")
+    lines.append("VSOUT vout vload 0")
+    lines.append("* well diodes of the stages")
+    lines += wells
+    return lines
+
+
+def save_names(devices):
+    nodes = set(nodes_of(devices)) | {"vin", "vout", "vload", "vp", "vph", "vhead", "clk", "en",
+                                      "fire", "run"}
+    names = [f"v({node})" for node in sorted(nodes)]
+    names += [f"i({source})" for source in SUPPLIES + ("vsin", "vsout")]
+    return names
+
+
+def deck_text(header, netlist, circuit_lines, saves, stop):
+    text = DECK.read_text().replace("@header", str(header)).replace("@netlist", str(netlist))
+    text = text.replace("* core: pump5v_core", "* clocked: pump5v_clock and pump5v_core", 1)
+    text = text.replace("* @circuit", "\n".join(circuit_lines))
+    text = text.replace("@stop", f"{stop:.6e}")
+    text = text.replace("* @save", "save " + " ".join(saves))
+    return text.replace("* @wrdata", f"wrdata {WAVES} " + " ".join(saves))
+
+
+def build(point, cells_text, header_text, vdd, header_path, netlist_path):
+    times = timing(point.frequency, point.drive.soft_start, vdd)
+    cells = subckts(cells_text)
+    for name, ports in ((CORE, core_ports(point.stage)), (CELL, PORTS)):
+        if name not in cells:
+            raise ValueError(f"{netlist_path}: no .subckt {name}")
+        if cells[name]["ports"] != [port.lower() for port in ports]:
+            raise ValueError(f"{netlist_path}: {name} has ports {' '.join(cells[name]['ports'])},"
+                             f" not {' '.join(ports)}")
+    header_cells = subckts(header_text)
+    if HEADER_CELL not in header_cells or set(header_cells) & set(cells):
+        raise ValueError(f"the header netlist must hold {HEADER_CELL} and no other cell")
+    cells.update(header_cells)
+
+    ports = cells[CORE]["ports"]
+    phases = PUMP_PHASES + GATE_PHASES
+    core = nodes_of(expand(cells, CORE, core_nets(ports, phases), "xcore"))
+    wells = well_lines(point.stages, well_junctions(point.stage), set(core))
+    lines = circuit(point, times, vdd, ports, wells)
+    devices = deck_devices(lines, cells)
+    saves = save_names(devices)
+    deck = deck_text(header_path, netlist_path, lines, saves, times.stop)
+    return deck, devices, times
+
+
+# phases at the core's pins
+
+def _levels(waves, name, vdd):
+    """Fraction of its swing by which a phase is away from its idle level, at every sample."""
+    column = waves.v(name)
+    if name in PUMP_PHASES:
+        rail = waves.v("vp")
+        return [value / level if level > 0 else 0.0 for value, level in zip(column, rail)]
+    if name.startswith("pp"):
+        return [(vdd - value) / vdd for value in column]
+    return [value / vdd for value in column]
+
+
+def spans_over(flags, time, begin, end):
+    """(first, last) sample times of each run of true flags within [begin, end)."""
+    spans = []
+    start = previous = None
+    for index, at in enumerate(time):
+        if at < begin or at >= end:
+            continue
+        if flags[index]:
+            if start is None:
+                start = at
+            previous = at
+        elif start is not None:
+            spans.append((start, previous))
+            start = None
+    if start is not None:
+        spans.append((start, previous))
+    return spans
+
+
+def phase_clearance(waves, vdd, begin, end):
+    """Gaps between the gate windows and the pump edges over [begin, end), in s.
+
+    A gate phase is active while it is more than AWAY of its swing from its idle level, and a
+    pump edge lasts while a pump phase is between AWAY and 1 - AWAY of the rail. Returns the
+    least time from a gate phase's return to the next pump edge ("before"), from a pump edge
+    to the next gate window ("after"), the shortest gate window, and the count of pump edges.
+    """
+    time = waves.time
+    gate = [_levels(waves, name, vdd) for name in GATE_PHASES]
+    pump = [_levels(waves, name, vdd) for name in PUMP_PHASES]
+    active = [any(levels[index] > AWAY for levels in gate) for index in range(len(time))]
+    moving = [any(AWAY < levels[index] < 1 - AWAY for levels in pump)
+              for index in range(len(time))]
+    windows = spans_over(active, time, begin, end)
+    edges = spans_over(moving, time, begin, end)
+    if len(windows) < 2 or not edges:
+        raise ValueError(f"fewer than two gate windows or no pump edge from {begin * 1e6:.3f} "
+                         f"to {end * 1e6:.3f} us")
+    before, after = [], []
+    for first, last in edges:
+        earlier = [window for window in windows if window[1] < first]
+        later = [window for window in windows if window[0] > last]
+        inside = [window for window in windows if window[0] <= last and window[1] >= first]
+        if inside:
+            raise ValueError(f"a gate window overlaps the pump edge at {first * 1e6:.4f} us")
+        if earlier:
+            before.append((first - earlier[-1][1], first))
+        if later:
+            after.append((later[0][0] - last, last))
+    if not before or not after:
+        raise ValueError("no pump edge with gate windows on both sides")
+    # the first and the last window may be cut by the span
+    inner = windows[1:-1] or windows
+    shortest = min(inner, key=lambda window: window[1] - window[0])
+    return {"before": min(before), "after": min(after),
+            "window": (shortest[1] - shortest[0], shortest[0]), "edges": len(edges)}
+
+
+def gate_spans(waves, vdd, begin, end):
+    """Spans in which each switch is driven on: {("p" or "n", branch): [(begin, end)]}."""
+    found = {}
+    for name in GATE_PHASES:
+        levels = _levels(waves, name, vdd)
+        kind, branch = name[1], int(name[2])
+        found[(kind, branch)] = spans_over([value > 0.5 for value in levels], waves.time,
+                                           begin, end)
+    return found
+
+
+def mid_delays(waves, vdd, begin, end):
+    """Mean time from each pump edge's 50 % point to the next gate phase's 50 % point, and from
+    each gate phase's 50 % return to the next pump edge's 50 % point, in s."""
+    time = waves.time
+
+    def halfway(levels):
+        found = []
+        for index in range(1, len(time)):
+            if time[index] < begin or time[index] >= end:
+                continue
+            a, b = levels[index - 1] - 0.5, levels[index] - 0.5
+            if a * b < 0:
+                at = time[index - 1] + a / (a - b) * (time[index] - time[index - 1])
+                found.append((at, b > 0))
+        return found
+
+    pump = sorted(at for name in PUMP_PHASES
+                  for at, rising in halfway(_levels(waves, name, vdd)) if rising)
+    starts, returns = [], []
+    for name in GATE_PHASES:
+        for at, away in halfway(_levels(waves, name, vdd)):
+            (starts if away else returns).append(at)
+    starts.sort()
+    returns.sort()
+    delay = [next(at for at in starts if at > edge) - edge
+             for edge in pump if any(at > edge for at in starts)]
+    gap = [edge - max(at for at in returns if at < edge)
+           for edge in pump if any(at < edge for at in returns)]
+    if not delay or not gap:
+        raise ValueError("no pump edge between gate windows")
+    return sum(delay) / len(delay), sum(gap) / len(gap)
+
+
+# figures
+
+def measure(waves, devices, times, vdd):
+    check_end(waves, times.stop)
+    parts = times.parts()
+    names = [part for part, _, _ in parts]
+    forward = worst_forward(waves, junctions(devices), parts)
+    thick, thin, mim = stress_pairs(devices)
+    oxide = largest_across(waves, thick, parts)
+    oxide_lv = largest_across(waves, thin, parts)
+    across_mim = largest_across(waves, mim, parts)
+
+    window = (times.off - WINDOW, times.off)
+    loaded = window_figures(waves, "vout", *window)
+    reached = first_reach(waves, "vout", 0.9 * loaded["mean"], times.enable, times.off)
+    supplies = {supply: -waves.mean(f"i({supply})", *window) for supply in SUPPLIES}
+    clearance = phase_clearance(waves, vdd, *window)
+    delay, gap = mid_delays(waves, vdd, *window)
+    windows = gate_spans(waves, vdd, *window)
+    drive = least_drive(waves, pump_switches(devices), windows, window, switch=switch_by_nets)
+
+    groups = (("fwd_startup_v", ("idle", "start-up")), ("fwd_load_v", ("load",)),
+              ("fwd_restart_v", ("EN off", "restart")))
+    worst = {name: worst_in(forward, group) for name, group in groups}
+    worst["fwd_max_v"] = worst_in(forward, names)
+    figures = {name: forward_figure(entry[0]) for name, entry in worst.items()}
+    figures["mim_max_v"] = largest_of(across_mim, names)[0]
+    figures["oxide_max_v"] = largest_of(oxide, names)[0]
+    figures["oxide_lv_max_v"] = largest_of(oxide_lv, names)[0]
+    figures["vout_load_min_v"] = loaded["least"]
+    figures["vout_load_avg_v"] = loaded["mean"]
+    figures["ripple_mv"] = loaded["ripple"] * 1e3
+    figures["drift_mv"] = abs(loaded["drift"]) * 1e3
+    figures["t90_us"] = None if reached is None else (reached - times.enable) * 1e6
+    figures["restart_least_v"] = least_over(waves, "vout", times.restart, times.stop)
+    figures["iin_ua"] = sum(supplies.values()) * 1e6
+    figures["iin_clock_vdd_ua"] = supplies["vddc"] * 1e6
+    figures["iin_clock_vp_ua"] = supplies["vvp"] * 1e6
+    figures["iin_chain_ua"] = supplies["vvph"] * 1e6
+    figures["iin_vdd_ua"] = supplies["vdd"] * 1e6
+    figures["clear_before_ns"] = clearance["before"][0] * 1e9
+    figures["clear_after_ns"] = clearance["after"][0] * 1e9
+    figures["window_min_ns"] = clearance["window"][0] * 1e9
+    figures["edge_delay_ns"] = delay * 1e9
+    figures["nonoverlap_ns"] = gap * 1e9
+    figures["drive_p_least_v"] = drive["p"][0]
+    figures["drive_n_least_v"] = drive["n"][0]
+    figures["sim_us"] = waves.time[-1] * 1e6
+    details = {"forward": forward, "worst": worst, "oxide": oxide, "oxide_lv": oxide_lv,
+               "mim": across_mim, "plates": {name: pair for pair, name in mim.items()},
+               "loaded": loaded, "supplies": supplies, "clearance": clearance, "drive": drive}
+    return figures, details
+
+
+def report(corner, netlist, times, figures, details):
+    lines = [f"corner {corner}, netlists {netlist}"]
+    events = ", ".join(f"{name} {begin * 1e6:.3f}" for name, begin, _ in times.parts())
+    lines.append(f"sequence (us): {events}, stop {times.stop * 1e6:.3f}; rail {RAIL} V, "
+                 f"every slot fires, 20 uA from the start")
+    for part, _, _ in times.parts():
+        lines.append(f"  part {part}")
+        for (name, kind), (value, node, at) in sorted(details["forward"].items()):
+            if name == part:
+                lines.append(f"    forward, {kind:24s} {value:7.3f} V at {node}, {at * 1e6:.4f} us")
+        for label, key in (("5 V oxide", "oxide"), ("1.8 V oxide", "oxide_lv"), ("MIM", "mim")):
+            value, name, at = details[key][part]
+            if key == "mim":
+                name = f"{name} ({' to '.join(details['plates'][name])})"
+            lines.append(f"    across a {label:11s} {value:7.3f} V at {name}, {at * 1e6:.4f} us")
+    for name, (value, kind, node, at, part) in details["worst"].items():
+        lines.append(f"  {name}: {value:.3f} V, {kind} at {node}, {part}, {at * 1e6:.4f} us")
+    loaded = details["loaded"]
+    lines.append(f"  loaded: mean {loaded['mean']:.4f} V, least {loaded['least']:.4f} V, "
+                 f"ripple {loaded['ripple'] * 1e3:.2f} mV, drift {loaded['drift'] * 1e3:.2f} mV")
+    supplies = ", ".join(f"{name} {value * 1e6:.2f}" for name, value in details["supplies"].items())
+    lines.append(f"  input current at 20 uA (uA): {figures['iin_ua']:.2f} ({supplies})")
+    clearance = details["clearance"]
+    for key, label in (("before", "gate return to pump edge"), ("after", "pump edge to gate window"),
+                       ("window", "shortest gate window")):
+        value, at = clearance[key]
+        lines.append(f"  least {label}: {value * 1e9:.3f} ns at {at * 1e6:.4f} us")
+    lines.append(f"  pump edges in the window: {clearance['edges']}")
+    lines.append(f"  50 % delays: edge delay {figures['edge_delay_ns']:.3f} ns, non-overlap "
+                 f"{figures['nonoverlap_ns']:.3f} ns")
+    for kind, (value, name, at) in details["drive"].items():
+        lines.append(f"  least {kind}-channel switch drive: {value:.3f} V at {name}, "
+                     f"{at * 1e6:.4f} us")
+    t90 = figures["t90_us"]
+    lines.append("  t90: not reached" if t90 is None else f"  t90: {t90:.3f} us")
+    lines.append(f"  least VOUT in the restart: {figures['restart_least_v']:.4f} V")
+    lines.append(f"  ngspice: {figures['sim_us']:.3f} us in {figures['wall_s']:.1f} s")
+    return "\n".join(lines) + "\n"
+
+
+# run
+
+def run(point_path, header_netlist_path, core_path, environ, keep_waves=False):
+    folder = Path(setting(environ, "SIGNOFF_DIR"))
+    header = Path(setting(environ, "SIGNOFF_HEADER"))
+    netlist = Path(setting(environ, "SIGNOFF_NETLIST"))
+    corner = setting(environ, "SIGNOFF_CORNER")
+    vdd = supply_voltage(setting(environ, "SIGNOFF_VDD"))
+    core = Path(core_path) if core_path else netlist.parent / f"{CORE}.spice"
+    for path in (header, netlist, core, Path(header_netlist_path)):
+        if not path.is_file():
+            raise FileNotFoundError(f"{path} does not exist")
+
+    point = load_point(point_path)
+    if point.header is None or point.drive is None:
+        raise ValueError(f"{point_path}: the clocked bench needs [header] and [drive]")
+    header_text = Path(header_netlist_path).read_text()
+    if header_text != header_netlist(point.header):
+        raise ValueError(f"{header_netlist_path} is not the header of {point_path}; "
+                         f"run make netlist")
+    header_copy = junction_copy(header_text)
+    cells_text, estimated = estimated_junctions(core.read_text() + netlist.read_text())
+
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "pump5v_header.spice").write_text(header_copy)
+    (folder / CELLS).write_text(cells_text)
+    deck, devices, times = build(point, cells_text, header_copy, vdd, header, folder / CELLS)
+    (folder / WAVES).unlink(missing_ok=True)
+    start = time.monotonic()
+    run_deck(folder, "clocked.sp", deck)
+    wall = time.monotonic() - start
+
+    waves = Waves(read_columns(folder / WAVES))
+    figures, details = measure(waves, devices, times, vdd)
+    figures["wall_s"] = wall
+    text = report(corner, f"{netlist} and {core}", times, figures, details)
+    if estimated:
+        text += f"estimated drain and source junctions on {estimated} transistor lines\n"
+    (folder / REPORT).write_text(text)
+    if not keep_waves:
+        (folder / WAVES).unlink()
+    return figures
+
+
+def main(argv=None, environ=None):
+    parser = argparse.ArgumentParser(description="pump5v_clock with pump5v_core; signoff runs it "
+                                                 "once a corner")
+    parser.add_argument("--point", default=str(POINT))
+    parser.add_argument("--header", default=str(HEADER), help="pump5v_header from aleps netlist")
+    parser.add_argument("--core", help="netlist of pump5v_core; by default the one beside the "
+                                       "clock cell's")
+    parser.add_argument("--keep-waves", action="store_true")
+    args = parser.parse_args(argv)
+    try:
+        figures = run(args.point, args.header, args.core,
+                      os.environ if environ is None else environ, args.keep_waves)
+        lines = figure_lines(figures)
+    except (OSError, ValueError, KeyError, StopIteration, subprocess.CalledProcessError) as error:
+        print(f"clocked: {type(error).__name__}: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

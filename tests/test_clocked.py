@@ -1,0 +1,155 @@
+from array import array
+
+import pytest
+
+from bench_modules import load
+
+
+clocked = load("clocked.py")
+measure = load("measure.py")
+
+STEP = 0.05e-9
+STOP = 60e-9
+VDD = 1.0
+
+
+def ramp(time, points):
+    """Piecewise-linear level through (time, value) points."""
+    values = []
+    for at in time:
+        if at <= points[0][0]:
+            values.append(points[0][1])
+            continue
+        for (t0, v0), (t1, v1) in zip(points, points[1:]):
+            if t0 <= at <= t1:
+                values.append(v0 + (v1 - v0) * (at - t0) / (t1 - t0) if t1 > t0 else v1)
+                break
+        else:
+            values.append(points[-1][1])
+    return values
+
+
+def edge(at, before, after, width=0.4e-9):
+    return [(at, before), (at + width, after)]
+
+
+def waves(pump_edges=(10e-9, 35e-9), window_a=(12e-9, 33e-9), window_b=((0.0, 8e-9), (37e-9, 58e-9)),
+          drop=()):
+    """Two slots: PH1 high from the first pump edge, window A, then window B."""
+    time = [index * STEP for index in range(int(STOP / STEP) + 1)]
+    first, second = pump_edges
+    ph1 = [(0.0, 0.0)] + edge(first, 0, 1) + edge(second, 1, 0) + [(STOP, 0.0)]
+    ph2 = [(0.0, 1.0)] + edge(first, 1, 0) + edge(second, 0, 1) + [(STOP, 1.0)]
+
+    def window(spans, idle, active):
+        points = [(0.0, idle)]
+        for begin, end in spans:
+            if begin <= 0:
+                points = [(0.0, active)]
+            else:
+                points += edge(begin, idle, active)
+            points += edge(end, active, idle)
+        return points + [(STOP, idle)]
+
+    columns = {"time": array("d", time), "v(vp)": array("d", [VDD] * len(time)),
+               "v(ph1)": array("d", ramp(time, ph1)), "v(ph2)": array("d", ramp(time, ph2)),
+               "v(pp1)": array("d", ramp(time, window([window_a], VDD, 0.0))),
+               "v(pn2)": array("d", ramp(time, window([window_a], 0.0, VDD))),
+               "v(pp2)": array("d", ramp(time, window(window_b, VDD, 0.0))),
+               "v(pn1)": array("d", ramp(time, window(window_b, 0.0, VDD)))}
+    for name in drop:
+        del columns[name]
+    return measure.Waves(columns)
+
+
+def test_clearance_of_two_slots():
+    found = clocked.phase_clearance(waves(), VDD, 0.0, STOP)
+    # B ends at 8.4 ns, the first pump edge moves from 10.04 ns to 10.36 ns, A starts at 12.04 ns
+    assert found["before"][0] == pytest.approx(1.65e-9, abs=0.1e-9)
+    assert found["after"][0] == pytest.approx(1.7e-9, abs=0.1e-9)
+    assert found["edges"] == 2
+    assert found["window"][0] == pytest.approx(21.3e-9, abs=0.2e-9)
+
+
+@pytest.mark.parametrize("window_a, tight", [((12e-9, 34e-9), "before"), ((10.9e-9, 33e-9), "after")])
+def test_clearance_least_of_either_edge(window_a, tight):
+    # the tighter gap sits at the second pump edge in one case and the first in the other
+    found = clocked.phase_clearance(waves(window_a=window_a), VDD, 0.0, STOP)
+    assert found[tight][0] < 1e-9
+    assert found["before" if tight == "after" else "after"][0] > 1.5e-9
+
+
+def test_clearance_refuses_a_window_over_a_pump_edge():
+    with pytest.raises(ValueError, match="overlaps the pump edge"):
+        clocked.phase_clearance(waves(window_a=(10.1e-9, 33e-9)), VDD, 0.0, STOP)
+
+
+def test_clearance_threshold():
+    # a gate phase 9 % of its swing away is idle, 11 % away is active
+    base = waves()
+    for fraction, active in ((0.09, False), (0.11, True)):
+        columns = dict(base.columns)
+        pn1 = array("d", columns["v(pn1)"])
+        for index, at in enumerate(base.time):
+            if 9.5e-9 <= at <= 9.9e-9:
+                pn1[index] = fraction * VDD
+        columns["v(pn1)"] = pn1
+        if active:
+            found = clocked.phase_clearance(measure.Waves(columns), VDD, 0.0, STOP)
+            assert found["before"][0] < 0.3e-9
+        else:
+            found = clocked.phase_clearance(measure.Waves(columns), VDD, 0.0, STOP)
+            assert found["before"][0] > 1.5e-9
+
+
+def test_clearance_needs_windows_and_edges():
+    with pytest.raises(ValueError, match="fewer than two gate windows"):
+        clocked.phase_clearance(waves(), VDD, 13e-9, 30e-9)
+
+
+def test_clearance_missing_phase():
+    with pytest.raises(KeyError):
+        clocked.phase_clearance(waves(drop=("v(pp2)",)), VDD, 0.0, STOP)
+
+
+def test_mid_delays():
+    delay, gap = clocked.mid_delays(waves(), VDD, 0.0, STOP)
+    # 50 % points: pump edges at 10.2 and 35.2 ns, windows start at 12.2 and 37.2 ns,
+    # and end at 8.2 and 33.2 ns
+    assert delay == pytest.approx(2e-9, abs=0.05e-9)
+    assert gap == pytest.approx(2e-9, abs=0.05e-9)
+
+
+def test_mid_delays_without_windows():
+    with pytest.raises(ValueError):
+        clocked.mid_delays(waves(), VDD, 13e-9, 30e-9)
+
+
+def test_spans_over():
+    time = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0]
+    assert clocked.spans_over([1, 1, 0, 1, 0, 1], time, 0.0, 10.0) == [(0.0, 1.0), (3.0, 3.0),
+                                                                        (5.0, 5.0)]
+    assert clocked.spans_over([1, 1, 0, 1, 0, 1], time, 1.0, 5.0) == [(1.0, 1.0), (3.0, 3.0)]
+
+
+def test_timing_on_period_boundaries():
+    times = clocked.timing(20e6, 20e-6, 1.62)
+    for at in (times.enable, times.off, times.restart, times.stop):
+        assert at / times.period == pytest.approx(round(at / times.period), abs=1e-6)
+    # the rail needs 1.45 / 1.62 of the soft start, and the windows follow it
+    assert times.ramp == pytest.approx(17.9e-6, abs=0.01e-6)
+    assert times.off - times.enable >= times.ramp + clocked.SETTLE + clocked.WINDOW
+    parts = times.parts()
+    assert [name for name, _, _ in parts] == ["idle", "start-up", "load", "EN off", "restart"]
+    assert all(begin < end for _, begin, end in parts)
+
+
+def test_rail_stays_at_or_under_its_level():
+    for vdd in (1.62, 1.98):
+        times = clocked.timing(20e6, 20e-6, vdd)
+        points = clocked.rail_points(times, vdd, 20e-6)
+        assert max(level for _, level in points) == pytest.approx(clocked.RAIL)
+        assert all(later >= earlier for (earlier, _), (later, _) in zip(points, points[1:]))
+        # down at the soft-start slope for the EN low, back up at the same slope
+        low = min(level for at, level in points if times.off < at < times.stop)
+        assert low == pytest.approx(clocked.RAIL - vdd / 20e-6 * clocked.EN_LOW, abs=1e-3)
