@@ -202,3 +202,23 @@ def test_script_written(point, tmp_path):
     # the stage's and core's cells in the same folder must survive this script
     assert [line.strip() for line in text.splitlines() if "file delete" in line] == [
         "file delete -force pump5v_clock.mag"]
+
+
+def test_crossing_exits_refused(point):
+    rails = plan_stage(point.stage).rails
+    spans = {phase: (rails[phase].y0, rails[phase].y1) for phase in PHASES}
+    assert clock_layout._order_exits(spans, rails) is not None
+    # PN1 leaves from above PN2's rail and PN2 from below PN1's: each crosses the other
+    spans["PN1"] = (rails["PN1"].y0, rails["PN2"].y1 + 0.1)
+    spans["PN2"] = (rails["PN1"].y1 - 0.1, rails["PN2"].y1)
+    assert clock_layout._order_exits(spans, rails) is None
+    # one crossing alone only orders the two
+    spans["PN2"] = (rails["PN2"].y0, rails["PN2"].y1)
+    order = clock_layout._order_exits(spans, rails)
+    assert order.index("PN1") < order.index("PN2")
+
+
+def test_no_routable_width(point, monkeypatch):
+    monkeypatch.setattr(clock_layout, "WIDTHS", (4.0,))
+    with pytest.raises(ValueError, match="no band width from 4 to 4 um"):
+        plan_clock(point)

@@ -11,7 +11,11 @@ from aleps.netlist import NFET, NFET_LV, NFET_LVT, PFET, PFET_LV, PFET_LVT
 
 SUBSTRATE = "VSS"
 
-# Tap layers of each model's well, and whether it is a thick-oxide device
+
+class RouteError(ValueError):
+    """A band width at which the cell cannot be routed; the planner tries the next."""
+
+# Polarity and tap layers of each model
 MODELS = {
     NFET_LV: ("n", "psd", "psc"),
     NFET_LVT: ("n", "psd", "psc"),
@@ -44,7 +48,7 @@ TAP = 0.5
 TAP_Y = 0.5             # tap strip above the band's bottom
 DEVICE_Y = 1.5          # devices above the band's bottom
 WELL = 0.5              # n-well past taps and devices
-SEGMENT_GAP = 3.0       # between wells of one band
+SEGMENT_GAP = 3.2       # between wells of one band
 TALL = 4.0              # widest device of the logic bands
 BAND_GAP = 1.2          # device top to the next band
 WELL_GAP = 2.6          # the same, from one band's n-well to the next's
@@ -150,7 +154,6 @@ class Plan:
     bands: list
     trunks: dict        # net: (x, first band, last band)
     exits: dict         # phase: (x, band, rail Rect)
-    exit_x: tuple
 
 
 def _device_pitch(left, right):
@@ -307,12 +310,13 @@ def _trunks(bands, width):
         xs = sorted(x for band in where[net].values() for x in band)
         middle = xs[len(xs) // 2]
         for x in sorted(columns, key=lambda column: (abs(column - middle), column)):
-            if all(last < low or first > high for low, high in taken[x]):
+            # trunks of one column keep a band apart, so their ends never face across a gap
+            if all(last + 1 < low or first > high + 1 for low, high in taken[x]):
                 taken[x].append((first, last))
                 trunks[net] = (x, first, last)
                 break
         else:
-            raise ValueError(f"no free metal4 column for net {net}")
+            raise RouteError(f"no free metal4 column for net {net}")
     return trunks
 
 
@@ -408,7 +412,7 @@ def _exits(bands, exit_x, rails):
         if order is not None:
             best = (length, chosen, order)
     if best is None:
-        raise ValueError("the phase outputs cannot leave the cell without crossing")
+        raise RouteError("the phase outputs cannot leave the cell without crossing")
     _, chosen, order = best
     return {phase: (exit_x[index], chosen[phase], rails[phase]) for index, phase in enumerate(order)}
 
@@ -447,8 +451,7 @@ def _plan(point, width):
 
     exits = _exits(bands, exit_x, rails)
     height = snap(max(y, stage.height))
-    return Plan(width=cell_width, height=height, bands=bands, trunks=trunks, exits=exits,
-                exit_x=exit_x)
+    return Plan(width=cell_width, height=height, bands=bands, trunks=trunks, exits=exits)
 
 
 def plan_clock(point):
@@ -457,14 +460,12 @@ def plan_clock(point):
     for width in WIDTHS:
         try:
             plan = _plan(point, width)
-        except ValueError as error:
-            if "metal4" in str(error) or "crossing" in str(error):
-                continue
-            raise
+        except RouteError:
+            continue
         if best is None or plan.width * plan.height < best.width * best.height - 1e-6:
             best = plan
     if best is None:
-        raise ValueError("no band width routes the clock cell")
+        raise ValueError(f"no band width from {WIDTHS[0]:g} to {WIDTHS[-1]:g} um routes the clock cell")
     return best
 
 
