@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 import aleps.layout.clock as clock_layout
+from aleps.cli import main
 from aleps.clock import PHASES, PORTS, clock_devices
 from aleps.design import load_point
 from aleps.layout.clock import (COLUMN, ROW, RUN_GAP, TRUNK_PITCH, clock_script, plan_clock,
@@ -222,3 +223,10 @@ def test_no_routable_width(point, monkeypatch):
     monkeypatch.setattr(clock_layout, "WIDTHS", (4.0,))
     with pytest.raises(ValueError, match="no band width from 4 to 4 um"):
         plan_clock(point)
+
+
+def test_cli_layout_writes_the_clock_cell(tmp_path, capsys):
+    assert main(["layout", "--point", str(POINT), "--out", str(tmp_path)]) == 0
+    assert sorted(path.name for path in tmp_path.iterdir()) == [
+        "pump5v_clock.tcl", "pump5v_core.tcl", "pump5v_stage.tcl"]
+    assert "wrote " + str(tmp_path / "pump5v_clock.tcl") in capsys.readouterr().out

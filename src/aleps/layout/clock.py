@@ -59,7 +59,7 @@ OUTPUT = 0.3            # metal2 of the phase outputs' verticals
 EDGE = 0.5
 LABEL = 0.3
 
-ORDER_PASSES = 8
+ORDER_PASSES = 8        # sorts of the devices by their nets' centres
 
 # Widths of band that the planner tries, the narrowest first
 WIDTHS = tuple(float(width) for width in range(60, 161, 5))
@@ -401,7 +401,7 @@ def _exits(bands, exit_x, rails):
         rail = rails[phase]
         return min(y - 0.2, rail.y0), max(y + 0.2, rail.y1)
 
-    # every choice of track, the shortest verticals first
+    # every choice of track; the valid one of shortest verticals wins
     best = None
     for choice in product(*(options[phase] for phase in PHASES)):
         length = sum(distance for distance, _ in choice)
@@ -517,7 +517,7 @@ def clock_script(point, cell="pump5v_clock"):
                     script.via("via1", x, y)
                 script.via("via1", device.centre, device.gate_y)
 
-    # Stubs up to the tracks, and the tracks
+    # Stubs to the tracks, and the tracks
     for band in plan.bands:
         for segment in band.segments:
             y = band.y + TAP_Y + TAP / 2
