@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 from aleps.cli import main
+from aleps.clock import clock_netlist
 from aleps.design import DesignError, Stage, load_point, mim_side_um, mim_split
 from aleps.netlist import (FOUR_PHASE_PORTS, MIM, NFET, NFET_LV, NFET_LVT, PFET, PFET_LV,
                            PFET_LVT, STAGE_PORTS, core_netlist, core_ports, core_subckt,
@@ -537,11 +538,12 @@ def test_cli_netlist_writes_header(tmp_path, capsys):
     assert main(["netlist", "--point", str(FOUR_PHASE), "--out", str(tmp_path)]) == 0
     point = load_point(FOUR_PHASE)
     assert sorted(path.name for path in tmp_path.iterdir()) == [
-        "pump5v_core.spice", "pump5v_header.spice", "pump5v_stage.spice"]
+        "pump5v_clock.spice", "pump5v_core.spice", "pump5v_header.spice", "pump5v_stage.spice"]
     assert (tmp_path / "pump5v_stage.spice").read_text() == stage_netlist(point.stage)
     assert (tmp_path / "pump5v_header.spice").read_text() == header_netlist(point.header)
     assert (tmp_path / "pump5v_core.spice").read_text() == core_netlist(point)
-    assert capsys.readouterr().out.count("wrote ") == 3
+    assert (tmp_path / "pump5v_clock.spice").read_text() == clock_netlist(point)
+    assert capsys.readouterr().out.count("wrote ") == 4
 
 
 def test_cli_netlist_without_header(tmp_path):
@@ -551,11 +553,12 @@ def test_cli_netlist_without_header(tmp_path):
     assert (tmp_path / "pump5v_stage.spice").read_text() == stage_netlist(load_point(CASE).stage)
 
 
-def test_cli_layout_writes_stage_and_core(tmp_path, capsys):
+def test_cli_layout_writes_stage_core_and_clock(tmp_path, capsys):
     assert main(["layout", "--point", str(DRAWN), "--out", str(tmp_path)]) == 0
-    assert sorted(path.name for path in tmp_path.iterdir()) == ["pump5v_core.tcl",
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["pump5v_clock.tcl",
+                                                                "pump5v_core.tcl",
                                                                 "pump5v_stage.tcl"]
-    assert capsys.readouterr().out.count("wrote ") == 2
+    assert capsys.readouterr().out.count("wrote ") == 3
 
 
 def test_cli_layout_refuses_short_fingers(tmp_path, capsys):
