@@ -20,12 +20,18 @@ BUFFER = (1.0, 2.0, 0.15)
 
 # Delay elements: inverters of long channels, loaded by the next one and by a MOS capacitor
 DELAY = (0.42, 0.84, 0.65)
-DELAY_STAGES = 4
+DELAY_STAGES = 6
 DELAY_LOAD = (1.0, 1.0)
 SHARE_DELAY = (0.42, 0.84, 0.5)
 SHARE_STAGES = 2
 PULSE_DELAY = (0.42, 0.84, 0.5)
 PULSE_STAGES = 2
+# EN low for longer than this chain's delay clears the registers, which also sets them at power-up
+IDLE_DELAY = (0.42, 0.84, 4.0)
+IDLE_STAGES = 6
+IDLE_LOAD = (4.0, 4.0)
+# the header holds VIN on the rail for this many C2 periods after the run request falls
+HOLD_BITS = 8
 
 # Drivers: pre-drivers of 1.8 V devices; the gate phases' last stage of 5 V devices, whose
 # outputs the gate capacitors kick past the rails
@@ -121,15 +127,18 @@ class Builder:
         self.nmos(f"{name}N", y, on_n, a, wn, length)
         self.pmos(f"{name}P", y, on_p, a, wp, length)
 
-    def flop(self, name, d, q, clock, clock_bar):
-        """Static master-slave register, taking d at the rising edge of clock."""
+    def flop(self, name, d, q, clock, clock_bar, clear=None):
+        """Static master-slave register, taking d at the rising edge of clock; clear holds q low."""
         master, held, slave, back = (f"{name}_M", f"{name}_MB", f"{name}_S", f"{name}_SB")
         self.switch(f"{name}T1", d, master, clock_bar, clock)
         self.inverter(f"{name}I1", master, held)
         self.inverter(f"{name}I2", held, f"{name}_MF")
         self.switch(f"{name}T2", f"{name}_MF", master, clock, clock_bar)
         self.switch(f"{name}T3", held, slave, clock, clock_bar)
-        self.inverter(f"{name}I3", slave, q)
+        if clear is None:
+            self.inverter(f"{name}I3", slave, q)
+        else:
+            self.nor(f"{name}I3", (slave, clear), q)
         self.inverter(f"{name}I4", q, back)
         self.switch(f"{name}T4", back, slave, clock_bar, clock)
 
@@ -179,18 +188,31 @@ def clock_builder(point):
     cell.chain("DB", "C1", "C2", DELAY, DELAY_STAGES, DELAY_LOAD)
     cell.inverter("BC3", "C2", "C2B")
 
-    # Slot clock: a pulse at each edge of C1, a little later still, so that the pump edges sit
-    # nearer the middle of the gap between the windows
-    cell.chain("DT", "C1", "C1T", PULSE_DELAY, PULSE_STAGES)
-    cell.chain("DP", "C1T", "C1D", PULSE_DELAY, PULSE_STAGES)
-    cell.xor("XT", "C1T", "C1D", "TK", BUFFER)
+    # slot clock: a pulse at each edge of C1
+    cell.chain("DP", "C1", "C1D", PULSE_DELAY, PULSE_STAGES)
+    cell.xor("XT", "C1", "C1D", "TK", BUFFER)
     cell.inverter("BT", "TK", "TKB", BUFFER)
 
     # EN synchronised on C2: taken at the rising edge, passed on at the falling edge
+    cell.chain("DI", "EN", "ENL", IDLE_DELAY, IDLE_STAGES, IDLE_LOAD)
+    cell.nor("GI", ("EN", "ENL"), "IDLE")
     cell.flop("FS1", "EN", "S1", "C2", "C2B")
-    cell.flop("FS2", "S1", "RQ", "C2B", "C2")
+    cell.flop("FS2", "S1", "RQ", "C2B", "C2", clear="IDLE")
     cell.inverter("BR1", "RQ", "RQB")
-    cell.inverter("BR2", "RQB", "RUN", BUFFER)
+
+    # Header hold: a ripple counter of C2 periods, cleared while the run request is high, that
+    # counts down from zero through 255 and stops at 63, so RUN stays high for 193 periods
+    cell.nor("GH", ("C2B", "DONE", "RQ"), "H0")
+    cell.inverter("GHI", "H0", "H0B")
+    clock, clock_bar = "H0", "H0B"
+    for bit in range(HOLD_BITS):
+        cell.flop(f"FH{bit}", f"FH{bit}_SB", f"Q{bit}", clock, clock_bar, clear="RQ")
+        clock, clock_bar = f"Q{bit}", f"FH{bit}_SB"
+    top = HOLD_BITS - 1
+    cell.nor("GD", (f"Q{top}", f"Q{top - 1}", f"FH{top - 2}_SB"), "DONE")
+    cell.nand("GR", ("RQB", "DONE"), "RUNI")
+    cell.inverter("BR2", "RUNI", "RUNB")
+    cell.inverter("BR3", "RUNB", "RUN", BUFFER)
 
     # slot registers: fire, and the pump phase that fires in turn
     cell.nand("GF", ("RQ", "FIRE"), "FIB")
@@ -199,9 +221,9 @@ def clock_builder(point):
     cell.nand("G1", ("RQ", "NX"), "D1B")
     cell.inverter("G1I", "D1B", "D1")
     cell.nor("G2", ("RQB", "NX"), "D2")
-    cell.flop("FF", "FI", "F", "TK", "TKB")
-    cell.flop("FP1", "D1", "P1", "TK", "TKB")
-    cell.flop("FP2", "D2", "P2", "TK", "TKB")
+    cell.flop("FF", "FI", "F", "TK", "TKB", clear="IDLE")
+    cell.flop("FP1", "D1", "P1", "TK", "TKB", clear="IDLE")
+    cell.flop("FP2", "D2", "P2", "TK", "TKB", clear="IDLE")
 
     # gate windows: closed from each CLK edge until C2 follows it
     cell.xor("XW", "C0", "C2", "WB")
