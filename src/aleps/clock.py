@@ -30,7 +30,7 @@ PULSE_STAGES = 2
 IDLE_DELAY = (0.42, 0.84, 4.0)
 IDLE_STAGES = 6
 IDLE_LOAD = (4.0, 4.0)
-# the header holds VIN on the rail for this many C2 periods after the run request falls
+# bits of the counter that holds VIN on the rail after the run request falls
 HOLD_BITS = 8
 
 # Drivers: pre-drivers of 1.8 V devices; the gate phases' last stage of 5 V devices, whose
@@ -201,15 +201,27 @@ def clock_builder(point):
     cell.inverter("BR1", "RQ", "RQB")
 
     # Header hold: a ripple counter of C2 periods, cleared while the run request is high, that
-    # counts down from zero through 255 and stops at 63, so RUN stays high for 193 periods
-    cell.nor("GH", ("C2B", "DONE", "RQ"), "H0")
-    cell.inverter("GHI", "H0", "H0B")
+    # counts down from zero through 255 and stops at 55, so RUN stays high for 201 periods
+    cell.nor("GH", ("C2B", "DONE", "RQ"), "H0R")
+    cell.inverter("GHA", "H0R", "H0B", BUFFER)
+    cell.inverter("GHB", "H0B", "H0", BUFFER)
+    # Each bit is clocked by buffered copies of the bit before, and takes its own complement
+    # through two more inverters, so that a slow or skewed clock edge cannot let a bit toggle
+    # twice; without them the count skipped at ff_high_cold.
     clock, clock_bar = "H0", "H0B"
     for bit in range(HOLD_BITS):
-        cell.flop(f"FH{bit}", f"FH{bit}_SB", f"Q{bit}", clock, clock_bar, clear="RQ")
-        clock, clock_bar = f"Q{bit}", f"FH{bit}_SB"
-    top = HOLD_BITS - 1
-    cell.nor("GD", (f"Q{top}", f"Q{top - 1}", f"FH{top - 2}_SB"), "DONE")
+        if bit:
+            cell.inverter(f"BH{bit}A", f"Q{bit - 1}", f"K{bit}B", BUFFER)
+            cell.inverter(f"BH{bit}B", f"K{bit}B", f"K{bit}", BUFFER)
+            clock, clock_bar = f"K{bit}", f"K{bit}B"
+        cell.chain(f"DH{bit}", f"FH{bit}_SB", f"T{bit}", LOGIC, 2)
+        cell.flop(f"FH{bit}", f"T{bit}", f"Q{bit}", clock, clock_bar, clear="RQ")
+    # Done at 55 (00110111). A count through zero ripples through 1, 3, 7 and so on up to 255,
+    # and no such value matches, so DONE cannot glitch there.
+    cell.nor("GDA", ("Q7", "Q6", "Q3"), "DA")
+    cell.nor("GDB", ("FH5_SB", "FH4_SB"), "DB")
+    cell.nand("GDC", ("DA", "DB"), "DONEB")
+    cell.inverter("GDD", "DONEB", "DONE")
     cell.nand("GR", ("RQB", "DONE"), "RUNI")
     cell.inverter("BR2", "RUNI", "RUNB")
     cell.inverter("BR3", "RUNB", "RUN", BUFFER)
