@@ -1,4 +1,4 @@
-"""Signoff bench of pump5v_clock driving pump5v_core: start-up at 20 uA, EN off and restart."""
+"""Signoff bench of pump5v_clock driving pump5v_core: 20 uA, EN off and restart."""
 
 import argparse
 import math
@@ -42,6 +42,11 @@ CLOCK_EDGE = 0.1e-9
 CONTROL_EDGE = 1e-9
 # after the rail reaches its level, before the last two windows
 SETTLE = 5e-6
+# from a chain precharged to about its level at 20 uA, before the last window
+PRECHARGED_SETTLE = 3e-6
+# the loaded level of the precharge, VOUT = (1 + N g) VP - 20 uA Rout with g 0.976 and 20 kOhm
+GAIN = 0.976
+DROP = 0.4
 WINDOW = 2e-6
 EN_LOW = 1e-6
 RESTARTED = 3e-6
@@ -56,34 +61,55 @@ SUPPLIES = ("vdd", "vddc", "vvp", "vvph", "ven", "vclk", "vfire")
 class Timing:
     period: float
     enable: float
-    ramp: float       # the rail's time from 0 to RAIL
+    ramp: float       # the rail's time from 0 to RAIL, 0 for a precharged chain
     off: float
     restart: float
     stop: float
+    precharged: bool = False
 
     @property
     def half(self):
         return self.period / 2
 
     def parts(self):
-        return [("idle", 0.0, self.enable), ("start-up", self.enable, self.off - WINDOW),
+        early = "settling" if self.precharged else "start-up"
+        return [("idle", 0.0, self.enable), (early, self.enable, self.off - WINDOW),
                 ("load", self.off - WINDOW, self.off), ("EN off", self.off, self.restart),
                 ("restart", self.restart, self.stop)]
 
+    def judged(self):
+        """Parts whose figures count: a precharged chain starts from a guessed state."""
+        names = [name for name, _, _ in self.parts()]
+        return names[2:] if self.precharged else names
 
-def timing(frequency, soft_start, vdd):
-    """Every event on a period boundary, EN a third of a period after it."""
+
+def timing(frequency, soft_start, vdd, precharged=False):
+    """Every event on a period boundary, EN a third of a period after it.
+
+    A precharged run starts with the rail at its level and the chain near its loaded level,
+    which leaves the start-up to the full sequence and takes a third of its time.
+    """
     period = 1 / frequency
 
     def periods(length):
         return math.ceil(length / period - 1e-9) * period
 
-    ramp = RAIL / vdd * soft_start
+    ramp = 0.0 if precharged else RAIL / vdd * soft_start
     enable = 6 * period
-    off = enable + periods(ramp + SETTLE + WINDOW)
+    settle = PRECHARGED_SETTLE if precharged else ramp + SETTLE
+    off = enable + periods(settle + WINDOW)
     restart = off + periods(EN_LOW)
     stop = restart + periods(RESTARTED)
-    return Timing(period, enable, ramp, off, restart, stop)
+    return Timing(period, enable, ramp, off, restart, stop, precharged)
+
+
+def precharge_lines(stages):
+    """Initial stage outputs of a precharged run, evenly stepped from VIN to VOUT."""
+    vout = (1 + stages * GAIN) * RAIL - DROP
+    levels = {"vin": RAIL, "vhead": RAIL, "vout": vout, "vload": vout}
+    for index in range(1, stages):
+        levels[f"xcore.v{index}"] = RAIL + index * (vout - RAIL) / stages
+    return [".ic " + " ".join(f"v({node})={level:.4g}" for node, level in levels.items())]
 
 
 def rail_points(times, vdd, soft_start):
@@ -93,8 +119,8 @@ def rail_points(times, vdd, soft_start):
     on, off, restart = times.enable + shift, times.off + shift, times.restart + shift
     low = max(0.0, RAIL - slope * (restart - off))
     back = restart + (RAIL - low) / slope
-    return [(0.0, 0.0), (on, 0.0), (on + times.ramp, RAIL), (off, RAIL), (restart, low),
-            (back, RAIL), (times.stop, RAIL)]
+    start = [(0.0, RAIL)] if times.precharged else [(0.0, 0.0), (on, 0.0), (on + times.ramp, RAIL)]
+    return start + [(off, RAIL), (restart, low), (back, RAIL), (times.stop, RAIL)]
 
 
 def control_lines(times, vdd, soft_start):
@@ -141,8 +167,16 @@ def save_names(devices):
     return names
 
 
-def deck_text(header, netlist, circuit_lines, saves, stop):
+def with_gear(deck):
+    if "\n.control\n" not in deck:
+        raise ValueError("the deck has no .control section")
+    return deck.replace("\n.control\n", "\n.option method=gear\n.control\n", 1)
+
+
+def deck_text(header, netlist, circuit_lines, saves, stop, initial=()):
     text = DECK.read_text().replace("@header", str(header)).replace("@netlist", str(netlist))
+    text = text.replace("\n.control\n", "\n" + "".join(f"{line}\n" for line in initial)
+                        + ".control\n", 1)
     text = text.replace("* core: pump5v_core", "* clocked: pump5v_clock and pump5v_core", 1)
     text = text.replace("* @circuit", "\n".join(circuit_lines))
     text = text.replace("@stop", f"{stop:.6e}")
@@ -150,8 +184,8 @@ def deck_text(header, netlist, circuit_lines, saves, stop):
     return text.replace("* @wrdata", f"wrdata {WAVES} " + " ".join(saves))
 
 
-def build(point, cells_text, header_text, vdd, header_path, netlist_path):
-    times = timing(point.frequency, point.drive.soft_start, vdd)
+def build(point, cells_text, header_text, vdd, header_path, netlist_path, precharged=True):
+    times = timing(point.frequency, point.drive.soft_start, vdd, precharged)
     cells = subckts(cells_text)
     for name, ports in ((CORE, core_ports(point.stage)), (CELL, PORTS)):
         if name not in cells:
@@ -171,7 +205,8 @@ def build(point, cells_text, header_text, vdd, header_path, netlist_path):
     lines = circuit(point, times, vdd, ports, wells)
     devices = deck_devices(lines, cells)
     saves = save_names(devices)
-    deck = deck_text(header_path, netlist_path, lines, saves, times.stop)
+    initial = precharge_lines(point.stages) if precharged else ()
+    deck = deck_text(header_path, netlist_path, lines, saves, times.stop, initial)
     return deck, devices, times
 
 
@@ -207,36 +242,66 @@ def spans_over(flags, time, begin, end):
     return spans
 
 
+def pump_edges(waves, vdd, begin, end):
+    """(start, end) of every pump edge within [begin, end), in s.
+
+    An edge runs from the last sample at its old level to the first at its new one, each within
+    AWAY of the rail, around a crossing of half the rail; edges that overlap, as the two pump
+    phases' do and as a short and its driver's finish can, are merged. A sag while a phase is
+    high, as a transfer pulls it, crosses no half and is no edge.
+    """
+    time = waves.time
+    spans = []
+    for name in PUMP_PHASES:
+        levels = _levels(waves, name, vdd)
+        for index in range(1, len(time)):
+            if time[index] < begin or time[index] >= end:
+                continue
+            a, b = levels[index - 1] - 0.5, levels[index] - 0.5
+            if not (a < 0 <= b or b < 0 <= a):
+                continue
+            rising = b > a
+            first = index - 1
+            while first > 0 and (levels[first] > AWAY if rising else levels[first] < 1 - AWAY):
+                first -= 1
+            last = index
+            while last < len(time) - 1 and (levels[last] < 1 - AWAY if rising
+                                             else levels[last] > AWAY):
+                last += 1
+            spans.append((time[first], time[last]))
+    merged = []
+    for first, last in sorted(spans):
+        if merged and first <= merged[-1][1]:
+            merged[-1] = (merged[-1][0], max(merged[-1][1], last))
+        else:
+            merged.append((first, last))
+    return merged
+
+
 def phase_clearance(waves, vdd, begin, end):
     """Gaps between the gate windows and the pump edges over [begin, end), in s.
 
-    A gate phase is active while it is more than AWAY of its swing from its idle level, and a
-    pump edge lasts while a pump phase is between AWAY and 1 - AWAY of the rail. Returns the
-    least time from a gate phase's return to the next pump edge ("before"), from a pump edge
-    to the next gate window ("after"), the shortest gate window, and the count of pump edges.
+    A gate phase is active while it is more than AWAY of its swing from its idle level. Returns
+    the least time from a gate phase's return to the next pump edge ("before"), from a pump edge
+    to the next gate window ("after"), each negative where a window overlaps an edge, the
+    shortest gate window, and the count of pump edges.
     """
     time = waves.time
     gate = [_levels(waves, name, vdd) for name in GATE_PHASES]
-    pump = [_levels(waves, name, vdd) for name in PUMP_PHASES]
     active = [any(levels[index] > AWAY for levels in gate) for index in range(len(time))]
-    moving = [any(AWAY < levels[index] < 1 - AWAY for levels in pump)
-              for index in range(len(time))]
     windows = spans_over(active, time, begin, end)
-    edges = spans_over(moving, time, begin, end)
+    edges = pump_edges(waves, vdd, begin, end)
     if len(windows) < 2 or not edges:
         raise ValueError(f"fewer than two gate windows or no pump edge from {begin * 1e6:.3f} "
                          f"to {end * 1e6:.3f} us")
     before, after = [], []
     for first, last in edges:
-        earlier = [window for window in windows if window[1] < first]
-        later = [window for window in windows if window[0] > last]
-        inside = [window for window in windows if window[0] <= last and window[1] >= first]
-        if inside:
-            raise ValueError(f"a gate window overlaps the pump edge at {first * 1e6:.4f} us")
+        earlier = [window[1] for window in windows if window[0] < first]
+        later = [window[0] for window in windows if window[1] > last]
         if earlier:
-            before.append((first - earlier[-1][1], first))
+            before.append((first - max(earlier), first))
         if later:
-            after.append((later[0][0] - last, last))
+            after.append((min(later) - last, last))
     if not before or not after:
         raise ValueError("no pump edge with gate windows on both sides")
     # the first and the last window may be cut by the span
@@ -268,9 +333,9 @@ def mid_delays(waves, vdd, begin, end):
             if time[index] < begin or time[index] >= end:
                 continue
             a, b = levels[index - 1] - 0.5, levels[index] - 0.5
-            if a * b < 0:
+            if a < 0 <= b or b < 0 <= a:
                 at = time[index - 1] + a / (a - b) * (time[index] - time[index - 1])
-                found.append((at, b > 0))
+                found.append((at, b > a))
         return found
 
     pump = sorted(at for name in PUMP_PHASES
@@ -295,7 +360,7 @@ def mid_delays(waves, vdd, begin, end):
 def measure(waves, devices, times, vdd):
     check_end(waves, times.stop)
     parts = times.parts()
-    names = [part for part, _, _ in parts]
+    names = times.judged()
     forward = worst_forward(waves, junctions(devices), parts)
     thick, thin, mim = stress_pairs(devices)
     oxide = largest_across(waves, thick, parts)
@@ -304,14 +369,16 @@ def measure(waves, devices, times, vdd):
 
     window = (times.off - WINDOW, times.off)
     loaded = window_figures(waves, "vout", *window)
-    reached = first_reach(waves, "vout", 0.9 * loaded["mean"], times.enable, times.off)
+    reached = None if times.precharged else first_reach(waves, "vout", 0.9 * loaded["mean"],
+                                                        times.enable, times.off)
     supplies = {supply: -waves.mean(f"i({supply})", *window) for supply in SUPPLIES}
     clearance = phase_clearance(waves, vdd, *window)
     delay, gap = mid_delays(waves, vdd, *window)
     windows = gate_spans(waves, vdd, *window)
     drive = least_drive(waves, pump_switches(devices), windows, window, switch=switch_by_nets)
 
-    groups = (("fwd_startup_v", ("idle", "start-up")), ("fwd_load_v", ("load",)),
+    early = "fwd_settle_v" if times.precharged else "fwd_startup_v"
+    groups = ((early, tuple(name for name, _, _ in parts[:2])), ("fwd_load_v", ("load",)),
               ("fwd_restart_v", ("EN off", "restart")))
     worst = {name: worst_in(forward, group) for name, group in groups}
     worst["fwd_max_v"] = worst_in(forward, names)
@@ -347,8 +414,12 @@ def measure(waves, devices, times, vdd):
 def report(corner, netlist, times, figures, details):
     lines = [f"corner {corner}, netlists {netlist}"]
     events = ", ".join(f"{name} {begin * 1e6:.3f}" for name, begin, _ in times.parts())
+    start = "precharged chain, rail at its level" if times.precharged else "soft start"
     lines.append(f"sequence (us): {events}, stop {times.stop * 1e6:.3f}; rail {RAIL} V, "
-                 f"every slot fires, 20 uA from the start")
+                 f"every slot fires, 20 uA from the start, {start}")
+    if times.precharged:
+        lines.append(f"  judged parts: {', '.join(times.judged())}; the others start from a "
+                     f"guessed state and are printed only")
     for part, _, _ in times.parts():
         lines.append(f"  part {part}")
         for (name, kind), (value, node, at) in sorted(details["forward"].items()):
@@ -386,7 +457,7 @@ def report(corner, netlist, times, figures, details):
 
 # run
 
-def run(point_path, header_netlist_path, core_path, environ, keep_waves=False):
+def run(point_path, header_netlist_path, core_path, environ, keep_waves=False, full=False):
     folder = Path(setting(environ, "SIGNOFF_DIR"))
     header = Path(setting(environ, "SIGNOFF_HEADER"))
     netlist = Path(setting(environ, "SIGNOFF_NETLIST"))
@@ -410,16 +481,27 @@ def run(point_path, header_netlist_path, core_path, environ, keep_waves=False):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "pump5v_header.spice").write_text(header_copy)
     (folder / CELLS).write_text(cells_text)
-    deck, devices, times = build(point, cells_text, header_copy, vdd, header, folder / CELLS)
+    deck, devices, times = build(point, cells_text, header_copy, vdd, header, folder / CELLS,
+                                 precharged=not full)
     (folder / WAVES).unlink(missing_ok=True)
     start = time.monotonic()
-    run_deck(folder, "clocked.sp", deck)
+    method = "trapezoidal"
+    try:
+        run_deck(folder, "clocked.sp", deck)
+    except subprocess.CalledProcessError:
+        # The trapezoidal rule once stopped with a time step too small at ss_low_cold on the
+        # extracted cells; Gear integration runs through, so such a run is made again with it.
+        if "Timestep too small" not in (folder / "ngspice.log").read_text():
+            raise
+        method = "gear"
+        run_deck(folder, "clocked.sp", with_gear(deck))
     wall = time.monotonic() - start
 
     waves = Waves(read_columns(folder / WAVES))
     figures, details = measure(waves, devices, times, vdd)
     figures["wall_s"] = wall
-    text = report(corner, f"{netlist} and {core}", times, figures, details)
+    details_method = f"integration: {method}\n"
+    text = details_method + report(corner, f"{netlist} and {core}", times, figures, details)
     if estimated:
         text += f"estimated drain and source junctions on {estimated} transistor lines\n"
     (folder / REPORT).write_text(text)
@@ -436,10 +518,12 @@ def main(argv=None, environ=None):
     parser.add_argument("--core", help="netlist of pump5v_core; by default the one beside the "
                                        "clock cell's")
     parser.add_argument("--keep-waves", action="store_true")
+    parser.add_argument("--full", action="store_true",
+                        help="from idle through the soft start, about three times as long")
     args = parser.parse_args(argv)
     try:
         figures = run(args.point, args.header, args.core,
-                      os.environ if environ is None else environ, args.keep_waves)
+                      os.environ if environ is None else environ, args.keep_waves, args.full)
         lines = figure_lines(figures)
     except (OSError, ValueError, KeyError, StopIteration, subprocess.CalledProcessError) as error:
         print(f"clocked: {type(error).__name__}: {error}", file=sys.stderr)

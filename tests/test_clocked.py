@@ -79,9 +79,29 @@ def test_clearance_least_of_either_edge(window_a, tight):
     assert found["before" if tight == "after" else "after"][0] > 1.5e-9
 
 
-def test_clearance_refuses_a_window_over_a_pump_edge():
-    with pytest.raises(ValueError, match="overlaps the pump edge"):
-        clocked.phase_clearance(waves(window_a=(10.1e-9, 33e-9)), VDD, 0.0, STOP)
+def test_clearance_of_a_window_over_a_pump_edge_is_negative():
+    found = clocked.phase_clearance(waves(window_a=(10.1e-9, 33e-9)), VDD, 0.0, STOP)
+    assert found["after"][0] < 0
+
+
+def test_a_sag_of_a_high_pump_phase_is_no_edge():
+    base = waves()
+    columns = dict(base.columns)
+    ph1 = array("d", columns["v(ph1)"])
+    for index, at in enumerate(base.time):
+        if 20e-9 <= at <= 22e-9:
+            ph1[index] = 0.8 * VDD
+    columns["v(ph1)"] = ph1
+    found = clocked.phase_clearance(measure.Waves(columns), VDD, 0.0, STOP)
+    assert found["edges"] == 2
+    assert found["after"][0] > 1.5e-9
+
+
+def test_pump_edges_merge_the_two_phases():
+    edges = clocked.pump_edges(waves(), VDD, 0.0, STOP)
+    assert len(edges) == 2
+    assert edges[0][0] == pytest.approx(10.0e-9, abs=0.06e-9)
+    assert edges[0][1] == pytest.approx(10.4e-9, abs=0.06e-9)
 
 
 def test_clearance_threshold():
@@ -153,3 +173,34 @@ def test_rail_stays_at_or_under_its_level():
         # down at the soft-start slope for the EN low, back up at the same slope
         low = min(level for at, level in points if times.off < at < times.stop)
         assert low == pytest.approx(clocked.RAIL - vdd / 20e-6 * clocked.EN_LOW, abs=1e-3)
+
+
+def test_precharged_timing_judges_only_the_later_parts():
+    times = clocked.timing(20e6, 20e-6, 1.8, precharged=True)
+    assert times.ramp == 0.0
+    assert times.off - times.enable >= clocked.PRECHARGED_SETTLE + clocked.WINDOW
+    assert times.stop < 10e-6
+    assert times.judged() == ["load", "EN off", "restart"]
+    assert [name for name, _, _ in times.parts()][:2] == ["idle", "settling"]
+    points = clocked.rail_points(times, 1.8, 20e-6)
+    assert points[0] == (0.0, clocked.RAIL)
+    full = clocked.timing(20e6, 20e-6, 1.8)
+    assert full.judged() == [name for name, _, _ in full.parts()]
+
+
+def test_precharge_steps_evenly_to_the_loaded_level():
+    line, = clocked.precharge_lines(3)
+    levels = dict(word.split("=") for word in line.split()[1:])
+    vout = float(levels["v(vout)"])
+    assert vout == pytest.approx(3.928 * clocked.RAIL - clocked.DROP, abs=1e-3)
+    steps = [clocked.RAIL, float(levels["v(xcore.v1)"]), float(levels["v(xcore.v2)"]), vout]
+    assert all(later - earlier == pytest.approx((vout - clocked.RAIL) / 3, abs=1e-3)
+               for earlier, later in zip(steps, steps[1:]))
+
+
+def test_gear_goes_before_the_control_section():
+    deck = "* title\nR1 a 0 1\n.control\ntran 1n 1u\n.endc\n.end\n"
+    assert clocked.with_gear(deck) == ("* title\nR1 a 0 1\n.option method=gear\n.control\n"
+                                       "tran 1n 1u\n.endc\n.end\n")
+    with pytest.raises(ValueError):
+        clocked.with_gear("* title\nR1 a 0 1\n.end\n")

@@ -20,7 +20,7 @@ BUFFER = (1.0, 2.0, 0.15)
 
 # Delay elements: inverters of long channels, loaded by the next one and by a MOS capacitor
 DELAY = (0.42, 0.84, 0.65)
-DELAY_STAGES = 6
+DELAY_STAGES = 4
 DELAY_LOAD = (1.0, 1.0)
 SHARE_DELAY = (0.42, 0.84, 0.5)
 SHARE_STAGES = 2
