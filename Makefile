@@ -9,7 +9,7 @@ ALEPS = $(VENV)/bin/aleps
 CONFIG = signoff/pump5v.toml
 POINT = specs/pump5v_point.toml
 
-.PHONY: all install netlist layout guard test signoff check lock clean
+.PHONY: all install netlist layout guard test extract signoff check lock clean
 
 all: netlist layout
 
@@ -40,11 +40,15 @@ guard: install
 test: install
 	$(VENV)/bin/python -m pytest -q
 
-signoff: all
+# The clocked bench gets the clock cell from signoff and reads the core that signoff extract writes
+extract: all
+	signoff extract $(CONFIG) pump5v_core
+
+signoff: extract
 	signoff run $(CONFIG)
 
 # Tests, the guard-ring check and sign-off all run; any failing fails the target
-check: all
+check: extract
 	@status=0; \
 	$(MAKE) --no-print-directory test || status=1; \
 	$(MAKE) --no-print-directory guard || status=1; \

@@ -31,6 +31,9 @@ from aleps.netlist import core_ports, header_netlist  # noqa: E402
 DECK = HERE / "core.sp"
 POINT = REPOSITORY / "specs" / "pump5v_point.toml"
 HEADER = REPOSITORY / "build" / "netlist" / "pump5v_header.spice"
+# `signoff extract` writes the core's netlist here; a signoff bench gets only its own cell's
+EXTRACTED_CORE = REPOSITORY / "build" / "extracted" / "pump5v_core.spice"
+CORE_LAYOUT = REPOSITORY / "build" / "layout" / "pump5v_core.mag"
 CELLS = "clocked_cells.spice"
 WAVES = "clocked.dat"
 REPORT = "clocked_report.txt"
@@ -463,10 +466,12 @@ def run(point_path, header_netlist_path, core_path, environ, keep_waves=False, f
     netlist = Path(setting(environ, "SIGNOFF_NETLIST"))
     corner = setting(environ, "SIGNOFF_CORNER")
     vdd = supply_voltage(setting(environ, "SIGNOFF_VDD"))
-    core = Path(core_path) if core_path else netlist.parent / f"{CORE}.spice"
+    core = Path(core_path) if core_path else EXTRACTED_CORE
     for path in (header, netlist, core, Path(header_netlist_path)):
         if not path.is_file():
-            raise FileNotFoundError(f"{path} does not exist")
+            raise FileNotFoundError(f"{path} does not exist; make signoff extracts the core")
+    if not core_path:
+        fresh(core, CORE_LAYOUT)
 
     point = load_point(point_path)
     if point.header is None or point.drive is None:
@@ -510,13 +515,21 @@ def run(point_path, header_netlist_path, core_path, environ, keep_waves=False, f
     return figures
 
 
+def fresh(netlist, layout):
+    """Refuses an extracted netlist older than the layout it comes from."""
+    if not layout.is_file():
+        raise FileNotFoundError(f"{layout} does not exist")
+    if netlist.stat().st_mtime < layout.stat().st_mtime:
+        raise ValueError(f"{netlist} is older than {layout}; run signoff extract")
+
+
 def main(argv=None, environ=None):
     parser = argparse.ArgumentParser(description="pump5v_clock with pump5v_core; signoff runs it "
                                                  "once a corner")
     parser.add_argument("--point", default=str(POINT))
     parser.add_argument("--header", default=str(HEADER), help="pump5v_header from aleps netlist")
-    parser.add_argument("--core", help="netlist of pump5v_core; by default the one beside the "
-                                       "clock cell's")
+    parser.add_argument("--core", help="netlist of pump5v_core; by default the one that "
+                                       "signoff extract writes, which must be newer than the layout")
     parser.add_argument("--keep-waves", action="store_true")
     parser.add_argument("--full", action="store_true",
                         help="from idle through the soft start, about three times as long")

@@ -204,3 +204,18 @@ def test_gear_goes_before_the_control_section():
                                        "tran 1n 1u\n.endc\n.end\n")
     with pytest.raises(ValueError):
         clocked.with_gear("* title\nR1 a 0 1\n.end\n")
+
+
+def test_fresh_refuses_an_old_netlist(tmp_path):
+    import os
+    netlist, layout = tmp_path / "core.spice", tmp_path / "core.mag"
+    netlist.write_text("*\n")
+    layout.write_text("magic\n")
+    os.utime(netlist, (1000, 1000))
+    os.utime(layout, (2000, 2000))
+    with pytest.raises(ValueError, match="older than"):
+        clocked.fresh(netlist, layout)
+    os.utime(netlist, (3000, 3000))
+    clocked.fresh(netlist, layout)
+    with pytest.raises(FileNotFoundError):
+        clocked.fresh(netlist, tmp_path / "missing.mag")
