@@ -25,7 +25,7 @@ DELAY_LOAD = (1.0, 1.0)
 SHARE_DELAY = (0.42, 0.84, 0.5)
 SHARE_STAGES = 2
 PULSE_DELAY = (0.42, 0.84, 0.5)
-PULSE_STAGES = 2
+PULSE_STAGES = 4
 # EN low for longer than this chain's delay clears the registers, which also sets them at power-up
 IDLE_DELAY = (0.42, 0.84, 4.0)
 IDLE_STAGES = 6
