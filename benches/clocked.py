@@ -248,30 +248,23 @@ def spans_over(flags, time, begin, end):
 def pump_edges(waves, vdd, begin, end):
     """(start, end) of every pump edge within [begin, end), in s.
 
-    An edge runs from the last sample at its old level to the first at its new one, each within
-    AWAY of the rail, around a crossing of half the rail; edges that overlap, as the two pump
-    phases' do and as a short and its driver's finish can, are merged. A sag while a phase is
-    high, as a transfer pulls it, crosses no half and is no edge.
+    A phase is low within AWAY of 0 V and high within AWAY of the rail. An edge runs from its
+    last sample at one level to its first at the other; a sag or a runt that comes back to the
+    level it left is no edge. Edges that overlap, as the two pump phases' do, are merged.
     """
     time = waves.time
     spans = []
     for name in PUMP_PHASES:
         levels = _levels(waves, name, vdd)
-        for index in range(1, len(time)):
-            if time[index] < begin or time[index] >= end:
+        state = settled = None
+        for index, at in enumerate(time):
+            level = levels[index]
+            now = "low" if level < AWAY else "high" if level > 1 - AWAY else None
+            if now is None:
                 continue
-            a, b = levels[index - 1] - 0.5, levels[index] - 0.5
-            if not (a < 0 <= b or b < 0 <= a):
-                continue
-            rising = b > a
-            first = index - 1
-            while first > 0 and (levels[first] > AWAY if rising else levels[first] < 1 - AWAY):
-                first -= 1
-            last = index
-            while last < len(time) - 1 and (levels[last] < 1 - AWAY if rising
-                                             else levels[last] > AWAY):
-                last += 1
-            spans.append((time[first], time[last]))
+            if state is not None and now != state and begin <= at < end:
+                spans.append((time[settled], at))
+            state, settled = now, index
     merged = []
     for first, last in sorted(spans):
         if merged and first <= merged[-1][1]:

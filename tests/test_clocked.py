@@ -97,6 +97,22 @@ def test_a_sag_of_a_high_pump_phase_is_no_edge():
     assert found["after"][0] > 1.5e-9
 
 
+def test_a_bounce_inside_an_edge_and_a_runt_are_one_edge_and_none():
+    base = waves()
+    columns = dict(base.columns)
+    ph1, ph2 = array("d", columns["v(ph1)"]), array("d", columns["v(ph2)"])
+    for index, at in enumerate(base.time):
+        # PH1 turns back below half the rail inside its rising edge, PH2 bumps while low
+        if 10.15e-9 <= at <= 10.25e-9:
+            ph1[index] = 0.4 * VDD
+        if 20e-9 <= at <= 21e-9:
+            ph2[index] = 0.4 * VDD
+    columns["v(ph1)"], columns["v(ph2)"] = ph1, ph2
+    edges = clocked.pump_edges(measure.Waves(columns), VDD, 0.0, STOP)
+    assert len(edges) == 2
+    assert edges[0][1] - edges[0][0] < 0.5e-9
+
+
 def test_pump_edges_merge_the_two_phases():
     edges = clocked.pump_edges(waves(), VDD, 0.0, STOP)
     assert len(edges) == 2
