@@ -21,7 +21,7 @@ from measure import (GATE_PHASES, PUMP_PHASES, Waves, check_end, figure_lines,  
                      first_reach, forward_figure, junctions, largest_across, largest_of,
                      least_drive, least_over, nodes_of, pwl, read_columns, stress_pairs,
                      window_figures, worst_forward, worst_in)
-from spice_devices import deck_devices, expand, subckts  # noqa: E402
+from spice_devices import Mos, deck_devices, expand, subckts  # noqa: E402
 from stage_copy import junction_copy  # noqa: E402
 from aleps.clock import CELL, PORTS  # noqa: E402
 from aleps.design import load_point  # noqa: E402
@@ -353,6 +353,14 @@ def mid_delays(waves, vdd, begin, end):
 
 # figures
 
+def phase_pairs(devices, thin):
+    """The 1.8 V oxide pairs of devices with a terminal on a phase output."""
+    phases = set(PUMP_PHASES + GATE_PHASES)
+    names = {device.name for device in devices if isinstance(device, Mos)
+             and phases & {device.drain, device.gate, device.source}}
+    return {pair: name for pair, name in thin.items() if name in names}
+
+
 def measure(waves, devices, times, vdd):
     check_end(waves, times.stop)
     parts = times.parts()
@@ -362,6 +370,8 @@ def measure(waves, devices, times, vdd):
     oxide = largest_across(waves, thick, parts)
     oxide_lv = largest_across(waves, thin, parts)
     across_mim = largest_across(waves, mim, parts)
+    on_phases = phase_pairs(devices, thin)
+    oxide_phase = largest_across(waves, on_phases, parts) if on_phases else None
 
     window = (times.off - WINDOW, times.off)
     loaded = window_figures(waves, "vout", *window)
@@ -382,6 +392,8 @@ def measure(waves, devices, times, vdd):
     figures["mim_max_v"] = largest_of(across_mim, names)[0]
     figures["oxide_max_v"] = largest_of(oxide, names)[0]
     figures["oxide_lv_max_v"] = largest_of(oxide_lv, names)[0]
+    figures["oxide_lv_phase_v"] = None if oxide_phase is None else largest_of(oxide_phase,
+                                                                              names)[0]
     figures["vout_load_min_v"] = loaded["least"]
     figures["vout_load_avg_v"] = loaded["mean"]
     figures["ripple_mv"] = loaded["ripple"] * 1e3

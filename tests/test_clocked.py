@@ -235,3 +235,14 @@ def test_fresh_refuses_an_old_netlist(tmp_path):
     clocked.fresh(netlist, layout)
     with pytest.raises(FileNotFoundError):
         clocked.fresh(netlist, tmp_path / "missing.mag")
+
+
+def test_phase_pairs_keep_devices_on_a_phase():
+    Mos = measure.Mos
+    on = Mos("xclk.x1", "sky130_fd_pr__nfet_01v8", "ph1", "xclk.g", "0", "0")
+    off = Mos("xclk.x2", "sky130_fd_pr__nfet_01v8", "xclk.a", "xclk.b", "0", "0")
+    thin = {("ph1", "xclk.g"): "xclk.x1", ("0", "xclk.g"): "xclk.x1",
+            ("xclk.a", "xclk.b"): "xclk.x2"}
+    found = clocked.phase_pairs([off, on], thin)
+    assert found == {("ph1", "xclk.g"): "xclk.x1", ("0", "xclk.g"): "xclk.x1"}
+    assert clocked.phase_pairs([off], thin) == {}
