@@ -14,7 +14,7 @@ REPOSITORY = HERE.parent
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE / "study"))
 sys.path.insert(0, str(REPOSITORY / "src"))
-from clocked import phase_clearance  # noqa: E402
+from clocked import AWAY, CLOCK_EDGE, CONTROL_EDGE, RAIL, phase_clearance  # noqa: E402
 from core import (CELL as CORE, HEADER_CELL, core_nets, estimated_junctions,  # noqa: E402
                   pump_switches, switch_by_nets)
 from kit import CORNERS, run_deck, write_report  # noqa: E402
@@ -35,9 +35,6 @@ RESULTS = HERE / "results" / "clock_modes.txt"
 CELLS = "clock_modes_cells.spice"
 WAVES = "clock_modes.dat"
 
-RAIL = 1.45
-CLOCK_EDGE = 0.1e-9
-CONTROL_EDGE = 1e-9
 FIRST_EDGE = 20e-9
 # C2 crosses 50 % about this long after a CLK edge at tt, where EN meets its synchroniser
 SYNC_EDGE = 4e-9
@@ -46,9 +43,8 @@ SYNC_EDGE = 4e-9
 # close to its loaded steady state a few periods after the start.
 STAGE_STEP = 1.25
 
-# A phase is away from its idle level beyond this fraction of its swing, and a pulse that turns
-# back before the upper fraction, or is narrower than SHORTEST at 50 %, is a runt.
-AWAY = 0.1
+# A phase is away from its idle level beyond AWAY of its swing, and a pulse that turns back
+# before FULL, or is narrower than SHORTEST at 50 %, is a runt.
 FULL = 0.9
 SHORTEST = 5e-9
 

@@ -14,14 +14,15 @@ REPOSITORY = HERE.parent
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE / "study"))
 sys.path.insert(0, str(REPOSITORY / "src"))
-from core import (CELL as CORE, HEADER_CELL, core_nets, estimated_junctions,  # noqa: E402
-                  pump_switches, setting, supply_voltage, switch_by_nets, well_lines)
+from core import (CELL as CORE, HEADER_CELL, bench_cells, core_nets,  # noqa: E402
+                  estimated_junctions, pump_switches, setting, supply_voltage, switch_by_nets,
+                  well_lines)
 from kit import run_deck  # noqa: E402
 from measure import (GATE_PHASES, PUMP_PHASES, Waves, check_end, figure_lines,  # noqa: E402
                      first_reach, forward_figure, junctions, largest_across, largest_of,
                      least_drive, least_over, nodes_of, pwl, read_columns, stress_pairs,
                      window_figures, worst_forward, worst_in)
-from spice_devices import Mos, deck_devices, expand, subckts  # noqa: E402
+from spice_devices import Mos, deck_devices, expand  # noqa: E402
 from stage_copy import junction_copy  # noqa: E402
 from aleps.clock import CELL, PORTS  # noqa: E402
 from aleps.design import load_point  # noqa: E402
@@ -189,17 +190,8 @@ def deck_text(header, netlist, circuit_lines, saves, stop, initial=()):
 
 def build(point, cells_text, header_text, vdd, header_path, netlist_path, precharged=True):
     times = timing(point.frequency, point.drive.soft_start, vdd, precharged)
-    cells = subckts(cells_text)
-    for name, ports in ((CORE, core_ports(point.stage)), (CELL, PORTS)):
-        if name not in cells:
-            raise ValueError(f"{netlist_path}: no .subckt {name}")
-        if cells[name]["ports"] != [port.lower() for port in ports]:
-            raise ValueError(f"{netlist_path}: {name} has ports {' '.join(cells[name]['ports'])},"
-                             f" not {' '.join(ports)}")
-    header_cells = subckts(header_text)
-    if HEADER_CELL not in header_cells or set(header_cells) & set(cells):
-        raise ValueError(f"the header netlist must hold {HEADER_CELL} and no other cell")
-    cells.update(header_cells)
+    cells = bench_cells(cells_text, netlist_path, {CORE: core_ports(point.stage), CELL: PORTS},
+                        header_text)
 
     ports = cells[CORE]["ports"]
     phases = PUMP_PHASES + GATE_PHASES

@@ -190,22 +190,30 @@ def deck_text(template, header, netlist, circuit_lines, saves, stop):
     return text.replace("* @wrdata", f"wrdata {WAVES} " + " ".join(saves))
 
 
+def bench_cells(netlist_text, netlist_path, expected, header_text):
+    """Cells of a bench's netlist and of the header, refused unless each cell expected is there
+    with its ports in order and the header holds only its own cell."""
+    cells = subckts(netlist_text)
+    for name, ports in expected.items():
+        if name not in cells:
+            raise ValueError(f"{netlist_path}: no .subckt {name}")
+        wanted = [port.lower() for port in ports]
+        if cells[name]["ports"] != wanted:
+            raise ValueError(f"{netlist_path}: {name} has ports {' '.join(cells[name]['ports'])}, "
+                             f"not {' '.join(wanted)}")
+    header_cells = subckts(header_text)
+    if HEADER_CELL not in header_cells or set(header_cells) & set(cells):
+        raise ValueError(f"the header netlist must hold {HEADER_CELL} and no other cell")
+    cells.update(header_cells)
+    return cells
+
+
 def build(point, netlist_text, header_text, vdd, header_path, netlist_path):
     """The deck of one corner, with its devices, timing and phase intervals."""
     times = sequence(point.frequency, point.drive.soft_start)
     drive = point.drive
     intervals = phase_intervals(point.stage.topology, times, drive.edge_delay, drive.nonoverlap)
-    cells = subckts(netlist_text)
-    if CELL not in cells:
-        raise ValueError(f"{netlist_path}: no .subckt {CELL}")
-    expected = [port.lower() for port in core_ports(point.stage)]
-    if cells[CELL]["ports"] != expected:
-        raise ValueError(f"{netlist_path}: {CELL} has ports {' '.join(cells[CELL]['ports'])}, "
-                         f"not {' '.join(expected)}")
-    header_cells = subckts(header_text)
-    if HEADER_CELL not in header_cells or set(header_cells) & set(cells):
-        raise ValueError(f"the header netlist must hold {HEADER_CELL} and no cell of the core")
-    cells.update(header_cells)
+    cells = bench_cells(netlist_text, netlist_path, {CELL: core_ports(point.stage)}, header_text)
 
     ports = cells[CELL]["ports"]
     core = nodes_of(expand(cells, CELL, core_nets(ports, intervals), "xcore"))
