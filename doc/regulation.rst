@@ -569,7 +569,8 @@ node clamp by 0.536 V at tt, so the tank stays at 40 pF.
 
 The 1.8 V oxide of the gate phase drivers sees up to 2.09 V at ff, as in the
 core bench (case S6), because the gate capacitors kick the driver outputs past
-VDD. That is left to the drivers' design.
+VDD. The phase generator's gate phase drivers have a last stage of 5 V devices
+for that reason (Phase generator).
 
 Area
 ~~~~

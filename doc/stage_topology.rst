@@ -114,8 +114,9 @@ running. The chain then hands its charge back towards the input, with every
 stage output above its input, until the rail reaches 0 V. The phases stop at
 the next period boundary after that and the header pulls the input to VSS.
 If EN rises before the rail has reached 0 V, the rail ramps up again from
-where it is. The rail and the drivers are not designed yet. They belong to the
-clocking and driver block, which must keep this behaviour.
+where it is. The drivers are built in the phase generator (Phase generator),
+which stops the phases at a period boundary instead and holds the header on for
+10 us, as the regulation study chose. The rail is not designed yet.
 
 The chain study
 ---------------

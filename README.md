@@ -5,11 +5,12 @@ netlist, and builds its layout in Magic by tiling one stage cell. Its first bloc
 regulated rail that makes 5 V for thick-oxide gate drive from a 1.8 V supply.
 
 So far the project holds the classic multiplier equations (`aleps.classic`), the pump5v stage
-cell `pump5v_stage` and the pump core `pump5v_core`, three stages in a row inside a p+ substrate
-ring. Their schematics and
+cell `pump5v_stage`, the pump core `pump5v_core`, three stages in a row inside a p+ substrate
+ring, and the phase generator `pump5v_clock` that drives the core from CLK and EN. Their schematics and
 layouts are written from the design point in `specs/pump5v_point.toml`, the four-phase stage
 chosen in the document Pump stage topology at the 20 MHz, 3.6 pF point the regulation study
-chose (Regulation). The stage is described in Pump stage and the core in Pump core, under doc/.
+chose (Regulation). The stage is described in Pump stage, the core in Pump core and the phase generator in Phase
+generator, under doc/.
 
 The signoff bench `core` runs the extracted core with its header, phase drivers and the block's
 load from idle through start-up, 20 uA, EN off and EN on again, at every locked corner. It is part
@@ -26,6 +27,27 @@ fs_high_hot and ff_high_cold_lowcap, on the netlists of a signoff run copied to
 ```sh
 mkdir -p build/extracted && cp build/signoff/pump5v/netlists/*.spice build/extracted/
 python3 benches/core_corners.py --corners tt,ff_high_hot --netlist build/extracted/pump5v_core.spice
+```
+
+The signoff bench `clocked` runs the extracted clock cell driving the extracted core at the
+block's rail of 1.45 V with every slot firing, from a precharged chain through 20 uA, EN off and
+EN on again. It reads the core from `build/extracted/`, which `make check` and `make signoff`
+fill with `signoff extract` first. The full sequence from idle through the soft start runs
+outside signoff, about 45 minutes of ngspice a corner:
+
+```sh
+make extract
+SIGNOFF_DIR=build/clocked/tt SIGNOFF_HEADER=HEADER SIGNOFF_NETLIST=build/signoff/pump5v/netlists/pump5v_clock.spice \
+    SIGNOFF_CORNER=tt SIGNOFF_VDD=1.8 python3 benches/clocked.py --full
+```
+
+with HEADER the model header of the corner (`build/signoff/pump5v/spec/clocked/tt/header.spice`
+after a signoff run). The mode changes of the clock cell (start, stop, CLK held, duty, skipped
+slots) and the hand check of its edge delay element run outside CI:
+
+```sh
+python3 benches/clock_modes.py --models FOLDER --clock build/netlist/pump5v_clock.spice --core build/extracted/pump5v_core.spice
+python3 benches/clock_hand_check.py
 ```
 
 The guard-ring check reads a GDS file with KLayout and fails unless a closed p+ substrate ring,
@@ -67,7 +89,7 @@ python3 benches/study/regulation.py skip_20mhz_recycled_1v45_follow --corners tt
 ## Set-up on a fresh machine
 
 ```sh
-make            # writes the netlists and layouts of the stage and the core under build/
+make            # writes the netlists and layouts of the stage, the core and the clock cell under build/
 make check      # installs, builds, runs the unit tests, the guard-ring check and the sign-off, prints signoff/pending
 ```
 
