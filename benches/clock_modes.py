@@ -839,7 +839,8 @@ def main(argv=None):
             if unknown:
                 raise ValueError(f"no run {', '.join(sorted(unknown))}")
             runs = [run for run in runs if run.name in wanted]
-        models = Path(options.models)
+        # ngspice runs in each run folder, so the model headers are included by absolute path
+        models = Path(options.models).resolve()
         for corner in {run.corner for run in runs}:
             if not (models / f"{corner}.spice").is_file():
                 raise FileNotFoundError(f"{models / f'{corner}.spice'} does not exist")
