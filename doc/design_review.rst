@@ -299,11 +299,14 @@ that Pump stage topology reports.
      - The gate capacitors kick the gate phase driver outputs about 0.13 V past their rail,
        which puts 2.12 V across the 1.8 V gate oxide of a driver at ff_high_cold.
      - major
-     - Open. Larger drivers (6/0.15 and 3/0.15) took it from 2.23 V to 2.12 V. The driver
-       block must hold its outputs within the rail, with a stronger last stage or 5 V
-       devices for the gate phases.
-     - The chain study's 1.8 V oxide figure, and 2.06 V in the core bench (Pump core, Results). Listed in Pump
-       stage topology, Open items.
+     - Closed in the phase generator. The gate phase drivers' last stage and the gate
+       pairs' recycling switches are 5 V devices, so no 1.8 V device is on PN1, PN2, PP1 or
+       PP2. Those 5 V devices see at most 2.09 V at ff_high_cold, and the 1.8 V devices on
+       the pump phase outputs at most @S6 V over the locked corners, but 2.11 V at
+       ff_high_hot (Phase generator, The clocked bench and Crossings).
+     - The clocked bench's oxide figures. The core bench keeps its ideal drivers and its
+       2.08 V (Pump core, Results). Small logic nodes inside the clock cell reach 2.27 V
+       across a 1.8 V oxide, which is the clock_oxide_lv row, not S6.
 
 Review of the four-phase stage
 ------------------------------

@@ -934,13 +934,11 @@ the bench before the runs above. Their reports were not kept.
 Open items
 ----------
 
-* The gate phase drivers still see 2.12 V across a 1.8 V gate oxide at
-  ff_high_cold and 1.92 V at tt, because the gate capacitors kick their
-  outputs about 0.13 V past the rail. The driver block must hold its outputs
-  within the rail (a stronger last stage, or 5 V devices for the gate
-  phases).
-* The rail VP and the phase inputs are ideal sources. The rail's regulator,
-  its soft start and its ability to sink current belong to the driver block.
+* The gate capacitors kick the gate phase outputs about 0.13 V past their
+  rail. The phase generator drives them with 5 V devices for that reason
+  (Phase generator).
+* The rail VP is an ideal source. The rail's regulator, its soft start and its
+  ability to sink current belong to the regulation.
   In the unloaded wind-down the rail sinks 82 to 102 uA at most (1 us means).
 * The soft start is sized for 60 pF at VOUT. A larger tank needs a longer
   ramp in proportion, or the loaded start-up margin shrinks.
