@@ -373,7 +373,10 @@ first delay element and on other small nodes of the logic. Each such node is a
 weak output beside long parallel tracks of fast nets in the layout. No 1.8 V
 device is on a gate phase output: the gate phase drivers' last stages and the
 gate pairs' recycling switches are 5 V devices, and those see at most 2.09 V.
-The pump phases swing only to VP.
+The 1.8 V devices on the pump phase outputs (the pump drivers and the pump
+pair's recycling switch) see 1.90 V at tt and 2.05 V at ff_high_cold (the CI
+run of 3cfe080, which added that figure), so at ff_high_cold they miss the row
+too.
 
 Input current
 ~~~~~~~~~~~~~

@@ -299,11 +299,12 @@ that Pump stage topology reports.
      - The gate capacitors kick the gate phase driver outputs about 0.13 V past their rail,
        which puts 2.12 V across the 1.8 V gate oxide of a driver at ff_high_cold.
      - major
-     - Closed in the phase generator. The gate phase drivers' last stage and the gate
-       pairs' recycling switches are 5 V devices, so no 1.8 V device is on PN1, PN2, PP1 or
-       PP2. Those 5 V devices see at most 2.09 V at ff_high_cold, and the 1.8 V devices on
-       the pump phase outputs at most @S6 V over the locked corners, but 2.11 V at
-       ff_high_hot (Phase generator, The clocked bench and Crossings).
+     - Closed for the gate phases in the phase generator. Its gate phase drivers' last
+       stage and the gate pairs' recycling switches are 5 V devices, so no 1.8 V device is
+       on PN1, PN2, PP1 or PP2, and those 5 V devices see at most 2.09 V at ff_high_cold.
+       The 1.8 V devices on the pump phase outputs see 1.74 to 2.05 V over the locked
+       corners and 2.11 V at ff_high_hot, over 1.98 V at both, which the clock_oxide_lv
+       row holds (Phase generator, The clocked bench and Crossings).
      - The clocked bench's oxide figures. The core bench keeps its ideal drivers and its
        2.08 V (Pump core, Results). Small logic nodes inside the clock cell reach 2.27 V
        across a 1.8 V oxide, which is the clock_oxide_lv row, not S6.
