@@ -502,8 +502,7 @@ def run(point_path, header_netlist_path, core_path, environ, keep_waves=False, f
     waves = Waves(read_columns(folder / WAVES))
     figures, details = measure(waves, devices, times, vdd)
     figures["wall_s"] = wall
-    details_method = f"integration: {method}\n"
-    text = details_method + report(corner, f"{netlist} and {core}", times, figures, details)
+    text = f"integration: {method}\n" + report(corner, f"{netlist} and {core}", times, figures, details)
     if estimated:
         text += f"estimated drain and source junctions on {estimated} transistor lines\n"
     (folder / REPORT).write_text(text)
