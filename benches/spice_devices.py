@@ -6,11 +6,13 @@ from dataclasses import dataclass
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "src"))
-from aleps.netlist import MIM, NFET, NFET_LV, NFET_LVT, PFET, PFET_LV, PFET_LVT  # noqa: E402
+from aleps.netlist import (MIM, NFET, NFET_LV, NFET_LVT, PFET, PFET_LV, PFET_LVT,  # noqa: E402
+                           RES_XHIGH)
 from aleps.spice import logical_lines, subckts  # noqa: E402, F401
 
 FETS = {NFET, PFET, NFET_LV, PFET_LV, NFET_LVT, PFET_LVT}
 MIMS = {MIM}
+RESISTORS = {RES_XHIGH}
 
 
 @dataclass(frozen=True)
@@ -58,6 +60,10 @@ def device_records(lines, cells, net, prefix="", top=False, within=()):
                 if len(nets) != 2:
                     raise ValueError(f"a MIM needs two nets: {line}")
                 devices.append(("mim", name, net(nets[0]), net(nets[1])))
+            elif model in RESISTORS:
+                if len(nets) != 3:
+                    raise ValueError(f"a poly resistor needs three nets: {line}")
+                devices.append(("res", name, net(nets[0]), net(nets[1])))
             else:
                 raise ValueError(f"no .subckt and no kit model {model}: {line}")
         elif letter == "D":

@@ -1,45 +1,45 @@
-"""pump5v_clock: the slot logic, delay elements, phase drivers and recycling switches.
-
-CLK is delayed twice by the edge delay. The slot registers are clocked by a short pulse at
-each edge of the first delayed copy, so a pump edge follows each CLK edge by about one
-delay, and the gate windows are closed from each CLK edge to the second delayed copy.
-EN is synchronised on the second copy, so the phases start and stop at a CLK rising edge.
-"""
+"""pump5v_clock: slot registers on one pulse, a tapped RC delay line, drivers and recycling."""
 
 from dataclasses import dataclass
 
-from aleps.netlist import NFET, NFET_LV, NFET_LVT, PFET, PFET_LV, PFET_LVT
+from aleps.netlist import NFET, NFET_LV, NFET_LVT, PFET, PFET_LV, PFET_LVT, RES_XHIGH
 
 CELL = "pump5v_clock"
 PORTS = ("CLK", "EN", "FIRE", "RUN", "PH1", "PH2", "PN1", "PN2", "PP1", "PP2", "VP", "VDD", "VSS")
 PHASES = ("PH1", "PH2", "PN1", "PN2", "PP1", "PP2")
 
-# Logic of 1.8 V devices (W, L in um)
-LOGIC = (0.42, 0.84, 0.15)
-BUFFER = (1.0, 2.0, 0.15)
+# Gate sizes as (NMOS width, PMOS width, length) in um
+X1 = (0.42, 0.84, 0.15)
+X2 = (0.84, 1.68, 0.15)
+X3 = (1.26, 2.52, 0.15)
+X4 = (1.68, 3.36, 0.15)
+X6 = (2.52, 5.04, 0.15)
+# The delay line's receivers have a long NMOS, which keeps the crowbar current of their slow
+# inputs small and their threshold near mid-rail; a long PMOS would pull it to 0.75 V.
+# (NMOS width, PMOS width, NMOS length, PMOS length)
+RECEIVER = (0.42, 0.42, 1.0, 0.15)
+# feedback of the latches, (width, length)
+WEAK = (0.42, 1.5)
 
-# Delay elements: inverters of long channels, loaded by the next one and by a MOS capacitor
-DELAY = (0.42, 0.84, 0.65)
-DELAY_STAGES = 4
-DELAY_LOAD = (1.0, 1.0)
-SHARE_DELAY = (0.42, 0.84, 0.5)
-SHARE_STAGES = 2
-PULSE_DELAY = (0.42, 0.84, 0.5)
-PULSE_STAGES = 4
-# EN low for longer than this chain's delay clears the registers, which also sets them at power-up
-IDLE_DELAY = (0.42, 0.84, 4.0)
-IDLE_STAGES = 6
-IDLE_LOAD = (4.0, 4.0)
-# bits of the counter that holds VIN on the rail after the run request falls
-HOLD_BITS = 8
+# Delay line: each stage is a resistor of high-resistance poly into a receiver and a buffer.
+# Taps after a CLK edge: gate drivers back at 1, pump share at 2, pump drivers at 3, gate
+# share at 4 and gate drivers at 5. Lengths in um.
+DELAY_LENGTHS = (26.0, 90.0, 22.0, 100.0, 20.0)
 
-# Drivers: pre-drivers of 1.8 V devices; the gate phases' last stage of 5 V devices, whose
-# outputs the gate capacitors kick past the rails
-PRE_DRIVER = (1.0, 2.0, 0.15)
+# Timers: the idle clear after a long EN low, and the header hold after the run request falls
+IDLE_LENGTH = 130.0
+IDLE_CAP = (4.0, 5.0)
+HOLD_LENGTH = 114.0
+HOLD_CAP = (6.0, 8.0)
+
+# Last stages; the gate capacitors kick the gate phase outputs past the rails, so those are
+# of 5 V devices (Design review, S6)
 GATE_NMOS = (3.0, 2, 0.5)       # finger width, fingers, length
 GATE_PMOS = (6.0, 2, 0.5)
 SHARE_GATE = (4.0, 8.0, 0.5)
 SHARE_PUMP = (4.0, 8.0, 0.15)
+PUMP_PMOS = (6.0, 2, 0.35)
+PUMP_FOLLOWER = (3.0, 2, 0.15)
 
 
 @dataclass(frozen=True)
@@ -62,117 +62,327 @@ class Fet:
                 f"w={self.width:g} l={self.length:g}")
 
 
+@dataclass(frozen=True)
+class Resistor:
+    name: str
+    first: str
+    second: str
+    body: str
+    length: float
+    model: str = RES_XHIGH
+
+    def line(self):
+        return f"X{self.name} {self.first} {self.second} {self.body} {self.model} l={self.length:g}"
+
+
+@dataclass(frozen=True)
+class Instance:
+    """One leaf cell of the layout: its kind, sizes, nets by port and its devices."""
+    name: str
+    kind: str
+    size: tuple
+    nets: dict
+    devices: tuple
+
+
 class Builder:
-    """Flat transistor list of the cell, gate by gate."""
+    """Leaf instances of the cell; the netlist is their devices, flat."""
 
     def __init__(self):
-        self.fets = []
-        self.comments = []
+        self.instances = []
+        self._devices = []
 
-    def fet(self, name, model, drain, gate, source, body, width, length, fingers=1):
+    def _leaf(self, name, kind, size, nets, build):
+        self._devices = []
+        build()
+        self.instances.append(Instance(name, kind, size, dict(nets), tuple(self._devices)))
+
+    @property
+    def devices(self):
+        return [device for instance in self.instances for device in instance.devices]
+
+    # devices
+
+    def _fet(self, name, model, drain, gate, source, body, width, length, fingers=1):
         for index in range(1, fingers + 1):
             label = name if fingers == 1 else f"{name}_{index}"
-            self.fets.append(Fet(label, model, drain, gate, source, body, width, length))
+            self._devices.append(Fet(label, model, drain, gate, source, body, width, length))
 
-    def nmos(self, name, drain, gate, source, width, length, fingers=1):
-        self.fet(name, NFET_LV, drain, gate, source, "VSS", width, length, fingers)
+    def _n(self, name, drain, gate, source, width, length):
+        self._fet(name, NFET_LV, drain, gate, source, "VSS", width, length)
 
-    def pmos(self, name, drain, gate, source, width, length, fingers=1):
-        self.fet(name, PFET_LV, drain, gate, source, "VDD", width, length, fingers)
+    def _p(self, name, drain, gate, source, width, length):
+        self._fet(name, PFET_LV, drain, gate, source, "VDD", width, length)
 
-    def inverter(self, name, a, y, size=LOGIC):
+    # logic leaves
+
+    def inverter(self, name, a, y, size=X1):
+        wn, wp, length_n, length_p = size if len(size) == 4 else size + size[2:]
+
+        def build():
+            self._p(f"{name}P", y, a, "VDD", wp, length_p)
+            self._n(f"{name}N", y, a, "VSS", wn, length_n)
+        self._leaf(name, "inv", size, {"A": a, "Y": y}, build)
+
+    def nand(self, name, a, b, y, size=X1):
         wn, wp, length = size
-        self.pmos(f"{name}P", y, a, "VDD", wp, length)
-        self.nmos(f"{name}N", y, a, "VSS", wn, length)
 
-    def nand(self, name, inputs, y, size=LOGIC):
-        wn, wp, length = size
-        stack = len(inputs)
-        node = "VSS"
-        for index, a in enumerate(inputs, 1):
-            self.pmos(f"{name}P{index}", y, a, "VDD", wp, length)
-            upper = y if index == stack else f"{name}_S{index}"
-            self.nmos(f"{name}N{index}", upper, a, node, wn * stack, length)
-            node = upper
+        def build():
+            self._p(f"{name}PA", y, a, "VDD", wp, length)
+            self._p(f"{name}PB", y, b, "VDD", wp, length)
+            self._n(f"{name}NA", y, a, f"{name}_S", 2 * wn, length)
+            self._n(f"{name}NB", f"{name}_S", b, "VSS", 2 * wn, length)
+        self._leaf(name, "nand2", size, {"A": a, "B": b, "Y": y}, build)
 
-    def nor(self, name, inputs, y, size=LOGIC):
+    def nand3(self, name, a, b, c, y, size=X1):
         wn, wp, length = size
-        stack = len(inputs)
-        node = "VDD"
-        for index, a in enumerate(inputs, 1):
-            self.nmos(f"{name}N{index}", y, a, "VSS", wn, length)
-            lower = y if index == stack else f"{name}_S{index}"
-            self.pmos(f"{name}P{index}", lower, a, node, wp * stack, length)
-            node = lower
 
-    def xor(self, name, a, b, y, size=LOGIC):
-        """y = a xor b as a complex gate on both polarities of its inputs."""
-        wn, wp, length = size
-        ab, bb = f"{name}_AB", f"{name}_BB"
-        self.inverter(f"{name}IA", a, ab, size)
-        self.inverter(f"{name}IB", b, bb, size)
-        # pull-up conducts for (a, not b) and (not a, b), pull-down for equal inputs
-        self.pmos(f"{name}P1", f"{name}_U1", a, "VDD", 2 * wp, length)
-        self.pmos(f"{name}P2", y, bb, f"{name}_U1", 2 * wp, length)
-        self.pmos(f"{name}P3", f"{name}_U2", ab, "VDD", 2 * wp, length)
-        self.pmos(f"{name}P4", y, b, f"{name}_U2", 2 * wp, length)
-        self.nmos(f"{name}N1", y, a, f"{name}_D1", 2 * wn, length)
-        self.nmos(f"{name}N2", f"{name}_D1", b, "VSS", 2 * wn, length)
-        self.nmos(f"{name}N3", y, ab, f"{name}_D2", 2 * wn, length)
-        self.nmos(f"{name}N4", f"{name}_D2", bb, "VSS", 2 * wn, length)
+        def build():
+            self._p(f"{name}PA", y, a, "VDD", wp, length)
+            self._p(f"{name}PB", y, b, "VDD", wp, length)
+            self._p(f"{name}PC", y, c, "VDD", wp, length)
+            self._n(f"{name}NA", y, a, f"{name}_S1", 3 * wn, length)
+            self._n(f"{name}NB", f"{name}_S1", b, f"{name}_S2", 3 * wn, length)
+            self._n(f"{name}NC", f"{name}_S2", c, "VSS", 3 * wn, length)
+        self._leaf(name, "nand3", size, {"A": a, "B": b, "C": c, "Y": y}, build)
 
-    def switch(self, name, a, y, on_n, on_p, size=LOGIC):
-        """Transmission gate of 1.8 V devices, on while on_n is high and on_p low."""
+    def nor(self, name, a, b, y, size=X1):
         wn, wp, length = size
-        self.nmos(f"{name}N", y, on_n, a, wn, length)
-        self.pmos(f"{name}P", y, on_p, a, wp, length)
+
+        def build():
+            self._n(f"{name}NA", y, a, "VSS", wn, length)
+            self._n(f"{name}NB", y, b, "VSS", wn, length)
+            self._p(f"{name}PA", y, a, f"{name}_S", 2 * wp, length)
+            self._p(f"{name}PB", f"{name}_S", b, "VDD", 2 * wp, length)
+        self._leaf(name, "nor2", size, {"A": a, "B": b, "Y": y}, build)
+
+    def nor3(self, name, a, b, c, y, size=X1):
+        wn, wp, length = size
+
+        def build():
+            self._n(f"{name}NA", y, a, "VSS", wn, length)
+            self._n(f"{name}NB", y, b, "VSS", wn, length)
+            self._n(f"{name}NC", y, c, "VSS", wn, length)
+            self._p(f"{name}PA", y, a, f"{name}_S1", 3 * wp, length)
+            self._p(f"{name}PB", f"{name}_S1", b, f"{name}_S2", 3 * wp, length)
+            self._p(f"{name}PC", f"{name}_S2", c, "VDD", 3 * wp, length)
+        self._leaf(name, "nor3", size, {"A": a, "B": b, "C": c, "Y": y}, build)
+
+    def mux(self, name, a0, a1, s, sb, y, size=X1):
+        """y is a1 while s is high and a0 while it is low, through two transmission gates."""
+        wn, wp, length = size
+
+        def build():
+            self._n(f"{name}N0", y, sb, a0, wn, length)
+            self._p(f"{name}P0", y, s, a0, wp, length)
+            self._n(f"{name}N1", y, s, a1, wn, length)
+            self._p(f"{name}P1", y, sb, a1, wp, length)
+        self._leaf(name, "mux2", size, {"A0": a0, "A1": a1, "S": s, "SB": sb, "Y": y}, build)
+
+    def latch(self, name, d, g, gb, q, clear=None, size=X1):
+        """Transparent while g is high, q the complement of d; clear high holds q low.
+
+        The store is held by a weak feedback inverter from q, which the input gate overrides.
+        """
+        wn, wp, length = size
+        store = f"{name}_M"
+
+        def build():
+            self._n(f"{name}TN", store, g, d, wn, length)
+            self._p(f"{name}TP", store, gb, d, wp, length)
+            if clear is None:
+                self._p(f"{name}IP", q, store, "VDD", wp, length)
+                self._n(f"{name}IN", q, store, "VSS", wn, length)
+            else:
+                self._n(f"{name}INA", q, store, "VSS", wn, length)
+                self._n(f"{name}INB", q, clear, "VSS", wn, length)
+                self._p(f"{name}IPA", q, store, f"{name}_S", 2 * wp, length)
+                self._p(f"{name}IPB", f"{name}_S", clear, "VDD", 2 * wp, length)
+            self._p(f"{name}FP", store, q, "VDD", *WEAK)
+            self._n(f"{name}FN", store, q, "VSS", *WEAK)
+        nets = {"D": d, "G": g, "GB": gb, "Q": q}
+        if clear is not None:
+            nets["CLR"] = clear
+        self._leaf(name, "latch" if clear is None else "latch_clear", size, nets, build)
 
     def flop(self, name, d, q, clock, clock_bar, clear=None):
-        """Static master-slave register, taking d at the rising edge of clock; clear holds q low."""
-        master, held, slave, back = (f"{name}_M", f"{name}_MB", f"{name}_S", f"{name}_SB")
-        self.switch(f"{name}T1", d, master, clock_bar, clock)
-        self.inverter(f"{name}I1", master, held)
-        self.inverter(f"{name}I2", held, f"{name}_MF")
-        self.switch(f"{name}T2", f"{name}_MF", master, clock, clock_bar)
-        self.switch(f"{name}T3", held, slave, clock, clock_bar)
-        if clear is None:
-            self.inverter(f"{name}I3", slave, q)
-        else:
-            self.nor(f"{name}I3", (slave, clear), q)
-        self.inverter(f"{name}I4", q, back)
-        self.switch(f"{name}T4", back, slave, clock_bar, clock)
+        """Takes d at the rising edge of clock: the master is open while clock is low."""
+        self.latch(f"{name}M", d, clock_bar, clock, f"{name}_MQ")
+        self.latch(f"{name}S", f"{name}_MQ", clock, clock_bar, q, clear=clear)
 
-    def chain(self, name, a, y, size, stages, load=None):
-        """Inverters in series; y is the last output, and odd stages invert."""
-        node = a
-        for index in range(1, stages + 1):
-            out = y if index == stages else f"{name}_{index}"
-            self.inverter(f"{name}I{index}", node, out, size)
-            if load:
-                width, length = load
-                self.nmos(f"{name}C{index}", "VSS", out, "VSS", width, length)
-            node = out
+    def schmitt(self, name, a, y, size=X1):
+        """Inverting Schmitt trigger."""
+        wn, wp, length = size
+
+        def build():
+            self._p(f"{name}P1", f"{name}_U", a, "VDD", wp, length)
+            self._p(f"{name}P2", y, a, f"{name}_U", wp, length)
+            self._n(f"{name}N2", y, a, f"{name}_D", wn, length)
+            self._n(f"{name}N1", f"{name}_D", a, "VSS", wn, length)
+            self._p(f"{name}P3", "VSS", y, f"{name}_U", wp, length)
+            self._n(f"{name}N3", "VDD", y, f"{name}_D", wn, length)
+        self._leaf(name, "schmitt", size, {"A": a, "Y": y}, build)
+
+    # passive and single-device leaves
+
+    def resistor(self, name, a, b, length):
+        def build():
+            self._devices.append(Resistor(f"{name}R", a, b, "VSS", length))
+        self._leaf(name, "res", (length,), {"A": a, "B": b}, build)
+
+    def capacitor(self, name, a, width, length):
+        def build():
+            self._n(f"{name}C", "VSS", a, "VSS", width, length)
+        self._leaf(name, "cap", (width, length), {"A": a}, build)
+
+    def single(self, name, model, drain, gate, source, body, width, length):
+        def build():
+            self._fet(f"{name}M", model, drain, gate, source, body, width, length)
+        self._leaf(name, "fet", (model, body, width, length),
+                   {"D": drain, "G": gate, "S": source}, build)
+
+    # drivers
+
+    def gate_driver(self, name, up, down, y):
+        """5 V last stage of a gate phase: up low pulls y to VDD, down high pulls it to VSS."""
+        def build():
+            width, fingers, length = GATE_PMOS
+            self._fet(f"{name}U", PFET, y, up, "VDD", "VDD", width, length, fingers)
+            width, fingers, length = GATE_NMOS
+            self._fet(f"{name}D", NFET, y, down, "VSS", "VSS", width, length, fingers)
+        self._leaf(name, "gate_driver", GATE_PMOS + GATE_NMOS, {"UP": up, "DN": down, "Y": y},
+                   build)
+
+    def pump_driver(self, name, up, follow, down, y):
+        """Last stage of a pump phase on VP: low-threshold pull-ups in their own n-well on VP
+        and an NMOS follower from VP, which pulls up while VP is too low for the PMOS."""
+        def build():
+            width, fingers, length = PUMP_PMOS
+            self._fet(f"{name}U", PFET_LVT, y, up, "VP", "VP", width, length, fingers)
+            width, fingers, length = PUMP_FOLLOWER
+            self._fet(f"{name}F", NFET_LVT, "VP", follow, y, "VSS", width, length, fingers)
+            self._fet(f"{name}D", NFET_LV, y, down, "VSS", "VSS", self.pump_nmos, 0.15)
+        self._leaf(name, "pump_driver", PUMP_PMOS + PUMP_FOLLOWER + (self.pump_nmos,),
+                   {"UP": up, "FOL": follow, "DN": down, "Y": y}, build)
+
+    def share(self, name, a, b, on, on_bar, thick):
+        """Recycling switch between a pair of phases, on while on is high."""
+        wn, wp, length = SHARE_GATE if thick else SHARE_PUMP
+        nmos, pmos = (NFET, PFET) if thick else (NFET_LV, PFET_LV)
+
+        def build():
+            self._fet(f"{name}N", nmos, a, on, b, "VSS", wn, length)
+            self._fet(f"{name}P", pmos, a, on_bar, b, "VDD", wp, length)
+        self._leaf(name, "share_gate" if thick else "share_pump", (wn, wp, length),
+                   {"A": a, "B": b, "ON": on, "ONB": on_bar}, build)
 
 
-def _tristate(cell, name, data, share, share_bar, out, pull_up, pull_down, follower=None):
-    """Inverting last stage behind a NAND and a NOR, with both devices off while share is high.
+def _delay_line(cell):
+    """CLK buffered, then five RC stages; tap k gives Y<k> in CLK's sense and X<k> inverted."""
+    cell.inverter("BC1", "CLK", "X0")
+    cell.inverter("BC2", "X0", "Y0")
+    for stage, length in enumerate(DELAY_LENGTHS, 1):
+        cell.resistor(f"RD{stage}", f"X{stage - 1}", f"N{stage}", length)
+        cell.inverter(f"DR{stage}", f"N{stage}", f"Y{stage}", RECEIVER)
+        cell.inverter(f"DB{stage}", f"Y{stage}", f"X{stage}")
 
-    pull_up and pull_down are (model, body, finger width, fingers, length) of the last stage.
-    """
-    up, down = f"{name}_PG", f"{name}_NG"
-    cell.nand(f"{name}A", (data, share_bar), up, PRE_DRIVER)
-    cell.nor(f"{name}O", (data, share), down, PRE_DRIVER)
-    model, body, width, fingers, length = pull_up
-    supply = "VP" if body == "VP" else "VDD"
-    cell.fet(f"{name}U", model, out, up, supply, body, width, length, fingers)
-    model, body, width, fingers, length = pull_down
-    cell.fet(f"{name}D", model, out, down, "VSS", body, width, length, fingers)
-    if follower:
-        # an NMOS follower on the true phase pulls up while VP is too low for the PMOS
-        high = f"{name}_H"
-        cell.inverter(f"{name}H", up, high, PRE_DRIVER)
-        width, fingers, length = follower
-        cell.fet(f"{name}F", NFET_LVT, "VP", high, out, "VSS", width, length, fingers)
+
+def _masks(cell):
+    """The gate windows are fully open outside tap 0 to tap 5 of each CLK edge and half open
+    outside tap 1 to tap 4; the slot pulse runs from tap 2 to tap 3. Each is an XNOR or XOR of
+    two taps as a mux, so none has a stack whose inner node floats."""
+    cell.mux("XO", "X5", "Y5", "Y0", "X0", "OPEN")
+    cell.mux("XH", "X4", "Y4", "Y1", "X1", "HALF")
+    cell.mux("XP", "Y3", "X3", "Y2", "X2", "PS")
+    cell.inverter("BP1", "PS", "PB", X2)
+    cell.inverter("BP2", "PB", "P")
+
+
+def _registers(cell):
+    # EN taken at tap 4 after a CLK falling edge, so the first slot after a start opens window A
+    cell.flop("FR", "EN", "RQ", "X4", "Y4", clear="IDLE")
+    cell.inverter("FRI", "RQ", "RQB")
+
+    # the slot fires, and which pump phase is high; both low while the run is off
+    cell.nand("GF", "RQ", "FIRE", "FNB")
+    cell.inverter("GFI", "FNB", "FN")
+    cell.mux("M1", "P1B", "P1", "FN", "FNB", "Z1")
+    cell.nor("G1", "RQB", "Z1", "D1")
+    cell.mux("M2", "P2B", "P1B", "FN", "FNB", "Z2")
+    cell.nor("G2", "RQB", "Z2", "D2")
+    cell.flop("FF", "FN", "F", "P", "PB", clear="IDLE")
+    cell.flop("FP1", "D1", "P1", "P", "PB", clear="IDLE")
+    cell.flop("FP2", "D2", "P2", "P", "PB", clear="IDLE")
+    cell.inverter("FP1I", "P1", "P1B")
+    cell.inverter("FP2I", "P2", "P2B")
+
+
+def _windows(cell):
+    """A window's drivers are on while it is fully open and off while it is not even half open."""
+    for window, level in (("A", "P1"), ("B", "P2")):
+        cell.nand3(f"W{window}U", "F", level, "OPEN", f"U{window}")
+        cell.nand3(f"W{window}D", "F", level, "HALF", f"D{window}")
+
+
+def _gate_pair(cell, window, rising, falling):
+    """rising follows the window and falling is its complement; the pair is shorted while its
+    drivers are off."""
+    up, down = f"U{window}", f"D{window}"
+    cell.inverter(f"Q{window}U1", up, f"{up}1", X2)
+    cell.inverter(f"Q{window}U2", f"{up}1", f"{up}2", X4)
+    cell.inverter(f"Q{window}D1", down, f"{down}1", X3)
+    cell.inverter(f"Q{window}D2", f"{down}1", f"{down}2", X2)
+    cell.gate_driver(f"L{rising}", f"{up}2", f"{down}2", rising)
+    cell.gate_driver(f"L{falling}", f"{down}1", f"{up}1", falling)
+
+    share, share_bar = f"S{window}", f"S{window}B"
+    cell.nand(f"Q{window}S", f"{up}2", f"{down}1", share_bar, X2)
+    cell.inverter(f"Q{window}SI", share_bar, share, X3)
+    cell.share(f"R{window}", falling, rising, share, share_bar, thick=True)
+
+
+def _pump_phase(cell, phase, level):
+    up, down = f"U{phase}", f"D{phase}"
+    cell.nand(f"Q{phase}U", level, "SHB", up)
+    cell.nor(f"Q{phase}D", level, "SH", down, X2)
+    cell.inverter(f"Q{phase}U1", up, f"{up}1", X3)
+    cell.inverter(f"Q{phase}U2", f"{up}1", f"{up}2", X6)
+    cell.pump_driver(f"L{phase}", f"{up}2", f"{up}1", down, phase)
+
+
+def _drivers(cell):
+    _gate_pair(cell, "A", "PN2", "PP1")
+    _gate_pair(cell, "B", "PN1", "PP2")
+
+    # the pump pair is shorted from tap 2 to tap 3 of a fired slot, with its drivers off
+    # SH drives the pump share switch, whose overlap with the pump phases kicks a weak SH
+    cell.nor("QSH", "PB", "FNB", "SH", X3)
+    cell.inverter("QSHI", "SH", "SHB", X3)
+    _pump_phase(cell, "PH1", "P1")
+    _pump_phase(cell, "PH2", "P2")
+    cell.share("RP", "PH1", "PH2", "SH", "SHB", thick=False)
+
+
+def _timers(cell):
+    # Idle clear: while EN is low the idle node charges through a poly resistor, and IDLE
+    # rises after about 200 ns; at power-up the node charges the same way
+    cell.single("TIU", PFET_LV, "NIR", "EN", "VDD", "VDD", 0.42, 0.15)
+    cell.resistor("TIR", "NIR", "NI", IDLE_LENGTH)
+    cell.single("TID", NFET_LV, "NI", "EN", "VSS", "VSS", 0.42, 0.15)
+    cell.capacitor("TIC", "NI", *IDLE_CAP)
+    cell.inverter("TIB", "NI", "IDLEB")
+    cell.inverter("TIA", "IDLEB", "IDLE")
+
+    # Header hold: the hold node is held at VDD while the run request is high; after it falls,
+    # each slot pulse lets a little of its charge out through a poly resistor, so RUN stays
+    # high for about 200 periods without a counter, and nothing of it switches while running
+    cell.single("THU", PFET_LV, "NH", "RQB", "VDD", "VDD", 0.42, 0.15)
+    cell.single("THA", NFET_LV, "NH", "HA", "NS", "VSS", 0.42, 0.15)
+    cell.resistor("THR", "NS", "VSS", HOLD_LENGTH)
+    cell.capacitor("THC", "NH", *HOLD_CAP)
+    cell.inverter("THS", "NH", "HSB")
+    cell.nor3("THG", "PB", "HSB", "RQ", "HA")
+    cell.nand("GR", "RQB", "HSB", "RUN", X2)
 
 
 def clock_builder(point):
@@ -180,114 +390,31 @@ def clock_builder(point):
     if drive is None:
         raise ValueError("the point has no [drive] table for the clock cell")
     cell = Builder()
-
-    # clock buffer and its two delayed copies
-    cell.inverter("BC1", "CLK", "C0B", BUFFER)
-    cell.inverter("BC2", "C0B", "C0", BUFFER)
-    cell.chain("DA", "C0", "C1", DELAY, DELAY_STAGES, DELAY_LOAD)
-    cell.chain("DB", "C1", "C2", DELAY, DELAY_STAGES, DELAY_LOAD)
-    cell.inverter("BC3", "C2", "C2B")
-
-    # slot clock: a pulse at each edge of C1
-    cell.chain("DP", "C1", "C1D", PULSE_DELAY, PULSE_STAGES)
-    cell.xor("XT", "C1", "C1D", "TK", BUFFER)
-    cell.inverter("BT", "TK", "TKB", BUFFER)
-
-    # EN synchronised on C2: taken at the rising edge, passed on at the falling edge
-    cell.chain("DI", "EN", "ENL", IDLE_DELAY, IDLE_STAGES, IDLE_LOAD)
-    cell.nor("GI", ("EN", "ENL"), "IDLE")
-    cell.flop("FS1", "EN", "S1", "C2", "C2B")
-    cell.flop("FS2", "S1", "RQ", "C2B", "C2", clear="IDLE")
-    cell.inverter("BR1", "RQ", "RQB")
-
-    # Header hold: a ripple counter of C2 periods, cleared while the run request is high, that
-    # counts down from zero through 255 and stops at 55, so RUN stays high for 201 periods
-    cell.nor("GH", ("C2B", "DONE", "RQ"), "H0R")
-    cell.inverter("GHA", "H0R", "H0B", BUFFER)
-    cell.inverter("GHB", "H0B", "H0", BUFFER)
-    # Each bit is clocked by buffered copies of the bit before, and takes its own complement
-    # through two more inverters, so that a slow or skewed clock edge cannot let a bit toggle
-    # twice; without them the count skipped at ff_high_cold.
-    clock, clock_bar = "H0", "H0B"
-    for bit in range(HOLD_BITS):
-        if bit:
-            cell.inverter(f"BH{bit}A", f"Q{bit - 1}", f"K{bit}B", BUFFER)
-            cell.inverter(f"BH{bit}B", f"K{bit}B", f"K{bit}", BUFFER)
-            clock, clock_bar = f"K{bit}", f"K{bit}B"
-        cell.chain(f"DH{bit}", f"FH{bit}_SB", f"T{bit}", LOGIC, 2)
-        cell.flop(f"FH{bit}", f"T{bit}", f"Q{bit}", clock, clock_bar, clear="RQ")
-    # Done at 55 (00110111). A count through zero ripples through 1, 3, 7 and so on up to 255,
-    # and no such value matches, so DONE cannot glitch there.
-    cell.nor("GDA", ("Q7", "Q6", "Q3"), "DA")
-    cell.nor("GDB", ("FH5_SB", "FH4_SB"), "DB")
-    cell.nand("GDC", ("DA", "DB"), "DONEB")
-    cell.inverter("GDD", "DONEB", "DONE")
-    cell.nand("GR", ("RQB", "DONE"), "RUNI")
-    cell.inverter("BR2", "RUNI", "RUNB")
-    cell.inverter("BR3", "RUNB", "RUN", BUFFER)
-
-    # slot registers: fire, and the pump phase that fires in turn
-    cell.nand("GF", ("RQ", "FIRE"), "FIB")
-    cell.inverter("GFI", "FIB", "FI")
-    cell.xor("XN", "P1", "FI", "NX")
-    cell.nand("G1", ("RQ", "NX"), "D1B")
-    cell.inverter("G1I", "D1B", "D1")
-    cell.nor("G2", ("RQB", "NX"), "D2")
-    cell.flop("FF", "FI", "F", "TK", "TKB", clear="IDLE")
-    cell.flop("FP1", "D1", "P1", "TK", "TKB", clear="IDLE")
-    cell.flop("FP2", "D2", "P2", "TK", "TKB", clear="IDLE")
-
-    # gate windows: closed from each CLK edge until C2 follows it
-    cell.xor("XW", "C0", "C2", "WB")
-    cell.nor("GA", ("WB", "FB", "P1B"), "A1")
-    cell.nor("GB", ("WB", "FB", "P2B"), "A2")
-    cell.inverter("BF", "F", "FB")
-    cell.inverter("BP1", "P1", "P1B")
-    cell.inverter("BP2", "P2", "P2B")
-
-    # sharing: each pair is shorted while its level and its delayed copy differ
-    for pair, level in (("SP", "P1"), ("SA", "A1"), ("SB", "A2")):
-        cell.chain(f"D{pair}", level, f"{level}D", SHARE_DELAY, SHARE_STAGES)
-        cell.xor(f"X{pair}", level, f"{level}D", pair, BUFFER)
-        cell.inverter(f"B{pair}", pair, f"{pair}B", BUFFER)
-    cell.chain("DSQ", "P2", "P2D", SHARE_DELAY, SHARE_STAGES)
-    cell.inverter("BA1", "A1D", "A1DB")
-    cell.inverter("BA2", "A2D", "A2DB")
-
-    # pump phase drivers on VP
-    half_p = drive.pump_driver_pmos / 2
-    half_n = drive.pump_driver_nmos / 2
-    pump_up = (PFET_LVT, "VP", half_p, 2, 0.35)
-    pump_down = (NFET_LV, "VSS", drive.pump_driver_nmos, 1, 0.15)
-    for phase, data in (("PH1", "P1D"), ("PH2", "P2D")):
-        _tristate(cell, f"W{phase}", data, "SP", "SPB", phase, pump_up, pump_down,
-                  follower=(half_n, 2, 0.15))
-
-    # gate phase drivers on VDD; PN follows its window, PP is its complement
-    gate_up = (PFET, "VDD", GATE_PMOS[0], GATE_PMOS[1], GATE_PMOS[2])
-    gate_down = (NFET, "VSS", GATE_NMOS[0], GATE_NMOS[1], GATE_NMOS[2])
-    for phase, data, share in (("PN2", "A1D", "SA"), ("PP1", "A1DB", "SA"),
-                               ("PN1", "A2D", "SB"), ("PP2", "A2DB", "SB")):
-        _tristate(cell, f"W{phase}", data, share, f"{share}B", phase, gate_up, gate_down)
-
-    # recycling switches; the gate pairs swing past the rails, so theirs are of 5 V devices
-    wn, wp, length = SHARE_PUMP
-    cell.nmos("RPN", "PH1", "SP", "PH2", wn, length)
-    cell.pmos("RPP", "PH1", "SPB", "PH2", wp, length)
-    wn, wp, length = SHARE_GATE
-    for name, first, second, share in (("RA", "PP1", "PN2", "SA"), ("RB", "PP2", "PN1", "SB")):
-        cell.fet(f"{name}N", NFET, first, share, second, "VSS", wn, length)
-        cell.fet(f"{name}P", PFET, first, f"{share}B", second, "VDD", wp, length)
+    cell.pump_nmos = drive.pump_driver_nmos
+    _delay_line(cell)
+    _masks(cell)
+    _registers(cell)
+    _windows(cell)
+    _drivers(cell)
+    _timers(cell)
     return cell
 
 
+def clock_instances(point):
+    return clock_builder(point).instances
+
+
 def clock_devices(point):
-    return clock_builder(point).fets
+    return clock_builder(point).devices
+
+
+def transistor_count(point):
+    return sum(isinstance(device, Fet) for device in clock_devices(point))
 
 
 def clock_subckt(point, name=CELL):
     lines = [f".subckt {name} {' '.join(PORTS)}"]
-    lines += [fet.line() for fet in clock_devices(point)]
+    lines += [device.line() for device in clock_devices(point)]
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
 

@@ -7,6 +7,7 @@ PFET_LV = "sky130_fd_pr__pfet_01v8"
 NFET_LVT = "sky130_fd_pr__nfet_01v8_lvt"
 PFET_LVT = "sky130_fd_pr__pfet_01v8_lvt"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
+RES_XHIGH = "sky130_fd_pr__res_xhigh_po_0p35"
 
 STAGE_PORTS = ("IN", "OUT", "PH1", "PH2", "VSS")
 FOUR_PHASE_PORTS = ("IN", "OUT", "PH1", "PH2", "PN1", "PN2", "PP1", "PP2", "VSS")
