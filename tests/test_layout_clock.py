@@ -6,13 +6,18 @@ import pytest
 
 import aleps.layout.clock as clock_layout
 from aleps.cli import main
-from aleps.clock import PHASES, PORTS, clock_devices
+from aleps.clock import PHASES, PORTS, Fet, clock_instances
 from aleps.design import load_point
-from aleps.layout.clock import (COLUMN, ROW, RUN_GAP, TRUNK_PITCH, clock_script, plan_clock,
-                                write_clock_script)
+from aleps.layout.clock import (LayoutError, abutment_problems, clock_leaves, clock_script,
+                                open_pins, plan_clock, write_clock_script)
+from aleps.layout.leaves import GRID, HIGH, LOGIC, LeafError, cmos_leaf
 from aleps.layout.stage import plan_stage
 
 POINT = Path(__file__).parents[1] / "specs" / "pump5v_point.toml"
+ALLOWED = {"nwell", "ndiff", "pdiff", "mvndiff", "mvpdiff", "ndiffc", "pdiffc", "mvndiffc",
+           "mvpdiffc", "nmos", "pmos", "nmoslvt", "pmoslvt", "mvnmos", "mvpmos", "psd", "nsd",
+           "mvpsd", "mvnsd", "psc", "nsc", "mvpsc", "mvnsc", "poly", "polycont", "xpolycontact",
+           "xpolyres", "li", "mcon", "metal1", "via1", "metal2"}
 
 
 @pytest.fixture(scope="module")
@@ -25,174 +30,214 @@ def drawn(point):
     return clock_script(point)
 
 
-@pytest.fixture(scope="module")
-def plan(point):
-    return plan_clock(point)
-
-
-def _labels(script):
+def _labels(lines):
     found = []
-    for line in script.lines:
+    for index, line in enumerate(lines):
         match = re.match(r"box (\S+)um (\S+)um (\S+)um (\S+)um; label (\S+) c (\S+)", line)
         if match:
-            x0, y0, x1, y1 = (float(value) for value in match.groups()[:4])
-            found.append((match.group(5), (x0, y0, x1, y1), match.group(6)))
+            box = tuple(float(value) for value in match.groups()[:4])
+            number = None
+            if index + 1 < len(lines):
+                port = re.match(rf"select area label; port {match.group(5)} make (\d+)", lines[index + 1])
+                number = int(port.group(1)) if port else None
+            found.append((match.group(5), box, match.group(6), number))
     return found
 
 
-def _painted(script, layer):
-    boxes = []
-    for line in script.lines:
+def _painted(lines):
+    for line in lines:
         match = re.match(r"box (\S+)um (\S+)um (\S+)um (\S+)um; paint (\S+)$", line)
-        if match and match.group(5) == layer:
-            boxes.append(tuple(float(value) for value in match.groups()[:4]))
-    return boxes
-
-
-def test_every_port_labelled_once_in_order(drawn):
-    script, _ = drawn
-    names = [name for name, _, _ in _labels(script)]
-    assert len(names) == len(set(names))
-    numbers = {}
-    for line in script.lines:
-        match = re.match(r"select area label; port (\S+) make (\d+)", line)
         if match:
-            numbers[match.group(1)] = int(match.group(2))
-    assert numbers == {name: index for index, name in enumerate(PORTS, 1)}
-    for name, _, layer in _labels(script):
-        assert layer.startswith("metal"), name
+            yield match.group(5), tuple(float(value) for value in match.groups()[:4])
 
 
-def test_outputs_at_the_rail_heights(point, drawn):
-    script, outline = drawn
-    rails = plan_stage(point.stage).rails
-    labels = {name: (box, layer) for name, box, layer in _labels(script)}
-    metal2 = _painted(script, "metal2")
+def _port_problems(lines):
+    labels = _labels(lines)
+    names = [name for name, _, _, _ in labels]
+    problems = [name for name in set(names) if names.count(name) > 1]
+    numbers = {name: number for name, _, _, number in labels if number is not None}
+    if numbers != {name: index for index, name in enumerate(PORTS, 1)}:
+        problems.append("numbers")
+    problems += [name for name, _, layer, _ in labels if layer not in ("metal1", "metal2")]
+    return problems
+
+
+def _top_lines(script):
+    """The lines after the last leaf is saved: the clock cell's own."""
+    last = max(index for index, line in enumerate(script.lines) if line.startswith("save "))
+    return script.lines[last + 1:]
+
+
+def test_every_port_labelled_once_with_its_number(drawn):
+    script, _, _ = drawn
+    lines = _top_lines(script)
+    assert _port_problems(lines) == []
+    # a port without its number, and a port labelled twice, are both found
+    dropped = [line for line in lines if not line.startswith("select area label; port EN ")]
+    assert _port_problems(dropped) == ["numbers"]
+    label = next(line for line in lines if " label FIRE " in line)
+    assert _port_problems(lines + [label]) == ["FIRE"]
+
+
+def _above_metal2(lines):
+    found = {layer for layer, _ in _painted(lines)} - ALLOWED
+    found |= {line for line in lines if line.startswith("magic::gencell")}
+    found |= {line for line in lines if re.search(r"label \S+ c (metal[3-5]|via[2-4])", line)}
+    return found
+
+
+def test_nothing_above_metal2(drawn):
+    script, _, _ = drawn
+    assert _above_metal2(script.lines) == set()
+    assert _above_metal2(script.lines + ["box 0um 0um 1um 1um; paint metal3"]) == {"metal3"}
+    assert _above_metal2(script.lines + ["box 0um 0um 1um 1um; paint via2"]) == {"via2"}
+
+
+def _exit_problems(lines, outline, rails):
+    labels = {name: (box, layer) for name, box, layer, _ in _labels(lines)}
+    metal2 = [box for layer, box in _painted(lines) if layer == "metal2"]
+    problems = []
     for phase in PHASES:
         box, layer = labels[phase]
         rail = rails[phase]
-        assert layer == "metal2"
-        assert box[2] == pytest.approx(outline.x1)
-        assert (box[1], box[3]) == pytest.approx((rail.y0, rail.y1))
-        assert any(x1 == pytest.approx(outline.x1) and (y0, y1) == pytest.approx((rail.y0, rail.y1))
-                   for x0, y0, x1, y1 in metal2), phase
+        heights = (rail.y0, rail.y1)
+        if layer != "metal2" or abs(box[2] - outline.x1) > 1e-6 \
+                or abs(box[1] - rail.y0) > 1e-6 or abs(box[3] - rail.y1) > 1e-6:
+            problems.append(phase)
+        elif not any(abs(x1 - outline.x1) < 1e-6 and (y0, y1) == pytest.approx(heights)
+                     for x0, y0, x1, y1 in metal2):
+            problems.append(phase)
+    return problems
 
 
-def test_cell_spans_the_stage_height(point, drawn):
-    _, outline = drawn
-    assert outline.y0 == 0
-    assert outline.y1 >= plan_stage(point.stage).height
-
-
-def test_each_device_placed_once(point, drawn):
-    script, _ = drawn
-    calls = [line.split() for line in script.lines if line.startswith("magic::gencell")]
-    assert sorted(call[2] for call in calls) == sorted(fet.name for fet in clock_devices(point))
-    models = {fet.name: fet.model for fet in clock_devices(point)}
-    for call in calls:
-        assert call[1] == f"sky130::{models[call[2]]}"
-
-
-def test_tracks_of_one_row_keep_apart(plan):
-    for band in plan.bands:
-        rows = {}
-        for net, row in band.rows.items():
-            rows.setdefault(row, []).append(band.runs[net])
-        for runs in rows.values():
-            runs.sort()
-            for (_, end), (start, _) in zip(runs, runs[1:]):
-                assert start - end >= RUN_GAP - 1e-9
-
-
-def test_rows_inside_their_band(plan):
-    for band in plan.bands:
-        for row in band.rows.values():
-            assert band.y < band.row_y(row) < band.top
-
-
-def test_bands_do_not_overlap(plan):
-    for lower, upper in zip(plan.bands, plan.bands[1:]):
-        assert lower.row_y(lower.count - 1) + ROW <= upper.row_y(0) + 1e-9
-        assert lower.top <= upper.y + 1e-9
-
-
-def test_stub_columns_apart_in_a_band(plan):
-    for band in plan.bands:
-        xs = sorted(pin.x for pin in band.pins)
-        for left, right in zip(xs, xs[1:]):
-            assert right - left >= COLUMN - 1e-9
-
-
-def test_trunks_share_no_column(plan):
-    columns = {}
-    for net, (x, first, last) in plan.trunks.items():
-        for other_first, other_last in columns.get(x, []):
-            assert last < other_first or first > other_last, net
-        columns.setdefault(x, []).append((first, last))
-    xs = sorted(columns)
-    for left, right in zip(xs, xs[1:]):
-        assert right - left >= TRUNK_PITCH - 1e-9
-
-
-def test_every_net_routed(point, plan):
-    nets = {fet.gate for fet in clock_devices(point)}
-    for band in plan.bands:
-        assert set(band.rows) == {pin.net for pin in band.pins}
-    spread = {}
-    for index, band in enumerate(plan.bands):
-        for net in band.rows:
-            spread.setdefault(net, set()).add(index)
-    assert nets <= set(spread)
-    assert {net for net, bands in spread.items() if len(bands) > 1} == set(plan.trunks)
-
-
-def test_outputs_cross_no_other(point, plan):
+def test_outputs_at_the_rail_heights_at_the_right_edge(point, drawn):
+    script, outline, _ = drawn
     rails = plan_stage(point.stage).rails
-    for phase, (x, index, rail) in plan.exits.items():
-        band = plan.bands[index]
-        y = band.row_y(band.rows[phase])
-        low, high = min(y - 0.2, rail.y0), max(y + 0.2, rail.y1)
-        for other, (other_x, _, other_rail) in plan.exits.items():
-            if other != phase and other_x < x:
-                assert other_rail.y1 + 0.14 <= low or other_rail.y0 - 0.14 >= high, (phase, other)
+    lines = _top_lines(script)
+    assert _exit_problems(lines, outline, rails) == []
+    # an output 0.05 um off its rail is found
+    moved = [line.replace(f"{rails['PN2'].y0:g}um", f"{rails['PN2'].y0 + 0.05:g}um")
+             if " label PN2 " in line else line for line in lines]
+    assert _exit_problems(moved, outline, rails) == ["PN2"]
 
 
-def _with_devices(monkeypatch, change):
-    def devices(point):
-        fets = list(clock_devices(point))
-        return change(fets)
-    monkeypatch.setattr(clock_layout, "clock_devices", devices)
+def test_cell_within_the_core_row(point, drawn):
+    _, outline, plan = drawn
+    stage = plan_stage(point.stage)
+    assert outline.y0 == 0 and outline.y1 == pytest.approx(stage.height)
+    assert plan.height <= stage.height + 1e-9
+    for row in plan.rows:
+        assert row.top <= stage.height
 
 
-def test_unknown_model_refused(point, monkeypatch):
-    _with_devices(monkeypatch, lambda fets: fets[:-1] + [replace(fets[-1], model="nokit_nfet")])
-    with pytest.raises(ValueError, match="no layout for model nokit_nfet"):
+def test_every_net_reaches_every_pin(point, drawn):
+    _, _, plan = drawn
+    assert open_pins(plan) == []
+
+    # every net of the netlist has pins in each leaf that uses it
+    used = {}
+    for instance in clock_instances(point):
+        for device in instance.devices:
+            terminals = (device.drain, device.gate, device.source) if isinstance(device, Fet) \
+                else (device.first, device.second)
+            for net in terminals:
+                used.setdefault(net, set()).add(instance.name)
+    pinned = {}
+    for row in plan.rows:
+        for instance, leaf, _ in row.placed:
+            for pin in leaf.pins:
+                pinned.setdefault(clock_layout._net_of(instance, pin.net), set()).add(instance.name)
+    for net, names in used.items():
+        if net in ("VDD", "VSS"):
+            continue
+        if net == "VP":
+            assert pinned.get(net, set()) <= names
+            continue
+        assert pinned.get(net) == names, net
+
+    # a route with one wire taken out leaves a pin open
+    net = max(plan.routes, key=lambda name: len(plan.nets[name]) if name not in ("VDD", "VSS", "VP") else 0)
+    nodes, edges, contacts = plan.routes[net]
+    middle = len(edges) // 2
+    plan.routes[net] = (nodes, edges[:middle] + edges[middle + 1:], contacts)
+    try:
+        assert any(problem.startswith(net + "@") for problem in open_pins(plan))
+    finally:
+        plan.routes[net] = (nodes, edges, contacts)
+
+
+def test_unknown_leaf_kind_refused(point, monkeypatch):
+    instances = clock_instances(point)
+    changed = instances[:3] + [replace(instances[3], kind="nokit_gate")] + instances[4:]
+    monkeypatch.setattr(clock_layout, "clock_instances", lambda point: changed)
+    with pytest.raises(LayoutError, match=f"{instances[3].name}: no leaf generator for kind 'nokit_gate'"):
         clock_script(point)
 
 
-def test_nmos_off_the_substrate_refused(point, monkeypatch):
-    first = next(index for index, fet in enumerate(clock_devices(point)) if fet.kind == "n")
-    _with_devices(monkeypatch, lambda fets: fets[:first] + [replace(fets[first], body="VP")]
-                  + fets[first + 1:])
-    with pytest.raises(ValueError, match="not the substrate"):
-        clock_script(point)
+def test_leaves_written_once(point, drawn):
+    script, _, _ = drawn
+    saved = [line.split()[1] for line in script.lines if line.startswith("save ")]
+    assert len(saved) == len(set(saved))
+    chosen = clock_leaves(point)
+    assert sorted(saved) == sorted({leaf.name for _, leaf in chosen})
+    assert len(saved) < len(chosen)
 
 
-def test_changed_devices_drawn(point, monkeypatch):
-    # a wider, longer device and one device fewer still give a routed cell
-    def change(fets):
-        fets = fets[1:]
-        return [replace(fets[0], width=3.3, length=0.8)] + fets[1:]
-    _with_devices(monkeypatch, change)
-    script, _ = clock_script(point)
-    calls = [line for line in script.lines if line.startswith("magic::gencell")]
-    assert len(calls) == len(clock_devices(point)) - 1
-    assert any("w 3.3 l 0.8" in line for line in calls)
+def test_rows_abut_with_equal_rail_heights(drawn):
+    _, _, plan = drawn
+    assert abutment_problems(plan) == []
+    for row in plan.rows:
+        heights = {leaf.height for _, leaf, _ in row.placed}
+        assert heights == {row.template.height}
+    # the logic rows meet rail to rail, and the bottom one sits over the analog row
+    logic = [row for row in plan.rows if row.template.name == "logic"]
+    for lower, upper in zip(logic, logic[1:]):
+        assert upper.y == pytest.approx(lower.top)
+        assert lower.sides[1] == upper.sides[0]
+
+    # a row turned over meets its neighbours VDD to VSS, and is found
+    row = logic[1]
+    row.flipped = not row.flipped
+    try:
+        problems = abutment_problems(plan)
+    finally:
+        row.flipped = not row.flipped
+    assert len(problems) == 2 and all("meet with rails" in problem for problem in problems)
+
+    # a leaf of another height in a row is found
+    instance, leaf, first = row.placed[0]
+    row.placed[0] = (instance, replace(leaf, template=HIGH, tracks=HIGH.tracks), first)
+    try:
+        assert any("a high leaf in a logic row" in problem for problem in abutment_problems(plan))
+    finally:
+        row.placed[0] = (instance, leaf, first)
 
 
-def test_point_without_drive_refused(point):
-    with pytest.raises(ValueError, match="no \\[drive\\] table"):
-        clock_script(replace(point, drive=None))
+def test_pmos_off_its_well_refused(point, monkeypatch):
+    instances = clock_instances(point)
+    index = next(i for i, instance in enumerate(instances) if instance.kind == "inv")
+    fets = tuple(replace(fet, body="VP") if "pfet" in fet.model else fet
+                 for fet in instances[index].devices)
+    changed = instances[:index] + [replace(instances[index], devices=fets)] + instances[index + 1:]
+    monkeypatch.setattr(clock_layout, "clock_instances", lambda point: changed)
+    with pytest.raises(LayoutError, match="PMOS body VP is not the logic row's well"):
+        clock_leaves(point)
+
+
+def test_pads_that_cannot_fit_refused():
+    # a PMOS in a row without a well
+    fet = Fet("", "sky130_fd_pr__pfet_01v8", "Y", "A", "VDD", "VDD", 0.84, 0.15)
+    with pytest.raises(LeafError, match="no n-well"):
+        cmos_leaf("x", "inv", [fet], replace(LOGIC, well=None))
+
+
+def test_leaf_pins_on_the_grid(point):
+    for _, leaf in clock_leaves(point):
+        assert leaf.width == pytest.approx(leaf.columns * GRID)
+        for pin in leaf.pins:
+            for column, track in pin.points:
+                assert 0 <= column < leaf.columns
+                assert 0 < track < leaf.tracks - 1
 
 
 def test_script_written(point, tmp_path):
@@ -200,29 +245,17 @@ def test_script_written(point, tmp_path):
     text = path.read_text()
     assert path.name == "pump5v_clock.tcl"
     assert "gds write pump5v_clock.gds" in text
+    assert "save pump5v_clock\n" in text
+    assert "writeall" not in text
     # the stage's and core's cells in the same folder must survive this script
-    assert [line.strip() for line in text.splitlines() if "file delete" in line] == [
-        "file delete -force pump5v_clock.mag"]
+    deletes = [line.strip() for line in text.splitlines() if "file delete" in line]
+    assert deletes == ["foreach stale [glob -nocomplain pump5v_clock.mag pump5v_clock_*.mag] "
+                       "{ file delete $stale }"]
 
 
-def test_crossing_exits_refused(point):
-    rails = plan_stage(point.stage).rails
-    spans = {phase: (rails[phase].y0, rails[phase].y1) for phase in PHASES}
-    assert clock_layout._order_exits(spans, rails) is not None
-    # PN1 leaves from above PN2's rail and PN2 from below PN1's: each crosses the other
-    spans["PN1"] = (rails["PN1"].y0, rails["PN2"].y1 + 0.1)
-    spans["PN2"] = (rails["PN1"].y1 - 0.1, rails["PN2"].y1)
-    assert clock_layout._order_exits(spans, rails) is None
-    # one crossing alone only orders the two
-    spans["PN2"] = (rails["PN2"].y0, rails["PN2"].y1)
-    order = clock_layout._order_exits(spans, rails)
-    assert order.index("PN1") < order.index("PN2")
-
-
-def test_no_routable_width(point, monkeypatch):
-    monkeypatch.setattr(clock_layout, "WIDTHS", (4.0,))
-    with pytest.raises(ValueError, match="no band width from 4 to 4 um"):
-        plan_clock(point)
+def test_point_without_drive_refused(point):
+    with pytest.raises(ValueError, match="no \\[drive\\] table"):
+        plan_clock(replace(point, drive=None))
 
 
 def test_cli_layout_writes_the_clock_cell(tmp_path, capsys):

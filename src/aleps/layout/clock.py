@@ -1,596 +1,659 @@
-"""Layout of the clock cell as a Magic Tcl script: device bands, metal3 tracks and metal4 trunks."""
+"""Layout of the clock cell: leaf cells in rows, routed on metal1 and metal2."""
 
 from dataclasses import dataclass, field
-from itertools import product
 from pathlib import Path
 
-from aleps.clock import PHASES, PORTS, clock_devices
+from aleps.clock import CELL, PHASES, PORTS, Fet, Resistor, clock_instances
+from aleps.layout import leaves
+from aleps.layout.leaves import GRID, HIGH, LOGIC, PUMP, RAILS, column_x, track_y
 from aleps.layout.magic import Rect, Script, snap
+from aleps.layout.route import M1, M2, Grid, route
 from aleps.layout.stage import plan_stage
-from aleps.netlist import NFET, NFET_LV, NFET_LVT, PFET, PFET_LV, PFET_LVT
 
-SUBSTRATE = "VSS"
+# Row of each leaf kind
+LOGIC_KINDS = ("inv", "nand2", "nor2", "nand3", "nor3", "mux2", "latch", "latch_clear", "fet",
+               "schmitt", "share_pump")
+ROW_OF = {kind: "logic" for kind in LOGIC_KINDS}
+ROW_OF.update({"res": "analog", "cap": "caps", "gate_driver": "high", "share_gate": "high",
+               "pump_driver": "pump"})
+CAP_TRACKS = 20         # the capacitors' row, left of the 5 V row
+CAP_GAP = 5             # columns between it and the 5 V row
 
-
-class RouteError(ValueError):
-    """A band width at which the cell cannot be routed; the planner tries the next."""
-
-# Polarity and tap layers of each model
-MODELS = {
-    NFET_LV: ("n", "psd", "psc"),
-    NFET_LVT: ("n", "psd", "psc"),
-    NFET: ("n", "mvpsd", "mvpsc"),
-    PFET_LV: ("p", "nsd", "nsc"),
-    PFET_LVT: ("p", "nsd", "nsc"),
-    PFET: ("p", "mvnsd", "mvnsc"),
-}
-
-# Geometry of one finger of the kit generators (guard 0, topc 1, botc 0), from the lower-left
-# corner of its box: box width past L, terminal strip start, box height past W and gate pad
-# bottom past W
-SHAPES = {
-    "n": dict(margin=0.58, strip_x=0.03, strip_y=0.13, top=0.57, pad_y=0.29),
-    "p": dict(margin=0.94, strip_x=0.21, strip_y=0.31, top=0.81, pad_y=0.515),
-}
-STRIP = 0.23
-
-# Rules we keep to (um)
-COLUMN = 0.5            # metal2 stubs of one band
-STUB = 0.2
-ROW = 0.68              # metal3 tracks
-TRACK = 0.38            # as wide as the via pads, so no notch is left between two
-RUN_GAP = 0.8           # last via of one net to the first of the next on a row
-PAD_GAP = 0.7
-RUN_MIN = 0.8           # metal3 minimum area
-TRUNK_PITCH = 0.8       # metal4 trunks
-TRUNK = 0.3
-TAP = 0.5
-TAP_Y = 0.5             # tap strip above the band's bottom
-DEVICE_Y = 1.5          # devices above the band's bottom
-WELL = 0.5              # n-well past taps and devices
-SEGMENT_GAP = 3.2       # between wells of one band
-TALL = 4.0              # widest device of the logic bands
-BAND_GAP = 1.2          # device top to the next band
-WELL_GAP = 2.6          # the same, from one band's n-well to the next's
-FIRST_ROW = ROW / 2
-EXIT_PITCH = 0.7
-EXIT_CHOICES = 3        # nearest tracks of a phase tried for its exit
-OUTPUT = 0.3            # metal2 of the phase outputs' verticals
-EDGE = 0.5
+EXIT_COLUMNS = 3        # right of the rows, for the phase outputs
+LEFT_COLUMNS = 1
+WIRE = 0.14
+PAD = 0.32
 LABEL = 0.3
 
-ORDER_PASSES = 8        # sorts of the devices by their nets' centres
 
-# Widths of band that the planner tries, the narrowest first
-WIDTHS = tuple(float(width) for width in range(60, 161, 5))
+class LayoutError(ValueError):
+    """An instance list or a plan that the generator cannot draw."""
+
+
+def _canonical(instance):
+    """The instance's devices with port names for its port nets and short names for its own."""
+    ports = {}
+    for port, net in instance.nets.items():
+        if net not in RAILS:
+            ports.setdefault(net, port)
+
+    def name(net):
+        if net in RAILS:
+            return net
+        if net in ports:
+            return ports[net]
+        prefix = instance.name + "_"
+        return "_" + (net[len(prefix):] if net.startswith(prefix) else net)
+
+    devices = []
+    for device in instance.devices:
+        if isinstance(device, Fet):
+            devices.append(Fet("", device.model, name(device.drain), name(device.gate),
+                               name(device.source), device.body, device.width, device.length))
+        elif isinstance(device, Resistor):
+            devices.append(Resistor("", name(device.first), name(device.second), device.body,
+                                    device.length, device.model))
+        else:
+            raise LayoutError(f"{instance.name}: no layout for device {device!r}")
+    return tuple(devices)
+
+
+def _net_of(instance, pin):
+    if pin in instance.nets:
+        return instance.nets[pin]
+    if pin.startswith("_"):
+        return f"{instance.name}{pin}"
+    return pin
+
+
+def analog_tracks(stage):
+    """The analog row takes what the core's height leaves over the other rows."""
+    others = 4 * LOGIC.tracks + HIGH.tracks + SPACER_TRACKS + 1
+    return int((stage.height - 0.35) / GRID + 1e-9) - others
+
+
+def _template(kind, stage):
+    row = ROW_OF.get(kind)
+    if row is None:
+        raise LayoutError(f"no leaf generator for kind {kind!r}")
+    if row == "analog":
+        return leaves.analog(analog_tracks(stage))
+    if row == "caps":
+        return leaves.analog(CAP_TRACKS)
+    return {"logic": LOGIC, "pump": PUMP, "high": HIGH}[row]
+
+
+def _build_leaf(name, instance, devices, stage):
+    kind = instance.kind
+    template = _template(kind, stage)
+    if kind == "res":
+        if len(devices) != 1 or not isinstance(devices[0], Resistor):
+            raise LayoutError(f"{instance.name}: a res leaf holds one resistor")
+        resistor = devices[0]
+        return leaves.resistor_leaf(name, resistor.length, template,
+                                    (resistor.first, resistor.second))
+    fets = [device for device in devices if isinstance(device, Fet)]
+    for fet in fets:
+        if fet.model not in leaves.MODELS:
+            raise LayoutError(f"{instance.name}: no layout for model {fet.model}")
+        kind_np = "p" if "pfet" in fet.model else "n"
+        if kind_np == "n" and fet.body != "VSS":
+            raise LayoutError(f"{instance.name}: NMOS body {fet.body} is not the substrate")
+        if kind_np == "p" and fet.body != template.well:
+            raise LayoutError(f"{instance.name}: PMOS body {fet.body} is not the {template.name} "
+                              f"row's well ({template.well})")
+    return leaves.cmos_leaf(name, kind, fets, template)
+
+
+def clock_leaves(point, cell=CELL):
+    """Each instance's leaf, one leaf for each distinct kind and set of devices."""
+    stage = plan_stage(point.stage)
+    built = {}
+    chosen = []
+    for instance in clock_instances(point):
+        if instance.kind not in ROW_OF:
+            raise LayoutError(f"{instance.name}: no leaf generator for kind {instance.kind!r}")
+        devices = _canonical(instance)
+        key = (instance.kind, devices)
+        if key not in built:
+            built[key] = _build_leaf(f"{cell}_{instance.kind}_{len(built) + 1}", instance, devices,
+                                     stage)
+        chosen.append((instance, built[key]))
+    return chosen
 
 
 @dataclass
-class Device:
-    fet: object
-    kind: str
-    x: float = 0.0
+class Row:
+    template: object
+    flipped: bool
     y: float = 0.0
+    placed: list = field(default_factory=list)      # (instance, leaf, first column)
 
     @property
-    def shape(self):
-        return SHAPES[self.kind]
-
-    @property
-    def size(self):
-        shape = self.shape
-        return self.fet.length + shape["margin"], self.fet.width + shape["top"]
-
-    @property
-    def reach(self):
-        """Distance from the centre to the source and drain stubs."""
-        return max(COLUMN, self.fet.length / 2 + 0.145)
-
-    @property
-    def centre(self):
-        return snap(self.x + self.size[0] / 2)
-
-    def strip(self, side):
-        shape = self.shape
-        x0 = self.x + shape["strip_x"] if side < 0 else self.x + self.size[0] - shape["strip_x"] - STRIP
-        y0 = self.y + shape["strip_y"]
-        return Rect(x0, y0, x0 + STRIP, y0 + self.fet.width)
-
-    @property
-    def terminal_y(self):
-        return snap(self.y + self.shape["strip_y"] + 0.21)
-
-    @property
-    def gate_y(self):
-        return snap(self.y + self.fet.width + self.shape["pad_y"] + 0.16)
+    def tracks(self):
+        return self.template.tracks
 
     @property
     def top(self):
-        return max(self.y + self.size[1], self.gate_y + 0.16)
-
-
-@dataclass
-class Pin:
-    net: str
-    x: float
-    y: float
-
-
-@dataclass
-class Segment:
-    key: tuple          # (model, body)
-    devices: list
-    rail: str
-    x0: float = 0.0
-    x1: float = 0.0
+        return snap(self.y + self.template.height)
 
     @property
-    def kind(self):
-        return MODELS[self.key[0]][0]
+    def sides(self):
+        """Nets of the bottom and top rails."""
+        bottom, top = "VSS", self.template.well or "VSS"
+        return (top, bottom) if self.flipped else (bottom, top)
 
     @property
-    def width(self):
-        return _segment_width(self.devices)
+    def end(self):
+        if not self.placed:
+            return 0
+        _, leaf, column = self.placed[-1]
+        return column + leaf.columns
 
-
-@dataclass
-class Band:
-    segments: list
-    y: float = 0.0
-    pins: list = field(default_factory=list)
-    rows: dict = field(default_factory=dict)       # net: row index
-    runs: dict = field(default_factory=dict)       # net: (x0, x1)
-    count: int = 0
-    top: float = 0.0
-
-    def row_y(self, index):
-        return snap(self.y + FIRST_ROW + ROW * index)
+    def track(self, leaf_track):
+        """Global track of a leaf's track."""
+        first = int(round(self.y / GRID))
+        local = self.tracks - 1 - leaf_track if self.flipped else leaf_track
+        return first + local
 
 
 @dataclass
 class Plan:
-    width: float
-    height: float
-    bands: list
-    trunks: dict        # net: (x, first band, last band)
-    exits: dict         # phase: (x, band, rail Rect)
+    columns: int
+    tracks: int
+    rows: list
+    exits: dict                     # phase: (column, track, rail Rect)
+    nets: dict = field(default_factory=dict)       # net: list of pins, each a list of nodes
+    contacts: set = field(default_factory=set)     # leaf pin nodes
+    routes: dict = field(default_factory=dict)     # net: (nodes, edges, contact nodes)
+    rail_pieces: list = field(default_factory=list)    # (net, track, first, last, outward)
+
+    @property
+    def width(self):
+        return snap(self.columns * GRID)
+
+    @property
+    def height(self):
+        return snap(self.tracks * GRID)
 
 
-def _device_pitch(left, right):
-    return max(left.reach + right.reach + COLUMN, (left.size[0] + right.size[0]) / 2 + 0.6)
+WELL_GAP = 4            # columns between n-wells of different nets in one row
+SPACER_TRACKS = 3       # between a thin-oxide row and the 5 V row
 
 
-def _segment_width(devices):
-    if not devices:
-        return 0.0
-    inner = sum(_device_pitch(a, b) for a, b in zip(devices, devices[1:]))
-    return inner + devices[0].reach + devices[-1].reach + 4 * COLUMN
+def _split(items, capacity):
+    """Consecutive runs of (instance, leaf) that fill rows of the given column capacities."""
+    rows = [[] for _ in capacity]
+    index = 0
+    for item in items:
+        while index < len(rows) - 1 and sum(leaf.columns for _, leaf in rows[index]) \
+                + item[1].columns > capacity[index]:
+            index += 1
+        rows[index].append(item)
+    return rows
 
 
-def _devices(point):
-    devices = []
-    for fet in clock_devices(point):
-        if fet.model not in MODELS:
-            raise ValueError(f"{fet.name}: no layout for model {fet.model}")
-        kind = MODELS[fet.model][0]
-        if kind == "n" and fet.body != SUBSTRATE:
-            raise ValueError(f"{fet.name}: NMOS body {fet.body} is not the substrate ({SUBSTRATE})")
-        devices.append(Device(fet, kind))
-    if not devices:
-        raise ValueError("the clock cell has no devices")
-    return devices
+PASSES = 8              # passes of the placement's local search
+WINDOW = 24             # how far one leaf may move in a step of it
 
 
-def _segment(key, devices):
-    model, body = key
-    return Segment(key, devices, SUBSTRATE if MODELS[model][0] == "n" else body)
+def _width(items):
+    return sum(leaf.columns for _, leaf in items)
 
 
-def _key(device):
-    return device.fet.model, device.fet.body
+def _floorplan(chosen, stage):
+    groups = {"logic": [], "analog": [], "high": [], "pump": [], "caps": []}
+    for instance, leaf in chosen:
+        groups[ROW_OF[instance.kind]].append((instance, leaf))
+    for name in ("analog", "high", "pump"):
+        if not groups[name]:
+            raise LayoutError(f"the clock cell has no {name} leaves")
+
+    pump_width = _width(groups["pump"]) + WELL_GAP
+    logic_width = _width(groups["logic"])
+    top_width = _width(groups["high"]) + (_width(groups["caps"]) + CAP_GAP if groups["caps"] else 0)
+    columns = max(_width(groups["analog"]), top_width,
+                  -(-(logic_width + pump_width) // 4)) + LEFT_COLUMNS
+    while True:
+        capacity = [columns - LEFT_COLUMNS] * 3 + [columns - LEFT_COLUMNS - pump_width]
+        parts = _split(groups["logic"], capacity)
+        if all(_width(part) <= cap for part, cap in zip(parts, capacity)):
+            break
+        columns += 1
+
+    # Leaves of each group in the order that gives the shortest nets, starting from the list's
+    orders = dict(groups)
+    nets = _instance_nets(chosen)
+    exits = {phase: (columns + EXIT_COLUMNS, stage.rails[phase].yc) for phase in PHASES}
+    best = _cost(_place(orders, columns), nets, exits)
+    for _ in range(PASSES):
+        improved = False
+        for name in ("logic", "analog", "high", "pump", "caps"):
+            items = orders[name]
+            for index in range(len(items)):
+                for target in range(max(0, index - WINDOW), min(len(items), index + WINDOW + 1)):
+                    if target == index:
+                        continue
+                    for move in ("insert", "swap"):
+                        trial = list(items)
+                        if move == "insert":
+                            trial.insert(target, trial.pop(index))
+                        else:
+                            trial[index], trial[target] = trial[target], trial[index]
+                        candidate = dict(orders, **{name: trial})
+                        try:
+                            rows = _place(candidate, columns)
+                        except LayoutError:
+                            continue
+                        cost = _cost(rows, nets, exits)
+                        if cost < best - 1e-9:
+                            best, items = cost, trial
+                            orders = candidate
+                            improved = True
+        if not improved:
+            break
+    rows = _place(orders, columns)
+
+    top = max(row.top + (row.template.well_overlap if row.template.well and not row.flipped else 0)
+              for row in rows)
+    height = max(top, stage.height)
+    if height > stage.height + 1e-6:
+        raise LayoutError(f"the rows ({top:.2f} um) are taller than the core row ({stage.height:g} um)")
+    tracks = int(height / GRID + 1e-9)
+    total = columns + EXIT_COLUMNS
+    return rows, total, tracks
 
 
-def _bands(devices, width):
-    """Bands of the main 1.8 V NMOS and PMOS in list order, alternating, then the rest packed."""
-    counts = {}
-    for device in devices:
-        counts[_key(device)] = counts.get(_key(device), 0) + 1
-    logic_n = max((key for key in counts if MODELS[key[0]][0] == "n"),
-                  key=lambda key: counts[key], default=None)
-    logic_p = max((key for key in counts if MODELS[key[0]][0] == "p"),
-                  key=lambda key: counts[key], default=None)
-    # a device taller than TALL joins the other groups, so one driver does not set a band's height
-    logic = [device for device in devices
-             if _key(device) in (logic_n, logic_p) and device.fet.width <= TALL]
-    chosen = {id(device) for device in logic}
-    groups = {}
-    for device in devices:
-        if id(device) not in chosen:
-            groups.setdefault(_key(device), []).append(device)
-
-    # Consecutive slices of the list go to one NMOS band and the PMOS band above it
-    bands = []
-    start = 0
-    while start < len(logic):
-        end = start + 1
-        while end < len(logic):
-            trial = logic[start:end + 1]
-            if max(_segment_width([d for d in trial if _key(d) == key])
-                   for key in (logic_n, logic_p)) > width:
-                break
-            end += 1
-        for key in (logic_n, logic_p):
-            part = [device for device in logic[start:end] if _key(device) == key]
-            if part:
-                bands.append([_segment(key, part)])
-        start = end
-
-    # The other groups side by side, the widest first, in as few bands as fit
-    extra = []
-    for key in sorted(groups, key=lambda key: (-_segment_width(groups[key]), key)):
-        segment = _segment(key, groups[key])
-        for band in extra:
-            used = sum(s.width for s in band) + SEGMENT_GAP * len(band)
-            if used + segment.width <= max(width, segment.width):
-                band.append(segment)
-                break
-        else:
-            extra.append([segment])
-    return [Band(segments) for segments in bands + extra]
+def _instance_nets(chosen):
+    nets = {}
+    for instance, _ in chosen:
+        for net in instance.nets.values():
+            if net not in RAILS:
+                nets.setdefault(net, set()).add(instance.name)
+    return {net: names for net, names in nets.items() if len(names) > 1 or net in PHASES}
 
 
-def _has_well(band):
-    return any(segment.kind == "p" for segment in band.segments)
-
-
-def _place(band):
-    x = EDGE
-    for segment in band.segments:
-        segment.x0 = snap(x)
-        devices = segment.devices
-        x = segment.x0 + 2 * COLUMN + devices[0].reach
-        for index, device in enumerate(devices):
-            if index:
-                x += _device_pitch(devices[index - 1], device)
-            device.x = snap(x - device.size[0] / 2)
-            device.y = snap(band.y + DEVICE_Y)
-        segment.x1 = snap(x + devices[-1].reach + 2 * COLUMN)
-        x = segment.x1 + SEGMENT_GAP
-
-
-def _pins(band):
-    pins = []
-    for segment in band.segments:
-        rail_y = snap(band.y + TAP_Y + TAP / 2)
-        pins.append(Pin(segment.rail, snap(segment.x0 + COLUMN / 2), rail_y))
-        pins.append(Pin(segment.rail, snap(segment.x1 - COLUMN / 2), rail_y))
-        for device in segment.devices:
-            fet = device.fet
-            for side, net in ((-1, fet.source), (1, fet.drain)):
-                if net != segment.rail:
-                    pins.append(Pin(net, snap(device.centre + side * device.reach), device.terminal_y))
-            pins.append(Pin(fet.gate, device.centre, device.gate_y))
-    return pins
-
-
-def _order(bands, passes=ORDER_PASSES):
-    """Devices of each segment sorted by where the rest of their nets lie, a few times over."""
-    rails = {segment.rail for band in bands for segment in band.segments}
-    for _ in range(passes):
-        where = {}
-        for band in bands:
-            for pin in _pins(band):
-                where.setdefault(pin.net, []).append(pin.x)
-        centre = {net: sum(xs) / len(xs) for net, xs in where.items()}
-        for band in bands:
-            for segment in band.segments:
-                def key(device):
-                    fet = device.fet
-                    nets = [net for net in (fet.gate, fet.source, fet.drain) if net not in rails]
-                    if not nets:
-                        return device.centre
-                    return sum(centre[net] for net in nets) / len(nets)
-                segment.devices.sort(key=key)
-            _place(band)
-
-
-def _trunks(bands, width):
-    """A metal4 trunk for each net with pins in more than one band, nearest its pins' median."""
+def _cost(rows, nets, exits):
+    """Half the perimeter of each net's box over its leaves' centres, in grid steps."""
     where = {}
-    for index, band in enumerate(bands):
-        for pin in band.pins:
-            where.setdefault(pin.net, {}).setdefault(index, []).append(pin.x)
-    columns = [snap(EDGE + TRUNK_PITCH * k) for k in range(int((width - EDGE) / TRUNK_PITCH) + 1)]
-    taken = {x: [] for x in columns}
-    trunks = {}
-    spread = sorted((net for net in where if len(where[net]) > 1),
-                    key=lambda net: (-(max(where[net]) - min(where[net])), net))
-    for net in spread:
-        first, last = min(where[net]), max(where[net])
-        xs = sorted(x for band in where[net].values() for x in band)
-        middle = xs[len(xs) // 2]
-        for x in sorted(columns, key=lambda column: (abs(column - middle), column)):
-            # trunks of one column keep a band apart, so their ends never face across a gap
-            if all(last + 1 < low or first > high + 1 for low, high in taken[x]):
-                taken[x].append((first, last))
-                trunks[net] = (x, first, last)
-                break
-        else:
-            raise RouteError(f"no free metal4 column for net {net}")
-    return trunks
+    for row in rows:
+        y = (row.y + row.top) / 2 / GRID
+        for instance, leaf, first in row.placed:
+            where[instance.name] = (first + leaf.columns / 2, y)
+    total = 0.0
+    for net, names in nets.items():
+        xs = [where[name][0] for name in names]
+        ys = [where[name][1] for name in names]
+        if net in exits:
+            xs.append(exits[net][0])
+            ys.append(exits[net][1] / GRID)
+        total += max(xs) - min(xs) + max(ys) - min(ys)
+    return total
 
 
-def _pack(band, trunks, exit_end, rails):
-    """Tracks of the band's nets on rows, left edge first, then the phases as near their rails as
-    a free row allows.
+def _place(orders, columns):
+    """Rows from the bottom: analog, logic (flipped), logic, logic (flipped), logic with the
+    pump drivers, a spacer and the 5 V row with the capacitors' row beside it."""
+    pump_width = _width(orders["pump"]) + WELL_GAP
+    capacity = [columns - LEFT_COLUMNS] * 3 + [columns - LEFT_COLUMNS - pump_width]
+    parts = _split(orders["logic"], capacity)
+    if any(_width(part) > cap for part, cap in zip(parts, capacity)):
+        raise LayoutError("the logic leaves do not fit the rows")
+    analog_template = orders["analog"][0][1].template
+    rows = [Row(analog_template, False), Row(LOGIC, True), Row(LOGIC, False), Row(LOGIC, True),
+            Row(LOGIC, False), Row(HIGH, False)]
+    contents = [orders["analog"], parts[0], parts[1], parts[2], parts[3], orders["high"]]
+    for index, (row, items) in enumerate(zip(rows, contents)):
+        # rows run left and right in turn, so a row's last leaf sits over the next row's first
+        items = list(items) if index % 2 == 0 else list(reversed(items))
+        column = LEFT_COLUMNS
+        if row.template is HIGH:
+            column = columns - _width(items)
+        if _width(items) > columns - LEFT_COLUMNS:
+            raise LayoutError(f"the {row.template.name} row is wider than the cell")
+        for instance, leaf in items:
+            if leaf.template.name != row.template.name:
+                raise LayoutError(f"{instance.name}: a {leaf.template.name} leaf in a "
+                                  f"{row.template.name} row")
+            row.placed.append((instance, leaf, column))
+            column += leaf.columns
+    mixed = rows[4]
+    column = columns - _width(orders["pump"])
+    for instance, leaf in orders["pump"]:
+        mixed.placed.append((instance, leaf, column))
+        column += leaf.columns
 
-    Every pin has a column of its own in the band, so its stub may run up or down to any row.
-    """
-    spans = {}
-    for pin in band.pins:
-        low, high = spans.get(pin.net, (pin.x, pin.x))
-        spans[pin.net] = (min(low, pin.x), max(high, pin.x))
-    for net, (x, first, last) in trunks.items():
-        if net in spans:
-            low, high = spans[net]
-            spans[net] = (min(low, x), max(high, x))
-    for net in spans:
-        if net in PHASES:
-            spans[net] = (spans[net][0], exit_end)
-        low, high = spans[net]
-        if high - low < RUN_MIN:
-            spans[net] = (low, low + RUN_MIN)
-
-    ends = []
-
-    def take(net, row):
-        while len(ends) <= row:
-            ends.append(float("-inf"))
-        ends[row] = spans[net][1]
-        band.rows[net] = row
-        band.runs[net] = spans[net]
-
-    for net in sorted((net for net in spans if net not in PHASES), key=lambda net: (spans[net][0], net)):
-        row = 0
-        while row < len(ends) and ends[row] + RUN_GAP > spans[net][0]:
-            row += 1
-        take(net, row)
-
-    phases = sorted((net for net in spans if net in PHASES), key=lambda net: rails[net].yc)
-    for net in phases:
-        target = round((rails[net].yc - band.row_y(0)) / ROW)
-        target = min(max(target, 0), max(len(ends) - 1, 0))
-        rows = sorted(range(len(ends) + len(phases)), key=lambda row: (abs(row - target), row))
-        row = next(row for row in rows
-                   if row >= len(ends) or ends[row] + RUN_GAP <= spans[net][0])
-        take(net, row)
-    band.count = len(ends)
-
-
-def _order_exits(spans, rails):
-    """Left-to-right order of the phase verticals, so that no output crosses one; None if none."""
-    before = {phase: set() for phase in PHASES}
-    for phase in PHASES:
-        low, high = spans[phase]
-        for other in PHASES:
-            rail = rails[other]
-            if other != phase and rail.y0 - 0.2 < high and rail.y1 + 0.2 > low:
-                before[other].add(phase)
-    order = []
-    while len(order) < len(PHASES):
-        ready = [phase for phase in PHASES if phase not in order and before[phase] <= set(order)]
-        if not ready:
-            return None
-        order.append(ready[0])
-    return order
-
-
-def _exits(bands, exit_x, rails):
-    """Which track each phase leaves by, and the order of the verticals, so none crosses an output."""
-    options = {}
-    for phase in PHASES:
-        options[phase] = sorted(
-            (abs(band.row_y(band.rows[phase]) - rails[phase].yc), index)
-            for index, band in enumerate(bands) if phase in band.rows)[:EXIT_CHOICES]
-        if not options[phase]:
-            raise ValueError(f"phase {phase} has no device")
-
-    def span(phase, index):
-        band = bands[index]
-        y = band.row_y(band.rows[phase])
-        rail = rails[phase]
-        return min(y - 0.2, rail.y0), max(y + 0.2, rail.y1)
-
-    # every choice of track; the valid one of shortest verticals wins
-    best = None
-    for choice in product(*(options[phase] for phase in PHASES)):
-        length = sum(distance for distance, _ in choice)
-        if best is not None and length >= best[0]:
-            continue
-        chosen = {phase: index for phase, (_, index) in zip(PHASES, choice)}
-        order = _order_exits({phase: span(phase, chosen[phase]) for phase in PHASES}, rails)
-        if order is not None:
-            best = (length, chosen, order)
-    if best is None:
-        raise RouteError("the phase outputs cannot leave the cell without crossing")
-    _, chosen, order = best
-    return {phase: (exit_x[index], chosen[phase], rails[phase]) for index, phase in enumerate(order)}
-
-
-def _plan(point, width):
-    stage = plan_stage(point.stage)
-    rails = stage.rails
-    devices = _devices(point)
-    bands = _bands(devices, width)
-    for band in bands:
-        _place(band)
-    _order(bands)
-    for band in bands:
-        band.pins = _pins(band)
-    right = max(s.x1 for band in bands for s in band.segments)
-    exit_x = tuple(snap(right + 0.8 + EXIT_PITCH * k) for k in range(len(PHASES)))
-    cell_width = snap(exit_x[-1] + 0.6)
-    trunks = _trunks(bands, right)
-
-    # Band heights from the packed rows; pins move with their band
     y = 0.0
-    for index, band in enumerate(bands):
-        shift = snap(y - band.y)
-        band.y = snap(y)
-        for segment in band.segments:
-            for device in segment.devices:
-                device.y = snap(device.y + shift)
-        band.pins = _pins(band)
-        _pack(band, trunks, exit_x[-1], rails)
-        device_top = max(device.top for s in band.segments for device in s.devices)
-        # n-wells of two bands keep the wider gap
-        wells = index + 1 < len(bands) and _has_well(band) and _has_well(bands[index + 1])
-        gap = WELL_GAP if wells else BAND_GAP
-        band.top = snap(max(device_top + gap, band.row_y(band.count - 1) + FIRST_ROW))
-        y = band.top
+    for index, row in enumerate(rows):
+        if row.template is HIGH:
+            y = snap(y + SPACER_TRACKS * GRID)
+        elif index == 1:
+            # the first logic row's well keeps its overlap and the tap space off the analog row
+            y = snap(y + GRID)
+        row.y = y
+        y = row.top
 
-    exits = _exits(bands, exit_x, rails)
-    height = snap(max(y, stage.height))
-    return Plan(width=cell_width, height=height, bands=bands, trunks=trunks, exits=exits)
+    # Capacitors left of the 5 V row, a track over the row below
+    if orders["caps"]:
+        caps = Row(orders["caps"][0][1].template, False, snap(rows[4].top + GRID))
+        column = LEFT_COLUMNS
+        for instance, leaf in orders["caps"]:
+            caps.placed.append((instance, leaf, column))
+            column += leaf.columns
+        if column + CAP_GAP > rows[5].placed[0][2]:
+            raise LayoutError("the capacitors do not fit left of the 5 V row")
+        rows.insert(5, caps)
+    return rows
+
+
+def abutment_problems(plan):
+    """Rows whose leaves break their template, and rows that meet without sharing a rail."""
+    problems = []
+    spans = []
+    for number, row in enumerate(plan.rows):
+        end = None
+        for instance, leaf, first in row.placed:
+            if leaf.template.family != row.template.family or leaf.tracks != row.tracks:
+                problems.append(f"{instance.name}: a {leaf.template.name} leaf in a "
+                                f"{row.template.name} row")
+            if end is not None and first < end:
+                problems.append(f"{instance.name} overlaps the leaf before it")
+            end = first + leaf.columns
+        if row.placed:
+            spans.append((number, row, row.placed[0][2], end))
+    for index, (a, lower, a0, a1) in enumerate(spans):
+        for b, upper, b0, b1 in spans[index + 1:]:
+            if a1 <= b0 or b1 <= a0:
+                continue
+            if upper.y < lower.y:
+                lower, upper = upper, lower
+            if upper.y < lower.top - 1e-6:
+                problems.append(f"rows {a} and {b} overlap")
+            elif abs(upper.y - lower.top) < 1e-6:
+                if lower.sides[1] != upper.sides[0] or lower.template.family != upper.template.family:
+                    problems.append(f"rows {a} and {b} meet with rails {lower.sides[1]} and "
+                                    f"{upper.sides[0]}")
+    return problems
 
 
 def plan_clock(point):
-    """The plan of the narrowest band width that gives the least area."""
-    best = None
-    for width in WIDTHS:
-        try:
-            plan = _plan(point, width)
-        except RouteError:
+    stage = plan_stage(point.stage)
+    chosen = clock_leaves(point)
+    rows, columns, tracks = _floorplan(chosen, stage)
+    exit_column = columns - EXIT_COLUMNS + 1
+    exits = {}
+    for phase in PHASES:
+        rail = stage.rails[phase]
+        candidates = [t for t in range(tracks)
+                      if rail.y0 + PAD / 2 - 1e-9 <= track_y(t) <= rail.y1 - PAD / 2 + 1e-9]
+        if not candidates:
+            raise LayoutError(f"no track inside the {phase} rail")
+        track = min(candidates, key=lambda t: (abs(track_y(t) - rail.yc), t))
+        exits[phase] = (exit_column, track, rail)
+    plan = Plan(columns, tracks, rows, exits)
+    problems = abutment_problems(plan)
+    if problems:
+        raise LayoutError("rows do not abut: " + "; ".join(problems))
+    _collect(plan)
+    return plan
+
+
+def _collect(plan):
+    """Pins of every net in grid nodes: leaf pins, rail pieces and the phase exits."""
+    nets = {}
+    for row in plan.rows:
+        for instance, leaf, first in row.placed:
+            for pin in leaf.pins:
+                net = _net_of(instance, pin.net)
+                nodes = [(M1, first + column, row.track(track)) for column, track in pin.points]
+                nets.setdefault(net, []).append(nodes)
+                plan.contacts.update(nodes)
+    # rails: one pin for each piece of rail, pieces that abut across rows joined
+    pieces = []
+    for row in plan.rows:
+        for (first, last), net_pair in _spans(row):
+            for side, net in (("bottom", net_pair[0]), ("top", net_pair[1])):
+                track = row.track(0 if (side == "bottom") != row.flipped else row.tracks - 1)
+                pieces.append((net, track, first, last, -1 if side == "bottom" else 1))
+    groups = []
+    for piece in pieces:
+        joined = [group for group in groups if any(_touch(piece, other) for other in group)]
+        merged = [piece] + [p for group in joined for p in group]
+        groups = [group for group in groups if group not in joined] + [merged]
+    for group in groups:
+        net = group[0][0]
+        nodes = [(M1, column, track) for _, track, first, last, _ in group
+                 for column in range(first, last)]
+        nets.setdefault(net, []).append(nodes)
+    plan.rail_pieces = pieces
+    for phase, (column, track, _) in plan.exits.items():
+        nets.setdefault(phase, []).append([(M2, column, track)])
+    plan.nets = {net: pins for net, pins in nets.items() if len(pins) > 1 or net in PORTS}
+
+
+def _touch(a, b):
+    net_a, track_a, first_a, last_a, _ = a
+    net_b, track_b, first_b, last_b, _ = b
+    if net_a != net_b:
+        return False
+    return abs(track_a - track_b) == 1 and first_a < last_b and first_b < last_a
+
+
+def _spans(row):
+    """Column spans of the row's rails and the nets of its bottom and top rails there."""
+    spans = []
+    for instance, leaf, first in row.placed:
+        sides = ("VSS", leaf.template.well or "VSS")
+        if row.flipped:
+            sides = sides[::-1]
+        if spans and spans[-1][0][1] == first and spans[-1][1] == sides:
+            spans[-1] = ((spans[-1][0][0], first + leaf.columns), sides)
+        else:
+            spans.append(((first, first + leaf.columns), sides))
+    return spans
+
+
+def _grid(plan):
+    grid = Grid(plan.columns, plan.tracks)
+    rail_nodes = {(M1, column, track) for _, track, first, last, _ in plan.rail_pieces
+                  for column in range(first, last)}
+    for net, track, first, last, outward in plan.rail_pieces:
+        for column in range(first, last):
+            grid.reserved[(M1, column, track)] = net
+        # a pad beside a rail's end or past its outer edge would come within 0.07 um of it
+        for column in (first - 1, last):
+            grid.blocked.add((M1, column, track))
+        for column in range(first - 1, last + 1):
+            node = (M1, column, track + outward)
+            if node not in rail_nodes:
+                grid.blocked.add(node)
+    # the outputs' metal2 runs to the right edge, with a space around them kept clear
+    for phase, (column, track, rail) in plan.exits.items():
+        for c in range(column, plan.columns):
+            for t in range(plan.tracks):
+                y = track_y(t)
+                if rail.y0 - PAD / 2 - 0.14 < y < rail.y1 + PAD / 2 + 0.14:
+                    grid.blocked.add((M2, c, t))
+        grid.blocked.discard((M2, column, track))
+        grid.reserved[(M2, column, track)] = phase
+    return grid
+
+
+def route_clock(plan):
+    grid = _grid(plan)
+    plan.routes = route(grid, plan.nets)
+    problems = open_pins(plan)
+    if problems:
+        raise LayoutError("routing left pins open: " + ", ".join(problems[:6]))
+    return plan
+
+
+def open_pins(plan):
+    """Pins that the routes do not reach, as 'net@column,track'; a leaf pin counts only where
+    its contact is drawn."""
+    problems = []
+    for net, pins in sorted(plan.nets.items()):
+        if net not in plan.routes:
+            problems.append(f"{net}: not routed")
             continue
-        if best is None or plan.width * plan.height < best.width * best.height - 1e-6:
-            best = plan
-    if best is None:
-        raise ValueError(f"no band width from {WIDTHS[0]:g} to {WIDTHS[-1]:g} um routes the clock cell")
-    return best
+        nodes, edges, contacts = plan.routes[net]
+        links = {}
+        for a, b in edges:
+            links.setdefault(a, set()).add(b)
+            links.setdefault(b, set()).add(a)
+        start = min(contacts)
+        reached, todo = {start}, [start]
+        while todo:
+            for after in links.get(todo.pop(), ()):
+                if after not in reached:
+                    reached.add(after)
+                    todo.append(after)
+        for pin in pins:
+            if not any(node in reached and (node not in plan.contacts or node in contacts)
+                       for node in pin):
+                problems.append(f"{net}@{pin[0][1]},{pin[0][2]}")
+    return problems
 
 
-def _tap(script, segment, band):
-    diffusion, contact = MODELS[segment.key[0]][1:]
-    y0 = band.y + TAP_Y
-    tap = Rect(segment.x0, y0, segment.x1, y0 + TAP)
-    cut = Rect(tap.x0 + 0.3, y0 + 0.165, tap.x1 - 0.3, y0 + TAP - 0.165)
-    script.paint(diffusion, tap)
-    script.paint(contact, cut)
-    script.paint("li", cut.grow(0.08))
-    script.paint("mcon", cut)
-    script.paint("metal1", tap)
-    return tap
+def _draw_routes(script, plan):
+    for net in sorted(plan.routes):
+        nodes, edges, contacts = plan.routes[net]
+        for a, b in edges:
+            if a[0] != b[0]:
+                script.via("via1", column_x(a[1]), track_y(a[2]))
+                continue
+            layer = "metal1" if a[0] == M1 else "metal2"
+            x0, y0 = column_x(a[1]), track_y(a[2])
+            x1, y1 = column_x(b[1]), track_y(b[2])
+            script.paint(layer, Rect(min(x0, x1) - WIRE / 2, min(y0, y1) - WIRE / 2,
+                                     max(x0, x1) + WIRE / 2, max(y0, y1) + WIRE / 2))
+        # contacts down to the leaves' li where a route meets a pin
+        for node in sorted(contacts & plan.contacts):
+            x, y = column_x(node[1]), track_y(node[2])
+            script.paint("metal1", Rect(x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2))
+            script.paint("mcon", Rect(x - leaves.CONTACT / 2, y - leaves.CONTACT / 2,
+                                      x + leaves.CONTACT / 2, y + leaves.CONTACT / 2))
 
 
-def clock_script(point, cell="pump5v_clock"):
-    """Magic Tcl that draws the clock cell; returns the script and its outline."""
-    plan = plan_clock(point)
-    # The stage's and core's cells share the folder, so only this cell's own .mag is deleted
-    # first; one left from an earlier run would be loaded and drawn over
+def _leaf_lines(leaf):
+    lines = [f"load {leaf.name} -force", "drc off"]
+    for layer, rect in leaf.shapes:
+        lines.append(f"{rect.tcl()}; paint {layer}")
+    lines.append(f"save {leaf.name}")
+    return lines
+
+
+def clock_script(point, cell=CELL):
+    """Magic Tcl that draws the leaves and the clock cell; returns the script, its outline and
+    the plan."""
+    plan = route_clock(plan_clock(point))
     script = Script(cell, fresh=False)
-    script.lines.insert(0, f"file delete -force {cell}.mag")
+    written = []
+    for row in plan.rows:
+        for _, leaf, _ in row.placed:
+            if leaf not in written:
+                written.append(leaf)
+    # Only this cell's own .mag files are deleted: the stage's and core's share the folder
+    head = [f"foreach stale [glob -nocomplain {cell}.mag {cell}_*.mag] {{ file delete $stale }}"]
+    for leaf in written:
+        head += _leaf_lines(leaf)
+    script.lines = head + script.lines
 
-    # Wells, taps and rails
-    for band in plan.bands:
-        for segment in band.segments:
-            tap = _tap(script, segment, band)
-            if segment.kind == "p":
-                top = max(device.y + device.size[1] for device in segment.devices)
-                script.paint("nwell", Rect(tap.x0 - WELL, tap.y0 - WELL, tap.x1 + WELL, top + WELL))
+    # Leaves, row by row
+    for row in plan.rows:
+        for instance, leaf, first in row.placed:
+            x, y = first * GRID, row.y
+            script.instance(leaf.name, instance.name, x, y)
+            if row.flipped:
+                script.lines.insert(-1, "upsidedown")
 
-    # Devices, with the source and drain out to their stubs or down to the rail
-    for band in plan.bands:
-        for segment in band.segments:
-            rail_top = band.y + TAP_Y + TAP
-            for device in segment.devices:
-                fet = device.fet
-                script.device(fet.model, fet.name, device.x, device.y,
-                              w=f"{fet.width:g}", l=f"{fet.length:g}", nf=1,
-                              guard=0, topc=1, botc=0, full_metal=1)
-                for side, net in ((-1, fet.source), (1, fet.drain)):
-                    strip = device.strip(side)
-                    if net == segment.rail:
-                        script.paint("metal1", Rect(strip.x0, rail_top - 0.1, strip.x1, strip.y0 + 0.2))
-                        continue
-                    x, y = device.centre + side * device.reach, device.terminal_y
-                    script.paint("metal1", Rect(min(x, strip.xc), y - 0.16, max(x, strip.xc), y + 0.16))
-                    script.via("via1", x, y)
-                script.via("via1", device.centre, device.gate_y)
+    # Wells past the rows' outer edges, where no row above or below continues them
+    _edges(script, plan)
 
-    # Stubs to the tracks, and the tracks
-    for band in plan.bands:
-        for segment in band.segments:
-            y = band.y + TAP_Y + TAP / 2
-            for x in (segment.x0 + COLUMN / 2, segment.x1 - COLUMN / 2):
-                script.via("via1", x, y)
-        for pin in band.pins:
-            y = band.row_y(band.rows[pin.net])
-            script.paint("metal2", Rect(pin.x - STUB / 2, min(pin.y, y), pin.x + STUB / 2, max(pin.y, y)))
-            if abs(y - pin.y) < PAD_GAP:
-                # two via pads this close leave a notch beside a thin stub, so it is filled
-                script.paint("metal2", Rect(pin.x - 0.16, min(pin.y, y), pin.x + 0.16, max(pin.y, y)))
-            script.via("via2", pin.x, y)
-        # via pads of one net in neighbouring columns are joined, as their gap is under the rule
-        columns = {}
-        for pin in band.pins:
-            columns.setdefault(pin.net, set()).add(pin.x)
-        for net, xs in columns.items():
-            xs = sorted(xs)
-            y = band.row_y(band.rows[net])
-            for left, right in zip(xs, xs[1:]):
-                if right - left < COLUMN + 0.1:
-                    script.paint("metal2", Rect(left - 0.185, y - 0.185, right + 0.185, y + 0.185))
-        for net, (x0, x1) in band.runs.items():
-            y = band.row_y(band.rows[net])
-            script.paint("metal3", Rect(x0 - TRACK / 2, y - TRACK / 2, x1 + TRACK / 2, y + TRACK / 2))
+    _draw_routes(script, plan)
 
-    # Trunks
-    for net, (x, first, last) in plan.trunks.items():
-        ys = [plan.bands[index].row_y(plan.bands[index].rows[net])
-              for index in range(first, last + 1) if net in plan.bands[index].rows]
-        script.paint("metal4", Rect(x - TRUNK / 2, min(ys) - 0.2, x + TRUNK / 2, max(ys) + 0.2))
-        for y in ys:
-            script.via("via3", x, y)
-
-    # Phase outputs: down or up to the rail's height at the exit, then out on metal2
+    # Phase outputs to the right edge
     outputs = {}
-    for phase, (x, index, rail) in plan.exits.items():
-        band = plan.bands[index]
-        y = band.row_y(band.rows[phase])
-        script.via("via2", x, y)
-        script.paint("metal2", Rect(x - OUTPUT / 2, min(y, rail.y0), x + OUTPUT / 2, max(y, rail.y1)))
-        outputs[phase] = Rect(x - OUTPUT / 2, rail.y0, plan.width, rail.y1)
+    for phase, (column, track, rail) in plan.exits.items():
+        x = column_x(column)
+        outputs[phase] = Rect(x - PAD / 2, rail.y0, plan.width, rail.y1)
         script.paint("metal2", outputs[phase])
 
-    # Ports on their outputs or tracks, then every other net on its first track
-    labelled = set()
+    # Ports
     for number, name in enumerate(PORTS, 1):
         if name in outputs:
             rect = outputs[name]
             script.label(name, "metal2", Rect(rect.x1 - LABEL, rect.y0, rect.x1, rect.y1), port=number)
+        elif name in RAILS:
+            net, track, first, last, _ = next(piece for piece in plan.rail_pieces if piece[0] == name)
+            x, y = column_x(first), track_y(track)
+            rect = Rect(x - LABEL / 2, y - 0.15, x + LABEL / 2, y + 0.15)
+            script.paint("metal1", rect)
+            script.label(name, "metal1", rect, port=number)
         else:
-            found = [(band, band.runs[name]) for band in plan.bands if name in band.runs]
-            if not found:
-                raise ValueError(f"port {name} has no device")
-            band, (x0, _) = found[0]
-            y = band.row_y(band.rows[name])
-            script.label(name, "metal3", Rect(x0, y - TRACK / 2, x0 + LABEL, y + TRACK / 2), port=number)
-        labelled.add(name)
-    for band in plan.bands:
-        for net, (x0, _) in sorted(band.runs.items()):
-            if net not in labelled:
-                y = band.row_y(band.rows[net])
-                script.label(net, "metal3", Rect(x0, y - TRACK / 2, x0 + LABEL, y + TRACK / 2))
-                labelled.add(net)
-
-    return script, Rect(0, 0, plan.width, plan.height)
+            if name not in plan.routes:
+                raise LayoutError(f"port {name} has no pin in the cell")
+            _, _, contacts = plan.routes[name]
+            node = min(node for node in contacts if node in plan.contacts)
+            x, y = column_x(node[1]), track_y(node[2])
+            script.label(name, "metal1", Rect(x - LABEL / 2, y - LABEL / 2, x + LABEL / 2, y + LABEL / 2),
+                         port=number)
+    return script, Rect(0, 0, plan.width, max(plan.height, plan_stage(point.stage).height)), plan
 
 
-def write_clock_script(point, folder, cell="pump5v_clock"):
-    script, outline = clock_script(point, cell)
+def _edges(script, plan):
+    rows = plan.rows
+    for row in rows:
+        # n-well past both ends of each run of leaves with a well
+        runs = []
+        for instance, leaf, first in row.placed:
+            if leaf.template.well is None:
+                continue
+            if runs and runs[-1][1] == first and runs[-1][2] == leaf.template.well:
+                runs[-1][1] = first + leaf.columns
+            else:
+                runs.append([first, first + leaf.columns, leaf.template.well, leaf.template])
+        for first, last, _, template in runs:
+            well = (row.y + template.well_bottom, row.top)
+            if row.flipped:
+                well = (row.y, row.top - template.well_bottom)
+            extension = template.well_overlap
+            script.paint("nwell", Rect(first * GRID - extension, well[0], first * GRID, well[1]))
+            script.paint("nwell", Rect(last * GRID, well[0], last * GRID + extension, well[1]))
+    # and past the row's edge where the row beside it has no well leaf to join
+    for index, row in enumerate(rows):
+        for instance, leaf, first in row.placed:
+            if leaf.template.well is None:
+                continue
+            edge, neighbour = (row.y, index - 1) if row.flipped else (row.top, index + 1)
+            covered = []
+            if 0 <= neighbour < len(rows) and abs((rows[neighbour].top if row.flipped
+                                                    else rows[neighbour].y) - edge) < 1e-6:
+                other = rows[neighbour]
+                for _, their, start in other.placed:
+                    if their.template.well == leaf.template.well and \
+                            (their.template.family == leaf.template.family):
+                        covered.append((start, start + their.columns))
+            extension = leaf.template.well_overlap
+            for low, high in _uncovered((first, first + leaf.columns), covered):
+                x0, x1 = low * GRID - extension, high * GRID + extension
+                y0, y1 = (edge - extension, edge) if row.flipped else (edge, edge + extension)
+                script.paint("nwell", Rect(x0, y0, x1, y1))
+
+
+def _uncovered(span, covered):
+    pieces = [span]
+    for low, high in covered:
+        pieces = [piece for a, b in pieces for piece in ((a, min(b, low)), (max(a, high), b))
+                  if piece[1] > piece[0]]
+    return pieces
+
+
+def write_clock_script(point, folder, cell=CELL):
+    script, outline, _ = clock_script(point, cell)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    script.finish(f"{cell}.gds")
+    script.finish(f"{cell}.gds", only_top=True)
     path = folder / f"{cell}.tcl"
     path.write_text(script.text())
     return path
