@@ -1,4 +1,5 @@
 * clock modes: pump5v_clock driving pump5v_core through a change of mode
+.option klu
 .include @models
 .temp @temp
 .include @cells

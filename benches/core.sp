@@ -1,4 +1,5 @@
 * core: pump5v_core from idle through start-up, load, EN off and restart
+.option klu
 .include @header
 .include @netlist
 .include pump5v_header.spice

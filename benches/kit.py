@@ -57,6 +57,22 @@ def read_table(path):
     return names, rows
 
 
+def uses_klu(text):
+    """True when a dot option line of the deck, outside its .control section, picks KLU."""
+    control = False
+    for line in text.splitlines():
+        words = line.lower().split()
+        if not words:
+            continue
+        if words[0] == ".control":
+            control = True
+        elif words[0] == ".endc":
+            control = False
+        elif not control and words[0] in (".option", ".options") and "klu" in words[1:]:
+            return True
+    return False
+
+
 def run_deck(folder, name, text):
     """Write a deck and the single-thread .spiceinit into folder and run ngspice there."""
     folder = Path(folder)

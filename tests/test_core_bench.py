@@ -1,4 +1,5 @@
 import math
+import re
 import subprocess
 from array import array
 from pathlib import Path
@@ -605,3 +606,28 @@ def test_least_drive_of_renumbered_switches(first, second):
                               (0.0, 5.0), settle=0.5, switch=core.switch_by_nets)
     assert least["p"] == (pytest.approx(3.7), "xcore.x3", float(first))
     assert least["n"] == (pytest.approx(2.2), "xcore.x5", float(second))
+
+
+# ideal phase inputs
+
+def pwl_points(line):
+    text = line.split(None, 3)[3]
+    numbers = [float(word) for word in re.fullmatch(r"pwl\((.*)\)", text).group(1).split()]
+    return list(zip(numbers[::2], numbers[1::2]))
+
+
+@pytest.mark.parametrize("name, inverted, source, idle, away", [
+    ("ph1", True, "VA_ph1 a_ph1 0", 1.8, 0.0),
+    ("pp1", True, "VA_pp1 a_pp1 0", 0.0, 1.8),
+    ("ph1", False, "VB_ph1 b_ph1 0", 0.0, 1.8),
+])
+def test_input_source_edges(name, inverted, source, idle, away):
+    line = measure.input_source(name, [(10e-9, 20e-9)], 1.8, inverted=inverted)
+    assert line.startswith(source + " pwl(")
+    expected = [(0.0, idle), (9.95e-9, idle), (10.05e-9, away), (19.95e-9, away),
+                (20.05e-9, idle)]
+    found = pwl_points(line)
+    assert len(found) == len(expected)
+    for (at, level), (wanted_at, wanted_level) in zip(found, expected):
+        assert at == pytest.approx(wanted_at, rel=1e-6, abs=1e-15)
+        assert level == pytest.approx(wanted_level, rel=0, abs=1e-9)

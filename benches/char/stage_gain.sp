@@ -1,4 +1,5 @@
 * stage_gain: pump node gain with every switch off and no drain-source bias
+.option klu
 .lib $COMBINED/sky130.lib.spice ss
 .temp -40
 .include stage.spice

@@ -1,4 +1,5 @@
 * switch_vth: Id against Vgs of the 5 V switch devices, W/L = 10/0.5
+.option klu
 .lib $COMBINED/sky130.lib.spice ss
 .temp -40
 .param vds_low=0.1 vds_high=1.6 vsb_body=3.0

@@ -1,4 +1,5 @@
 * chain: three pump stages from idle through start-up, load, EN off and EN on again
+.option klu
 .lib $COMBINED/sky130.lib.spice tt
 .temp 27
 .include stage.spice

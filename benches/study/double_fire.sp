@@ -1,4 +1,5 @@
 * double_fire: one pump stage whose phase 1 fires again after phase 2 was skipped
+.option klu
 .lib $COMBINED/sky130.lib.spice ff
 .include $COMBINED/continuous/parameters_cap_high.spice
 .temp -40

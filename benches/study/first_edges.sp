@@ -1,4 +1,5 @@
 * first_edges: one pump stage from idle through its first phase edges
+.option klu
 .lib $COMBINED/sky130.lib.spice ss
 .temp -40
 .include stage.spice

@@ -1,4 +1,5 @@
 * regulation: extracted pump5v_core under ideal control through start-up, load steps, EN and CLK loss
+.option klu
 * @corner
 .include @netlist
 .include pump5v_header.spice
