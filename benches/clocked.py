@@ -19,9 +19,10 @@ from core import (CELL as CORE, HEADER_CELL, bench_cells, core_nets,  # noqa: E4
                   well_lines)
 from kit import run_deck  # noqa: E402
 from measure import (GATE_PHASES, PUMP_PHASES, Waves, check_end, figure_lines,  # noqa: E402
-                     first_reach, forward_figure, junctions, largest_across, largest_of,
-                     least_drive, least_over, nodes_of, pwl, read_columns, stress_pairs,
-                     window_figures, worst_forward, worst_in)
+                     first_reach, forward_figure, junctions, largest_across,
+                     largest_excursion, largest_of, least_drive, least_over, nodes_of, pwl,
+                     rail_domains, read_columns, share_moves, stress_pairs, window_figures,
+                     worst_forward, worst_in)
 from spice_devices import Mos, deck_devices, expand  # noqa: E402
 from stage_copy import junction_copy  # noqa: E402
 from aleps.clock import CELL, PORTS  # noqa: E402
@@ -54,11 +55,25 @@ DROP = 0.4
 WINDOW = 2e-6
 EN_LOW = 1e-6
 RESTARTED = 3e-6
+# FIRE low at the end, every slot skipped: the logic floor over the last part of it
+FLOOR = 0.5e-6
+FLOOR_SETTLE = 2
+# FIRE follows a CLK edge as the comparator's latched decision does
+FIRE_DELAY = 1e-9
+
+XMU = 0.45
 
 # A phase is away from its idle level beyond this fraction of its swing
 AWAY = 0.1
 
 SUPPLIES = ("vdd", "vddc", "vvp", "vvph", "ven", "vclk", "vfire")
+# the clock cell's devices in the deck, its supplies, and its nodes that swing to VP
+CLOCK_PREFIX = "xclk."
+CLOCK_SUPPLIES = ("vddc", "vp")
+VP_NODES = {"ph1": "vp", "ph2": "vp"}
+# each recycling switch's control in the clock cell and the pair it shorts
+SHARES = {"gate": (("xclk.sa", ("pp1", "pn2")), ("xclk.sb", ("pp2", "pn1"))),
+          "pump": (("xclk.sh", ("ph1", "ph2")),)}
 
 
 @dataclass
@@ -70,16 +85,29 @@ class Timing:
     restart: float
     stop: float
     precharged: bool = False
+    floor: float | None = None      # FIRE falls here, with every later slot skipped
 
     @property
     def half(self):
         return self.period / 2
 
+    @property
+    def restarted(self):
+        return self.stop if self.floor is None else self.floor
+
+    def floor_window(self):
+        if self.floor is None:
+            raise ValueError("the sequence has no part with FIRE low")
+        return self.floor + FLOOR_SETTLE * self.period, self.stop
+
     def parts(self):
         early = "settling" if self.precharged else "start-up"
-        return [("idle", 0.0, self.enable), (early, self.enable, self.off - WINDOW),
-                ("load", self.off - WINDOW, self.off), ("EN off", self.off, self.restart),
-                ("restart", self.restart, self.stop)]
+        parts = [("idle", 0.0, self.enable), (early, self.enable, self.off - WINDOW),
+                 ("load", self.off - WINDOW, self.off), ("EN off", self.off, self.restart),
+                 ("restart", self.restart, self.restarted)]
+        if self.floor is not None:
+            parts.append(("floor", self.floor, self.stop))
+        return parts
 
     def judged(self):
         """Parts whose figures count: a precharged chain starts from a guessed state."""
@@ -103,8 +131,9 @@ def timing(frequency, soft_start, vdd, precharged=False):
     settle = PRECHARGED_SETTLE if precharged else ramp + SETTLE
     off = enable + periods(settle + WINDOW)
     restart = off + periods(EN_LOW)
-    stop = restart + periods(RESTARTED)
-    return Timing(period, enable, ramp, off, restart, stop, precharged)
+    floor = restart + periods(RESTARTED)
+    stop = floor + periods(FLOOR)
+    return Timing(period, enable, ramp, off, restart, stop, precharged, floor)
 
 
 def precharge_lines(stages):
@@ -127,6 +156,14 @@ def rail_points(times, vdd, soft_start):
     return start + [(off, RAIL), (restart, low), (back, RAIL), (times.stop, RAIL)]
 
 
+def fire_points(times, vdd):
+    """FIRE high, and low from just after the CLK edge that starts the floor part."""
+    if times.floor is None:
+        return [(0.0, vdd), (times.stop, vdd)]
+    low = times.floor + FIRE_DELAY
+    return [(0.0, vdd), (low, vdd), (low + CONTROL_EDGE, 0.0), (times.stop, 0.0)]
+
+
 def control_lines(times, vdd, soft_start):
     shift = times.period / 3
     enable = [(0.0, 0.0), (times.enable + shift, 0.0), (times.enable + shift + CONTROL_EDGE, vdd),
@@ -140,7 +177,7 @@ def control_lines(times, vdd, soft_start):
             f"VCLK clk 0 pulse(0 {vdd:g} 0 {CLOCK_EDGE:g} {CLOCK_EDGE:g} {high:.6g} "
             f"{times.period:.6g})",
             f"VEN en 0 {pwl(enable)}",
-            f"VFIRE fire 0 {vdd:g}",
+            f"VFIRE fire 0 {pwl(fire_points(times, vdd))}",
             f"VVP vp 0 {rail}",
             f"VVPH vph 0 {rail}",
             "VLON lon 0 1"]
@@ -172,9 +209,9 @@ def save_names(devices):
 
 
 def with_gear(deck):
-    if "\n.control\n" not in deck:
-        raise ValueError("the deck has no .control section")
-    return deck.replace("\n.control\n", "\n.option method=gear\n.control\n", 1)
+    if "\n.option klu\n" not in deck:
+        raise ValueError("the deck has no .option klu line")
+    return deck.replace("\n.option klu\n", "\n.option klu method=gear\n", 1)
 
 
 def deck_text(header, netlist, circuit_lines, saves, stop, initial=()):
@@ -182,6 +219,12 @@ def deck_text(header, netlist, circuit_lines, saves, stop, initial=()):
     text = text.replace("\n.control\n", "\n" + "".join(f"{line}\n" for line in initial)
                         + ".control\n", 1)
     text = text.replace("* core: pump5v_core", "* clocked: pump5v_clock and pump5v_core", 1)
+    # Pure trapezoidal integration rang on the floating inner nodes of the clock cell's gates,
+    # up to 38.8 V on one in a 3 us probe of the schematic cell; xmu 0.45 damps it at the
+    # same cost, where Gear integration took three to four times as long
+    if "\n.option klu\n" not in text:
+        raise ValueError(f"{DECK} has no .option klu line")
+    text = text.replace("\n.option klu\n", f"\n.option klu\n.option xmu={XMU}\n", 1)
     text = text.replace("* @circuit", "\n".join(circuit_lines))
     text = text.replace("@stop", f"{stop:.6e}")
     text = text.replace("* @save", "save " + " ".join(saves))
@@ -345,6 +388,10 @@ def mid_delays(waves, vdd, begin, end):
 
 # figures
 
+def device_name(device):
+    return device.name if isinstance(device, Mos) else device[1]
+
+
 def phase_pairs(devices, thin):
     """The 1.8 V oxide pairs of devices with a terminal on a phase output."""
     phases = set(PUMP_PHASES + GATE_PHASES)
@@ -364,6 +411,14 @@ def measure(waves, devices, times, vdd):
     across_mim = largest_across(waves, mim, parts)
     on_phases = phase_pairs(devices, thin)
     oxide_phase = largest_across(waves, on_phases, parts) if on_phases else None
+
+    # the clock cell's own junctions, oxides and nodes
+    own = [device for device in devices if device_name(device).startswith(CLOCK_PREFIX)]
+    if not own:
+        raise ValueError(f"no device of the clock cell ({CLOCK_PREFIX}*) in the deck")
+    forward_own = worst_forward(waves, junctions(own), parts)
+    oxide_own = largest_across(waves, stress_pairs(own)[1], parts)
+    excursion = largest_excursion(waves, rail_domains(own, CLOCK_SUPPLIES, VP_NODES), parts)
 
     window = (times.off - WINDOW, times.off)
     loaded = window_figures(waves, "vout", *window)
@@ -391,7 +446,7 @@ def measure(waves, devices, times, vdd):
     figures["ripple_mv"] = loaded["ripple"] * 1e3
     figures["drift_mv"] = abs(loaded["drift"]) * 1e3
     figures["t90_us"] = None if reached is None else (reached - times.enable) * 1e6
-    figures["restart_least_v"] = least_over(waves, "vout", times.restart, times.stop)
+    figures["restart_least_v"] = least_over(waves, "vout", times.restart, times.restarted)
     figures["iin_ua"] = sum(supplies.values()) * 1e6
     figures["iin_clock_vdd_ua"] = supplies["vddc"] * 1e6
     figures["iin_clock_vp_ua"] = supplies["vvp"] * 1e6
@@ -404,8 +459,26 @@ def measure(waves, devices, times, vdd):
     figures["nonoverlap_ns"] = gap * 1e9
     figures["drive_p_least_v"] = drive["p"][0]
     figures["drive_n_least_v"] = drive["n"][0]
+    for kind, switches in SHARES.items():
+        swing = "vp" if kind == "pump" else float(vdd)
+        moves = [move for control, pair in switches
+                 for move in share_moves(waves, control, pair, swing, *window)]
+        figures[f"share_{kind}_mean"] = sum(moves) / len(moves)
+        figures[f"share_{kind}_least"] = min(moves)
+    figures["fwd_clock_v"] = forward_figure(worst_in(forward_own, names)[0])
+    figures["oxide_lv_clock_v"] = largest_of(oxide_own, names)[0]
+    figures["excursion_lv_v"] = max(0.0, largest_of(excursion, names)[0])
+    if times.floor is not None:
+        quiet = times.floor_window()
+        edges = pump_edges(waves, vdd, *quiet)
+        if edges:
+            raise ValueError(f"{len(edges)} pump edges from {quiet[0] * 1e6:.3f} us with FIRE low")
+        figures["floor_ua"] = -waves.mean("i(vddc)", *quiet) * 1e6
+        figures["floor_vp_ua"] = -waves.mean("i(vvp)", *quiet) * 1e6
     figures["sim_us"] = waves.time[-1] * 1e6
-    details = {"forward": forward, "worst": worst, "oxide": oxide, "oxide_lv": oxide_lv,
+    details = {"forward_own": worst_in(forward_own, names),
+               "oxide_own": largest_of(oxide_own, names),
+               "excursion": largest_of(excursion, names),"forward": forward, "worst": worst, "oxide": oxide, "oxide_lv": oxide_lv,
                "mim": across_mim, "plates": {name: pair for pair, name in mim.items()},
                "loaded": loaded, "supplies": supplies, "clearance": clearance, "drive": drive}
     return figures, details
@@ -448,6 +521,22 @@ def report(corner, netlist, times, figures, details):
     for kind, (value, name, at) in details["drive"].items():
         lines.append(f"  least {kind}-channel switch drive: {value:.3f} V at {name}, "
                      f"{at * 1e6:.4f} us")
+    for kind in SHARES:
+        lines.append(f"  {kind} pairs while shorted, moved of their swing: mean "
+                     f"{figures[f'share_{kind}_mean']:.3f}, least {figures[f'share_{kind}_least']:.3f}")
+    for label, key in (("clock cell's junctions", "forward_own"), ):
+        value, kind, node, at, part = details[key]
+        lines.append(f"  {label}: largest forward bias {value:.3f} V, {kind} at {node}, {part}, "
+                     f"{at * 1e6:.4f} us")
+    value, name, at, part = details["oxide_own"]
+    lines.append(f"  clock cell's 1.8 V oxides: {value:.3f} V at {name}, {part}, {at * 1e6:.4f} us")
+    value, node, at, part = details["excursion"]
+    lines.append(f"  clock cell's 1.8 V nodes past their rails: {value:.3f} V at {node}, {part}, "
+                 f"{at * 1e6:.4f} us")
+    if "floor_ua" in figures:
+        begin, end = times.floor_window()
+        lines.append(f"  floor, FIRE low from {begin * 1e6:.3f} to {end * 1e6:.3f} us: clock cell "
+                     f"from VDD {figures['floor_ua']:.2f} uA, from VP {figures['floor_vp_ua']:.2f} uA")
     t90 = figures["t90_us"]
     lines.append("  t90: not reached" if t90 is None else f"  t90: {t90:.3f} us")
     lines.append(f"  least VOUT in the restart: {figures['restart_least_v']:.4f} V")

@@ -1,4 +1,4 @@
-"""The core bench outside signoff: the locked corners and the crossings, on any core netlist."""
+"""The core and clocked benches outside signoff: the locked corners and the crossings."""
 
 import argparse
 import sys
@@ -9,6 +9,7 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 REPOSITORY = HERE.parent
 sys.path.insert(0, str(HERE))
+import clocked  # noqa: E402
 import core  # noqa: E402
 from kit import COMBINED, MODELS, write_report  # noqa: E402
 from measure import figure_lines  # noqa: E402
@@ -27,6 +28,8 @@ CROSSINGS = (
      "cap": "high", "params": {"vref": 1.212}},
     {"name": "ff_high_cold_lowcap", "process": "ff", "vdd": 1.98, "temp": -40, "res": "high",
      "cap": "low", "params": {"vref": 1.212}},
+    {"name": "ss_low_cold_highcap", "process": "ss", "vdd": 1.62, "temp": -40, "res": "low",
+     "cap": "high", "params": {"vref": 1.188}},
 )
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
@@ -77,7 +80,7 @@ def header_text(corner, seed=1):
     return "\n".join(lines) + "\n"
 
 
-def run_corner(corner, netlist, point, header_netlist, build):
+def run_corner(corner, netlist, point, header_netlist, build, bench="core", core_netlist=None):
     # ngspice runs in the corner's folder, so every path it includes is absolute
     folder = Path(build).resolve() / corner["name"]
     folder.mkdir(parents=True, exist_ok=True)
@@ -86,6 +89,9 @@ def run_corner(corner, netlist, point, header_netlist, build):
     environ = {"SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": str(header),
                "SIGNOFF_NETLIST": str(Path(netlist).resolve()), "SIGNOFF_CORNER": corner["name"],
                "SIGNOFF_VDD": f"{corner['vdd']:g}"}
+    if bench == "clocked":
+        figures = clocked.run(point, header_netlist, core_netlist, environ)
+        return figure_lines(figures), (folder / clocked.REPORT).read_text()
     figures = core.run(point, header_netlist, environ)
     return figure_lines(figures), (folder / core.REPORT).read_text()
 
@@ -128,8 +134,12 @@ def selected(names, limits=LIMITS):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corners", default=",".join(corner["name"] for corner in CROSSINGS))
+    parser.add_argument("--bench", choices=("core", "clocked"), default="core")
     parser.add_argument("--netlist", nargs="+", default=[str(NETLIST)],
-                        help="pump5v_core and the cells it holds, extracted or not")
+                        help="pump5v_core and the cells it holds, extracted or not; for the "
+                             "clocked bench, pump5v_clock")
+    parser.add_argument("--core", help="the clocked bench's pump5v_core, by default the one "
+                                       "that signoff extract writes")
     parser.add_argument("--point", default=str(core.POINT))
     parser.add_argument("--header", default=str(core.HEADER), help="pump5v_header")
     parser.add_argument("--build", default=str(BUILD))
@@ -141,7 +151,7 @@ def main(argv=None):
         netlist = joined(args.netlist, Path(args.build))
         with ProcessPoolExecutor(max_workers=args.workers) as pool:
             futures = [pool.submit(run_corner, corner, netlist, args.point, args.header,
-                                   args.build) for corner in corners]
+                                   args.build, args.bench, args.core) for corner in corners]
             results = [future.result() for future in futures]
     except Exception as error:  # noqa: BLE001 - any failed run fails the command
         print(f"core_corners: {type(error).__name__}: {error}", file=sys.stderr)

@@ -296,6 +296,66 @@ def largest_across(waves, pairs, parts):
     return worst
 
 
+def rail_domains(devices, supplies, high_rails):
+    """High rail of every node of the thin-oxide devices given, supplies left out.
+
+    high_rails maps a node to its own high rail; every other node's is supplies[0].
+    """
+    found = {}
+    for device in devices:
+        if isinstance(device, Mos) and "g5v0d10v5" not in device.model:
+            for node in (device.drain, device.gate, device.source):
+                if node != "0" and node not in supplies:
+                    found[node] = high_rails.get(node, supplies[0])
+    return found
+
+
+def largest_excursion(waves, domains, parts):
+    """Largest excursion of a node past VSS or its own high rail in each part: (value, node,
+    time)."""
+    worst = {}
+    for node, rail in domains.items():
+        column, high = waves.v(node), waves.v(rail)
+        past = [max(value - top, -value) for value, top in zip(column, high)]
+        for part, begin, end in parts:
+            indices = waves.span(begin, end)
+            if not indices:
+                raise ValueError(f"no samples in part {part}")
+            index = max(indices, key=past.__getitem__)
+            if part not in worst or past[index] > worst[part][0]:
+                worst[part] = (past[index], node, waves.time[index])
+    return worst
+
+
+def share_moves(waves, control, pair, swing, begin, end):
+    """How far each phase of a pair moves while its recycling switch is on, as a fraction of
+    its swing: one mean of the pair for every pulse of the switch's control over [begin, end).
+
+    swing is a node or a number; the switch is on while control is above half of VDD.
+    """
+    time, column = waves.time, waves.v(control)
+    level = max(column) / 2
+    indices = waves.span(begin, end)
+    edges = []
+    for index in indices:
+        if index == 0:
+            continue
+        a, b = column[index - 1] - level, column[index] - level
+        if a != b and a * b <= 0 and b != 0:
+            edges.append((time[index - 1] + a / (a - b) * (time[index] - time[index - 1]), b > a))
+    pulses = [(on, off) for (on, rising), (off, falling) in zip(edges, edges[1:])
+              if rising and not falling]
+    if not pulses:
+        raise ValueError(f"no pulse of {control} from {begin * 1e6:.3f} to {end * 1e6:.3f} us")
+    moves = []
+    for on, off in pulses:
+        full = swing if isinstance(swing, float) else _interpolate(time, waves.v(swing), on)
+        moved = [abs(_interpolate(time, waves.v(node), off) - _interpolate(time, waves.v(node), on))
+                 for node in pair]
+        moves.append(sum(moved) / len(moved) / full)
+    return moves
+
+
 def gap_charge(waves, column, spans):
     """Charge through a current column in each span."""
     return [waves.integral(waves.columns[column], begin, end) for begin, end in spans]

@@ -170,13 +170,14 @@ def test_spans_over():
 
 def test_timing_on_period_boundaries():
     times = clocked.timing(20e6, 20e-6, 1.62)
-    for at in (times.enable, times.off, times.restart, times.stop):
+    for at in (times.enable, times.off, times.restart, times.floor, times.stop):
         assert at / times.period == pytest.approx(round(at / times.period), abs=1e-6)
     # the rail needs 1.45 / 1.62 of the soft start, and the windows follow it
     assert times.ramp == pytest.approx(17.9e-6, abs=0.01e-6)
     assert times.off - times.enable >= times.ramp + clocked.SETTLE + clocked.WINDOW
     parts = times.parts()
-    assert [name for name, _, _ in parts] == ["idle", "start-up", "load", "EN off", "restart"]
+    assert [name for name, _, _ in parts] == ["idle", "start-up", "load", "EN off", "restart",
+                                              "floor"]
     assert all(begin < end for _, begin, end in parts)
 
 
@@ -196,7 +197,7 @@ def test_precharged_timing_judges_only_the_later_parts():
     assert times.ramp == 0.0
     assert times.off - times.enable >= clocked.PRECHARGED_SETTLE + clocked.WINDOW
     assert times.stop < 10e-6
-    assert times.judged() == ["load", "EN off", "restart"]
+    assert times.judged() == ["load", "EN off", "restart", "floor"]
     assert [name for name, _, _ in times.parts()][:2] == ["idle", "settling"]
     points = clocked.rail_points(times, 1.8, 20e-6)
     assert points[0] == (0.0, clocked.RAIL)
@@ -214,12 +215,14 @@ def test_precharge_steps_evenly_to_the_loaded_level():
                for earlier, later in zip(steps, steps[1:]))
 
 
-def test_gear_goes_before_the_control_section():
-    deck = "* title\nR1 a 0 1\n.control\ntran 1n 1u\n.endc\n.end\n"
-    assert clocked.with_gear(deck) == ("* title\nR1 a 0 1\n.option method=gear\n.control\n"
+def test_gear_joins_the_solver_option():
+    deck = "* title\n.option klu\nR1 a 0 1\n.control\ntran 1n 1u\n.endc\n.end\n"
+    assert clocked.with_gear(deck) == ("* title\n.option klu method=gear\nR1 a 0 1\n.control\n"
                                        "tran 1n 1u\n.endc\n.end\n")
-    with pytest.raises(ValueError):
-        clocked.with_gear("* title\nR1 a 0 1\n.end\n")
+    for text in ("* title\nR1 a 0 1\n.control\ntran 1n 1u\n.endc\n.end\n",
+                 "* title\n* .option klu\nR1 a 0 1\n.end\n"):
+        with pytest.raises(ValueError):
+            clocked.with_gear(text)
 
 
 def test_fresh_refuses_an_old_netlist(tmp_path):
@@ -246,3 +249,38 @@ def test_phase_pairs_keep_devices_on_a_phase():
     found = clocked.phase_pairs([off, on], thin)
     assert found == {("ph1", "xclk.g"): "xclk.x1", ("0", "xclk.g"): "xclk.x1"}
     assert clocked.phase_pairs([off], thin) == {}
+
+
+def test_measure_takes_the_value_of_each_least_drive(monkeypatch):
+    # a 20 ns window lets the two slots of waves() stand for the load part
+    monkeypatch.setattr(clocked, "WINDOW", 20e-9)
+    least = {"p": (1.10, "xcore.xs1.xmp1", 5.2e-6), "n": (0.95, "xcore.xs1.xmn1", 5.4e-6)}
+    calls = []
+
+    def least_drive(waves, devices, windows, within, switch=None):
+        calls.append(within)
+        return least
+    monkeypatch.setattr(clocked, "least_drive", least_drive)
+
+    base = waves()
+    columns = dict(base.columns)
+    count = len(base.time)
+    columns["v(vout)"] = array("d", [5.0] * count)
+    columns["v(vddc)"] = array("d", [VDD] * count)
+    # a recycling pulse of each switch in the window
+    for control in ("xclk.sa", "xclk.sb", "xclk.sh"):
+        columns[f"v({control})"] = array("d", ramp(base.time, [(30e-9, 0.0)] + edge(30e-9, 0, VDD)
+                                                  + edge(31e-9, VDD, 0) + [(STOP, 0.0)]))
+    for supply in clocked.SUPPLIES:
+        columns[f"i({supply})"] = array("d", [-1e-6] * count)
+    Mos = measure.Mos
+    devices = [Mos("xcore.xs1.xmn1", "sky130_fd_pr__nfet_g5v0d10v5", "vout", "ph1", "vp", "0"),
+               Mos("xclk.x1", "sky130_fd_pr__pfet_01v8", "ph2", "pp1", "vp", "vp"),
+               ("mim", "xcore.xc1", "vout", "ph1")]
+    times = clocked.Timing(period=50e-9, enable=2e-9, ramp=0.0, off=45e-9, restart=50e-9,
+                           stop=STOP, precharged=True)
+    figures, details = clocked.measure(measure.Waves(columns), devices, times, VDD)
+    assert calls == [(25e-9, 45e-9)]
+    assert figures["drive_p_least_v"] == 1.10
+    assert figures["drive_n_least_v"] == 0.95
+    assert details["drive"] == least
