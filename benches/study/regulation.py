@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import subprocess
 import sys
 import time
 from bisect import bisect_left
@@ -721,6 +722,12 @@ def candidate_point(candidate):
     return point
 
 
+def without_klu(text):
+    if "\n.option klu\n" not in text:
+        raise ValueError("the deck has no .option klu line")
+    return text.replace("\n.option klu\n", "\n", 1)
+
+
 def run_corner(name, candidate, corner, folder, reuse=False):
     point = candidate_point(candidate)
     netlist = EXTRACTED / candidate.netlist / "pump5v_core.spice"
@@ -731,13 +738,20 @@ def run_corner(name, candidate, corner, folder, reuse=False):
                                               netlist)
     folder.mkdir(parents=True, exist_ok=True)
     if reuse:
-        if (folder / "regulation.sp").read_text() != text:
+        if (folder / "regulation.sp").read_text() not in (text, without_klu(text)):
             raise ValueError(f"{folder}: the deck there is not this candidate's")
         wall = float((folder / "wall_s").read_text())
     else:
         (folder / "pump5v_header.spice").write_text(header_text)
         start = time.monotonic()
-        run_deck(folder, "regulation.sp", text)
+        try:
+            run_deck(folder, "regulation.sp", text)
+        except subprocess.CalledProcessError:
+            # KLU stopped the chosen scheme at tt with a time step too small at 63.95 us, where
+            # the default solver runs through, so such a run is made again without KLU
+            if "Timestep too small" not in (folder / "ngspice.log").read_text():
+                raise
+            run_deck(folder, "regulation.sp", without_klu(text))
         wall = time.monotonic() - start
         (folder / "wall_s").write_text(f"{wall:.1f}\n")
     waves = measure.Waves(measure.read_columns(folder / WAVES))
