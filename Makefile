@@ -23,8 +23,10 @@ $(VENV)/installed: pyproject.toml
 netlist: install
 	$(ALEPS) netlist
 
-# Magic reads the kit's generators from the rc file; the log is kept under build/
-layout: install
+# Magic reads the kit's generators from the rc file; the log is kept under build/.
+# The netlist is written too: LVS reads its schematic from build/netlist, and one older
+# than the layout fails LVS for no fault in the layout.
+layout: netlist
 	rm -rf build/layout
 	$(ALEPS) layout
 	cd build/layout && for cell in pump5v_stage pump5v_core pump5v_clock; do \

@@ -223,8 +223,8 @@ def circuit(run, period, vdd, ports, stages):
 def save_names(devices):
     nodes = {node for node in nodes_of(devices) if not node.startswith("xclk.")}
     nodes |= {"vin", "vout", "vload", "vp", "vph", "vhead", "clk", "en", "fire", "run"}
-    nodes |= {f"xclk.{node}" for node in ("c0", "c1", "c2", "tk", "rq", "f", "p1", "p2", "a1",
-                                          "a2", "sp", "sa", "sb")}
+    nodes |= {f"xclk.{node}" for node in ("y0", "y2", "y4", "p", "rq", "f", "p1", "p2", "open",
+                                          "half", "sh", "sa", "sb", "ni", "nh")}
     names = [f"v({node})" for node in sorted(nodes)]
     return names + [f"i({source})" for source in SUPPLIES + ("vsin", "vsout")]
 

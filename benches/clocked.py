@@ -48,13 +48,13 @@ CONTROL_EDGE = 1e-9
 # after the rail reaches its level, before the last two windows
 SETTLE = 5e-6
 # from a chain precharged to about its level at 20 uA, before the last window
-PRECHARGED_SETTLE = 3e-6
+PRECHARGED_SETTLE = 2e-6
 # the loaded level of the precharge, VOUT = (1 + N g) VP - 20 uA Rout with g 0.976 and 20 kOhm
 GAIN = 0.976
 DROP = 0.4
 WINDOW = 2e-6
 EN_LOW = 1e-6
-RESTARTED = 3e-6
+RESTARTED = 2e-6
 # FIRE low at the end, every slot skipped: the logic floor over the last part of it
 FLOOR = 0.5e-6
 FLOOR_SETTLE = 2

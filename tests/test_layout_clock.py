@@ -1,4 +1,5 @@
 import re
+import subprocess
 from dataclasses import replace
 from pathlib import Path
 
@@ -13,7 +14,8 @@ from aleps.layout.clock import (LayoutError, abutment_problems, clock_leaves, cl
 from aleps.layout.leaves import GRID, HIGH, LOGIC, LeafError, cmos_leaf
 from aleps.layout.stage import plan_stage
 
-POINT = Path(__file__).parents[1] / "specs" / "pump5v_point.toml"
+ROOT = Path(__file__).parents[1]
+POINT = ROOT / "specs" / "pump5v_point.toml"
 ALLOWED = {"nwell", "ndiff", "pdiff", "mvndiff", "mvpdiff", "ndiffc", "pdiffc", "mvndiffc",
            "mvpdiffc", "nmos", "pmos", "nmoslvt", "pmoslvt", "mvnmos", "mvpmos", "psd", "nsd",
            "mvpsd", "mvnsd", "psc", "nsc", "mvpsc", "mvnsc", "poly", "polycont", "xpolycontact",
@@ -263,3 +265,36 @@ def test_cli_layout_writes_the_clock_cell(tmp_path, capsys):
     assert sorted(path.name for path in tmp_path.iterdir()) == [
         "pump5v_clock.tcl", "pump5v_core.tcl", "pump5v_stage.tcl"]
     assert "wrote " + str(tmp_path / "pump5v_clock.tcl") in capsys.readouterr().out
+
+
+def _stale_schematic_problem(makefile):
+    """None when `make layout` writes the schematic before the layout, else the fault."""
+    done = subprocess.run(["make", "-n", "-C", str(ROOT), "-f", str(makefile), "layout"],
+                          capture_output=True, text=True)
+    if done.returncode != 0:
+        return "make -n layout failed: " + done.stderr.strip()
+    steps = done.stdout.splitlines()
+    netlist = [index for index, line in enumerate(steps) if re.search(r"aleps netlist\b", line)]
+    layout = [index for index, line in enumerate(steps) if re.search(r"aleps layout\b", line)]
+    if not layout:
+        return "no layout step"
+    if not netlist or netlist[0] > layout[0]:
+        return "the schematic is not written before the layout"
+    return None
+
+
+def test_make_layout_writes_the_schematic_too(tmp_path):
+    # LVS reads build/netlist, so a layout from a newer clock than that schematic fails for
+    # no fault in the layout; this was the 134 against 118 nfet_01v8 of the slot pulse change
+    makefile = ROOT / "Makefile"
+    assert _stale_schematic_problem(makefile) is None
+
+    text = makefile.read_text()
+    assert "\nlayout: netlist\n" in text
+    unordered = tmp_path / "unordered.mk"
+    unordered.write_text(text.replace("\nlayout: netlist\n", "\nlayout: install\n"))
+    assert _stale_schematic_problem(unordered) == "the schematic is not written before the layout"
+    garbled = tmp_path / "garbled.mk"
+    garbled.write_text(text.replace("\nlayout: netlist\n", "\nlayout netlist\n"))
+    assert _stale_schematic_problem(garbled).startswith("make -n layout failed")
+    assert _stale_schematic_problem(tmp_path / "missing.mk").startswith("make -n layout failed")

@@ -23,14 +23,15 @@ WEAK = (0.42, 1.5)
 
 # Delay line: each stage is a resistor of high-resistance poly into a receiver and a buffer.
 # Taps after a CLK edge: gate drivers back at 1, pump share at 2, pump drivers at 3, gate
-# share at 4 and gate drivers at 5. Lengths in um.
-DELAY_LENGTHS = (26.0, 90.0, 22.0, 100.0, 20.0)
+# share at 4 and gate drivers at 5. Lengths in um, for the extracted cell: its wiring about
+# doubles the capacitance of the RC nodes, so the schematic's delays are about half as long.
+DELAY_LENGTHS = (16.0, 48.0, 20.0, 52.0, 14.0)
 
 # Timers: the idle clear after a long EN low, and the header hold after the run request falls
-IDLE_LENGTH = 130.0
-IDLE_CAP = (4.0, 5.0)
-HOLD_LENGTH = 114.0
-HOLD_CAP = (6.0, 8.0)
+IDLE_LENGTH = 65.0
+IDLE_CAP = (6.0, 6.5)
+HOLD_LENGTH = 57.0
+HOLD_CAP = (8.0, 12.0)
 
 # Last stages; the gate capacitors kick the gate phase outputs past the rails, so those are
 # of 5 V devices (Design review, S6)
@@ -289,13 +290,18 @@ def _delay_line(cell):
 
 def _masks(cell):
     """The gate windows are fully open outside tap 0 to tap 5 of each CLK edge and half open
-    outside tap 1 to tap 4; the slot pulse runs from tap 2 to tap 3. Each is an XNOR or XOR of
-    two taps as a mux, so none has a stack whose inner node floats."""
+    outside tap 1 to tap 4, each an XNOR of two taps as a mux, so neither has a stack whose
+    inner node floats; the slot pulse runs from tap 2 to tap 3."""
     cell.mux("XO", "X5", "Y5", "Y0", "X0", "OPEN")
     cell.mux("XH", "X4", "Y4", "Y1", "X1", "HALF")
-    cell.mux("XP", "Y3", "X3", "Y2", "X2", "PS")
-    cell.inverter("BP1", "PS", "PB", X2)
-    cell.inverter("BP2", "PB", "P")
+    # The slot pulse is made of static gates on the taps' buffered copies: a mux of a slow
+    # receiver output gave runts, and a third of the slot pulses were lost at ss_low_cold
+    cell.inverter("XP2", "X2", "Y2S")
+    cell.inverter("XP3", "X3", "Y3S")
+    cell.nor("XPR", "X2", "Y3S", "PR")
+    cell.nor("XPF", "Y2S", "X3", "PF")
+    cell.nor("XPB", "PR", "PF", "PB", X2)
+    cell.inverter("BP2", "PB", "P", X2)
 
 
 def _registers(cell):
@@ -310,9 +316,16 @@ def _registers(cell):
     cell.nor("G1", "RQB", "Z1", "D1")
     cell.mux("M2", "P2B", "P1B", "FN", "FNB", "Z2")
     cell.nor("G2", "RQB", "Z2", "D2")
-    cell.flop("FF", "FN", "F", "P", "PB", clear="IDLE")
-    cell.flop("FP1", "D1", "P1", "P", "PB", clear="IDLE")
-    cell.flop("FP2", "D2", "P2", "P", "PB", clear="IDLE")
+    # The slot registers' clock is gated off while slots are skipped with the last one skipped
+    # too, so a skipping pump does not switch their clock inputs; the enable is taken while P
+    # is low, so the gated pulse is whole
+    cell.nor3("GCE", "RQB", "F", "FN", "CEB")
+    cell.latch("GCL", "CEB", "PB", "P", "CE")
+    cell.nand("GCN", "P", "CE", "PGB", X2)
+    cell.inverter("GCI", "PGB", "PG", X2)
+    cell.flop("FF", "FN", "F", "PG", "PGB", clear="IDLE")
+    cell.flop("FP1", "D1", "P1", "PG", "PGB", clear="IDLE")
+    cell.flop("FP2", "D2", "P2", "PG", "PGB", clear="IDLE")
     cell.inverter("FP1I", "P1", "P1B")
     cell.inverter("FP2I", "P2", "P2B")
 
@@ -356,8 +369,8 @@ def _drivers(cell):
 
     # the pump pair is shorted from tap 2 to tap 3 of a fired slot, with its drivers off
     # SH drives the pump share switch, whose overlap with the pump phases kicks a weak SH
-    cell.nor("QSH", "PB", "FNB", "SH", X3)
-    cell.inverter("QSHI", "SH", "SHB", X3)
+    cell.nand("QSH", "P", "FN", "SHB", X2)
+    cell.inverter("QSHI", "SHB", "SH", X3)
     _pump_phase(cell, "PH1", "P1")
     _pump_phase(cell, "PH2", "P2")
     cell.share("RP", "PH1", "PH2", "SH", "SHB", thick=False)
@@ -381,7 +394,9 @@ def _timers(cell):
     cell.resistor("THR", "NS", "VSS", HOLD_LENGTH)
     cell.capacitor("THC", "NH", *HOLD_CAP)
     cell.inverter("THS", "NH", "HSB")
-    cell.nor3("THG", "PB", "HSB", "RQ", "HA")
+    cell.nand3("THG", "P", "HS", "RQB", "HAB")
+    cell.inverter("THGI", "HAB", "HA")
+    cell.inverter("THSI", "HSB", "HS")
     cell.nand("GR", "RQB", "HSB", "RUN", X2)
 
 
