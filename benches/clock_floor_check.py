@@ -23,13 +23,16 @@ VDD = 1.8
 FREQUENCY = 20e6
 
 # Full swings a CLK period of each net that moves with FIRE low and EN high: the delay line
-# once a period, the window masks and the slot pulse once in every slot. The inner nodes of
-# the gates and latches that these nets drive are left out.
+# and the sharp copies of taps 2 and 3 once a period, the halves of the slot pulse after a
+# rising and a falling CLK edge once a period, the window masks and the slot pulse once in
+# every slot. The gated clock of the slot registers stands still. The inner nodes of the
+# gates and latches that these nets drive are left out.
 STAGES = len(DELAY_LENGTHS)
 SWINGS = {**{f"X{k}": 1 for k in range(STAGES + 1)},
           **{f"Y{k}": 1 for k in range(STAGES + 1)},
           **{f"N{k}": 1 for k in range(1, STAGES + 1)},
-          "OPEN": 2, "HALF": 2, "PS": 2, "PB": 2, "P": 2}
+          "Y2S": 1, "Y3S": 1, "PR": 1, "PF": 1,
+          "OPEN": 2, "HALF": 2, "PB": 2, "P": 2}
 
 
 @dataclass(frozen=True)

@@ -36,8 +36,9 @@ CELLS = "clock_modes_cells.spice"
 WAVES = "clock_modes.dat"
 
 FIRST_EDGE = 20e-9
-# C2 crosses 50 % about this long after a CLK edge at tt, where EN meets its synchroniser
-SYNC_EDGE = 4e-9
+# Tap 4 rises through 50 % about this long after a CLK rising edge at tt on the schematic, half
+# a period and the delay of tap 4 later, where EN meets its synchroniser
+SYNC_EDGE = 29.4e-9
 
 # A precharged run starts each stage output near the rail plus k stage steps, so the chain is
 # close to its loaded steady state a few periods after the start.
@@ -94,7 +95,7 @@ def plan(period):
                                  "period after a CLK rising edge"),
                                 ("start_late", r[5] - 1e-9, "EN rises 1 ns before a CLK rising "
                                  "edge"),
-                                ("start_sync", r[4] + SYNC_EDGE, "EN rises with the C2 edge that "
+                                ("start_sync", r[4] + SYNC_EDGE, "EN rises with the tap 4 edge that "
                                  "samples it")):
         runs.append(Run(name, "start", stop=enable + 5 * period, enable=((enable, 1),),
                         precharge=False, spans=(("", enable - half, enable + 4 * period),),

@@ -531,3 +531,153 @@ a 1 us EN low, the MIM stress and the hand checks.
      - Correct both figures and give the area as a bounding box.
      - Regulation, The comparator, the rail and the loop, and Area (about 56,000 um2 as a
        bounding box).
+
+Review of the control plan
+--------------------------
+
+One reviewer with no part in the plan read the requirements, the locked limits and the plan
+after its Regulation, Phase generator, Layout, Verification and Budgets sections were rewritten
+for pulse skipping and a lean phase generator. It worked cases by hand from the plan's own
+figures, ran single-thread ngspice checks of MOS capacitance and inverter overshoot, and
+stopped at four faults and five minor points. The plan was revised for each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - 80 thread-minutes of benches on two cores and 20 minutes of build and checks make
+       exactly the 60 minutes of the specification, and a lean cell of 200 transistors,
+       scaled from the first one, costs about 19 s a simulated microsecond, so CI would take
+       about 76 minutes.
+     - serious
+     - CI is budgeted at 50 minutes on two cores, the block's cost is measured at all four
+       corners before bench lengths are fixed, the modes bench runs outside CI, and the core
+       or the clocked bench leaves CI if the block costs more than 10 s a microsecond.
+     - @T1
+   * - T2
+     - 80 pF of nfet_01v8 gate at 1.45 V needs 10,300 to 10,600 um2, so 9,000 um2 holds about
+       54 pF and a fired slot's 3.8 pC pulls VP 70 mV down, outside G3's window.
+     - major
+     - The rail regulator is budgeted at 15,000 um2, the strip and the bounding box grow to
+       match.
+     - Open: the rail regulator is the next issue's cell; the plan's Layout and Budgets carry
+       the new area.
+   * - T3
+     - The 135 uA target left 5.3 uA for the phase generator's fired slots, a fivefold cut from
+       the first drawing.
+     - major
+     - The fired-slot excess gets its own budget, 0.3 pC a fired slot, the logic floor 8 uA,
+       and the target is 140 uA predicted at every corner; the excess is measured on the
+       schematic before the layout.
+     - @T3
+   * - T4
+     - At ff_high_cold VDD is 1.98 V, so plain inverters driven by 40 ps edges already pass
+       the 1.98 V oxide row by Miller feed-through.
+     - major
+     - The row is kept, with a second row holding every 1.8 V node within 0.1 V of its own
+       rails; where the lean cell cannot hold either at ff_high_cold after three recorded
+       attempts, the row stays listed with its best figure.
+     - @T4
+   * - T5
+     - Minor points: the pulse-skipping overshoot, Rout by hand, the core's area, the corner of
+       the sizer's current bound, and the gate pairs' 5 V recycling switches, which at
+       ss_low_cold pass 54 nA (NMOS) and 0.2 nA (PMOS) at 0.81 V of gate drive.
+     - minor
+     - The plan was corrected, and the lean cell measures the charge those switches recycle.
+     - @T5
+
+Review of the lean phase generator
+----------------------------------
+
+One reviewer with no part in the cell read the plan, a first version of Phase generator and
+the cell's schematic netlist, and worked cases through it with single-thread ngspice runs of
+the schematic cell, most with lumped phase loads and some with the extracted core. It
+stopped at five serious faults. The claims it checked and found to hold: a fired slot swaps
+P1 and P2 and a skipped slot holds them with the windows closed (20 slots each at tt,
+ff_high_cold and ss_low_hot, also with 1 ns CLK edges at 45 and 55 % duty), the first fired
+slot after EN rises follows a CLK rising edge and opens window A (ten EN phases at two
+corners, five within 0.5 ns of the synchroniser's sample), RQ resolves within 150 ps near
+the sample, the stop at the slot boundary in window order, a slot pulse in every slot, and
+the idle levels after a stop. The netlist it read had the first delay line and jam latches,
+so the rows below say what changed since.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - At ss_low_cold a slave latch could not be written from 1 to 0 within the slot pulse:
+       its store rose only to 0.78 V against the weak feedback, P1 stuck high, both windows
+       opened together and a skipped slot reopened its window.
+     - serious
+     - Every latch holds its store through a feedback gate that is open only while the latch
+       is opaque, so the input never fights it.
+     - @C1
+   * - C2
+     - At ss_low_cold the window after a CLK rising edge never opened fully (PN2 at 64 % of
+       VDD at 45 % duty), because the receivers' threshold off mid-rail added up along a line
+       driven from its buffers: tap 5 at 17.8 ns after a rising edge and 10.3 ns after a
+       falling one.
+     - serious
+     - The line is about half as long, set for the extracted cell. A line whose stages take
+       the two edges in turn, each driven from the receiver before it, was tried and gave a
+       7.2 ns window at ss_low_hot on the extracted cell, so it was not kept.
+     - @C2
+   * - C3
+     - The hold timer let RUN fall 2.7 to 3.9 us after EN fell, against the 10 us the header
+       hold had.
+     - serious
+     - The leak is opened once a period, by the half of the slot pulse after a rising CLK
+       edge, through a longer resistor.
+     - @C3
+   * - C4
+     - At ff_high_cold IDLE rose 56 ns after EN fell, before the stop boundary (up to 72 ns),
+       cleared the registers while window B was open and moved PH2 inside that window, in
+       three of ten EN phases.
+     - serious
+     - The idle node's capacitance is three times larger, so IDLE comes after the stop
+       boundary at every corner.
+     - @C4
+   * - C5
+     - After the hold ran out, the hold node stopped at the inverter's threshold, because its
+       leak was gated by the inverter's output; RUN sat between the rails and the inverter
+       and the RUN gate drew up to 76 uA while EN stayed low.
+     - serious
+     - The leak is no longer gated by the hold's own output, so the node falls on to VSS.
+     - @C5
+   * - C6
+     - The pump edges into 11 pF take 3.7 to 15.5 ns from 10 to 90 %, longer than the span in
+       which every gate phase is idle, though the core showed no reverse conduction at
+       stage 3.
+     - minor
+     - The clocked bench measures the gaps on the extracted cells with the real core.
+     - @C6
+   * - C7
+     - The pump pair's short uses FN, so FIRE must be stable from tap 2 to tap 3 of a slot;
+       a late FIRE shorted the pair in a skipped slot and dipped the held PH1 by 63 mV.
+     - minor
+     - The window is stated in Phase generator, for the comparator that comes next.
+     - Phase generator, Operation. Not covered by a bench yet.
+   * - C8
+     - The pump pair is shorted for the whole slot pulse, 0.9 to 1.9 ns, not about 0.6 ns,
+       and the pull-up overlaps the short by up to 225 ps.
+     - minor
+     - Stated; the recycled share of each pair is measured.
+     - @C8
+   * - D1
+     - Phase generator gave about 200 ns for the idle timer and about 200 periods for the
+       hold, where the runs gave 56 to 99 ns and 53 to 79 periods.
+     - minor
+     - The timers were changed (C3, C4) and Phase generator gives the measured figures.
+     - @D1

@@ -124,11 +124,11 @@ def test_table_by_share_in_both_orders(tmp_path, capsys, swap_lines, open_, half
 # inputs that fail
 
 def test_a_missing_net_fails(tmp_path, capsys):
-    text = replaced(case("clock_floor.spice"), "CWPS PS VSS 1f\n", "")
+    text = replaced(case("clock_floor.spice"), "CWPR PR VSS 1f\n", "")
     code, out, err = run(tmp_path, capsys, text)
     assert code == 1
     assert out == ""
-    assert "switching nets not in the netlist: PS" in err
+    assert "switching nets not in the netlist: PR" in err
 
 
 def test_a_net_named_on_a_port_only_is_present():

@@ -18,8 +18,8 @@ X6 = (2.52, 5.04, 0.15)
 # inputs small and their threshold near mid-rail; a long PMOS would pull it to 0.75 V.
 # (NMOS width, PMOS width, NMOS length, PMOS length)
 RECEIVER = (0.42, 0.42, 1.0, 0.15)
-# feedback of the latches, (width, length)
-WEAK = (0.42, 1.5)
+# off devices whose drains clamp the delay line's RC nodes, (width, length)
+CLAMP = (0.42, 0.5)
 
 # Delay line: each stage is a resistor of high-resistance poly into a receiver and a buffer.
 # Taps after a CLK edge: gate drivers back at 1, pump share at 2, pump drivers at 3, gate
@@ -29,8 +29,8 @@ DELAY_LENGTHS = (16.0, 48.0, 20.0, 52.0, 14.0)
 
 # Timers: the idle clear after a long EN low, and the header hold after the run request falls
 IDLE_LENGTH = 65.0
-IDLE_CAP = (6.0, 6.5)
-HOLD_LENGTH = 57.0
+IDLE_CAP = (10.0, 12.0)
+HOLD_LENGTH = 80.0
 HOLD_CAP = (8.0, 12.0)
 
 # Last stages; the gate capacitors kick the gate phase outputs past the rails, so those are
@@ -183,10 +183,11 @@ class Builder:
     def latch(self, name, d, g, gb, q, clear=None, size=X1):
         """Transparent while g is high, q the complement of d; clear high holds q low.
 
-        The store is held by a weak feedback inverter from q, which the input gate overrides.
+        The store is held through a feedback gate that opens only while the latch is opaque, so
+        the input never fights it; a weak jam feedback could not be overwritten at ss_low_cold.
         """
         wn, wp, length = size
-        store = f"{name}_M"
+        store, back = f"{name}_M", f"{name}_F"
 
         def build():
             self._n(f"{name}TN", store, g, d, wn, length)
@@ -199,8 +200,10 @@ class Builder:
                 self._n(f"{name}INB", q, clear, "VSS", wn, length)
                 self._p(f"{name}IPA", q, store, f"{name}_S", 2 * wp, length)
                 self._p(f"{name}IPB", f"{name}_S", clear, "VDD", 2 * wp, length)
-            self._p(f"{name}FP", store, q, "VDD", *WEAK)
-            self._n(f"{name}FN", store, q, "VSS", *WEAK)
+            self._p(f"{name}FP", back, q, "VDD", wp, length)
+            self._n(f"{name}FN", back, q, "VSS", wn, length)
+            self._n(f"{name}KN", store, gb, back, wn, length)
+            self._p(f"{name}KP", store, g, back, wp, length)
         nets = {"D": d, "G": g, "GB": gb, "Q": q}
         if clear is not None:
             nets["CLR"] = clear
@@ -284,6 +287,12 @@ def _delay_line(cell):
     cell.inverter("BC2", "X0", "Y0")
     for stage, length in enumerate(DELAY_LENGTHS, 1):
         cell.resistor(f"RD{stage}", f"X{stage - 1}", f"N{stage}", length)
+        # The kit's model of this resistor has a spurious branch of negative resistance some
+        # hundred volts out, and an RC node that only gates load fell into it at ss_low_cold
+        # (to -16 V in the transient, to -2.6 MV in an operating point); the drains of two off
+        # devices clamp the node to the rails, as an antenna diode would
+        cell.single(f"DN{stage}", NFET_LV, f"N{stage}", "VSS", "VSS", "VSS", *CLAMP)
+        cell.single(f"DP{stage}", PFET_LV, f"N{stage}", "VDD", "VDD", "VDD", *CLAMP)
         cell.inverter(f"DR{stage}", f"N{stage}", f"Y{stage}", RECEIVER)
         cell.inverter(f"DB{stage}", f"Y{stage}", f"X{stage}")
 
@@ -295,7 +304,7 @@ def _masks(cell):
     cell.mux("XO", "X5", "Y5", "Y0", "X0", "OPEN")
     cell.mux("XH", "X4", "Y4", "Y1", "X1", "HALF")
     # The slot pulse is made of static gates on the taps' buffered copies: a mux of a slow
-    # receiver output gave runts, and a third of the slot pulses were lost at ss_low_cold
+    # receiver output gave runts
     cell.inverter("XP2", "X2", "Y2S")
     cell.inverter("XP3", "X3", "Y3S")
     cell.nor("XPR", "X2", "Y3S", "PR")
@@ -378,7 +387,8 @@ def _drivers(cell):
 
 def _timers(cell):
     # Idle clear: while EN is low the idle node charges through a poly resistor, and IDLE
-    # rises after about 200 ns; at power-up the node charges the same way
+    # rises about 200 ns later, after the stop boundary at every corner; at power-up the node
+    # charges the same way
     cell.single("TIU", PFET_LV, "NIR", "EN", "VDD", "VDD", 0.42, 0.15)
     cell.resistor("TIR", "NIR", "NI", IDLE_LENGTH)
     cell.single("TID", NFET_LV, "NI", "EN", "VSS", "VSS", 0.42, 0.15)
@@ -387,16 +397,17 @@ def _timers(cell):
     cell.inverter("TIA", "IDLEB", "IDLE")
 
     # Header hold: the hold node is held at VDD while the run request is high; after it falls,
-    # each slot pulse lets a little of its charge out through a poly resistor, so RUN stays
-    # high for about 200 periods without a counter, and nothing of it switches while running
+    # the half of each slot pulse after a CLK rising edge lets a little of its charge out
+    # through a poly resistor, so RUN stays high for some microseconds without a counter, and
+    # nothing of it switches while running. The leak goes on after RUN falls, so the node
+    # does not stop at the inverter's threshold.
     cell.single("THU", PFET_LV, "NH", "RQB", "VDD", "VDD", 0.42, 0.15)
     cell.single("THA", NFET_LV, "NH", "HA", "NS", "VSS", 0.42, 0.15)
     cell.resistor("THR", "NS", "VSS", HOLD_LENGTH)
     cell.capacitor("THC", "NH", *HOLD_CAP)
     cell.inverter("THS", "NH", "HSB")
-    cell.nand3("THG", "P", "HS", "RQB", "HAB")
+    cell.nand("THG", "PR", "RQB", "HAB")
     cell.inverter("THGI", "HAB", "HA")
-    cell.inverter("THSI", "HSB", "HS")
     cell.nand("GR", "RQB", "HSB", "RUN", X2)
 
 

@@ -22,7 +22,10 @@ CWOPEN OPEN VSS 30f
 CWHALF HALF VSS 20f
 CWOPEN OPEN VSS 1f
 CWHALF HALF VSS 1f
-CWPS PS VSS 1f
+CWPR PR VSS 1f
+CWPF PF VSS 1f
+CWY2S Y2S VSS 1f
+CWY3S Y3S VSS 1f
 CWPB PB VSS 1f
 CWP P VSS 1f
 CXY X0 Y0 0.5f

@@ -29,26 +29,34 @@ mkdir -p build/extracted && cp build/signoff/pump5v/netlists/*.spice build/extra
 python3 benches/core_corners.py --corners tt,ff_high_hot --netlist build/extracted/pump5v_core.spice
 ```
 
-The signoff bench `clocked` runs the extracted clock cell driving the extracted core at the
-block's rail of 1.45 V with every slot firing, from a precharged chain through 20 uA, EN off and
-EN on again. It reads the core from `build/extracted/`, which `make check` and `make signoff`
-fill with `signoff extract` first. The full sequence from idle through the soft start runs
-outside signoff, about 45 minutes of ngspice a corner:
+The signoff bench `clocked` runs the extracted phase generator pump5v_clock driving the extracted
+core at the block's rail of 1.45 V: every slot firing from a precharged chain through 20 uA, EN
+off and on again, and at the end a part with FIRE low, every slot skipped, which measures the
+clock cell's logic floor. It reads the core from `build/extracted/`, which `make check` and
+`make signoff` fill with `signoff extract` first. The same bench runs outside signoff at any
+locked corner or crossing, on the netlists of a signoff run:
 
 ```sh
 make extract
-SIGNOFF_DIR=build/clocked/tt SIGNOFF_HEADER=HEADER SIGNOFF_NETLIST=build/signoff/pump5v/netlists/pump5v_clock.spice \
-    SIGNOFF_CORNER=tt SIGNOFF_VDD=1.8 python3 benches/clocked.py --full
+.venv/bin/python benches/core_corners.py --bench clocked --corners ff_high_hot,fs_high_hot \
+    --netlist build/signoff/pump5v/netlists/pump5v_clock.spice --core build/extracted/pump5v_core.spice
 ```
 
-with HEADER the model header of the corner (`build/signoff/pump5v/spec/clocked/tt/header.spice`
-after a signoff run). The mode changes of the clock cell (start, stop, CLK held, duty, skipped
-slots) and the hand check of its edge delay element run outside CI:
+From such a report at the locked corners and at ff_high_hot and fs_high_hot,
+`benches/block_current.py` predicts the block's input current at 20 uA with the regulation
+study's core share, and `benches/clock_floor_check.py --netlist NETLIST --bench-ua FLOOR` counts
+the logic floor by hand from a netlist of the clock cell. The full sequence from idle through
+the soft start (`benches/clocked.py --full`), the mode changes of the clock cell (start, stop,
+CLK held, duty, skipped slots), the hand check of its delay line and the solver cost with and
+without KLU run outside CI:
 
 ```sh
 python3 benches/clock_modes.py --models FOLDER --clock build/netlist/pump5v_clock.spice --core build/extracted/pump5v_core.spice
 python3 benches/clock_hand_check.py
+python3 benches/solver_cost.py --core build/extracted/pump5v_core.spice --clock build/extracted/pump5v_clock.spice
 ```
+
+with FOLDER holding a model header for each corner, named after it (`tt.spice`).
 
 The guard-ring check reads a GDS file with KLayout and fails unless a closed p+ substrate ring,
 contacted to metal1 and tied to a VSS label, holds every device of the cell. `make check` runs it
