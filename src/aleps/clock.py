@@ -14,10 +14,11 @@ X2 = (0.84, 1.68, 0.15)
 X3 = (1.26, 2.52, 0.15)
 X4 = (1.68, 3.36, 0.15)
 X6 = (2.52, 5.04, 0.15)
-# The delay line's receivers have a long NMOS, which keeps the crowbar current of their slow
-# inputs small and their threshold near mid-rail; a long PMOS would pull it to 0.75 V.
+# The delay line's receivers have a longer NMOS, which keeps the crowbar current of their slow
+# inputs small and their threshold near mid-rail; a long PMOS would pull it to 0.75 V, and an
+# NMOS of 1 um made the line 2.5 times slower at ss_low_cold than at tt.
 # (NMOS width, PMOS width, NMOS length, PMOS length)
-RECEIVER = (0.42, 0.42, 1.0, 0.15)
+RECEIVER = (0.42, 0.42, 0.5, 0.15)
 # off devices whose drains clamp the delay line's RC nodes, (width, length)
 CLAMP = (0.42, 0.5)
 
@@ -25,7 +26,7 @@ CLAMP = (0.42, 0.5)
 # Taps after a CLK edge: gate drivers back at 1, pump share at 2, pump drivers at 3, gate
 # share at 4 and gate drivers at 5. Lengths in um, for the extracted cell: its wiring about
 # doubles the capacitance of the RC nodes, so the schematic's delays are about half as long.
-DELAY_LENGTHS = (16.0, 48.0, 20.0, 52.0, 14.0)
+DELAY_LENGTHS = (16.0, 44.0, 18.0, 36.0, 12.0)
 
 # Timers: the idle clear after a long EN low, and the header hold after the run request falls
 IDLE_LENGTH = 65.0
