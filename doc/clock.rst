@@ -74,12 +74,20 @@ CLK edge to a tap.
    * - 5
      - the gate drivers drive the open window
 
-Three XNOR and XOR gates, each a mux of two transmission gates between a pair of
-taps, make all the masks. OPEN is high outside tap 0 to tap 5 (the window's
-drivers may be on), HALF is high outside tap 1 to tap 4 (its drivers may be
-not fully off) and the slot pulse P runs from tap 2 to tap 3. A mux has no
-series stack whose inner node could float, which the NAND and NOR of a first
-version of these masks had.
+Two XNOR gates, each a mux of two transmission gates between a pair of taps, make
+the window masks: OPEN is high outside tap 0 to tap 5 (the window's drivers may be
+on) and HALF outside tap 1 to tap 4 (its drivers may be not fully off). A mux has no
+series stack whose inner node could float. The slot pulse P runs from tap 2 to tap
+3; it is the OR of two NOR gates on the buffered copies of taps 2 and 3, one for the
+pulse after a rising CLK edge (PR) and one for the pulse after a falling edge (PF).
+A first version made P with a mux whose select was a slow receiver output, and at
+ss_low_cold a third of the slot pulses were runts.
+
+Each RC node carries the drains of two off devices to the rails, as an antenna diode
+would. The kit's model of the high-resistance poly resistor has a spurious branch of
+negative resistance some hundred volts out, and an RC node loaded only by gates fell
+into it at ss_low_cold on the extracted cell, to -16 V in a transient and to
+-2.6 MV in an operating point, with every integration method and solver tried.
 
 .. list-table:: Registers, each a master and a slave latch
    :header-rows: 1
@@ -111,7 +119,16 @@ changes at tap 4 after a CLK falling edge, so the first slot it reaches starts
 at a CLK rising edge and opens window A. While RQ is low, F, P1 and P2 go low at
 the next slot boundary, which gives the idle levels: PH1, PH2, PN1 and PN2 low,
 PP1 and PP2 high. The latches are static, each a transmission gate into a store
-that a weak feedback inverter (0.42/1.5 um) holds.
+and a feedback gate that closes the loop only while the latch is opaque, so the
+input never fights the feedback. A first version held the store with a weak
+inverter, which the input could not overwrite at ss_low_cold (Design review, C1).
+
+F, P1 and P2 are clocked by P gated with an enable (FN or F, or RQ low) that a latch
+takes while P is low, so the gated pulse is whole. While the pump skips slot after
+slot, their clock inputs stand still. FIRE must be stable from tap 2 to tap 3 of a
+slot, because the pump pair's short is taken from FN directly: the comparator's
+decision, latched at the CLK edge that ends a window, is settled in time for that
+(Design review, C7).
 
 Window A (PN2 high, PP1 low) is open while F and P1 are high, B (PN1 high, PP2
 low) while F and P2 are high. A NAND3 of F, the window's level and OPEN drives
@@ -133,11 +150,12 @@ switches are 5 V devices (4/0.5 and 8/0.5 um), the pump pair's 1.8 V devices
 
 Two timers stand still while the pump runs. The idle timer holds its node at VSS
 while EN is high. While EN is low the node charges through a poly resistor, and
-after about 200 ns IDLE clears RQ, F, P1 and P2, by which time the phases have
-already stopped in turn. At power-up the node starts low and charges the same
-way, which gives the registers a defined state. The hold timer holds its node at
-VDD while RQ is high. After RQ falls, each slot pulse opens a switch that lets a
-little of the node's charge out through a second poly resistor, and RUN stays
-high until the node falls through an inverter's threshold, about 200 periods
-later. The time constant of the leak is that of a poly resistor and the slot
-pulse, which itself is an RC time of the line.
+IDLE then clears RQ, F, P1 and P2, after the stop boundary, by which time the
+phases have already stopped in turn. At power-up the node starts low and charges
+the same way, which gives the registers a defined state. The hold timer holds its
+node at VDD while RQ is high. After RQ falls, the half of each slot pulse after a
+CLK rising edge (PR) opens a switch that lets a little of the node's charge out
+through a second poly resistor, and RUN stays high until the node falls through an
+inverter's threshold. The leak goes on after that, so the node does not stop at
+the threshold, where a first version left the inverter and the RUN gate drawing up
+to 76 uA while EN stayed low (Design review, C5).
