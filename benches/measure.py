@@ -281,19 +281,25 @@ def worst_forward(waves, terms, parts):
     return worst
 
 
-def largest_across(waves, pairs, parts):
-    """Largest magnitude across any pair in each part: (value, name, time)."""
+def _largest_by_part(waves, series, parts):
+    """Largest of each (name, values) series in each part: (value, name, time)."""
     worst = {}
-    for (first, second), name in pairs.items():
-        difference = [abs(a - b) for a, b in zip(waves.v(first), waves.v(second))]
+    for name, values in series:
         for part, begin, end in parts:
             indices = waves.span(begin, end)
             if not indices:
                 raise ValueError(f"no samples in part {part}")
-            index = max(indices, key=difference.__getitem__)
-            if part not in worst or difference[index] > worst[part][0]:
-                worst[part] = (difference[index], name, waves.time[index])
+            index = max(indices, key=values.__getitem__)
+            if part not in worst or values[index] > worst[part][0]:
+                worst[part] = (values[index], name, waves.time[index])
     return worst
+
+
+def largest_across(waves, pairs, parts):
+    """Largest magnitude across any pair in each part: (value, name, time)."""
+    return _largest_by_part(
+        waves, ((name, [abs(a - b) for a, b in zip(waves.v(first), waves.v(second))])
+                for (first, second), name in pairs.items()), parts)
 
 
 def rail_domains(devices, supplies, high_rails):
@@ -313,18 +319,10 @@ def rail_domains(devices, supplies, high_rails):
 def largest_excursion(waves, domains, parts):
     """Largest excursion of a node past VSS or its own high rail in each part: (value, node,
     time)."""
-    worst = {}
-    for node, rail in domains.items():
-        column, high = waves.v(node), waves.v(rail)
-        past = [max(value - top, -value) for value, top in zip(column, high)]
-        for part, begin, end in parts:
-            indices = waves.span(begin, end)
-            if not indices:
-                raise ValueError(f"no samples in part {part}")
-            index = max(indices, key=past.__getitem__)
-            if part not in worst or past[index] > worst[part][0]:
-                worst[part] = (past[index], node, waves.time[index])
-    return worst
+    return _largest_by_part(
+        waves, ((node, [max(value - top, -value) for value, top in
+                        zip(waves.v(node), waves.v(rail))]) for node, rail in domains.items()),
+        parts)
 
 
 def share_moves(waves, control, pair, swing, begin, end):
