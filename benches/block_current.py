@@ -65,6 +65,18 @@ def clocked_figures(text):
     return corners
 
 
+def signoff_text(folder):
+    """The clocked bench's figures of a signoff run, one corner folder each, as a report."""
+    lines = []
+    for log in sorted(Path(folder).glob("*/command.log")):
+        lines.append(f"corner = {log.parent.name}")
+        lines += [f"  {line}" for line in log.read_text().splitlines()
+                  if re.fullmatch(r"[a-z][a-z0-9_]* = \S+", line)]
+    if not lines:
+        raise ValueError(f"{folder}: no corner folder with a command.log")
+    return "\n".join(lines) + "\n"
+
+
 def needed(figures, names, corner, report):
     for name in names:
         if name not in figures:
@@ -138,8 +150,10 @@ def report(frequency, found, study_path, clocked_path, netlist=None):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--study", default=str(STUDY), help="regulation study report")
-    parser.add_argument("--clocked", default=str(CLOCKED),
-                        help="core_corners.py --bench clocked report")
+    parser.add_argument("--clocked", nargs="*",
+                        help="core_corners.py --bench clocked reports; by default " + str(CLOCKED))
+    parser.add_argument("--signoff", help="a signoff run's folder of the clocked bench, "
+                                          "build/signoff/pump5v/spec/clocked")
     parser.add_argument("--corners", default=",".join(CORNERS))
     parser.add_argument("--out", help="also write the report to this file")
     args = parser.parse_args(argv)
@@ -148,13 +162,17 @@ def main(argv=None):
         if not corners:
             raise ValueError("no corners given")
         study_text = Path(args.study).read_text()
-        clocked_text = Path(args.clocked).read_text()
+        paths = args.clocked if args.clocked is not None else ([] if args.signoff else [CLOCKED])
+        clocked_text = "".join(Path(path).read_text() for path in paths)
+        if args.signoff:
+            clocked_text += signoff_text(args.signoff)
         frequency, found = predictions(study_text, clocked_text, corners)
     except (OSError, ValueError) as error:
         print(f"block_current: {error}", file=sys.stderr)
         return 1
     netlist = re.search(r"(?m)^netlist = (.+)$", clocked_text)
-    text = report(frequency, found, args.study, args.clocked, netlist and netlist.group(1))
+    sources = " and ".join([str(path) for path in paths] + ([args.signoff] if args.signoff else []))
+    text = report(frequency, found, args.study, sources, netlist and netlist.group(1))
     print(text, end="")
     if args.out:
         write_report(args.out, "benches/block_current.py", argv, text)

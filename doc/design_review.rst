@@ -575,7 +575,10 @@ stopped at four faults and five minor points. The plan was revised for each.
      - The fired-slot excess gets its own budget, 0.3 pC a fired slot, the logic floor 8 uA,
        and the target is 140 uA predicted at every corner; the excess is measured on the
        schematic before the layout.
-     - @T3
+     - Open, measured. On the schematic before the layout the fired-slot excess was 0.53 pC at
+       tt and the predicted block 130 uA there; on the extracted cell it is 0.89 pC and the
+       prediction over 140 uA at every corner with figures (Phase generator, Input current).
+       The pending row of input_current says so.
    * - T4
      - At ff_high_cold VDD is 1.98 V, so plain inverters driven by 40 ps edges already pass
        the 1.98 V oxide row by Miller feed-through.
@@ -583,14 +586,20 @@ stopped at four faults and five minor points. The plan was revised for each.
      - The row is kept, with a second row holding every 1.8 V node within 0.1 V of its own
        rails; where the lean cell cannot hold either at ff_high_cold after three recorded
        attempts, the row stays listed with its best figure.
-     - @T4
+     - The row holds on the devices of the phase outputs at tt and the ss corners (1.71 to
+       1.95 V) and reaches 2.08 V at ff_high_cold. The cell's own inner nodes of series gates
+       take both rows past their limits at every corner (2.09 to 3.04 V, 0.46 to 1.04 V), with
+       three recorded attempts and the analysis in Phase generator, Oxide and rails; the
+       rows stay in signoff/pending.
    * - T5
      - Minor points: the pulse-skipping overshoot, Rout by hand, the core's area, the corner of
        the sizer's current bound, and the gate pairs' 5 V recycling switches, which at
        ss_low_cold pass 54 nA (NMOS) and 0.2 nA (PMOS) at 0.81 V of gate drive.
      - minor
      - The plan was corrected, and the lean cell measures the charge those switches recycle.
-     - @T5
+     - The clocked bench prints how far each pair moves while shorted: the gate pairs 0.36
+       of their swing on average and 0.20 at the least at ss_low_cold, 0.44 and 0.29 at tt
+       (Phase generator, Timing).
 
 Review of the lean phase generator
 ----------------------------------
@@ -623,7 +632,8 @@ so the rows below say what changed since.
      - serious
      - Every latch holds its store through a feedback gate that is open only while the latch
        is opaque, so the input never fights it.
-     - @C1
+     - The clocked bench at the four locked corners fires every slot in turn and measures
+       the gaps and windows on the extracted cells (signoff run at a31751b).
    * - C2
      - At ss_low_cold the window after a CLK rising edge never opened fully (PN2 at 64 % of
        VDD at 45 % duty), because the receivers' threshold off mid-rail added up along a line
@@ -633,14 +643,17 @@ so the rows below say what changed since.
      - The line is about half as long, set for the extracted cell. A line whose stages take
        the two edges in turn, each driven from the receiver before it, was tried and gave a
        7.2 ns window at ss_low_hot on the extracted cell, so it was not kept.
-     - @C2
+     - clock_window at ss_low_cold: 10.37 ns on the extracted cells (signoff run at
+       a31751b), 0.37 ns over the row.
    * - C3
      - The hold timer let RUN fall 2.7 to 3.9 us after EN fell, against the 10 us the header
        hold had.
      - serious
      - The leak is opened once a period, by the half of the slot pulse after a rising CLK
        edge, through a longer resistor.
-     - @C3
+     - Partly. RUN falls 4.7 to 5.4 us (94 to 108 periods) after EN falls at the locked
+       corners, on the extracted cell (``benches/results/clock_timers.txt``), about half of
+       the 10 us; Phase generator, Timers, says so.
    * - C4
      - At ff_high_cold IDLE rose 56 ns after EN fell, before the stop boundary (up to 72 ns),
        cleared the registers while window B was open and moved PH2 inside that window, in
@@ -648,21 +661,24 @@ so the rows below say what changed since.
      - serious
      - The idle node's capacitance is three times larger, so IDLE comes after the stop
        boundary at every corner.
-     - @C4
+     - IDLE rises 166 to 299 ns after EN falls and 104 ns or more after the last pump edge at
+       the locked corners (``benches/results/clock_timers.txt``).
    * - C5
      - After the hold ran out, the hold node stopped at the inverter's threshold, because its
        leak was gated by the inverter's output; RUN sat between the rails and the inverter
        and the RUN gate drew up to 76 uA while EN stayed low.
      - serious
      - The leak is no longer gated by the hold's own output, so the node falls on to VSS.
-     - @C5
+     - The hold node ends near 0.12 V at three corners; at tt it ended at 2.5 V in the same
+       run, which is not traced (``benches/results/clock_timers.txt``).
    * - C6
      - The pump edges into 11 pF take 3.7 to 15.5 ns from 10 to 90 %, longer than the span in
        which every gate phase is idle, though the core showed no reverse conduction at
        stage 3.
      - minor
      - The clocked bench measures the gaps on the extracted cells with the real core.
-     - @C6
+     - clock_clear_before and clock_clear_after hold by 1.2 ns or more at every locked
+       corner (signoff run at a31751b).
    * - C7
      - The pump pair's short uses FN, so FIRE must be stable from tap 2 to tap 3 of a slot;
        a late FIRE shorted the pair in a skipped slot and dipped the held PH1 by 63 mV.
@@ -674,10 +690,12 @@ so the rows below say what changed since.
        and the pull-up overlaps the short by up to 225 ps.
      - minor
      - Stated; the recycled share of each pair is measured.
-     - @C8
+     - Phase generator, Timing, from the clocked bench.
    * - D1
      - Phase generator gave about 200 ns for the idle timer and about 200 periods for the
        hold, where the runs gave 56 to 99 ns and 53 to 79 periods.
      - minor
      - The timers were changed (C3, C4) and Phase generator gives the measured figures.
-     - @D1
+     - Partly. RUN falls 4.7 to 5.4 us (94 to 108 periods) after EN falls at the locked
+       corners, on the extracted cell (``benches/results/clock_timers.txt``), about half of
+       the 10 us; Phase generator, Timers, says so.

@@ -193,3 +193,13 @@ def test_the_default_study_report_gives_every_corner():
     for corner in block.CORNERS:
         figures = block.report_figures(text, corner)
         assert set(block.STUDY_FIGURES) <= set(figures)
+
+
+def test_signoff_folder_gives_the_figures_of_each_corner():
+    text = block.signoff_text(CASES / "block_signoff")
+    assert block.clocked_figures(text) == {"tt": {"floor_ua": 13.5, "iin_clock_vdd_ua": 73.6}}
+
+
+def test_signoff_folder_without_a_log_fails(tmp_path):
+    with pytest.raises(ValueError, match="no corner folder"):
+        block.signoff_text(tmp_path)

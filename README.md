@@ -6,8 +6,9 @@ regulated rail that makes 5 V for thick-oxide gate drive from a 1.8 V supply.
 
 So far the project holds the classic multiplier equations (`aleps.classic`), the pump5v stage
 cell `pump5v_stage`, the pump core `pump5v_core`, three stages in a row inside a p+ substrate
-ring, and the phase generator `pump5v_clock` that drives the core from CLK and EN. Their schematics and
-layouts are written from the design point in `specs/pump5v_point.toml`, the four-phase stage
+ring, and the phase generator `pump5v_clock` that drives the core from CLK, EN and FIRE, a lean
+cell of leaf cells whose timing comes from one tapped RC delay line. Their schematics and layouts
+are written from the design point in `specs/pump5v_point.toml`, the four-phase stage
 chosen in the document Pump stage topology at the 20 MHz, 3.6 pF point the regulation study
 chose (Regulation). The stage is described in Pump stage, the core in Pump core and the phase generator in Phase
 generator, under doc/.
@@ -100,6 +101,8 @@ python3 benches/study/regulation.py skip_20mhz_recycled_1v45_follow --corners tt
 make            # writes the netlists and layouts of the stage, the core and the clock cell under build/
 make check      # installs, builds, runs the unit tests, the guard-ring check and the sign-off, prints signoff/pending
 ```
+
+`.ci/run` runs `make check` on a fresh clone. @CITIME
 
 `make check` fails when a unit test or the guard-ring check fails or when sign-off ends in
 SIGNOFF FAIL.
