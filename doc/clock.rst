@@ -517,7 +517,38 @@ stale one failed LVS once for no fault of the layout.
 Simulation cost
 ---------------
 
-@COST
+``benches/solver_cost.py`` times the core bench and the first microsecond of the
+clocked bench at tt, one ngspice thread, with and without KLU, on a machine shared
+with other work (its load average is in each report).
+
+.. list-table:: ngspice seconds a simulated microsecond at tt, one thread
+   :header-rows: 1
+
+   * - deck
+     - default solver
+     - KLU
+   * - core alone (``benches/results/solver_cost_lean.txt``)
+     - 2.80
+     - 3.15
+   * - core and the first clock cell (``benches/results/solver_cost.txt``)
+     - 207
+     - 91
+   * - core and the lean clock cell (``benches/results/solver_cost_lean.txt``)
+     - 69
+     - 58
+
+The core alone is about as fast either way; KLU took 0.91 to 1.12 of the default's
+time in the runs we made, which the shared machine blurs. With the clock cell KLU
+takes about half the time for the first cell and 0.83 of it for the lean one. The
+lean cell makes core and clock about three times cheaper a microsecond at tt than
+the first one, but 58 s is far from the plan's 10 s: the extracted cell has 431
+transistors as drawn fingers and 26 segments of the kit's poly resistor, whose
+voltage-dependent model cost about 40 % of the cell's time in a probe of an
+earlier layout. In the signoff run at a31751b, with eight runs at once, the
+clocked bench took 84, 82, 73 and 221 s a simulated microsecond at tt,
+ss_low_cold, ss_low_hot and ff_high_cold, where at -40 C and 1.98 V the cell needed
+about twice the Newton iterations a time point in a probe of the schematic. The bench is 7.8 us long, 2 us of
+settling, 2 us measured, 1 us of EN low, 2 us of restart and 0.5 us of floor.
 
 Open items
 ----------

@@ -48,12 +48,14 @@ From such a report at the locked corners and at ff_high_hot and fs_high_hot,
 study's core share, and `benches/clock_floor_check.py --netlist NETLIST --bench-ua FLOOR` counts
 the logic floor by hand from a netlist of the clock cell. The full sequence from idle through
 the soft start (`benches/clocked.py --full`), the mode changes of the clock cell (start, stop,
-CLK held, duty, skipped slots), the hand check of its delay line and the solver cost with and
+CLK held, duty, skipped slots), the hand check of its delay line, its idle and hold timers and
+the solver cost with and
 without KLU run outside CI:
 
 ```sh
 python3 benches/clock_modes.py --models FOLDER --clock build/netlist/pump5v_clock.spice --core build/extracted/pump5v_core.spice
 python3 benches/clock_hand_check.py
+python3 benches/clock_timers.py --netlist build/extracted/pump5v_clock.spice
 python3 benches/solver_cost.py --core build/extracted/pump5v_core.spice --clock build/extracted/pump5v_clock.spice
 ```
 
