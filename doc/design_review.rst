@@ -559,7 +559,12 @@ stopped at four faults and five minor points. The plan was revised for each.
      - CI is budgeted at 50 minutes on two cores, the block's cost is measured at all four
        corners before bench lengths are fixed, the modes bench runs outside CI, and the core
        or the clocked bench leaves CI if the block costs more than 10 s a microsecond.
-     - @T1
+     - The block's cost was measured at the four corners before the clocked bench's length
+       was fixed at 7.8 us: 73 to 221 s a simulated microsecond with eight runs at once,
+       58 s at tt with KLU and two other runs (Phase generator, Simulation cost), so the
+       10 s of the plan is missed. The modes bench is outside CI. .ci/run took 38 min 41 s
+       on two cores at 94009b4, under the 50 minutes, with both the core and the clocked
+       bench in CI.
    * - T2
      - 80 pF of nfet_01v8 gate at 1.45 V needs 10,300 to 10,600 um2, so 9,000 um2 holds about
        54 pF and a fired slot's 3.8 pC pulls VP 70 mV down, outside G3's window.

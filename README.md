@@ -104,7 +104,9 @@ make            # writes the netlists and layouts of the stage, the core and the
 make check      # installs, builds, runs the unit tests, the guard-ring check and the sign-off, prints signoff/pending
 ```
 
-`.ci/run` runs `make check` on a fresh clone. @CITIME
+`.ci/run` runs `make check` on a fresh clone. Pinned to two cores (`taskset -c 0,1`) with an
+empty HOME it took 38 min 41 s at 94009b4, with other work on the machine's other cores;
+the clocked bench at ff_high_cold is the longest part, about 20 minutes.
 
 `make check` fails when a unit test or the guard-ring check fails or when sign-off ends in
 SIGNOFF FAIL.
