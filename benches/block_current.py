@@ -13,7 +13,8 @@ from hand_checks import report_figures  # noqa: E402
 from kit import write_report  # noqa: E402
 
 STUDY = HERE / "study" / "results" / "regulation_skip_20mhz_recycled_1v45_follow.txt"
-CLOCKED = HERE / "results" / "clocked_corners.txt"
+CLOCKED = HERE / "results" / "clocked_crossings.txt"
+SIGNOFF = HERE.parent / "build" / "signoff" / "pump5v" / "spec" / "clocked"
 CORNERS = ("tt", "ss_low_cold", "ss_low_hot", "ff_high_cold", "ff_high_hot", "fs_high_hot")
 
 STUDY_FIGURES = ("iin_ua", "iin_vdd_ua", "iin_inputs_ua", "fired_fraction")
@@ -150,10 +151,11 @@ def report(frequency, found, study_path, clocked_path, netlist=None):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--study", default=str(STUDY), help="regulation study report")
-    parser.add_argument("--clocked", nargs="*",
+    parser.add_argument("--clocked", nargs="*", default=[str(CLOCKED)],
                         help="core_corners.py --bench clocked reports; by default " + str(CLOCKED))
-    parser.add_argument("--signoff", help="a signoff run's folder of the clocked bench, "
-                                          "build/signoff/pump5v/spec/clocked")
+    parser.add_argument("--signoff", default=str(SIGNOFF),
+                        help="a signoff run's folder of the clocked bench, or '' for none; "
+                             "by default " + str(SIGNOFF))
     parser.add_argument("--corners", default=",".join(CORNERS))
     parser.add_argument("--out", help="also write the report to this file")
     args = parser.parse_args(argv)
@@ -162,7 +164,7 @@ def main(argv=None):
         if not corners:
             raise ValueError("no corners given")
         study_text = Path(args.study).read_text()
-        paths = args.clocked if args.clocked is not None else ([] if args.signoff else [CLOCKED])
+        paths = args.clocked
         clocked_text = "".join(Path(path).read_text() for path in paths)
         if args.signoff:
             clocked_text += signoff_text(args.signoff)

@@ -19,7 +19,8 @@ def run(tmp_path, capsys, study=None, clocked=None, corners=TWO, out=None):
     if clocked is not None:
         clocked_path = tmp_path / "clocked.txt"
         clocked_path.write_text(clocked)
-    argv = ["--study", str(study_path), "--clocked", str(clocked_path), "--corners", corners]
+    argv = ["--study", str(study_path), "--clocked", str(clocked_path), "--signoff", "",
+            "--corners", corners]
     if out is not None:
         argv += ["--out", str(out)]
     code = block.main(argv)
@@ -174,7 +175,7 @@ def test_a_corner_twice_fails(tmp_path, capsys):
 
 def test_a_missing_file_fails(tmp_path, capsys):
     code = block.main(["--study", str(STUDY), "--clocked", str(tmp_path / "none.txt"),
-                       "--corners", TWO])
+                       "--signoff", "", "--corners", TWO])
     assert code == 1
     assert "none.txt" in capsys.readouterr().err
 
@@ -203,3 +204,17 @@ def test_signoff_folder_gives_the_figures_of_each_corner():
 def test_signoff_folder_without_a_log_fails(tmp_path):
     with pytest.raises(ValueError, match="no corner folder"):
         block.signoff_text(tmp_path)
+
+
+def test_default_inputs_are_those_of_the_committed_report():
+    assert block.CLOCKED.is_file()
+    header = (block.HERE / "results" / "block_current.txt").read_text().splitlines()[0]
+    assert f"--clocked {block.CLOCKED.relative_to(block.HERE.parent)}" in header
+    assert f"--signoff {block.SIGNOFF.relative_to(block.HERE.parent)}" in header
+
+
+def test_a_missing_signoff_folder_fails(tmp_path, capsys):
+    code = block.main(["--study", str(STUDY), "--clocked", str(CLOCKED),
+                       "--signoff", str(tmp_path / "none"), "--corners", TWO])
+    assert code == 1
+    assert "no corner folder" in capsys.readouterr().err
