@@ -398,7 +398,9 @@ fraction times the excess and 6 uA for the regulation cells:
      - 169.6
 
 The target of 140 uA is missed at every corner, by 3.7 uA at ss_low_cold and by
-34 uA at ff_high_hot, where leakage at 125 C and 1.98 V doubles the floor. Three
+34 uA at ff_high_hot, where leakage at 125 C and 1.98 V doubles the floor. The
+174.1 uA at ff_high_hot and the 169.6 uA at fs_high_hot are over the specification's
+150 uA row as well, while the locked corners stay 1.0 to 6.3 uA inside it. Three
 attempts are recorded: the schematic of the first lean version predicted 130 uA at
 tt (T3), its first layout 10.9 uA of floor, and the gated slot registers with the
 static slot pulse 11.4 uA; the receivers that the window at ss_low_cold needs
